@@ -1,0 +1,38 @@
+# ALFIS build
+
+CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
+XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
+RTL := rtl/phase_gen.sv rtl/phase_gen_cosim.sv
+
+.PHONY: all netlists rtl test channel signoff clean
+
+all: netlists rtl
+
+netlists: $(NETLISTS)
+
+rtl: build/rtl/phase_gen_cosim.vvp
+
+# netlist one schematic; xschem wants a ~/.xschem folder
+build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(wildcard xschem/*.sch)
+	@mkdir -p build/xschem $(HOME)/.xschem
+	$(XSCHEM) -o build/xschem -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no subckt"; rm -f $@; exit 1; }
+
+# compile the phase generator for d_cosim
+build/rtl/phase_gen_cosim.vvp: $(RTL)
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ -s phase_gen_cosim $(RTL)
+
+test: all
+	tclsh tests/run.tcl
+
+# run the channel at typical and print its held samples
+channel: all
+	signoff sim signoff/alfis.toml channel --corner tt
+
+signoff: all
+	signoff run signoff/alfis.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,32 @@
+ALFIS channel, pixel stream at the mid trim code
+.param trim_code=8 t0_code=2
+.include $ROOT/benches/harness.spice
+
+* video levels, set 18 ns into each pixel while the CCD is in reset
+vvideo video_level 0 pwl(0 0 218n 0 219n 0 418n 0 419n 0 618n 0 619n 0.4 818n 0.4 819n 0 1018n 0 1019n 0.2 1218n 0.2 1219n 0.4 1418n 0.4 1419n 0.1 1618n 0.1 1619n 0 1818n 0 1819n 0.3 2018n 0.3 2019n 0)
+
+* reset levels, uniform within +/-10 mV from pixel to pixel, drawn from the run's seed
+.param level0 = aunif(0, 10m)
+.param level1 = aunif(0, 10m)
+.param level2 = aunif(0, 10m)
+.param level3 = aunif(0, 10m)
+.param level4 = aunif(0, 10m)
+.param level5 = aunif(0, 10m)
+.param level6 = aunif(0, 10m)
+.param level7 = aunif(0, 10m)
+.param level8 = aunif(0, 10m)
+.param level9 = aunif(0, 10m)
+vreset reset_level 0 pwl(0 0 218n 0 219n {level0} 418n {level0} 419n {level1} 618n {level1} 619n {level2} 818n {level2} 819n {level3} 1018n {level3} 1019n {level4} 1218n {level4} 1219n {level5} 1418n {level5} 1419n {level6} 1618n {level6} 1619n {level7} 1818n {level7} 1819n {level8} 2018n {level8} 2019n {level9})
+
+.control
+tran 0.1n 2150n 0 0.5n
+let strobe = v(adc_strobe)
+let transfer = v(transfer)
+let video = v(video_level)
+let reset = v(reset_level)
+let reference = v(xdut.xchannel.vref)
+set wr_singlescale
+set wr_vecnames
+wrdata waves.txt out strobe transfer video reset reference
+.endc
+.end

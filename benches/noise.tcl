@@ -1,0 +1,90 @@
+#!/usr/bin/env tclsh
+# Input-referred noise at lambda = 1, estimated from .noise
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here lib figures.tcl]
+source [file join $here lib decks.tcl]
+
+# The clocked channel is cut into its clamp, integrate and hold networks,
+# each held static for .noise from 100 kHz, where the CDS has removed the
+# slower noise, to 10 GHz. Each network's output variance is carried to
+# the held sample and the total is referred by the transient gain.
+set lambda 1.0
+set co_share [expr {1.0 / 11.0}]
+set channel {.xloops.}
+set band "dec 20 100k 10g 1"
+
+# transient gain of the channel and of the preamplifier alone
+proc transient_gains {} {
+    global here
+    set body [join [list \
+        ".param trim_code=8 t0_code=2" \
+        [decks::flatten [file join $here harness.spice]] \
+        "vvideo video_level 0 pwl(0 0 218n 0 219n 0 618n 0 619n 0.4 818n 0.4 819n 0.2 1018n 0.2 1019n 0)" \
+        "vreset reset_level 0 dc 0" \
+        ".control" \
+        "tran 0.1n 1340n 0 0.5n" \
+        "let strobe = v(adc_strobe)" \
+        "let transfer = v(transfer)" \
+        "let video = v(video_level)" \
+        "let reset = v(reset_level)" \
+        "let reference = v(xdut.xchannel.vref)" \
+        "let pre = v(xdut.xchannel.pre_out)" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "wrdata noise_gain.txt out strobe transfer video reset reference pre" \
+        ".endc"] \n]
+    decks::run [decks::write noise_gain "ALFIS transient gain for the noise estimate" $body]
+    set waves [figures::read_waves [file join [decks::folder] noise_gain.txt] {out strobe transfer video reset reference pre}]
+    set rows [lrange [figures::pixels $waves] 1 end]
+    return [list [figures::slope [figures::column $rows video] [figures::column $rows sample]] \
+                 [figures::slope [figures::column $rows video] [figures::column $rows pre]]]
+}
+
+# one static network and its .noise listings, one per output
+proc network {name restore clamp integrate hold outputs} {
+    global here band
+    set lines [list \
+        ".param restore_on=$restore clamp_on=$clamp integrate_on=$integrate hold_on=$hold ccd_ac=1" \
+        [decks::flatten [file join $here loop.spice]] \
+        "xloops vdd 0 ccd_in restore clamp integrate hold trim_3 trim_2 trim_1 trim_0 pre_out pre_out buf_out buf_out out out bias vref alfis_channel_loops" \
+        ".control"]
+    foreach {label output} $outputs {
+        lappend lines "noise $output vccd $band" "print all > noise_$label.txt"
+    }
+    lappend lines ".endc"
+    decks::run [decks::write noise_$name "ALFIS $name network for the noise estimate" [join $lines \n]]
+    set result [dict create]
+    foreach {label output} $outputs {
+        dict set result $label [figures::read_noise [file join [decks::folder] noise_$label.txt]]
+    }
+    return $result
+}
+
+if {[catch {
+    lassign [transient_gains] gain preamp_gain
+    puts [format "transient gain %.4f, preamplifier gain %.4f" $gain $preamp_gain]
+
+    set clamp [network clamp 0 1 0 1 {cc "v(pre_out, xloops.xcore.x)" co "v(xloops.xcore.y, vref)"}]
+    set integrate [network integrate 0 0 1 0 {y "v(xloops.xcore.y)" cs "v(xloops.xsh.top, xloops.xsh.bot)"}]
+    set hold [network hold 0 1 0 1 {out "v(out)"}]
+
+    # carry each network's variance to the held sample
+    set from_x [expr {$gain / $preamp_gain}]
+    set from_y [expr {exp(-$lambda) + $co_share * (1.0 - exp(-$lambda))}]
+    set terms [dict create \
+        clamp     [list [figures::noise_variance [dict get $clamp cc] $channel] [expr {$from_x ** 2}]] \
+        co_reset  [list [figures::noise_variance [dict get $clamp co] $channel] [expr {$from_y ** 2}]] \
+        integrate [list [figures::noise_variance [dict get $integrate y] $channel] [expr {1.0 - exp(-2.0 * $lambda)}]] \
+        sample    [list [figures::noise_variance [dict get $integrate cs] {.xloops.xcore.xbuf. .xloops.xsh.}] 1.0] \
+        hold      [list [figures::noise_variance [dict get $hold out] {.xloops.xsh.}] 1.0]]
+    set all {}
+    dict for {term pair} $terms {
+        puts [format "noise_%s_uv = %.2f" $term [figures::input_noise_uv $pair $gain]]
+        lappend all {*}$pair
+    }
+    puts [format "input_uv = %.2f" [figures::input_noise_uv $all $gain]]
+} message]} {
+    puts stderr "noise: $message"
+    exit 1
+}

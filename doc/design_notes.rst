@@ -1,0 +1,117 @@
+Design notes
+============
+
+Each entry is a failure met while the first transistor-level channel was
+built, with its cause and the fix. Figures are from the schematic at the
+typical corner unless an entry says otherwise.
+
+Channel
+-------
+
+Mid-code gain of 0.88
+   With R0 at 55 kOhm at code 8 the channel gain was 0.88. The video step
+   reaches X about 4 ns late (2 kOhm into Cin, the preamplifier's settling)
+   and X and Y carry about 0.4 pF of parasitics, so the effective lambda was
+   0.83. The string was scaled to 45.7 kOhm at code 8, which brings lambda
+   back to about 1 and the gain to 0.99.
+
+Trim-switch junctions on Y
+   Fifteen off 16 um switches hang their drains on Y, and their junction
+   capacitance moves with the Y level. A study run with an ideal preamplifier
+   gave 0.13 % INL from them alone. The switches now sit in an isolated
+   p-well tied to ``buf_out``, which follows Y, so their junctions do not swing.
+   The same study gave 0.002 %.
+
+Preamplifier margin in restore
+   During restore X floats, so Cc hardly loads the preamplifier and the loop
+   crossed at 384 MHz with 55.0 degrees. A 0.25 pF MIM on the output brings
+   it to 70 degrees at 269 MHz.
+
+Floating nodes in small-signal runs
+   In the clamp, integrate and hold phases the preamplifier's summing node,
+   X, Y and the S/H top plate have no DC path, so ngspice found an operating
+   point with the preamplifier output at the rail and reported a loop gain
+   below 0.002. The loop and noise benches add a 1 GOhm noiseless resistor
+   from each such node to the node that restores it, in a copy of the
+   netlist. It sets the restored operating point and moves the loop gain
+   only below about 1 kHz.
+
+Model bins
+   ``nfet_01v8`` at L = 1 um with W = 4 um in two fingers stops ngspice with
+   "Dsub is negative" (W = 6 um in three fingers fails on Vsat). The preamp's
+   two such copies use one 4 um finger. Every width, length and finger count
+   in the netlists was then run once at typical without a fatal error.
+
+Benches and logic
+-----------------
+
+Bracketed names in XSPICE
+   ``t0[2]`` as a node of an XSPICE bridge is read as a vector index. The
+   phase generator's ports in ``spice/alfis.spice`` are ``t0_2`` to ``t0_0``.
+
+d_cosim bit order and unknown inputs
+   The first node of a d_cosim vector is its most significant bit, so the
+   lists are written from bit 4 down. An ``adc_bridge`` with separate low and
+   high thresholds passes X while the clock crosses between them, and Icarus
+   counts 0 to X and X to 1 as two rising edges. Both thresholds are set to
+   half the supply.
+
+Abrupt random reset levels
+   ``trrandom`` steps its value in one time step, and the channel run stopped
+   with "timestep too small" at the first step. The reset levels are now drawn
+   once per run with ``aunif`` and applied through a PWL source with 1 ns
+   edges, so they still follow the run's seed.
+
+Parameters in alterparam
+   ``alterparam start = {vdd}`` failed because the expression is evaluated
+   where ``vdd`` is not defined. The start-up bench switches a 0/1 factor
+   instead.
+
+Blocks
+------
+
+Preamplifier gain
+   A plain folded cascode reached 53 dB. One-sided regulated-cascode boosters
+   on the output branch give 73 to 88 dB over 0.45 to 1.35 V. Their level
+   shifts do not track over corners yet (58.9 dB at the top of the swing at
+   ss, 54.6 dB at the bottom at ff).
+
+Preamplifier overshoot
+   On a full-scale step a cascode cut off because the sinks (333 uA) were
+   below the tail (480 uA). The sinks now carry 500 uA.
+
+Buffer gain and drift
+   A mirror-loaded first stage gave 56 dB and 1.5 mV of offset drift over
+   0.25 to 0.75 V. A folded cascode with longer sinks gives 13.5 uV.
+
+S/H input switch
+   A 10 um NMOS input switch gave 0.049 % dynamic nonlinearity. A 20 um
+   low-Vt transmission gate gives 0.026 %.
+
+Bias core headroom
+   With a regular ``pfet_01v8`` mirror the core settled with MN2 in triode,
+   because that device needs about 1.3 V of gate drive at 10 uA. The mirror
+   is low-Vt at L = 2 um.
+
+Bias start-up
+   A start-up fed from a filtered ladder tap took 16 us at 0 C. A
+   capacitor-held PMOS kick that its own reset device turns off starts the
+   core within 0.76 us of a 1 us ramp.
+
+vref noise
+   The follower's current source copied the core's noise onto vref
+   (37 nV/rtHz at 1 MHz). An RC filter on its gates and a lower loop gain with
+   120 pF of decoupling bring vref to 32 uV rms above 1 MHz.
+
+Open
+----
+
+Noise
+   The noise estimate is 266 uV against the 200 uV limit. The buffer's
+   noise sampled on Cs is 214 uV of it: its bandwidth, set for a 1 % lag,
+   integrates a 13 nV/rtHz floor.
+
+Crosstalk at t0 = 4 clocks
+   With the 37.5 ns clamp of t0 = 4 a dark pixel after a full-scale one reads
+   -0.47 %. The clamp must also settle Cc through the preamplifier's
+   closed-loop output resistance.

@@ -1,0 +1,23 @@
+// Phase generator for ngspice d_cosim
+`timescale 1ns / 1ps
+
+module phase_gen_cosim (
+    input  logic [4:0] inputs,
+    output logic [6:0] phases
+);
+
+    // pack the ports as one vector each, in the order the decks bridge them
+    phase_gen generator (
+        .clk       (inputs[0]),
+        .rst_n     (inputs[1]),
+        .t0_clocks (inputs[4:2]),
+        .restore   (phases[0]),
+        .clamp     (phases[1]),
+        .integrate (phases[2]),
+        .hold      (phases[3]),
+        .ccd_reset (phases[4]),
+        .transfer  (phases[5]),
+        .adc_strobe(phases[6])
+    );
+
+endmodule
