@@ -6,10 +6,9 @@ source [file join $here lib figures.tcl]
 source [file join $here lib decks.tcl]
 
 # Every floating node of a switched-capacitor phase gets a 1 GOhm noiseless
-# resistor to the node that restores it, in a copy of the netlist, so the
-# operating point is the restored one. It moves the loop gain only below
-# about 1 kHz.
-set keepers {preamp sum fb cds_core x vref cds_core y vref sample_hold top fb}
+# resistor to the node that restores it (decks::keepers), in a copy of the
+# netlist, so the operating point is the restored one. It moves the loop
+# gain only below about 1 kHz.
 
 # loop: driver-side port, return-side port, phases as restore clamp integrate hold
 set loops {
@@ -30,7 +29,7 @@ set ports [dict create pre_out pre_out pre_fb pre_out buf_out buf_out buf_fb buf
 dict set ports $return $return
 
 if {[catch {
-    set netlist [decks::netlist_with_keepers $keepers]
+    set netlist [decks::netlist_with_keepers $decks::keepers]
     foreach {phase levels} $phases {
         lassign $levels restore clamp integrate hold
         set name loop_${loop}_$phase

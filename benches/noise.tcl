@@ -7,7 +7,8 @@ source [file join $here lib decks.tcl]
 
 # The clocked channel is cut into its clamp, integrate and hold networks,
 # each held static for .noise from 100 kHz, where the CDS has removed the
-# slower noise, to 10 GHz. Each network's output variance is carried to
+# slower noise, to 10 GHz, with its floating nodes kept at their restored
+# levels by decks::keepers. Each network's output variance is carried to
 # the held sample and the total is referred by the transient gain.
 set lambda 1.0
 set co_share [expr {1.0 / 11.0}]
@@ -42,7 +43,7 @@ proc transient_gains {} {
 }
 
 # one static network and its .noise listings, one per output
-proc network {name restore clamp integrate hold outputs} {
+proc network {name restore clamp integrate hold outputs netlist} {
     global here band
     set lines [list \
         ".param restore_on=$restore clamp_on=$clamp integrate_on=$integrate hold_on=$hold ccd_ac=1" \
@@ -53,7 +54,7 @@ proc network {name restore clamp integrate hold outputs} {
         lappend lines "noise $output vccd $band" "print all > noise_$label.txt"
     }
     lappend lines ".endc"
-    decks::run [decks::write noise_$name "ALFIS $name network for the noise estimate" [join $lines \n]]
+    decks::run [decks::write noise_$name "ALFIS $name network for the noise estimate" [join $lines \n] $netlist]
     set result [dict create]
     foreach {label output} $outputs {
         dict set result $label [figures::read_noise [file join [decks::folder] noise_$label.txt]]
@@ -65,9 +66,10 @@ if {[catch {
     lassign [transient_gains] gain preamp_gain
     puts [format "transient gain %.4f, preamplifier gain %.4f" $gain $preamp_gain]
 
-    set clamp [network clamp 0 1 0 1 {cc "v(pre_out, xloops.xcore.x)" co "v(xloops.xcore.y, vref)"}]
-    set integrate [network integrate 0 0 1 0 {y "v(xloops.xcore.y)" cs "v(xloops.xsh.top, xloops.xsh.bot)"}]
-    set hold [network hold 0 1 0 1 {out "v(out)"}]
+    set netlist [decks::netlist_with_keepers $decks::keepers]
+    set clamp [network clamp 0 1 0 1 {cc "v(pre_out, xloops.xcore.x)" co "v(xloops.xcore.y, vref)"} $netlist]
+    set integrate [network integrate 0 0 1 0 {y "v(xloops.xcore.y)" cs "v(xloops.xsh.top, xloops.xsh.bot)"} $netlist]
+    set hold [network hold 0 1 0 1 {out "v(out)"} $netlist]
 
     # carry each network's variance to the held sample
     set from_x [expr {$gain / $preamp_gain}]

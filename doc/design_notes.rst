@@ -31,10 +31,18 @@ Floating nodes in small-signal runs
    In the clamp, integrate and hold phases the preamplifier's summing node,
    X, Y and the S/H top plate have no DC path, so ngspice found an operating
    point with the preamplifier output at the rail and reported a loop gain
-   below 0.002. The loop and noise benches add a 1 GOhm noiseless resistor
-   from each such node to the node that restores it, in a copy of the
-   netlist. It sets the restored operating point and moves the loop gain
-   only below about 1 kHz.
+   below 0.002. The loop bench adds a 1 GOhm noiseless resistor from each
+   such node to the node that restores it, in a copy of the netlist. It sets
+   the restored operating point and moves the loop gain only below about
+   1 kHz.
+
+Noise estimate at unrestored operating points
+   The noise bench ran its three networks without those resistors, so its
+   .noise listings came from operating points with the S/H amplifier near
+   0 V and the preamplifier's summing node floating. It reported 266 uV. The
+   noise bench now uses the same list of restored nodes (``decks::keepers``)
+   as the loop bench, and the same design reads 347.8 uV (noise bench at tt,
+   schematic).
 
 Model bins
    ``nfet_01v8`` at L = 1 um with W = 4 um in two fingers stops ngspice with
@@ -78,7 +86,29 @@ Preamplifier gain
 
 Preamplifier overshoot
    On a full-scale step a cascode cut off because the sinks (333 uA) were
-   below the tail (480 uA). The sinks now carry 500 uA.
+   below the tail (480 uA). The sinks then carried 500 uA.
+
+Crosstalk at t0 = 4 clocks
+   With the 37.5 ns clamp of t0 = 4 a dark pixel after a full-scale one read
+   -0.47 % (crosstalk_n4 at tt). Closing the clamp pulls Cc (10 pF) to vref
+   through the preamplifier's closed-loop output resistance 1/(beta gm1),
+   and the preamplifier output recovered with a time constant of about
+   14 ns, read from pre_out in that run. The tail now carries 960 uA at the
+   same input-pair width, so gm1 rises from 3.0 to 4.4 mS without loading
+   the summing node, and the sinks carry 750 uA. Crosstalk at t0 = 4 reads
+   -0.166 % and power 4.62 mW.
+
+Preamplifier margin after the gm1 increase
+   With gm1 at 4.4 mS the restore and integrate loops crossed at 366 MHz
+   with 48.0 degrees (preamp_loop at tt). The output MIM grew from 0.25 to
+   1.15 pF: 77.4 degrees at 170 MHz. It adds about a tenth to the 10 pF
+   that the clamp settles.
+
+Trim landing after the preamplifier change
+   The faster preamplifier raised the gain, and typical landed between
+   codes, at +0.96 % on code 8 (trim at tt), with one mismatch sample past
+   1 %. Cin went from W = 29.58 to 29.62 um: typical lands at +0.065 %
+   (0.03 codes) and the six mismatch samples within 0.23 %.
 
 Buffer gain and drift
    A mirror-loaded first stage gave 56 dB and 1.5 mV of offset drift over
@@ -107,11 +137,27 @@ Open
 ----
 
 Noise
-   The noise estimate is 266 uV against the 200 uV limit. The buffer's
-   noise sampled on Cs is 214 uV of it: its bandwidth, set for a 1 % lag,
-   integrates a 13 nV/rtHz floor.
+   The estimate is 339.3 uV against the 200 uV limit (noise at tt, from
+   .noise, schematic). Its terms are clamp 72.1, Co reset 37.2, integrate
+   113.9, sample 254.8 and hold 175.1 uV. The sample term is the CDS
+   buffer's noise sampled on Cs, led by its fold sinks MN9 and MN10, its
+   zero resistor and its input pair; the hold term is the S/H amplifier's
+   own output noise into the ADC, led by the same devices of its OTA. Three
+   attempts are recorded, each from the noise bench at tt:
 
-Crosstalk at t0 = 4 clocks
-   With the 37.5 ns clamp of t0 = 4 a dark pixel after a full-scale one reads
-   -0.47 %. The clamp must also settle Cc through the preamplifier's
-   closed-loop output resistance.
+   1. An RC filter (200 kOhm res_high_po into the 3.4 pF gate capacitors)
+      between the preamplifier's bias diodes and its current-source gates.
+   2. A 200 kOhm filter between the bias core's diode and the ``bias`` line
+      that feeds every block. Attempts 1 and 2 together take the estimate
+      from 347.8 to 343.8 uV; both stay in the design.
+   3. The S/H top plate sampled onto vcm_sh instead of the amplifier's own
+      virtual ground, so that the amplifier's noise is not sampled on Cs. It
+      gave 304 uV, but each sample moves Cs x (change of level) of charge
+      through the 200 kOhm vcm_sh filter: vcm_sh walked by up to 50 mV, INL
+      rose to 0.28 %, and with a switch that froze vcm_sh in hold INL still
+      read 0.08 to 0.16 % and the start-up walk coupled through the shared
+      ladder tap into vcm_pre, taking reset-step rejection to 40.3 dB. The
+      S/H is back to its own virtual ground. A sampling reference needs a
+      low-impedance, low-noise buffer, which is work for the next stage.
+
+   The row stays open on the pending list.

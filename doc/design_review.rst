@@ -110,8 +110,9 @@ Second review
        preamplifier's closed-loop output resistance, (Ron + 1/(beta gm1)) x Cc
        of about 16 ns, which leaves about 0.28 % crosstalk.
      - major
-     - Still open. The clamp switch was made small in Ron, and the budget must
-       include the preamplifier term.
+     - Fixed at typical: the preamplifier tail went from 480 to 960 uA at
+       the same input width, gm1 from 3.0 to 4.4 mS, and crosstalk at
+       t0 = 4 from -0.47 % to -0.166 %. The corners are the next stage.
      - ``crosstalk_n4`` row of the project's configuration
    * - 2
      - Restore and the CCD reset began on the edge that ends integrate, where

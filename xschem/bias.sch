@@ -60,20 +60,20 @@ T {0.46 pF holds startup low on the ramp} 900 290 0 0 0.2 0.2 {}
 T {Bias output} 1600 -300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 0 0 0 {name=MP3 L=2 W=128 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -30 0 1 {name=l30 lab=vdd}
-C {devices/lab_pin.sym} 1620 30 0 1 {name=l31 lab=bias}
+C {devices/lab_pin.sym} 1620 30 0 1 {name=l31 lab=bias_diode}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l32 lab=pg}
 C {devices/lab_pin.sym} 1620 0 0 1 {name=l33 lab=vdd}
 T {4x MP1, 40 uA} 1760 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 150 0 0 {name=MNB L=1 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1620 120 0 1 {name=l34 lab=bias}
+C {devices/lab_pin.sym} 1620 120 0 1 {name=l34 lab=bias_diode}
 C {devices/lab_pin.sym} 1620 180 0 1 {name=l35 lab=vss}
-C {devices/lab_pin.sym} 1580 150 0 0 {name=l36 lab=bias}
+C {devices/lab_pin.sym} 1580 150 0 0 {name=l36 lab=bias_diode}
 C {devices/lab_pin.sym} 1620 150 0 1 {name=l37 lab=vss}
 T {4 units at 10 uA each, 2.5 kOhm} 1760 130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 300 0 0 {name=CB model=cap_mim_m3_1 W=30 L=30 MF=5 spiceprefix=X}
 C {devices/lab_pin.sym} 1600 270 0 1 {name=l38 lab=bias}
 C {devices/lab_pin.sym} 1600 330 0 1 {name=l39 lab=vss}
-T {9 pF against gate kickback} 1700 290 0 0 0.2 0.2 {}
+T {9 pF against gate kickback, and with RBF a 90 kHz filter} 1700 290 0 0 0.2 0.2 {}
 C {devices/parax_cap.sym} 1600 450 0 0 {name=CWB gnd=vss value=200f m=1}
 C {devices/lab_pin.sym} 1600 440 0 1 {name=l40 lab=bias}
 T {estimated route to every block} 1700 440 0 0 0.2 0.2 {}
@@ -186,3 +186,8 @@ T {120 pF, vref bandwidth near 45 MHz} 4100 740 0 0 0.2 0.2 {}
 C {devices/parax_cap.sym} 4000 900 0 0 {name=CWR gnd=vss value=60f m=1}
 C {devices/lab_pin.sym} 4000 890 0 1 {name=l102 lab=vref}
 T {estimated route to cds_core} 4100 890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1400 300 0 0 {name=RBF W=0.35 L=200 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1400 270 0 1 {name=lfba lab=bias_diode}
+C {devices/lab_pin.sym} 1400 330 0 1 {name=lfbb lab=bias}
+C {devices/lab_pin.sym} 1380 300 0 0 {name=lfbc lab=vss}
+T {200 kOhm, keeps core noise off every block} 1445 290 0 0 0.18 0.18 {}

@@ -14,27 +14,27 @@ C {devices/ipin.sym} -600 -300 0 0 {name=p6 lab=restore}
 C {devices/ipin.sym} -600 -280 0 0 {name=p7 lab=vcm_pre}
 C {devices/ipin.sym} -600 -260 0 0 {name=p8 lab=bias}
 C {sky130_fd_pr/nfet_01v8.sym} -400 0 0 0 {name=MB1 L=1 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -380 -30 0 1 {name=l9 lab=vbp}
+C {devices/lab_pin.sym} -380 -30 0 1 {name=l9 lab=vbp_diode}
 C {devices/lab_pin.sym} -380 30 0 1 {name=l10 lab=vss}
 C {devices/lab_pin.sym} -420 0 0 0 {name=l11 lab=bias}
 C {devices/lab_pin.sym} -380 0 0 1 {name=l12 lab=vss}
 T {four unit copies, 40 uA} -355 -45 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} -400 -200 0 0 {name=MB2 L=1 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -380 -230 0 1 {name=l13 lab=vdd}
-C {devices/lab_pin.sym} -380 -170 0 1 {name=l14 lab=vbp}
-C {devices/lab_pin.sym} -420 -200 0 0 {name=l15 lab=vbp}
+C {devices/lab_pin.sym} -380 -170 0 1 {name=l14 lab=vbp_diode}
+C {devices/lab_pin.sym} -420 -200 0 0 {name=l15 lab=vbp_diode}
 C {devices/lab_pin.sym} -380 -200 0 1 {name=l16 lab=vdd}
 T {vbp diode, 2.5 uA/um} -355 -245 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} -200 -200 0 0 {name=MB3P L=1 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -180 -230 0 1 {name=l17 lab=vdd}
-C {devices/lab_pin.sym} -180 -170 0 1 {name=l18 lab=vbn}
+C {devices/lab_pin.sym} -180 -170 0 1 {name=l18 lab=vbn_diode}
 C {devices/lab_pin.sym} -220 -200 0 0 {name=l19 lab=vbp}
 C {devices/lab_pin.sym} -180 -200 0 1 {name=l20 lab=vdd}
 T {20 uA into vbn} -155 -245 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} -200 0 0 0 {name=MB3 L=2 W=4.48 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -180 -30 0 1 {name=l21 lab=vbn}
+C {devices/lab_pin.sym} -180 -30 0 1 {name=l21 lab=vbn_diode}
 C {devices/lab_pin.sym} -180 30 0 1 {name=l22 lab=vss}
-C {devices/lab_pin.sym} -220 0 0 0 {name=l23 lab=vbn}
+C {devices/lab_pin.sym} -220 0 0 0 {name=l23 lab=vbn_diode}
 C {devices/lab_pin.sym} -180 0 0 1 {name=l24 lab=vss}
 T {sink replica at 1/25} -155 -45 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=MB5P L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -61,31 +61,31 @@ C {devices/lab_pin.sym} 220 -170 0 1 {name=l38 lab=vcp}
 C {devices/lab_pin.sym} 180 -200 0 0 {name=l39 lab=vcp}
 C {devices/lab_pin.sym} 220 -200 0 1 {name=l40 lab=vdd}
 T {narrow diode, vcp near 0.33 V} 245 -245 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -400 0 0 {name=M5 L=1 W=192 nf=48 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -400 0 0 {name=M5 L=1 W=384 nf=96 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -430 0 1 {name=l41 lab=vdd}
 C {devices/lab_pin.sym} 620 -370 0 1 {name=l42 lab=tail}
 C {devices/lab_pin.sym} 580 -400 0 0 {name=l43 lab=vbp}
 C {devices/lab_pin.sym} 620 -400 0 1 {name=l44 lab=vdd}
-T {tail 480 uA, 48 x MB2 finger} 645 -445 0 0 0.18 0.18 {}
+T {tail 960 uA, 96 x MB2 finger, for the gm that settles Cc in a 37.5 ns clamp} 645 -445 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -200 0 0 {name=M1 L=0.5 W=320 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 520 -230 0 1 {name=l45 lab=tail}
 C {devices/lab_pin.sym} 520 -170 0 1 {name=l46 lab=f1}
 C {devices/lab_pin.sym} 480 -200 0 0 {name=l47 lab=sum}
 C {devices/lab_pin.sym} 520 -200 0 1 {name=l48 lab=tail}
-T {gm 2.9 mS at 240 uA, large for 1/f} 545 -245 0 0 0.18 0.18 {}
+T {gm 4.4 mS at 480 uA, large for 1/f} 545 -245 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -200 0 0 {name=M2 L=0.5 W=320 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 720 -230 0 1 {name=l49 lab=tail}
 C {devices/lab_pin.sym} 720 -170 0 1 {name=l50 lab=f2}
 C {devices/lab_pin.sym} 680 -200 0 0 {name=l51 lab=vcm_pre}
 C {devices/lab_pin.sym} 720 -200 0 1 {name=l52 lab=tail}
 T {matches M1} 745 -245 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 400 0 0 {name=M3A L=2 W=112 nf=14 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 400 0 0 {name=M3A L=2 W=168 nf=21 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 370 0 1 {name=l53 lab=f1}
 C {devices/lab_pin.sym} 520 430 0 1 {name=l54 lab=vss}
 C {devices/lab_pin.sym} 480 400 0 0 {name=l55 lab=vbn}
 C {devices/lab_pin.sym} 520 400 0 1 {name=l56 lab=vss}
-T {sink 500 uA, above the tail so M4A never cuts off, L=2 for 1/f} 545 355 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 400 0 0 {name=M3B L=2 W=112 nf=14 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {sink 750 uA, 270 uA above half the tail so M4A never cuts off, L=2 for 1/f} 545 355 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 400 0 0 {name=M3B L=2 W=168 nf=21 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 370 0 1 {name=l57 lab=f2}
 C {devices/lab_pin.sym} 720 430 0 1 {name=l58 lab=vss}
 C {devices/lab_pin.sym} 680 400 0 0 {name=l59 lab=vbn}
@@ -199,10 +199,10 @@ C {devices/lab_pin.sym} 220 430 0 1 {name=l130 lab=vdd}
 C {devices/lab_pin.sym} 180 400 0 0 {name=l131 lab=vcp}
 C {devices/lab_pin.sym} 220 400 0 1 {name=l132 lab=vdd}
 T {about 3.4 pF of gate, filters bias noise} 245 355 0 0 0.18 0.18 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -400 0 0 {name=CIN model=cap_mim_m3_1 W=29.58 L=15.66 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -400 0 0 {name=CIN model=cap_mim_m3_1 W=29.62 L=15.66 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 -430 0 1 {name=l133 lab=sum}
 C {devices/lab_pin.sym} 1500 -370 0 1 {name=l134 lab=in}
-T {Cin 0.94 pF, ratio set by W, c1 on the driven side} 1545 -445 0 0 0.18 0.18 {}
+T {Cin 0.94 pF, ratio set by W to land typical on trim code 8, c1 on the driven side} 1545 -445 0 0 0.18 0.18 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -200 0 0 {name=CF model=cap_mim_m3_1 W=15.66 L=15.66 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 -230 0 1 {name=l135 lab=sum}
 C {devices/lab_pin.sym} 1500 -170 0 1 {name=l136 lab=fb}
@@ -249,7 +249,17 @@ T {feedback return from the level above} 1845 -245 0 0 0.18 0.18 {}
 C {devices/parax_cap.sym} 1800 -100 0 0 {name=CW4 gnd=vss value=10f m=1}
 C {devices/lab_pin.sym} 1800 -110 0 1 {name=l160 lab=tail}
 T {tail routing across the input pair} 1845 -145 0 0 0.18 0.18 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 -300 0 0 {name=CL model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 -300 0 0 {name=CL model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2100 -330 0 0 {name=l161 lab=out}
 C {devices/lab_pin.sym} 2100 -270 0 0 {name=l162 lab=vss}
-T {0.25 pF output load; keeps 55 degrees in restore, when X floats and Cc hardly loads the output} 2120 -310 0 0 0.18 0.18 {}
+T {1.15 pF output load; keeps 55 degrees in restore and integrate, when X floats and Cc hardly loads the output} 2120 -310 0 0 0.18 0.18 {}
+C {sky130_fd_pr/res_high_po.sym} -400 600 0 0 {name=RFBP W=0.35 L=200 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -400 570 0 1 {name=lfpa lab=vbp_diode}
+C {devices/lab_pin.sym} -400 630 0 1 {name=lfpb lab=vbp}
+C {devices/lab_pin.sym} -420 600 0 0 {name=lfpc lab=vss}
+T {200 kOhm into MDP, 230 kHz, keeps mirror noise off the tail} -355 590 0 0 0.18 0.18 {}
+C {sky130_fd_pr/res_high_po.sym} -200 600 0 0 {name=RFBN W=0.35 L=200 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -200 570 0 1 {name=lfna lab=vbn_diode}
+C {devices/lab_pin.sym} -200 630 0 1 {name=lfnb lab=vbn}
+C {devices/lab_pin.sym} -220 600 0 0 {name=lfnc lab=vss}
+T {200 kOhm into MDN, 230 kHz, keeps mirror noise off the sinks} -155 590 0 0 0.18 0.18 {}

@@ -2,6 +2,14 @@
 
 namespace eval decks {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+    # floating nodes of the static phases and the nodes that restore them:
+    # cell, node, restoring node
+    variable keepers {
+        preamp sum fb
+        cds_core x vref
+        cds_core y vref
+        sample_hold top fb
+    }
 }
 
 # read a project file with its $ROOT includes inlined

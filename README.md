@@ -78,17 +78,17 @@ hold networks, not a transient noise run.
 
 | Row | Limit | Figure | Bench |
 |-----|-------|--------|-------|
-| Untrimmed gain | 0.95 to 1.05 | 0.993 | channel |
-| Offset before trim | reported | -0.01 mV | channel |
-| Gain error after trim | +/-1 % | -0.31 % at code 8 | trim |
-| Gain over temperature with the 27 C code | +/-3 % | -0.31 % | trim |
-| Input-referred noise at lambda = 1 | 200 uV rms | 266 uV rms (not met) | noise |
-| Reset-step rejection | 40 dB | 44.4 dB | reset_step |
-| Crosstalk at t0 = 2 clocks | +/-0.2 % | -0.040 % | crosstalk |
-| Crosstalk at t0 = 4 clocks | +/-0.2 % | -0.47 % (not met) | crosstalk_n4 |
-| INL, 16 levels over 0 to 400 mV | 0.1 % | 0.041 % | inl |
-| Supply power | 6 mW | 3.76 mW | power |
-| Preamplifier phase margin | 55 degrees | 70 degrees | preamp_loop |
+| Untrimmed gain | 0.95 to 1.05 | 0.988 | channel |
+| Offset before trim | reported | 1.33 mV | channel |
+| Gain error after trim | +/-1 % | +0.065 % at code 8 | trim |
+| Gain over temperature with the 27 C code | +/-3 % | +0.065 % | trim |
+| Input-referred noise at lambda = 1 | 200 uV rms | 339 uV rms (not met) | noise |
+| Reset-step rejection | 40 dB | 52.1 dB | reset_step |
+| Crosstalk at t0 = 2 clocks | +/-0.2 % | -0.037 % | crosstalk |
+| Crosstalk at t0 = 4 clocks | +/-0.2 % | -0.166 % | crosstalk_n4 |
+| INL, 16 levels over 0 to 400 mV | 0.1 % | 0.027 % | inl |
+| Supply power | 6 mW | 4.62 mW | power |
+| Preamplifier phase margin | 55 degrees | 77.4 degrees | preamp_loop |
 | Buffer phase margin | 55 degrees | 66.4 degrees | buffer_loop |
 | S/H phase margin | 55 degrees | 58.0 degrees | sample_hold_loop |
 | Bias start-up, current ratio | 0.95 to 1.05 | 1.00 | bias_startup |
