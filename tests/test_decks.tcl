@@ -7,37 +7,7 @@ set cases [file join $root tests cases]
 set scratch [file join $root build tests decks]
 file mkdir $scratch
 set env(SIGNOFF_DIR) $scratch
-set passed 0
-set failed 0
-
-proc check_equal {name script expected} {
-    global passed failed
-    if {[catch {uplevel 1 $script} value]} {
-        puts "FAIL $name: $value"
-        incr failed
-    } elseif {$value ne $expected} {
-        puts "FAIL $name: '$value', expected '$expected'"
-        incr failed
-    } else {
-        puts "pass $name"
-        incr passed
-    }
-}
-
-proc check_error {name script pattern} {
-    global passed failed
-    if {[catch {uplevel 1 $script} message]} {
-        if {[string match $pattern $message]} {
-            puts "pass $name"
-            incr passed
-            return
-        }
-        puts "FAIL $name: wrong error '$message'"
-    } else {
-        puts "FAIL $name: no error, gave '$message'"
-    }
-    incr failed
-}
+source [file join $root tests lib checks.tcl]
 
 # lines of a file
 proc lines_of {path} {

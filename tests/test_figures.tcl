@@ -6,37 +6,7 @@ source [file join $root benches lib figures.tcl]
 set cases [file join $root tests cases]
 set scratch [file join $root build tests]
 file mkdir $scratch
-set passed 0
-set failed 0
-
-proc check {name script expected {tolerance 1e-6}} {
-    global passed failed
-    if {[catch {uplevel 1 $script} value]} {
-        puts "FAIL $name: $value"
-        incr failed
-    } elseif {abs($value - $expected) > $tolerance} {
-        puts "FAIL $name: $value, expected $expected"
-        incr failed
-    } else {
-        puts "pass $name"
-        incr passed
-    }
-}
-
-proc check_error {name script pattern} {
-    global passed failed
-    if {[catch {uplevel 1 $script} message]} {
-        if {[string match $pattern $message]} {
-            puts "pass $name"
-            incr passed
-            return
-        }
-        puts "FAIL $name: wrong error '$message'"
-    } else {
-        puts "FAIL $name: no error, gave '$message'"
-    }
-    incr failed
-}
+source [file join $root tests lib checks.tcl]
 
 # Write a dump like the pixel decks do: 200 ns pixels, transfer high from
 # 150 to 162.5 ns, strobe high from 125 to 137.5 ns. The output holds
