@@ -104,11 +104,14 @@ Preamplifier margin after the gm1 increase
    1.15 pF: 77.4 degrees at 170 MHz. It adds about a tenth to the 10 pF
    that the clamp settles.
 
-Trim landing after the preamplifier change
-   The faster preamplifier raised the gain, and typical landed between
-   codes, at +0.96 % on code 8 (trim at tt), with one mismatch sample past
-   1 %. Cin went from W = 29.58 to 29.62 um: typical lands at +0.065 %
-   (0.03 codes) and the six mismatch samples within 0.23 %.
+Trim landing between codes
+   One code is about 2 % of gain, so a shift of the untrimmed gain can put
+   typical half a code off. While noise attempt 3 (below) was in the S/H,
+   typical landed on code 7 at +0.95 % (trim at tt), and Cin was raised
+   from W = 29.58 to 29.90 um. With the S/H restored, code 8 read +0.96 %
+   and one mismatch sample passed 1 %. Cin is now W = 29.62 um: typical
+   lands on code 8 at +0.065 % (0.03 codes) and the six mismatch samples
+   within 0.23 %.
 
 Buffer gain and drift
    A mirror-loaded first stage gave 56 dB and 1.5 mV of offset drift over
@@ -149,15 +152,20 @@ Noise
       between the preamplifier's bias diodes and its current-source gates.
    2. A 200 kOhm filter between the bias core's diode and the ``bias`` line
       that feeds every block. Attempts 1 and 2 together take the estimate
-      from 347.8 to 343.8 uV; both stay in the design.
+      from 347.8 to 343.8 uV (noise at tt, with the earlier preamplifier
+      currents); both stay in the design.
    3. The S/H top plate sampled onto vcm_sh instead of the amplifier's own
-      virtual ground, so that the amplifier's noise is not sampled on Cs. It
-      gave 304 uV, but each sample moves Cs x (change of level) of charge
-      through the 200 kOhm vcm_sh filter: vcm_sh walked by up to 50 mV, INL
-      rose to 0.28 %, and with a switch that froze vcm_sh in hold INL still
-      read 0.08 to 0.16 % and the start-up walk coupled through the shared
-      ladder tap into vcm_pre, taking reset-step rejection to 40.3 dB. The
-      S/H is back to its own virtual ground. A sampling reference needs a
-      low-impedance, low-noise buffer, which is work for the next stage.
+      virtual ground, so that the amplifier's noise is not sampled on Cs.
+      Each sample moves Cs x (change of level) of charge through the
+      200 kOhm vcm_sh filter, so vcm_sh follows the signal history: INL
+      read 0.28 % (inl at tt). A switch that opened the filter in hold gave
+      304 uV and INL 0.082 % (noise and inl at tt). With the faster
+      preamplifier INL read 0.085 %, and 0.155 % once Cin was raised 1 %,
+      and reset-step rejection 40.3 dB, while
+      vcm_sh, 53 mV low after the first samples, and vcm_pre, through the
+      shared ladder tap, were still recovering (read from both nodes in a
+      reset_step run). The S/H is back to its own virtual ground. A sampling
+      reference needs a low-impedance, low-noise buffer, which is work for
+      the next stage.
 
    The row stays open on the pending list.

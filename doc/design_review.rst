@@ -112,7 +112,8 @@ Second review
      - major
      - Fixed at typical: the preamplifier tail went from 480 to 960 uA at
        the same input width, gm1 from 3.0 to 4.4 mS, and crosstalk at
-       t0 = 4 from -0.47 % to -0.166 %. The corners are the next stage.
+       t0 = 4 from -0.47 % to -0.166 %. Still open at ss (-0.49 % at
+       ss_hot) and on the pending list; the corners are the next stage.
      - ``crosstalk_n4`` row of the project's configuration
    * - 2
      - Restore and the CCD reset began on the edge that ends integrate, where
