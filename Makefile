@@ -30,6 +30,7 @@ test: all
 # run the channel at typical and print its held samples
 channel: all
 	signoff sim signoff/alfis.toml channel --corner tt
+	@grep '^pixel' build/signoff/alfis.sim.channel/spec/channel/tt/post.log
 
 signoff: all
 	signoff run signoff/alfis.toml

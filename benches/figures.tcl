@@ -33,6 +33,11 @@ if {[catch {
     switch -- $kind {
         channel {
             set rows [figures::pixels [figures::read_waves $path $pixel_vectors]]
+            set index 0
+            foreach row $rows {
+                puts [format "pixel %2d: video %.4f V, held sample %.4f V" \
+                    [incr index] [dict get $row video] [dict get $row sample]]
+            }
             report gain [figures::gain $rows $first]
             report offset_mv [figures::offset_mv $rows $first]
         }

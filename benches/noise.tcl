@@ -5,14 +5,20 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here lib figures.tcl]
 source [file join $here lib decks.tcl]
 
-# The clocked channel is cut into its clamp, integrate and hold networks,
-# each held static for .noise from 100 kHz, where the CDS has removed the
-# slower noise, to 10 GHz, with its floating nodes kept at their restored
-# levels by decks::keepers. Each network's output variance is carried to
-# the held sample and the total is referred by the transient gain.
+# The clocked channel is cut into its restore, clamp, integrate and hold
+# networks, each held static for .noise from 100 kHz, where the CDS has
+# removed the slower noise, to 10 GHz, with its floating nodes kept at
+# their restored levels by decks::keepers. Each network's output variance
+# is carried to the held sample and the total is referred by the transient
+# gain. The bias cell's share of every network (vref, vcm_pre, vcm_sh and
+# the bias line) is split out as the reference term.
 set lambda 1.0
 set co_share [expr {1.0 / 11.0}]
+set clamp_alone 25e-9
 set channel {.xloops.}
+set reference {.xloops.xbias.}
+set sampler {.xloops.xcore.xbuf. .xloops.xsh.}
+set holder {.xloops.xsh.}
 set band "dec 20 100k 10g 1"
 
 # transient gain of the channel and of the preamplifier alone
@@ -67,19 +73,45 @@ if {[catch {
     puts [format "transient gain %.4f, preamplifier gain %.4f" $gain $preamp_gain]
 
     set netlist [decks::netlist_with_keepers $decks::keepers]
+    set restore [network restore 1 1 0 1 {pre "v(pre_out)"} $netlist]
     set clamp [network clamp 0 1 0 1 {cc "v(pre_out, xloops.xcore.x)" co "v(xloops.xcore.y, vref)"} $netlist]
     set integrate [network integrate 0 0 1 0 {y "v(xloops.xcore.y)" cs "v(xloops.xsh.top, xloops.xsh.bot)"} $netlist]
     set hold [network hold 0 1 0 1 {out "v(out)"} $netlist]
 
+    # The restore switch's noise frozen on Cf when restore opens moves the
+    # preamplifier output, and the clamp alone settles it with the clamp
+    # loop's time constant; what is left at the clamp's release stays on X.
+    lassign [decks::loop_probe preamp clamp $netlist] margin unity
+    set settled [expr {exp(-$clamp_alone * 2.0 * acos(-1) * $unity)}]
+    puts [format "clamp loop %.2f MHz, restore step left at release %.4f" [expr {$unity / 1e6}] $settled]
+
     # carry each network's variance to the held sample
     set from_x [expr {$gain / $preamp_gain}]
     set from_y [expr {exp(-$lambda) + $co_share * (1.0 - exp(-$lambda))}]
-    set terms [dict create \
-        clamp     [list [figures::noise_variance [dict get $clamp cc] $channel] [expr {$from_x ** 2}]] \
-        co_reset  [list [figures::noise_variance [dict get $clamp co] $channel] [expr {$from_y ** 2}]] \
-        integrate [list [figures::noise_variance [dict get $integrate y] $channel] [expr {1.0 - exp(-2.0 * $lambda)}]] \
-        sample    [list [figures::noise_variance [dict get $integrate cs] {.xloops.xcore.xbuf. .xloops.xsh.}] 1.0] \
-        hold      [list [figures::noise_variance [dict get $hold out] {.xloops.xsh.}] 1.0]]
+    set weights [dict create \
+        restore   [list [dict get $restore pre] $channel [expr {($from_x * $settled) ** 2}]] \
+        clamp     [list [dict get $clamp cc] $channel [expr {$from_x ** 2}]] \
+        co_reset  [list [dict get $clamp co] $channel [expr {$from_y ** 2}]] \
+        integrate [list [dict get $integrate y] $channel [expr {1.0 - exp(-2.0 * $lambda)}]] \
+        sample    [list [dict get $integrate cs] $sampler 1.0] \
+        hold      [list [dict get $hold out] $holder 1.0]]
+
+    # each term without the bias cell, then the bias cell's share of all
+    set terms [dict create]
+    set shared {}
+    dict for {term entry} $weights {
+        lassign $entry values paths weight
+        dict set terms $term [list [figures::noise_variance $values $paths $reference] $weight]
+        lappend shared [figures::noise_variance $values $reference] $weight
+        foreach leader [figures::noise_leaders $values $paths 4] {
+            lassign $leader device rms
+            regsub {^onoise_total[._]} $device {} device
+            regsub {\.msky130_fd_pr__\S+$} $device {} device
+            puts [format "  %-10s %-40s %8.2f uV" $term $device [expr {1e6 * $rms * sqrt($weight) / $gain}]]
+        }
+    }
+    dict set terms reference $shared
+
     set all {}
     dict for {term pair} $terms {
         puts [format "noise_%s_uv = %.2f" $term [figures::input_noise_uv $pair $gain]]

@@ -60,23 +60,21 @@ module phase_gen (
     // rising-edge phases, for the step that starts at the next rising edge
     logic [4:0] rise_step;
     logic [4:0] rise_t0x2;
-    logic       clamp_rise, integrate_rise, transfer_rise, strobe_rise, reset_rise;
+    logic       integrate_rise, transfer_rise, strobe_rise, reset_rise;
 
     assign rise_step = {1'b0, slot_next, 1'b0};
     assign rise_t0x2 = {1'b0, t0_next, 1'b0};
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            clamp_rise     <= 1'b1;
             integrate_rise <= 1'b0;
             transfer_rise  <= 1'b0;
             strobe_rise    <= 1'b0;
             reset_rise     <= 1'b0;
         end else begin
-            clamp_rise     <= in_window(rise_step, 5'd4, 5'd16 - rise_t0x2);
-            integrate_rise <= in_window(rise_step, 5'd16 - rise_t0x2, 5'd16);
+            integrate_rise <= in_window(rise_step, 5'd14 - rise_t0x2, 5'd16);
             transfer_rise  <= in_window(rise_step, 5'd16 - rise_t0x2, 5'd18 - rise_t0x2);
-            strobe_rise    <= in_window(rise_step, 5'd14 - rise_t0x2, 5'd16 - rise_t0x2);
+            strobe_rise    <= in_window(rise_step, 5'd12 - rise_t0x2, 5'd14 - rise_t0x2);
             reset_rise     <= in_window(rise_step, 5'd2, 5'd4);
         end
     end
@@ -98,12 +96,12 @@ module phase_gen (
             transfer_fall <= 1'b0;
             strobe_fall   <= 1'b0;
         end else begin
-            restore_fall  <= in_window(fall_step, 5'd1, 5'd3);
+            restore_fall  <= in_window(fall_step, 5'd1, 5'd13 - fall_t0x2);
             reset_fall    <= in_window(fall_step, 5'd1, 5'd3);
-            hold_fall     <= in_window(fall_step, 5'd1, 5'd15 - fall_t0x2);
+            hold_fall     <= in_window(fall_step, 5'd1, 5'd13 - fall_t0x2);
             clamp_fall    <= in_window(fall_step, 5'd3, 5'd15 - fall_t0x2);
             transfer_fall <= in_window(fall_step, 5'd15 - fall_t0x2, 5'd17 - fall_t0x2);
-            strobe_fall   <= in_window(fall_step, 5'd13 - fall_t0x2, 5'd15 - fall_t0x2);
+            strobe_fall   <= in_window(fall_step, 5'd11 - fall_t0x2, 5'd13 - fall_t0x2);
         end
     end
 
@@ -112,7 +110,7 @@ module phase_gen (
     assign ccd_reset  = reset_fall & ~reset_rise;
     assign hold       = hold_fall;
     assign integrate  = integrate_rise;
-    assign clamp      = clamp_rise & clamp_fall;
+    assign clamp      = clamp_fall;
     assign transfer   = transfer_rise & transfer_fall;
     assign adc_strobe = strobe_rise & strobe_fall;
 

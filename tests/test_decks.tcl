@@ -42,5 +42,74 @@ close $handle
 set env(SIGNOFF_NETLIST) $built
 check_equal "bench keepers match the cells" {llength [lsearch -all -glob [lines_of [decks::netlist_with_keepers $decks::keepers]] {rkeep_*}]} [expr {[llength $decks::keepers] / 3}]
 
+# run a deck in the scratch folder and read its dump
+proc run_deck {name text dump vectors} {
+    global scratch
+    set path [file join $scratch $name.sp]
+    set handle [open $path w]
+    puts $handle $text
+    close $handle
+    file delete -force [file join $scratch $dump]
+    if {[catch {exec sh -c "cd '$scratch' && timeout 15 ngspice -b '$path' < /dev/null > '$name.log' 2>&1"} message]} {
+        if {[lindex $::errorCode 0] eq "CHILDSTATUS" && [lindex $::errorCode 2] == 124} {
+            error "ngspice timed out on $name"
+        }
+        error "ngspice failed on $name: $message"
+    }
+    return [figures::read_waves [file join $scratch $dump] $vectors]
+}
+
+# reset-level source of a deck, alone on a load, with a fixed seed
+proc reset_levels {deck} {
+    set lines [list "reset levels of [file tail $deck]" ".options seed=11"]
+    lappend lines {*}[lsearch -all -inline -regexp [lines_of $deck] {^(\.param\s+(draw|level)\d|vreset\s)}]
+    lappend lines "rload reset_level 0 1k" ".control" "tran 1n 2100n" \
+        "let level = v(reset_level)" "set wr_singlescale" "set wr_vecnames" \
+        "wrdata levels.txt level" ".endc" ".end"
+    return [run_deck levels [join $lines \n] levels.txt level]
+}
+
+# widest spread of the level inside any pixel, and the count of distinct levels
+proc level_spread {waves} {
+    set widest 0.0
+    set levels {}
+    foreach time [dict get $waves time] value [dict get $waves level] {
+        set inside [expr {fmod($time - 219e-9, 200e-9)}]
+        if {$time < 219e-9 || $inside < 2e-9 || $inside > 197e-9} {
+            continue
+        }
+        set pixel [expr {int(($time - 219e-9) / 200e-9)}]
+        lappend values($pixel) $value
+    }
+    foreach pixel [array names values] {
+        set low [tcl::mathfunc::min {*}$values($pixel)]
+        set high [tcl::mathfunc::max {*}$values($pixel)]
+        set widest [expr {max($widest, $high - $low)}]
+        lappend levels [format %.6f $low]
+    }
+    return [list $widest [llength [lsort -unique $levels]] [array size values]]
+}
+
+# the channel bench holds each reset level constant within its pixel
+source [file join $root benches lib figures.tcl]
+lassign [level_spread [reset_levels [file join $root benches channel.sp]]] widest distinct pixels
+check "channel reset levels flat within each pixel" {set widest} 0.0 1e-6
+check_equal "channel reset levels differ between pixels" {expr {$distinct == $pixels && $pixels >= 9}} 1
+lassign [level_spread [reset_levels [file join $cases ramped_levels.sp]]] widest distinct pixels
+check_equal "levels drawn at each use ramp" {expr {$widest > 1e-4}} 1
+
+# a pixel dump with the phase generator, and with its compiled model taken away
+set phase_vectors {out strobe transfer video reset reference}
+set deck [decks::flatten [file join $cases phase_gen_alone.sp]]
+check_equal "phase generator toggles in ngspice" {llength [figures::pixels [run_deck phases $deck phases.txt $phase_vectors]]} 3
+set missing [file join $scratch no_model phase_gen_cosim.vvp]
+set deck [string map [list [file join $root build rtl phase_gen_cosim.vvp] $missing] $deck]
+# Without its model d_cosim only warns, and then either runs with every
+# phase stuck low or hangs; both must leave the bench with no figure.
+check_equal "a missing phase generator fails the bench" {
+    catch {figures::pixels [run_deck no_model $deck phases.txt $phase_vectors]} message
+    expr {[string match "the phases never toggle*" $message] || [string match "ngspice timed out*" $message]}
+} 1
+
 puts "decks: $passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -183,7 +183,16 @@ if {![file exists [file join $scratch noise_pair.txt]]} {
     check "devices add up to the total" {expr {[figures::noise_variance $pair {r}] / [dict get $pair onoise_total] ** 2}} 1.0 1e-4
     check "one device of the pair" {expr {1e6 * sqrt([figures::noise_variance $pair {r2}])}} 45.5 0.1
     check "generators are not devices" {dict size [figures::device_noise $pair]} 3
+    check "an excluded device is left out" {expr {1e6 * sqrt([figures::noise_variance $pair {r} {r2}])}} 45.5 0.1
+    check "excluding every device leaves nothing" {figures::noise_variance $pair {r} {r}} 0.0
 }
+# leading devices, loudest first, in both orders
+set louder_first {onoise_total 5.0 onoise_ra 4.0 onoise_rb 3.0}
+set louder_last {onoise_total 5.0 onoise_ra 3.0 onoise_rb 4.0}
+check_equal "leaders, louder first" {lmap leader [figures::noise_leaders $louder_first {r} 2] {lindex $leader 0}} {onoise_ra onoise_rb}
+check_equal "leaders, louder last" {lmap leader [figures::noise_leaders $louder_last {r} 2] {lindex $leader 0}} {onoise_rb onoise_ra}
+check_equal "leaders cut to the count" {llength [figures::noise_leaders $louder_last {r} 1]} 1
+check_equal "leaders without the excluded" {lmap leader [figures::noise_leaders $louder_last {r} 0 {rb}] {lindex $leader 0}} {onoise_ra}
 check_error "gain of zero" {figures::input_noise_uv {1e-9 1.0} 0.0} "*cannot refer*"
 
 # garbled and missing inputs

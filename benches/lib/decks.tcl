@@ -10,6 +10,13 @@ namespace eval decks {
         cds_core y vref
         sample_hold top fb
     }
+    # loop: driver-side port, return-side port, and each switch phase with
+    # its levels of restore, clamp, integrate and hold
+    variable loops {
+        preamp      {pre_out pre_fb {restore {1 0 0 1} restore_clamp {1 1 0 1} clamp {0 1 0 1} integrate {0 0 1 0}}}
+        buffer      {buf_out buf_fb {tracking {0 0 1 0} idle {0 1 0 1}}}
+        sample_hold {out sh_fb {hold {0 1 0 1} tracking {0 0 1 0}}}
+    }
 }
 
 # read a project file with its $ROOT includes inlined
@@ -109,4 +116,48 @@ proc decks::run {path} {
         }
     }
     return $text
+}
+
+# Loop gain of one amplifier in one switch phase, by double injection,
+# with the other loops closed on their own ports. Every floating node of a
+# switched-capacitor phase gets a 1 GOhm noiseless resistor to the node that
+# restores it (netlist_with_keepers), so the operating point is the restored
+# one; it moves the loop gain only below about 1 kHz. Returns the phase
+# margin in degrees and the unity-gain frequency in Hz.
+proc decks::loop_probe {loop phase netlist} {
+    variable loops
+    variable root
+    lassign [dict get $loops $loop] driver return phases
+    lassign [dict get $phases $phase] restore clamp integrate hold
+    set ports [dict create pre_out pre_out pre_fb pre_out buf_out buf_out buf_fb buf_out out out sh_fb out]
+    dict set ports $return $return
+    set name loop_${loop}_$phase
+    set body [join [list \
+        ".param restore_on=$restore clamp_on=$clamp integrate_on=$integrate hold_on=$hold ccd_ac=0 vinj=1 iinj=0" \
+        [flatten [file join $root benches loop.spice]] \
+        "xloops vdd 0 ccd_in restore clamp integrate hold trim_3 trim_2 trim_1 trim_0 [join [lmap port {pre_out pre_fb buf_out buf_fb out sh_fb} {dict get $ports $port}]] bias vref alfis_channel_loops" \
+        "vprobe $return $driver dc 0 ac {vinj}" \
+        "iprobe 0 $return dc 0 ac {iinj}" \
+        ".control" \
+        "set width=400" \
+        "ac dec 20 1k 10g" \
+        "set voltage_run = \$curplot" \
+        "let va = v($driver)" \
+        "let vb = v($return)" \
+        "alterparam vinj=0" \
+        "alterparam iinj=1" \
+        "reset" \
+        "ac dec 20 1k 10g" \
+        "let frequency = real(frequency)" \
+        "let va_re = real({\$voltage_run}.va)" \
+        "let va_im = imag({\$voltage_run}.va)" \
+        "let vb_re = real({\$voltage_run}.vb)" \
+        "let vb_im = imag({\$voltage_run}.vb)" \
+        "let ic_re = real(i(vprobe))" \
+        "let ic_im = imag(i(vprobe))" \
+        "print frequency va_re va_im vb_re vb_im ic_re ic_im > $name.txt" \
+        ".endc"] \n]
+    run [write $name "ALFIS $loop loop gain, $phase phase" $body $netlist]
+    set rows [figures::read_table [file join [folder] $name.txt] {frequency va_re va_im vb_re vb_im ic_re ic_im}]
+    return [figures::phase_margin [figures::loop_gain $rows]]
 }

@@ -158,11 +158,14 @@ proc figures::pixels {waves} {
     set times [dict get $waves time]
     set high [tcl::mathfunc::max {*}[dict get $waves strobe]]
     if {$high <= 0} {
-        error "the ADC strobe never rises"
+        error "the phases never toggle: the ADC strobe stays low"
     }
     set level [expr {$high / 2.0}]
     set transfers [crossings $times [dict get $waves transfer] $level rise]
     set strobes [crossings $times [dict get $waves strobe] $level rise]
+    if {[llength $transfers] == 0 || [llength $strobes] == 0} {
+        error "the phases never toggle: no rising transfer or strobe"
+    }
     set rows {}
     foreach transfer $transfers {
         # the strobe that follows the next transfer belongs to the next pixel
@@ -430,18 +433,42 @@ proc figures::device_noise {values} {
     return $devices
 }
 
-# noise variance from the devices whose names hold one of the paths
-proc figures::noise_variance {values paths} {
+# noise variance from the devices whose names hold one of the paths and
+# none of the excluded ones
+proc figures::noise_variance {values paths {excluded {}}} {
     set variance 0.0
+    foreach leader [noise_leaders $values $paths 0 $excluded] {
+        set variance [expr {$variance + [lindex $leader 1] ** 2}]
+    }
+    return $variance
+}
+
+# devices whose names hold one of the paths, loudest first, as {name rms};
+# a count of 0 keeps them all
+proc figures::noise_leaders {values paths count {excluded {}}} {
+    set chosen {}
     dict for {name value} [device_noise $values] {
+        set kept 0
         foreach path $paths {
             if {[string first $path $name] >= 0} {
-                set variance [expr {$variance + $value * $value}]
+                set kept 1
                 break
             }
         }
+        foreach path $excluded {
+            if {[string first $path $name] >= 0} {
+                set kept 0
+            }
+        }
+        if {$kept} {
+            lappend chosen [list $name $value]
+        }
     }
-    return $variance
+    set chosen [lsort -real -decreasing -index 1 $chosen]
+    if {$count > 0} {
+        set chosen [lrange $chosen 0 [expr {$count - 1}]]
+    }
+    return $chosen
 }
 
 # input-referred rms noise in uV from weighted output variances

@@ -4,6 +4,7 @@
 module phase_gen_tb;
 
     localparam real HALF = 12.5;
+    localparam real SLACK = 0.001;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
@@ -42,22 +43,24 @@ module phase_gen_tb;
         return step >= start && step < stop;
     endfunction
 
+    task automatic fail(input string message);
+        failures++;
+        if (failures <= 20)
+            $display("FAIL t=%0.1f t0 %0d: %s", $realtime, t0_model, message);
+    endtask
+
     // compare every phase in the middle of each half-clock step
     task automatic compare(input int step);
         int n;
         logic [6:0] expected, actual;
         n = 2 * t0_model;
-        expected = {window(step, 14 - n, 15 - n), window(step, 16 - n, 17 - n), window(step, 1, 2),
-                    window(step, 1, 15 - n), window(step, 16 - n, 16), window(step, 4, 15 - n),
-                    window(step, 1, 3)};
+        expected = {window(step, 12 - n, 13 - n), window(step, 16 - n, 17 - n), window(step, 1, 2),
+                    window(step, 1, 13 - n), window(step, 14 - n, 16), window(step, 3, 15 - n),
+                    window(step, 1, 13 - n)};
         actual = {adc_strobe, transfer, ccd_reset, hold, integrate, clamp, restore};
         checks++;
-        if (actual !== expected) begin
-            failures++;
-            if (failures <= 20)
-                $display("FAIL t=%0.1f step %0d t0 %0d: phases %b, expected %b", $realtime, step, t0_model,
-                         actual, expected);
-        end
+        if (actual !== expected)
+            fail($sformatf("step %0d: phases %b, expected %b", step, actual, expected));
     endtask
 
     initial begin
@@ -70,36 +73,50 @@ module phase_gen_tb;
         end
     end
 
-    // switch phases that must never be high together, and their gaps
+    // Phase indices: 0 restore, 1 clamp, 2 integrate, 3 hold, 4 ccd_reset,
+    // 5 transfer, 6 adc_strobe. These pairs must never be high together and
+    // must keep a half-clock gap; the others overlap by design.
+    int apart [11][2] = '{'{0, 2}, '{0, 5}, '{1, 4}, '{1, 5}, '{2, 3}, '{2, 4}, '{2, 6},
+                          '{3, 5}, '{4, 5}, '{4, 6}, '{5, 6}};
     realtime last_fall [7];
     realtime last_rise [7];
     logic [6:0] previous = '0;
-    int pairs [6][2] = '{'{2, 3}, '{2, 0}, '{2, 1}, '{1, 5}, '{0, 1}, '{4, 5}};
 
     always @(restore or clamp or integrate or hold or ccd_reset or transfer or adc_strobe) begin
         logic [6:0] now;
         now = {adc_strobe, transfer, ccd_reset, hold, integrate, clamp, restore};
-        for (int bit_index = 0; bit_index < 7; bit_index++) begin
-            if (now[bit_index] && !previous[bit_index]) last_rise[bit_index] = $realtime;
-            if (!now[bit_index] && previous[bit_index]) last_fall[bit_index] = $realtime;
+        for (int index = 0; index < 7; index++) begin
+            if (now[index] && !previous[index]) last_rise[index] = $realtime;
+            if (!now[index] && previous[index]) last_fall[index] = $realtime;
         end
-        if (pixels >= 2) foreach (pairs[k]) begin
-            int a, b;
-            a = pairs[k][0];
-            b = pairs[k][1];
-            if (now[a] && now[b]) begin
-                failures++;
-                $display("FAIL t=%0.1f phases %0d and %0d overlap", $realtime, a, b);
+        if (pixels >= 2) begin
+            // disjoint pairs and their gaps
+            foreach (apart[k]) begin
+                int a, b;
+                a = apart[k][0];
+                b = apart[k][1];
+                checks++;
+                if (now[a] && now[b])
+                    fail($sformatf("phases %0d and %0d overlap", a, b));
+                if (now[a] && !previous[a] && last_fall[b] > 0 && $realtime - last_fall[b] < HALF - SLACK)
+                    fail($sformatf("phase %0d rises %0.1f ns after %0d falls", a, $realtime - last_fall[b], b));
+                if (now[b] && !previous[b] && last_fall[a] > 0 && $realtime - last_fall[a] < HALF - SLACK)
+                    fail($sformatf("phase %0d rises %0.1f ns after %0d falls", b, $realtime - last_fall[a], a));
             end
-            if (now[a] && !previous[a] && $realtime - last_fall[b] < HALF - 0.001 && last_fall[b] > 0) begin
-                failures++;
-                $display("FAIL t=%0.1f phase %0d rises %0.1f ns after %0d falls", $realtime, a,
-                         $realtime - last_fall[b], b);
+
+            // clamp runs alone for two steps after restore opens, and
+            // tracking overlaps its last step
+            if (previous[1] && !now[1]) begin
+                checks += 2;
+                if (!now[2] || $realtime - last_rise[2] > HALF + SLACK || $realtime - last_rise[2] < HALF - SLACK)
+                    fail($sformatf("integrate rose %0.1f ns before clamp fell", $realtime - last_rise[2]));
+                if (now[0] || $realtime - last_fall[0] > 2 * HALF + SLACK || $realtime - last_fall[0] < 2 * HALF - SLACK)
+                    fail($sformatf("restore fell %0.1f ns before clamp", $realtime - last_fall[0]));
             end
-            if (now[b] && !previous[b] && $realtime - last_fall[a] < HALF - 0.001 && last_fall[a] > 0) begin
-                failures++;
-                $display("FAIL t=%0.1f phase %0d rises %0.1f ns after %0d falls", $realtime, b,
-                         $realtime - last_fall[a], a);
+            if (previous[0] && !now[0]) begin
+                checks++;
+                if (!now[1])
+                    fail("restore fell outside the clamp");
             end
         end
         previous = now;
