@@ -96,13 +96,21 @@ if {[catch {
         sample    [list [dict get $integrate cs] $sampler 1.0] \
         hold      [list [dict get $hold out] $holder 1.0]]
 
-    # each term without the bias cell, then the bias cell's share of all
+    # Each term is taken without the bias cell, and the bias cell's share of
+    # every network makes the reference term. Across Cs only what the bias
+    # cell adds beyond its share at Y counts (vcm_sh and the bias line into
+    # the buffer and S/H), because its noise at Y is already in the
+    # integrate network.
     set terms [dict create]
     set shared {}
     dict for {term entry} $weights {
         lassign $entry values paths weight
         dict set terms $term [list [figures::noise_variance $values $paths $reference] $weight]
-        lappend shared [figures::noise_variance $values $reference] $weight
+        if {$term eq "sample"} {
+            lappend shared [figures::noise_excess $values [dict get $integrate y] $reference] $weight
+        } else {
+            lappend shared [figures::noise_variance $values $reference] $weight
+        }
         foreach leader [figures::noise_leaders $values $paths 4] {
             lassign $leader device rms
             regsub {^onoise_total[._]} $device {} device

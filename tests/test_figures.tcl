@@ -192,6 +192,9 @@ set louder_last {onoise_total 5.0 onoise_ra 3.0 onoise_rb 4.0}
 check_equal "leaders, louder first" {lmap leader [figures::noise_leaders $louder_first {r} 2] {lindex $leader 0}} {onoise_ra onoise_rb}
 check_equal "leaders, louder last" {lmap leader [figures::noise_leaders $louder_last {r} 2] {lindex $leader 0}} {onoise_rb onoise_ra}
 check_equal "leaders cut to the count" {llength [figures::noise_leaders $louder_last {r} 1]} 1
+check "excess over a base listing" {figures::noise_excess $louder_first {onoise_total 1.0 onoise_ra 3.0} {r}} 16.0
+check "excess over another base listing" {figures::noise_excess $louder_first {onoise_total 1.0 onoise_rb 1.0} {r}} 24.0
+check "no excess where the base is louder" {figures::noise_excess {onoise_total 1.0 onoise_ra 2.0} $louder_first {r}} 0.0
 check_equal "leaders without the excluded" {lmap leader [figures::noise_leaders $louder_last {r} 0 {rb}] {lindex $leader 0}} {onoise_ra}
 check_error "gain of zero" {figures::input_noise_uv {1e-9 1.0} 0.0} "*cannot refer*"
 

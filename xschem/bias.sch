@@ -98,33 +98,33 @@ C {devices/lab_pin.sym} 2400 420 0 1 {name=l50 lab=tap_vcm}
 C {devices/lab_pin.sym} 2400 480 0 1 {name=l51 lab=vss}
 T {1.8 pF, decouples the shared tap} 2500 440 0 0 0.2 0.2 {}
 T {Reference filters} 3200 -300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 3200 0 0 0 {name=RFP W=0.35 L=199.7 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 3200 0 0 0 {name=RFP W=0.35 L=998.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 3200 -30 0 1 {name=l52 lab=tap_vcm}
 C {devices/lab_pin.sym} 3200 30 0 1 {name=l53 lab=vcm_pre}
 C {devices/lab_pin.sym} 3180 0 0 0 {name=l54 lab=vss}
-T {200 kOhm} 3300 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 150 0 0 {name=CFP model=cap_mim_m3_1 W=30 L=30 MF=6 spiceprefix=X}
+T {1 MOhm, so little of its noise is left above 100 kHz} 3300 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 150 0 0 {name=CFP model=cap_mim_m3_1 W=30 L=30 MF=11 spiceprefix=X}
 C {devices/lab_pin.sym} 3200 120 0 1 {name=l55 lab=vcm_pre}
 C {devices/lab_pin.sym} 3200 180 0 1 {name=l56 lab=vss}
-T {11 pF, corner near 55 kHz} 3300 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 3200 300 0 0 {name=RFS W=0.35 L=199.7 model=res_high_po spiceprefix=X mult=1}
+T {20 pF, corner near 8 kHz} 3300 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 3200 300 0 0 {name=RFS W=0.35 L=998.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 3200 270 0 1 {name=l57 lab=tap_vcm}
 C {devices/lab_pin.sym} 3200 330 0 1 {name=l58 lab=vcm_sh}
 C {devices/lab_pin.sym} 3180 300 0 0 {name=l59 lab=vss}
-T {200 kOhm} 3300 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 450 0 0 {name=CFS model=cap_mim_m3_1 W=30 L=30 MF=6 spiceprefix=X}
+T {1 MOhm} 3300 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 450 0 0 {name=CFS model=cap_mim_m3_1 W=30 L=30 MF=11 spiceprefix=X}
 C {devices/lab_pin.sym} 3200 420 0 1 {name=l60 lab=vcm_sh}
 C {devices/lab_pin.sym} 3200 480 0 1 {name=l61 lab=vss}
-T {11 pF, corner near 55 kHz} 3300 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 3200 600 0 0 {name=RFI W=0.35 L=199.7 model=res_high_po spiceprefix=X mult=1}
+T {20 pF, corner near 8 kHz} 3300 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 3200 600 0 0 {name=RFI W=0.35 L=998.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 3200 570 0 1 {name=l62 lab=tap_vin}
 C {devices/lab_pin.sym} 3200 630 0 1 {name=l63 lab=follower_in}
 C {devices/lab_pin.sym} 3180 600 0 0 {name=l64 lab=vss}
-T {200 kOhm} 3300 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 750 0 0 {name=CFI model=cap_mim_m3_1 W=30 L=30 MF=6 spiceprefix=X}
+T {1 MOhm} 3300 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 750 0 0 {name=CFI model=cap_mim_m3_1 W=30 L=30 MF=11 spiceprefix=X}
 C {devices/lab_pin.sym} 3200 720 0 1 {name=l65 lab=follower_in}
 C {devices/lab_pin.sym} 3200 780 0 1 {name=l66 lab=vss}
-T {11 pF, corner near 50 kHz} 3300 740 0 0 0.2 0.2 {}
+T {20 pF, corner near 8 kHz} 3300 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 3200 900 0 0 {name=RPF W=0.35 L=500 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 3200 870 0 1 {name=l67 lab=pg_copy}
 C {devices/lab_pin.sym} 3200 930 0 1 {name=l68 lab=pg_filtered}
@@ -173,16 +173,16 @@ C {devices/lab_pin.sym} 4020 480 0 1 {name=l93 lab=vss}
 C {devices/lab_pin.sym} 3980 450 0 0 {name=l94 lab=fold}
 C {devices/lab_pin.sym} 4020 450 0 1 {name=l95 lab=vss}
 T {shunt, 140 uA, 2.1 mS} 4160 430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4000 600 0 0 {name=MFD L=0.5 W=3.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4000 600 0 0 {name=MFD L=0.5 W=6.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4020 570 0 1 {name=l96 lab=fold}
 C {devices/lab_pin.sym} 4020 630 0 1 {name=l97 lab=vss}
 C {devices/lab_pin.sym} 3980 600 0 0 {name=l98 lab=fold}
 C {devices/lab_pin.sym} 4020 600 0 1 {name=l99 lab=vss}
-T {1/15 of MF2, loop gain about 16} 4160 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4000 750 0 0 {name=CD model=cap_mim_m3_1 W=30 L=30 MF=66 spiceprefix=X}
+T {1/7.5 of MF2, loop gain about 8: its noise goes as loop gain over CD} 4160 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4000 750 0 0 {name=CD model=cap_mim_m3_1 W=30 L=30 MF=100 spiceprefix=X}
 C {devices/lab_pin.sym} 4000 720 0 1 {name=l100 lab=vref}
 C {devices/lab_pin.sym} 4000 780 0 1 {name=l101 lab=vss}
-T {120 pF, vref bandwidth near 45 MHz} 4100 740 0 0 0.2 0.2 {}
+T {180 pF, vref bandwidth near 15 MHz} 4100 740 0 0 0.2 0.2 {}
 C {devices/parax_cap.sym} 4000 900 0 0 {name=CWR gnd=vss value=60f m=1}
 C {devices/lab_pin.sym} 4000 890 0 1 {name=l102 lab=vref}
 T {estimated route to cds_core} 4100 890 0 0 0.2 0.2 {}

@@ -471,6 +471,25 @@ proc figures::noise_leaders {values paths count {excluded {}}} {
     return $chosen
 }
 
+# noise variance that the devices matching the paths add in one listing
+# beyond what the same devices give in a base listing, device by device
+proc figures::noise_excess {values base paths} {
+    set floor [dict create]
+    foreach leader [noise_leaders $base $paths 0] {
+        dict set floor [lindex $leader 0] [lindex $leader 1]
+    }
+    set variance 0.0
+    foreach leader [noise_leaders $values $paths 0] {
+        lassign $leader name rms
+        set below 0.0
+        if {[dict exists $floor $name]} {
+            set below [dict get $floor $name]
+        }
+        set variance [expr {$variance + max(0.0, $rms ** 2 - $below ** 2)}]
+    }
+    return $variance
+}
+
 # input-referred rms noise in uV from weighted output variances
 proc figures::input_noise_uv {terms gain} {
     if {$gain <= 0} {
