@@ -74,14 +74,23 @@ proc search {} {
 if {[catch {
     lassign [search] code gains
     set gain [dict get $gains $code]
-    set neighbour [expr {$code < 15 ? $code + 1 : $code - 1}]
+
+    # step to the code on the far side of 1.0, or inward at a table end
+    set neighbour [expr {$gain > 1.0 ? $code + 1 : $code - 1}]
+    if {$neighbour < 0 || $neighbour > 15} {
+        set neighbour [expr {2 * $code - $neighbour}]
+    }
     if {![dict exists $gains $neighbour]} {
         dict set gains $neighbour [channel_gain $neighbour $trim_temperature]
     }
     set step [expr {abs([dict get $gains $neighbour] - $gain)}]
+    if {$step == 0} {
+        error "codes $code and $neighbour give the same gain"
+    }
     puts [format "trim_code = %d" $code]
     puts [format "gain_error_pct = %.4f" [expr {100.0 * ($gain - 1.0)}]]
-    puts [format "landing_codes = %.3f" [expr {$step > 0 ? ($gain - 1.0) / $step : 0.0}]]
+    puts [format "step_pct = %.4f" [expr {100.0 * $step}]]
+    puts [format "landing_codes = %.3f" [expr {($gain - 1.0) / $step}]]
     if {$env(SIGNOFF_TEMP) == $trim_temperature} {
         set hot_or_cold $gain
     } else {
