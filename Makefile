@@ -5,7 +5,7 @@ NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 RTL := rtl/phase_gen.sv rtl/phase_gen_cosim.sv
 
-.PHONY: all netlists rtl test channel signoff clean
+.PHONY: all netlists rtl test channel signoff crossings clean
 
 all: netlists rtl
 
@@ -34,6 +34,14 @@ channel: all
 
 signoff: all
 	signoff run signoff/alfis.toml
+
+# run each block's shortest bench at the crossings of the ranges
+CROSSINGS := ss_cold_high_supply ff_hot_low_supply ss_passives_low ff_passives_high
+CROSSING_BENCHES := channel crosstalk_n4 preamp_loop buffer_loop sample_hold_loop bias_startup
+crossings: all
+	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	  signoff sim benches/crossings.toml $$bench --corner $$corner | grep -v '^Not a sign-off'; \
+	done; done
 
 clean:
 	rm -rf build
