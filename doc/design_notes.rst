@@ -136,6 +136,57 @@ vref noise
    (37 nV/rtHz at 1 MHz). An RC filter on its gates and a lower loop gain with
    120 pF of decoupling bring vref to 32 uV rms above 1 MHz.
 
+Corners and noise rework
+------------------------
+
+Entries from the second stage, which retimed the phases and closed the
+corners. Figures name their bench and corner and come from the schematic.
+
+Tracking inside the clamp at ss
+   With the revised phase table the S/H starts tracking 12.5 ns before the
+   clamp and Co reset release, so the charge that the last held sample
+   leaves on Cs lands on buf_out while Y is still held. The crosstalk at
+   t0 = 4 clocks fell to 0.017 to 0.109 % over the corners, but the slower
+   buffer and S/H at ss then read +0.278 % crosstalk at t0 = 2 (ss_hot),
+   +0.600 % at t0 = 1 (crosstalk_n1 at ss_hot) and 0.296 % INL (inl at
+   ss_hot). The buffer and S/H rework below takes these.
+
+Ramping reset levels in the channel bench
+   Each ``aunif`` parameter was drawn again at each of its two PWL points,
+   so every pixel's reset level ramped by up to 20 mV. Each level is now
+   drawn once into a parameter that a plain parameter copies, and a deck
+   test runs the bench's own source lines and checks that each level is flat
+   within its pixel. With flat levels and the new phases the gain at tt reads
+   1.0003 (channel at tt).
+
+Phase generator missing under d_cosim
+   With its compiled model gone, d_cosim only warns. A test that takes the
+   model away found that ngspice then either runs with every phase stuck low
+   or hangs (12 of 20 runs of the phase generator alone hung). The pixel
+   figures now fail when the strobe or transfer never rise, and a hung run
+   ends on the bench's time-out, so neither case gives a figure.
+
+Bias cell in the noise terms
+   The noise bench had counted the bias cell's noise inside the clamp,
+   Co reset and integrate terms, and left it out of the sample and hold
+   terms, so vcm_sh never counted. It now prints the bias cell's share of
+   every network as the reference term. Across Cs it counts only what the
+   bias cell adds beyond its share at Y, because the same vref and vcm_pre
+   noise reaches Cs through Y. The reference term read 49.1 uV (noise at
+   tt), led by the 200 kOhm vcm_pre filter resistor and the vref follower's
+   input device.
+
+vref and common-mode filters
+   The vcm_pre, vcm_sh and follower-input filters were 200 kOhm with
+   11 pF, a corner near 70 kHz, so much of their resistors' noise sat above
+   the 100 kHz where the estimate starts. They are now 1 MOhm with 20 pF.
+   The vref follower's noise goes as its loop gain over its decoupling
+   capacitance, so its loop gain fell from 16 to 8 and CD rose from 120 to
+   180 pF. The reference term reads 22.7 uV at tt and 27.2 uV at ss_hot
+   (noise), crosstalk at t0 = 4 reads 0.067 % at ss_hot (crosstalk_n4), and
+   INL 0.060 % at tt (inl). The filters take about 100 us to settle after
+   power-up.
+
 Open
 ----
 
