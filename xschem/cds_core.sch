@@ -42,78 +42,20 @@ C {devices/lab_pin.sym} 120 -120 0 0 {name=l14 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 120 -80 0 0 {name=l15 sig_type=std_logic lab=clamp}
 C {devices/lab_pin.sym} 280 -80 0 1 {name=l16 sig_type=std_logic lab=clamp_on}
 T {one driver for both switches, so X and Y are released together} 120 -30 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} -300 150 0 0 {name=RB W=1 L=106.06 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} -300 120 0 0 {name=l17 sig_type=std_logic lab=x}
-C {devices/lab_pin.sym} -300 180 0 0 {name=l18 sig_type=std_logic lab=tap[0]}
+C {sky130_fd_pr/res_high_po_1p41.sym} -300 150 0 0 {name=R[1:149] L=0.53 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -300 120 0 0 {name=l17 sig_type=std_logic lab=x,s[1:148]}
+C {devices/lab_pin.sym} -300 180 0 0 {name=l18 sig_type=std_logic lab=s[1:149]}
 C {devices/lab_pin.sym} -320 150 0 0 {name=l19 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} -150 150 0 0 {name=RS1 W=1 L=2.52 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} -150 120 0 0 {name=l20 sig_type=std_logic lab=tap[0]}
-C {devices/lab_pin.sym} -150 180 0 0 {name=l21 sig_type=std_logic lab=tap[1]}
-C {devices/lab_pin.sym} -170 150 0 0 {name=l22 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 0 150 0 0 {name=RS2 W=1 L=2.65 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 120 0 0 {name=l23 sig_type=std_logic lab=tap[1]}
-C {devices/lab_pin.sym} 0 180 0 0 {name=l24 sig_type=std_logic lab=tap[2]}
-C {devices/lab_pin.sym} -20 150 0 0 {name=l25 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 150 150 0 0 {name=RS3 W=1 L=2.78 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 150 120 0 0 {name=l26 sig_type=std_logic lab=tap[2]}
-C {devices/lab_pin.sym} 150 180 0 0 {name=l27 sig_type=std_logic lab=tap[3]}
-C {devices/lab_pin.sym} 130 150 0 0 {name=l28 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 300 150 0 0 {name=RS4 W=1 L=2.91 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 300 120 0 0 {name=l29 sig_type=std_logic lab=tap[3]}
-C {devices/lab_pin.sym} 300 180 0 0 {name=l30 sig_type=std_logic lab=tap[4]}
-C {devices/lab_pin.sym} 280 150 0 0 {name=l31 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 450 150 0 0 {name=RS5 W=1 L=3.05 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 450 120 0 0 {name=l32 sig_type=std_logic lab=tap[4]}
-C {devices/lab_pin.sym} 450 180 0 0 {name=l33 sig_type=std_logic lab=tap[5]}
-C {devices/lab_pin.sym} 430 150 0 0 {name=l34 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 600 150 0 0 {name=RS6 W=1 L=3.20 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 600 120 0 0 {name=l35 sig_type=std_logic lab=tap[5]}
-C {devices/lab_pin.sym} 600 180 0 0 {name=l36 sig_type=std_logic lab=tap[6]}
-C {devices/lab_pin.sym} 580 150 0 0 {name=l37 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 750 150 0 0 {name=RS7 W=1 L=3.35 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 750 120 0 0 {name=l38 sig_type=std_logic lab=tap[6]}
-C {devices/lab_pin.sym} 750 180 0 0 {name=l39 sig_type=std_logic lab=tap[7]}
-C {devices/lab_pin.sym} 730 150 0 0 {name=l40 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 900 150 0 0 {name=RS8 W=1 L=3.50 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 900 120 0 0 {name=l41 sig_type=std_logic lab=tap[7]}
-C {devices/lab_pin.sym} 900 180 0 0 {name=l42 sig_type=std_logic lab=tap[8]}
-C {devices/lab_pin.sym} 880 150 0 0 {name=l43 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1050 150 0 0 {name=RS9 W=1 L=3.66 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1050 120 0 0 {name=l44 sig_type=std_logic lab=tap[8]}
-C {devices/lab_pin.sym} 1050 180 0 0 {name=l45 sig_type=std_logic lab=tap[9]}
-C {devices/lab_pin.sym} 1030 150 0 0 {name=l46 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1200 150 0 0 {name=RS10 W=1 L=3.83 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1200 120 0 0 {name=l47 sig_type=std_logic lab=tap[9]}
-C {devices/lab_pin.sym} 1200 180 0 0 {name=l48 sig_type=std_logic lab=tap[10]}
-C {devices/lab_pin.sym} 1180 150 0 0 {name=l49 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1350 150 0 0 {name=RS11 W=1 L=4.00 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1350 120 0 0 {name=l50 sig_type=std_logic lab=tap[10]}
-C {devices/lab_pin.sym} 1350 180 0 0 {name=l51 sig_type=std_logic lab=tap[11]}
-C {devices/lab_pin.sym} 1330 150 0 0 {name=l52 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1500 150 0 0 {name=RS12 W=1 L=4.18 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1500 120 0 0 {name=l53 sig_type=std_logic lab=tap[11]}
-C {devices/lab_pin.sym} 1500 180 0 0 {name=l54 sig_type=std_logic lab=tap[12]}
-C {devices/lab_pin.sym} 1480 150 0 0 {name=l55 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1650 150 0 0 {name=RS13 W=1 L=4.37 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1650 120 0 0 {name=l56 sig_type=std_logic lab=tap[12]}
-C {devices/lab_pin.sym} 1650 180 0 0 {name=l57 sig_type=std_logic lab=tap[13]}
-C {devices/lab_pin.sym} 1630 150 0 0 {name=l58 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1800 150 0 0 {name=RS14 W=1 L=4.56 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1800 120 0 0 {name=l59 sig_type=std_logic lab=tap[13]}
-C {devices/lab_pin.sym} 1800 180 0 0 {name=l60 sig_type=std_logic lab=tap[14]}
-C {devices/lab_pin.sym} 1780 150 0 0 {name=l61 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1950 150 0 0 {name=RS15 W=1 L=4.75 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1950 120 0 0 {name=l62 sig_type=std_logic lab=tap[14]}
-C {devices/lab_pin.sym} 1950 180 0 0 {name=l63 sig_type=std_logic lab=tap[15]}
-C {devices/lab_pin.sym} 1930 150 0 0 {name=l64 sig_type=std_logic lab=vss}
-T {R0 string: 34.8 kOhm to tap 0, then 15 segments of 3.44 % each, so code 8 is 45.7 kOhm} -300 220 0 0 0.2 0.2 {}
-T {and one code moves the gain by about 2 % at lambda = 1 (each length includes the 380 Ohm of heads)} -300 240 0 0 0.2 0.2 {}
+T {R0: 149 identical units of 1.41 x 0.53 um, 400 Ohm each at tt;} -280 110 0 0 0.2 0.2 {}
+T {one unit moves the gain 0.4 to 0.7 %; narrower widths need longer units for their heads, wider ones add poly capacitance} -280 130 0 0 0.2 0.2 {}
+T {each tap is the node after a whole number of units (XTAP list below, code 15 first);} -300 220 0 0 0.2 0.2 {}
+T {the counts put ss on code 1, tt on code 8 (108 units, 43.2 kOhm) and ff on code 14} -300 240 0 0 0.2 0.2 {}
 C {cds_core_tap.sym} 200 450 0 0 {name=XTAP[15:0]}
 C {devices/lab_pin.sym} 120 390 0 0 {name=l65 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 120 410 0 0 {name=l66 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 120 450 0 0 {name=l67 sig_type=std_logic lab=a_n[3:0],a_n[3:0],a_n[3:0],a_n[3:0]}
 C {devices/lab_pin.sym} 120 470 0 0 {name=l68 sig_type=std_logic lab=b_n[3],b_n[3],b_n[3],b_n[3],b_n[2],b_n[2],b_n[2],b_n[2],b_n[1],b_n[1],b_n[1],b_n[1],b_n[0],b_n[0],b_n[0],b_n[0]}
-C {devices/lab_pin.sym} 280 430 0 1 {name=l69 sig_type=std_logic lab=tap[15:0]}
+C {devices/lab_pin.sym} 280 430 0 1 {name=l69 sig_type=std_logic lab=s[149],s[142],s[136],s[130],s[124],s[118],s[113],s[108],s[104],s[101],s[97],s[94],s[90],s[87],s[84],s[81]}
 C {devices/lab_pin.sym} 280 450 0 1 {name=l70 sig_type=std_logic lab=y}
 C {devices/lab_pin.sym} 280 470 0 1 {name=l71 sig_type=std_logic lab=buf_out}
 T {one switch per tap, closed by its decoded code} 120 540 0 0 0.2 0.2 {}

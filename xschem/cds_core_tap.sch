@@ -36,10 +36,10 @@ C {devices/lab_pin.sym} 180 100 0 0 {name=l14 lab=b_n}
 C {devices/lab_pin.sym} 220 130 0 1 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 220 100 0 1 {name=l16 lab=vss}
 T {as M3} 260 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 0 0 0 {name=M5 L=0.15 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 0 0 0 {name=M5 L=0.15 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 -30 0 1 {name=l17 lab=y}
 C {devices/lab_pin.sym} 480 0 0 0 {name=l18 lab=select}
 C {devices/lab_pin.sym} 520 30 0 1 {name=l19 lab=tap}
 C {devices/lab_pin.sym} 520 0 0 1 {name=l20 lab=well}
-T {under 100 Ohm at Y = 0.7 V, so R0 hardly moves with level;} 560 -20 0 0 0.2 0.2 {}
+T {129 Ohm at Y = 0.7 V at ss_hot, under the 140 Ohm that R0 drift allows;} 560 -20 0 0 0.2 0.2 {}
 T {its isolated p-well follows buf_out, so its junctions on Y do not swing} 560 0 0 0 0.2 0.2 {}
