@@ -5,7 +5,7 @@ NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 RTL := rtl/phase_gen.sv rtl/phase_gen_cosim.sv
 
-.PHONY: all netlists rtl test channel signoff clean
+.PHONY: all netlists rtl test channel signoff clean layout layout-png
 
 all: netlists rtl
 
@@ -34,6 +34,19 @@ channel: all
 
 signoff: all
 	signoff run signoff/alfis.toml
+
+layout: build/layout/cds_core.gds
+
+# draw the CDS core in Magic from the kit's device generators
+build/layout/cds_core.gds: layout/cds_core.tcl
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/cds_core.tcl
+
+# render the drawn core for the README
+layout-png: build/layout/cds_core.gds
+	$(PYTHON_EXE) -c 'import klayout.lay as lay; view = lay.LayoutView(); \
+	view.load_layout("build/layout/cds_core.gds", 0); \
+	view.load_layer_props("$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp"); \
+	view.max_hier(); view.zoom_fit(); view.save_image("doc/cds_core_layout.png", 800, 600)'
 
 clean:
 	rm -rf build

@@ -1,0 +1,79 @@
+CDS core linearity, 16 steps into the core alone at the mid trim code
+.param t0_code=2
+
+* phase generator in Icarus, bridged at half supply, as in spice/alfis.spice
+.subckt core_phase_gen clk rst_n t0_2 t0_1 t0_0
++ restore clamp integrate hold ccd_reset transfer adc_strobe
+aadc [t0_2 t0_1 t0_0 rst_n clk] [d_t2 d_t1 d_t0 d_rst_n d_clk] phase_in
+aphase [d_t2 d_t1 d_t0 d_rst_n d_clk] [d_strobe d_transfer d_reset d_hold d_integrate d_clamp d_restore] phase_logic
+adac [d_strobe d_transfer d_reset d_hold d_integrate d_clamp d_restore]
++ [adc_strobe transfer ccd_reset hold integrate clamp restore] phase_out
+.model phase_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
+.model phase_logic d_cosim delay=10p simulation="ivlng" sim_args=["$ROOT/build/rtl/phase_gen_cosim.vvp"]
+.model phase_out dac_bridge out_low=0 out_high={vdd} t_rise=0.2n t_fall=0.2n
+.ends
+
+* Preamplifier output stand-in: rests at 0.5 V, rises by the level from
+* the transfer edge until the next CCD reset, through a 190 Ohm kit
+* resistor into Cc
+.subckt core_source vss ccd_reset transfer level out
+vone one vss {vdd}
+aph [one ccd_reset transfer] [d_one d_reset d_transfer] source_in
+avid d_one d_transfer null d_reset d_step null source_latch
+aout [d_step] [step] source_out
+bsource drive vss v = 0.5 + v(level) * v(step)
+xrs drive out vss sky130_fd_pr__res_high_po_5p73 l=2
+.model source_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
+.model source_latch d_dff clk_delay=10p set_delay=10p reset_delay=10p rise_delay=10p fall_delay=10p
+.model source_out dac_bridge out_low=0 out_high=1 t_rise=1n t_fall=1n
+.ends
+
+* supply, 40 MHz clock, reset until 190 ns so pixel 0 starts at 200 ns
+vdd vdd 0 {vdd}
+vclk clk 0 pulse(0 {vdd} 24.5n 1n 1n 11.5n 25n)
+vrst rst_n 0 pwl(0 0 190n 0 191n {vdd})
+vt02 t0_2 0 0
+vt01 t0_1 0 {vdd}
+vt00 t0_0 0 0
+
+* mid trim code 8
+vtr3 trim_3 0 {vdd}
+vtr2 trim_2 0 0
+vtr1 trim_1 0 0
+vtr0 trim_0 0 0
+
+* references: vref as the bias block's follower holds it, and the bias
+* line from a 40 uA diode as in the bias block
+vref vref 0 0.3
+ibias vdd bias 40u
+xdiode bias bias 0 0 sky130_fd_pr__nfet_01v8 l=1 w=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+cbias bias 0 9p
+
+* Steps of 0 to 0.72 V, 16 levels, about 0 to 0.4 V at the buffer. Each
+* level is set 18 ns into its pixel and applied at that pixel's transfer.
+vlevel level 0 pwl(0 0 218n 0 219n 0 418n 0 419n 0 618n 0 619n 0.048 818n 0.048 819n 0.096
++ 1018n 0.096 1019n 0.144 1218n 0.144 1219n 0.192 1418n 0.192 1419n 0.24 1618n 0.24 1619n 0.288
++ 1818n 0.288 1819n 0.336 2018n 0.336 2019n 0.384 2218n 0.384 2219n 0.432 2418n 0.432 2419n 0.48
++ 2618n 0.48 2619n 0.528 2818n 0.528 2819n 0.576 3018n 0.576 3019n 0.624 3218n 0.624 3219n 0.672
++ 3418n 0.672 3419n 0.72 3618n 0.72 3619n 0)
+
+* phases, source and the core with its buffer loop closed
+xphase clk rst_n t0_2 t0_1 t0_0 restore clamp integrate hold ccd_reset transfer adc_strobe core_phase_gen
+xsource 0 ccd_reset transfer level in core_source
+xdut vdd 0 in buf_out buf_out clamp trim_3 trim_2 trim_1 trim_0 vref bias cds_core
+
+* The buffer output is read where integrate falls, the S/H sample instant,
+* so the strobe column is integrate inverted.
+.control
+tran 0.1n 3950n 0 0.5n
+let out = v(buf_out)
+let strobe = v(vdd) - v(integrate)
+let transfer = v(transfer)
+let video = v(level)
+let reset = 0 * v(level)
+let reference = v(vref)
+set wr_singlescale
+set wr_vecnames
+wrdata waves.txt out strobe transfer video reset reference
+.endc
+.end

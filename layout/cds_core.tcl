@@ -1,0 +1,1296 @@
+# CDS core layout
+
+# Trim string: unit length and the unit count after which each tap sits
+set unit_length 0.56
+set tap_units {81 84 87 90 94 97 101 105 108 114 119 125 130 137 143 150}
+
+set root [pwd]
+set out [file join $root build layout]
+file mkdir $out
+foreach old [glob -nocomplain -directory $out *.mag *.gds] {
+    file delete $old
+}
+cd $out
+drc off
+snap internal
+tech unlock *
+
+# Geometry helpers, all in microns
+
+proc um {value} {
+    return [format %.3fum $value]
+}
+
+proc range {first last} {
+    set values {}
+    for {set value $first} {$value <= $last} {incr value} {
+        lappend values $value
+    }
+    return $values
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+# horizontal and vertical wires of a given width
+proc hwire {layer y x1 x2 width} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {min($x1, $x2) - $half}] [expr {$y - $half}] [expr {max($x1, $x2) + $half}] [expr {$y + $half}]
+}
+
+proc vwire {layer x y1 y2 width} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {min($y1, $y2) - $half}] [expr {$x + $half}] [expr {max($y1, $y2) + $half}]
+}
+
+# one contact centred at x y, with the kit's enclosures
+proc contact {kind x y} {
+    set size [dict get {mcon 0.17 via1 0.26 via2 0.28 via3 0.32 via4 1.18} $kind]
+    set half [expr {$size / 2.0}]
+    box [um [expr {$x - $half}]] [um [expr {$y - $half}]] [um [expr {$x + $half}]] [um [expr {$y + $half}]]
+    sky130::${kind}_draw
+    if {$kind eq "mcon"} {
+        rect li [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    }
+}
+
+# contacts from one routing layer up to another
+proc stack {from to x y} {
+    set layers {li m1 m2 m3 m4 m5}
+    set cuts {mcon via1 via2 via3 via4}
+    set first [lsearch $layers $from]
+    set last [lsearch $layers $to]
+    for {set index $first} {$index < $last} {incr index} {
+        contact [lindex $cuts $index] $x $y
+        set layer [lindex $layers [expr {$index + 1}]]
+        if {$index + 1 < $last && $layer in {m3 m4}} {
+            rect $layer [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+        }
+    }
+}
+
+# Device cells from the kit's generators
+
+# draw a device into its own cell and read back its contacts
+proc generate {cell generator parameters} {
+    global devices
+    if {[info exists devices($cell)]} {
+        return $devices($cell)
+    }
+    load $cell -silent
+    box 0 0 0 0
+    set values [sky130::${generator}_defaults]
+    foreach {key value} $parameters {
+        dict set values $key $value
+    }
+    sky130::${generator}_draw $values
+    save $cell
+    set devices($cell) [read_cell $cell.mag]
+    return $devices($cell)
+}
+
+# rectangles of each layer in a saved cell, in microns
+proc read_cell {path} {
+    set handle [open $path r]
+    set layer {}
+    set shapes [dict create]
+    while {[gets $handle line] >= 0} {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} {
+            continue
+        }
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
+            dict lappend shapes $layer [list [expr {$x1 * 0.005}] [expr {$y1 * 0.005}] [expr {$x2 * 0.005}] [expr {$y2 * 0.005}]]
+        }
+    }
+    close $handle
+    return $shapes
+}
+
+# place a cell with its origin at x y; orientation as getcell takes it
+proc place {cell name x y {orientation 0}} {
+    box [um $x] [um $y] [um $x] [um $y]
+    if {$orientation eq "0"} {
+        getcell $cell child 0 0
+    } else {
+        getcell $cell $orientation child 0 0
+    }
+    identify $name
+}
+
+# a point of a cell placed at x y in an orientation
+proc moved {point x y {orientation 0}} {
+    lassign $point px py
+    switch -- $orientation {
+        0 { return [list [expr {$x + $px}] [expr {$y + $py}]] }
+        90 { return [list [expr {$x + $py}] [expr {$y - $px}]] }
+        180 { return [list [expr {$x - $px}] [expr {$y - $py}]] }
+        270 { return [list [expr {$x - $py}] [expr {$y + $px}]] }
+        sideways { return [list [expr {$x - $px}] [expr {$y + $py}]] }
+    }
+    error "orientation $orientation"
+}
+
+proc label_port {name layer x1 y1 x2 y2 {direction n}} {
+    rect $layer $x1 $y1 $x2 $y2
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    label $name $direction $layer
+    port make
+}
+
+# via1 sized to sit on a contact column of a transistor
+proc column_via {x y} {
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    rect m1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+    rect m2 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+}
+
+# A transistor from the kit's generator with its guard ring, wrapped in a
+# cell of its own: the outer contact columns (a) are joined by a metal 2
+# strap above the device, the inner ones (b) by a strap below, and the
+# gates by metal 1 bars over their contacts, joined on the left when the
+# fingers alternate between top and bottom contacts. Returns the pins in
+# the cell's coordinates.
+proc mos_cell {cell generator w l nf} {
+    global pins
+    if {[info exists pins($cell)]} {
+        return $pins($cell)
+    }
+    set shapes [generate ${cell}_device $generator [list w [expr {double($w) / $nf}] l $l nf $nf guard 1]]
+    set columns {}
+    set top_pads {}
+    set bottom_pads {}
+    foreach shape [dict get $shapes viali] {
+        lassign $shape x1 y1 x2 y2
+        set x [expr {($x1 + $x2) / 2.0}]
+        if {$y1 < 0 && $y2 > 0} {
+            lappend columns [list $x $y1 $y2]
+        } elseif {$y1 > 0} {
+            lappend top_pads [list $x [expr {($y1 + $y2) / 2.0}]]
+        } else {
+            lappend bottom_pads [list $x [expr {($y1 + $y2) / 2.0}]]
+        }
+    }
+    set columns [lsort -real -index 0 $columns]
+    set ring {}
+    foreach layer {psubdiffcont nsubdiffcont} {
+        if {[dict exists $shapes $layer]} {
+            set ring [dict get $shapes $layer]
+        }
+    }
+    set ring_x1 [tcl::mathfunc::min {*}[lmap r $ring {lindex $r 0}]]
+    set ring_y1 [tcl::mathfunc::min {*}[lmap r $ring {lindex $r 1}]]
+    set ring_x2 [tcl::mathfunc::max {*}[lmap r $ring {lindex $r 2}]]
+    set ring_y2 [tcl::mathfunc::max {*}[lmap r $ring {lindex $r 3}]]
+
+    load $cell -silent
+    place ${cell}_device device 0 0
+
+    # gates
+    set left [expr {[lindex $columns 0 0] - 0.4}]
+    set top_y [lindex $top_pads 0 1]
+    set xs [lmap pad $top_pads {lindex $pad 0}]
+    hwire m1 $top_y $left [tcl::mathfunc::max {*}$xs] 0.2
+    if {[llength $bottom_pads] > 0} {
+        set bottom_y [lindex $bottom_pads 0 1]
+        set xs [lmap pad $bottom_pads {lindex $pad 0}]
+        hwire m1 $bottom_y $left [tcl::mathfunc::max {*}$xs] 0.2
+        vwire m1 $left $bottom_y $top_y 0.2
+    } else {
+        set bottom_y [expr {-$top_y}]
+    }
+
+    # source and drain straps
+    set a_y [expr {$top_y + 0.5}]
+    set b_y [expr {$bottom_y - 0.5}]
+    set a_x {}
+    set b_x {}
+    foreach column $columns index [range 0 [expr {[llength $columns] - 1}]] {
+        lassign $column x y1 y2
+        set span [expr {$y2 - $y1}]
+        set vias [expr {max(1, int(($span / 2.0 - 0.05) / 0.5))}]
+        if {$index % 2 == 0} {
+            for {set v 0} {$v < $vias} {incr v} {
+                column_via $x [expr {$span < 1.0 ? 0.0 : 0.25 + $v * 0.5}]
+            }
+            vwire m2 $x 0.0 $a_y 0.26
+            lappend a_x $x
+        } else {
+            for {set v 0} {$v < $vias} {incr v} {
+                column_via $x [expr {$span < 1.0 ? 0.0 : -0.25 - $v * 0.5}]
+            }
+            vwire m2 $x 0.0 $b_y 0.26
+            lappend b_x $x
+        }
+    }
+    hwire m2 $a_y [lindex $a_x 0] [lindex $a_x end] 0.26
+    if {[llength $b_x] > 0} {
+        hwire m2 $b_y [lindex $b_x 0] [lindex $b_x end] 0.26
+    }
+    save $cell
+    load cds_core
+    set pins($cell) [dict create a [list [lindex $a_x 0] [lindex $a_x end] $a_y] \
+        b [list [lindex $b_x 0] [lindex $b_x end] $b_y] g [list $left $bottom_y] \
+        ring [list $ring_x1 $ring_y1 $ring_x2 $ring_y2] top_g [list $left $top_y] \
+        columns [lmap column $columns {lindex $column 0}]]
+    return $pins($cell)
+}
+
+load cds_core -silent
+
+# R0 string
+
+# Units stand in rows of 20 between a ring of dummies. The string fills
+# the rows from the centre outwards (rows 4, 3, 5, 2, 6, 1, 7, 0), so the
+# resistance to every tap has its centroid near the middle of the array.
+# Each row is a serpentine that enters and leaves at a top head; the
+# links between rows run on metal 3 beside the array, nested.
+proc draw_string {ax ay} {
+    global unit_length tap_units string
+    set unit [generate cds_core_runit sky130_fd_pr__res_high_po_1p41 [list l $unit_length guard 0]]
+    load cds_core
+    lassign [lindex [dict get $unit xpolycontact] 0] - head_bottom - head_top
+    set height [expr {2.0 * $head_top}]
+    set pitch_x 1.83
+    set gap 2.6
+    set pitch_y [expr {$height + $gap}]
+    set columns 20
+    set order {4 3 5 2 6 1 7 0}
+    set count [lindex $tap_units end]
+    set head_y [expr {($head_bottom + $head_top) / 2.0}]
+
+    # unit centres: physical row p 0..9, column c 0..21
+    set center_x [lmap c [range 0 21] {expr {$ax + ($c + 0.5) * $pitch_x}}]
+    set center_y [lmap p [range 0 9] {expr {$ay + $height / 2.0 + $p * $pitch_y}}]
+    set right [expr {$ax + 22 * $pitch_x}]
+    set top [expr {$ay + 9 * $pitch_y + $height}]
+
+    # every position holds a unit; the unused ones are dummies
+    set used [dict create]
+    for {set k 1} {$k <= $count} {incr k} {
+        set i [expr {($k - 1) / $columns}]
+        set j [expr {($k - 1) % $columns}]
+        set p [expr {[lindex $order $i] + 1}]
+        set c [expr {$i % 2 == 0 ? $j + 1 : $columns - $j}]
+        dict set used $p,$c $k
+        dict set where $k [list $p $c $j]
+    }
+    for {set p 0} {$p < 10} {incr p} {
+        for {set c 0} {$c < 22} {incr c} {
+            place cds_core_runit r0_${p}_$c [lindex $center_x $c] [lindex $center_y $p]
+        }
+    }
+
+    # dummies: their heads shorted on metal 1 into one ring
+    foreach p {0 9} {
+        set y [lindex $center_y $p]
+        rect m1 [expr {$ax + 0.26}] [expr {$y - $head_top + 0.01}] [expr {$right - 0.26}] [expr {$y + $head_top - 0.01}]
+    }
+    foreach c {0 21} {
+        set x [lindex $center_x $c]
+        rect m1 [expr {$x - 0.655}] [expr {$ay + 0.01}] [expr {$x + 0.655}] [expr {$top - 0.01}]
+    }
+    for {set p 1} {$p < 9} {incr p} {
+        set spare {}
+        for {set c 1} {$c < 21} {incr c} {
+            if {![dict exists $used $p,$c]} {
+                lappend spare $c
+            }
+        }
+        if {[llength $spare] > 0} {
+            set y [lindex $center_y $p]
+            set low [lindex $center_x [expr {[tcl::mathfunc::min {*}$spare] - 1}]]
+            set high [lindex $center_x [tcl::mathfunc::max {*}$spare]]
+            rect m1 $low [expr {$y - $head_top + 0.01}] [expr {$high + 0.655}] [expr {$y + $head_top - 0.01}]
+        }
+    }
+
+    # junctions inside a row: bottom heads after even j, top after odd j
+    for {set k 1} {$k < $count} {incr k} {
+        lassign [dict get $where $k] p c j
+        if {$j == $columns - 1} {
+            continue
+        }
+        lassign [dict get $where [expr {$k + 1}]] - next
+        set y [expr {[lindex $center_y $p] + ($j % 2 == 0 ? -$head_y : $head_y)}]
+        set x1 [lindex $center_x [expr {min($c, $next)}]]
+        set x2 [lindex $center_x [expr {max($c, $next)}]]
+        rect m1 [expr {$x1 + 0.6}] [expr {$y - 0.65}] [expr {$x2 - 0.6}] [expr {$y + 0.65}]
+    }
+
+    # links between rows, on the side where a row ends
+    set link_x 0
+    for {set i 0} {$i < [llength $order] - 1 && ($i + 1) * $columns < $count} {incr i} {
+        lassign [dict get $where [expr {($i + 1) * $columns}]] p1 c1
+        lassign [dict get $where [expr {($i + 1) * $columns + 1}]] p2 c2
+        set span [expr {abs($p1 - $p2)}]
+        set y1 [expr {[lindex $center_y $p1] + $head_y}]
+        set y2 [expr {[lindex $center_y $p2] + $head_y}]
+        set x [lindex $center_x $c1]
+        if {$c1 == $columns} {
+            set column [expr {$right + 0.6 + ($span - 1) / 2 * 0.9}]
+        } else {
+            set column [expr {$ax - 0.6 - ($span - 1) / 2 * 0.9}]
+        }
+        foreach y [list $y1 $y2] {
+            contact via1 $x $y
+            hwire m2 $y $x $column 0.3
+            stack m2 m3 $column $y
+        }
+        vwire m3 $column $y1 $y2 0.4
+    }
+
+    # taps: a via on the head before the junction, up or down into the
+    # gap, then right along a track of that gap; taps from below keep the
+    # lower tracks, and the further left a tap, the further from its row
+    set gaps [dict create]
+    foreach n $tap_units code [range 0 15] {
+        lassign [dict get $where $n] p c j
+        set on_top [expr {$j % 2 == 1 || $j == $columns - 1}]
+        set gap_index [expr {$on_top ? $p : $p - 1}]
+        dict lappend gaps $gap_index [list $code [lindex $center_x $c] [expr {[lindex $center_y $p] + ($on_top ? $head_y : -$head_y)}] $on_top]
+    }
+    set exits [dict create]
+    dict for {gap_index taps} $gaps {
+        set below [lsort -real -index 1 [lsearch -all -inline -index 3 $taps 1]]
+        set above [lsort -real -index 1 [lsearch -all -inline -index 3 $taps 0]]
+        set tracks [expr {[llength $below] + [llength $above]}]
+        if {$tracks > 5} {
+            error "gap $gap_index needs $tracks tap tracks"
+        }
+        set floor [expr {[lindex $center_y $gap_index] + $height / 2.0}]
+        set first [expr {$floor + $gap / 2.0 - ($tracks - 1) * 0.25}]
+        set slot [expr {[llength $below] - 1}]
+        foreach tap $below {
+            lappend assigned [list {*}$tap [expr {$first + $slot * 0.5}]]
+            incr slot -1
+        }
+        set slot [llength $below]
+        foreach tap $above {
+            lappend assigned [list {*}$tap [expr {$first + $slot * 0.5}]]
+            incr slot
+        }
+    }
+    set exit_x [expr {$right + 0.6 + 4 * 0.9}]
+    foreach tap $assigned {
+        lassign $tap code x y - track
+        contact via1 $x $y
+        vwire m2 $x $y $track 0.26
+        hwire m2 $track $x $exit_x 0.26
+        dict set exits $code [list $exit_x $track]
+    }
+
+    # substrate ring one micron out, tied to the dummies
+    set x1 [expr {$ax - 1.0}]
+    set y1 [expr {$ay - 1.0}]
+    set x2 [expr {$right + 1.0}]
+    set y2 [expr {$top + 1.0}]
+    foreach {bx1 by1 bx2 by2} [list $x1 $y1 $x2 [expr {$y1 + 0.17}] $x1 [expr {$y2 - 0.17}] $x2 $y2 \
+            $x1 $y1 [expr {$x1 + 0.17}] $y2 [expr {$x2 - 0.17}] $y1 $x2 $y2] {
+        box [um $bx1] [um $by1] [um $bx2] [um $by2]
+        sky130::subconn_draw
+        rect m1 [expr {$bx1 - 0.03}] [expr {$by1 - 0.03}] [expr {$bx2 + 0.03}] [expr {$by2 + 0.03}]
+    }
+    for {set x [expr {$x1 + 1.0}]} {$x < $x2 - 0.5} {set x [expr {$x + 2.0}]} {
+        contact mcon $x [expr {$y1 + 0.085}]
+        contact mcon $x [expr {$y2 - 0.085}]
+    }
+    for {set y [expr {$y1 + 1.0}]} {$y < $y2 - 0.5} {set y [expr {$y + 2.0}]} {
+        contact mcon [expr {$x1 + 0.085}] $y
+        contact mcon [expr {$x2 - 0.085}] $y
+    }
+    foreach c {0 21} x_ring [list $x1 $x2] {
+        foreach p {0 9} {
+            hwire m1 [lindex $center_y $p] $x_ring [lindex $center_x $c] 0.5
+        }
+    }
+
+    # X enters the first unit's top head from the left
+    lassign [dict get $where 1] p c
+    set string [dict create x [list [lindex $center_x $c] [expr {[lindex $center_y $p] + $head_y}]] \
+        taps $exits box [list $ax $ay $right $top] \
+        ring [list $x1 $y1 $x2 $y2] pitch_y $pitch_y]
+}
+
+
+# a transistor cell turned a quarter left: a on the left, b on the right,
+# the gate contact below b
+proc turned {cell name xc yc} {
+    global pins
+    place $cell $name $xc $yc 270
+    set pin $pins($cell)
+    lassign [dict get $pin a] ax - ay
+    lassign [dict get $pin b] bx - by
+    lassign [dict get $pin g] gx gy
+    lassign [dict get $pin ring] rx1 ry1 rx2 ry2
+    return [dict create a [list [expr {$xc - $ay}] [expr {$yc + $ax}]] \
+        b [list [expr {$xc - $by}] [expr {$yc + $bx}]] \
+        g [list [expr {$xc - $gy}] [expr {$yc + $gx}]] \
+        ring [list [expr {$xc - $ry2}] [expr {$yc + $rx1}] [expr {$xc - $ry1}] [expr {$yc + $rx2}]]]
+}
+
+# a terminal that is also the body: down through its strap onto the ring
+proc to_ring {point} {
+    lassign $point x y
+    contact via1 $x $y
+    contact mcon $x $y
+}
+
+# gate contact up to metal 3
+proc gate_up {point} {
+    lassign $point x y
+    stack m1 m3 $x $y
+    rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+}
+
+# Tap column
+
+# One slice per tap, code 0 at the bottom, and the Co reset switch on top.
+# Each slice holds the tap switch, turned, in the isolated p-well on the
+# left, then its NOR gate: the pull-ups in series above, the pull-downs
+# below. The switch drains share the y bus (metal 3), the p-well ties on a
+# strip of local interconnect on its left, and a_n and b_n come from the
+# bus columns on the right on metal 4.
+set slice_pitch 4.6
+proc draw_taps {xs ys} {
+    global slice_pitch taps
+    mos_cell cds_core_switch sky130_fd_pr__nfet_01v8 20 0.15 4
+    mos_cell cds_core_reset sky130_fd_pr__nfet_01v8 2 0.15 1
+    mos_cell cds_core_n05 sky130_fd_pr__nfet_01v8 0.5 0.15 1
+    mos_cell cds_core_p2 sky130_fd_pr__pfet_01v8 2 0.15 1
+    set xb [expr {$xs + 8.95}]
+    set xa [expr {$xb + 3.17}]
+    set y_bus [expr {$xs + 6.2}]
+    set bus_x [expr {$xs + 19.5}]
+    set top [expr {$ys + 16 * $slice_pitch}]
+    set entries [dict create]
+
+    for {set code 0} {$code < 16} {incr code} {
+        set y0 [expr {$ys + $code * $slice_pitch}]
+        set yu [expr {$y0 + 1.2}]
+        set yl [expr {$y0 - 1.2}]
+        place cds_core_switch switch_$code $xs $y0 270
+        dict set entries $code [list [expr {$xs - 3.275}] $y0]
+
+        # drains onto the y bus
+        hwire m2 $y0 [expr {$xs + 3.275}] $y_bus 0.26
+        stack m2 m3 $y_bus $y0
+
+        set m3 [turned cds_core_n05 pull_a_$code $xb $yl]
+        set m4 [turned cds_core_n05 pull_b_$code [expr {$xb + 2.7}] $yl]
+        set m2 [turned cds_core_p2 up_b_$code $xa $yu]
+        set m1 [turned cds_core_p2 up_a_$code [expr {$xa + 4.3}] $yu]
+
+        # sources and bodies
+        to_ring [dict get $m3 a]
+        to_ring [dict get $m4 b]
+        to_ring [dict get $m1 b]
+        foreach {left right} [list $m3 $m4 $m2 $m1] {
+            set x1 [lindex [dict get $left ring] 2]
+            set x2 [lindex [dict get $right ring] 0]
+            set y [expr {[lindex [dict get $left ring] 1] + 0.3}]
+            rect li [expr {$x1 - 0.1}] [expr {$y - 0.1}] [expr {$x2 + 0.1}] [expr {$y + 0.1}]
+        }
+
+        # select: pull-down drains, series pull-up drain, switch gate
+        lassign [dict get $m3 b] x1 y1
+        lassign [dict get $m4 a] x2 y2
+        rect m2 [expr {$x1 - 0.13}] [expr {$y2 - 0.13}] [expr {$x2 + 0.13}] [expr {$y1 + 0.13}]
+        set x_select [expr {($x1 + $x2) / 2.0}]
+        set y_select [expr {$y0 - 1.36}]
+        lassign [dict get $m2 a] - y_up
+        stack m2 m3 $x_select $yl
+        stack m2 m3 $x_select $y_up
+        vwire m3 $x_select $y_select $y_up 0.42
+        contact via3 $x_select $y_select
+        lassign [moved [dict get [mos_cell cds_core_switch {} 0 0 0] g] $xs $y0 270] gx gy
+        stack m1 m4 $gx $gy
+        hwire m4 $y_select $gx $x_select 0.3
+
+        # one n-well over both pull-ups
+        lassign [dict get $m2 ring] x1 y1
+        lassign [dict get $m1 ring] - - x2 y2
+        rect nwell [expr {$x1 - 0.2}] [expr {$y1 - 0.2}] [expr {$x2 + 0.2}] [expr {$y2 + 0.2}]
+
+        # series node between the pull-ups
+        lassign [dict get $m2 b] x1 y1
+        lassign [dict get $m1 a] x2 y2
+        rect m2 [expr {$x1 - 0.13}] [expr {$y2 - 0.13}] [expr {$x2 + 0.13}] [expr {$y1 + 0.13}]
+
+        # gates: a_n on metal 4 through the slice centre, b_n above it
+        set y_a $y0
+        set y_b [expr {$y0 + 1.95}]
+        foreach device [list $m3 $m1] {
+            lassign [dict get $device g] x y
+            gate_up [list $x $y]
+            vwire m3 $x $y $y_a 0.42
+            contact via3 $x $y_a
+        }
+        foreach device [list $m4 $m2] {
+            lassign [dict get $device g] x y
+            gate_up [list $x $y]
+            vwire m3 $x $y $y_b 0.42
+            contact via3 $x $y_b
+        }
+        set a_bus [expr {$bus_x + ($code % 4) * 0.8}]
+        set b_bus [expr {$bus_x + 3.2 + ($code / 4) * 0.8}]
+        hwire m4 $y_a [lindex [dict get $m3 g] 0] $a_bus 0.3
+        contact via3 $a_bus $y_a
+        hwire m4 $y_b [lindex [dict get $m4 g] 0] $b_bus 0.3
+        contact via3 $b_bus $y_b
+    }
+
+    # Co reset switch: vref on the left, y on the right
+    set y0 $top
+    set reset [turned cds_core_reset reset $xs $y0]
+    lassign [dict get $reset b] x y
+    hwire m2 $y $x $y_bus 0.26
+    stack m2 m3 $y_bus $y
+    lassign [dict get $reset ring] x1 y1 x2 y2
+    rect li [expr {$xs - 3.37}] [expr {$y0 - 0.1}] [expr {$x1 + 0.1}] [expr {$y0 + 0.1}]
+
+    # rails and buses along the column
+    set bottom [expr {$ys - $slice_pitch / 2.0}]
+    set column_top [expr {$top + $slice_pitch / 2.0}]
+    rect li [expr {$xs - 3.37}] [expr {$ys - 1.6}] [expr {$xs - 3.2}] [expr {$top}]
+    vwire m3 $y_bus $ys $top 0.4
+    vwire m1 [expr {$xb - 1.025}] $bottom [expr {$top - $slice_pitch / 2.0}] 0.26
+    vwire m1 [expr {$xa + 4.3 + 1.82}] $bottom [expr {$top - $slice_pitch / 2.0}] 0.26
+    for {set bus 0} {$bus < 8} {incr bus} {
+        vwire m3 [expr {$bus_x + $bus * 0.8}] $bottom [expr {$top - $slice_pitch / 2.0}] 0.3
+    }
+
+    # the isolated p-well and its n-well ring
+    box [um [expr {$xs - 5.4}]] [um [expr {$ys - 3.6}]] [um [expr {$xs + 5.4}]] [um [expr {$top + 3.6}]]
+    sky130::deep_nwell_draw
+
+    set taps [dict create entries $entries y_bus $y_bus reset $reset \
+        vss_x [expr {$xb - 1.025}] vdd_x [expr {$xa + 4.3 + 1.82}] bus_x $bus_x \
+        bottom $bottom top $column_top]
+}
+
+
+# Decoder
+
+# Slices below the tap column, with the same rails: the trim inverters,
+# then the 2-to-4 NAND predecoders of trim[1:0] (a_n) and trim[3:2] (b_n).
+# Pull-downs sit on the left next to the vss rail, pull-ups on the right
+# next to the vdd rail. Inputs arrive on metal 4 above (a) and below (b)
+# the slice centre, the output leaves on metal 4 at the centre.
+proc draw_decoder {xs ys} {
+    global slice_pitch taps
+    mos_cell cds_core_n1 sky130_fd_pr__nfet_01v8 1 0.15 1
+    mos_cell cds_core_n05 sky130_fd_pr__nfet_01v8 0.5 0.15 1
+    mos_cell cds_core_p1 sky130_fd_pr__pfet_01v8 1 0.15 1
+    set vss_x [dict get $taps vss_x]
+    set vdd_x [dict get $taps vdd_x]
+    set bus_x [dict get $taps bus_x]
+    set x_y [expr {$xs + 15.0}]
+    set bus [dict create]
+    foreach index {0 1 2 3} {
+        dict set bus a_n\[$index\] [expr {$bus_x + $index * 0.8}]
+        dict set bus b_n\[$index\] [expr {$bus_x + 3.2 + $index * 0.8}]
+        dict set bus trim\[$index\] [expr {$bus_x + 6.4 + $index * 0.8}]
+        dict set bus trim_n\[$index\] [expr {$bus_x + 9.6 + $index * 0.8}]
+    }
+    set gates {
+        inv trim[0] {} trim_n[0]
+        inv trim[1] {} trim_n[1]
+        inv trim[2] {} trim_n[2]
+        inv trim[3] {} trim_n[3]
+        nand trim_n[0] trim_n[1] a_n[0]
+        nand trim[0] trim_n[1] a_n[1]
+        nand trim_n[0] trim[1] a_n[2]
+        nand trim[0] trim[1] a_n[3]
+        nand trim_n[2] trim_n[3] b_n[0]
+        nand trim[2] trim_n[3] b_n[1]
+        nand trim_n[2] trim[3] b_n[2]
+        nand trim[2] trim[3] b_n[3]
+    }
+    set index 0
+    foreach {kind in_a in_b out} $gates {
+        incr index
+        set y0 [expr {$ys - $index * $slice_pitch}]
+        set yu [expr {$y0 + 1.2}]
+        set yl [expr {$y0 - 1.2}]
+        set y_a [expr {$y0 + 1.95}]
+        set y_b [expr {$y0 - 1.95}]
+        set up_x [expr {$vdd_x - 1.32}]
+        set up [turned cds_core_p1 ${kind}_up_$index $up_x $yu]
+        to_ring [dict get $up b]
+        set join_x [expr {$x_y - 0.2}]
+        if {$kind eq "inv"} {
+            set down [turned cds_core_n05 ${kind}_down_$index [expr {$vss_x + 1.025}] $yl]
+            to_ring [dict get $down a]
+            lassign [dict get $down b] x1 y1
+            set inputs [list $up a $down a]
+        } else {
+            set second [turned cds_core_p1 ${kind}_up2_$index [expr {$up_x - 3.8}] $yu]
+            to_ring [dict get $second a]
+            set join_x [expr {[lindex [dict get $second b] 0] - 0.13}]
+            lassign [dict get $second ring] - r1 - r2
+            set rx1 [lindex [dict get $second ring] 2]
+            set rx2 [lindex [dict get $up ring] 0]
+            rect li [expr {$rx1 - 0.1}] [expr {$r1 + 0.2}] [expr {$rx2 + 0.1}] [expr {$r1 + 0.4}]
+            rect nwell [expr {[lindex [dict get $second ring] 0] - 0.2}] [expr {$r1 - 0.2}] [expr {[lindex [dict get $up ring] 2] + 0.2}] [expr {$r2 + 0.2}]
+            set low [turned cds_core_n1 ${kind}_low_$index [expr {$vss_x + 1.275}] $yl]
+            set high [turned cds_core_n1 ${kind}_high_$index [expr {$vss_x + 1.275 + 3.2}] $yl]
+            to_ring [dict get $low a]
+            lassign [dict get $low b] x1 y1
+            lassign [dict get $high a] x2 y2
+            rect m2 [expr {$x1 - 0.13}] [expr {$y2 - 0.13}] [expr {$x2 + 0.13}] [expr {$y1 + 0.13}]
+            set rx1 [lindex [dict get $low ring] 2]
+            set rx2 [lindex [dict get $high ring] 0]
+            set r1 [lindex [dict get $low ring] 1]
+            rect li [expr {$rx1 - 0.1}] [expr {$r1 + 0.2}] [expr {$rx2 + 0.1}] [expr {$r1 + 0.4}]
+            lassign [dict get $high b] x1 y1
+            set inputs [list $up a $high a $second b $low b]
+        }
+        rect m2 $join_x [expr {$yu - 0.35}] [expr {[lindex [dict get $up a] 0] + 0.13}] [expr {$yu + 0.35}]
+        stack m2 m3 $x_y $yu
+        hwire m2 $y1 $x1 $x_y 0.26
+        stack m2 m3 $x_y $y1
+        vwire m3 $x_y $y1 $yu 0.42
+        contact via3 $x_y $y0
+        hwire m4 $y0 $x_y [dict get $bus $out] 0.3
+        contact via3 [dict get $bus $out] $y0
+
+        # gates
+        foreach {device input} $inputs {
+            lassign [dict get $device g] x y
+            set line [expr {$input eq "a" ? $y_a : $y_b}]
+            gate_up [list $x $y]
+            vwire m3 $x $y $line 0.42
+            contact via3 $x $line
+        }
+        foreach input {a b} line [list $y_a $y_b] name [list $in_a $in_b] {
+            if {$name eq ""} {
+                continue
+            }
+            set xs_gate [lmap {device which} $inputs {expr {$which eq $input ? [lindex [dict get $device g] 0] : 1e9}}]
+            set x_first [tcl::mathfunc::min {*}$xs_gate]
+            hwire m4 $line $x_first [dict get $bus $name] 0.3
+            contact via3 [dict get $bus $name] $line
+        }
+    }
+
+    # rails and buses down through the decoder
+    set bottom [expr {$ys - ($index + 0.5) * $slice_pitch}]
+    vwire m1 $vss_x $bottom [dict get $taps bottom] 0.26
+    vwire m1 $vdd_x $bottom [dict get $taps bottom] 0.26
+    foreach name [dict keys $bus] {
+        set x [dict get $bus $name]
+        set high [expr {[string match trim* $name] ? $ys - 0.5 * $slice_pitch : [dict get $taps bottom]}]
+        vwire m3 $x $bottom $high 0.3
+    }
+    dict set taps decoder_bottom $bottom
+    dict set taps bus $bus
+}
+
+
+# Clamp driver
+
+# Two inverters above the Co reset switch, on the tap column's rails: the
+# second one is wide enough to switch both clamp gates in well under a
+# nanosecond. Its output comes down on metal 3 to the reset switch gate.
+proc draw_driver {xs} {
+    global slice_pitch taps
+    mos_cell cds_core_p6 sky130_fd_pr__pfet_01v8 6 0.15 2
+    mos_cell cds_core_n3 sky130_fd_pr__nfet_01v8 3 0.15 2
+    set vss_x [dict get $taps vss_x]
+    set vdd_x [dict get $taps vdd_x]
+    set top [expr {[dict get $taps top] - $slice_pitch / 2.0}]
+    set x_y [expr {$xs + 15.0}]
+    set x_out [expr {$xs + 19.0}]
+
+    # first inverter
+    set y1 [expr {$top + $slice_pitch}]
+    set up [turned cds_core_p1 driver_up_1 [expr {$vdd_x - 1.32}] [expr {$y1 + 1.2}]]
+    set down [turned cds_core_n05 driver_down_1 [expr {$vss_x + 1.025}] [expr {$y1 - 1.2}]]
+    to_ring [dict get $up b]
+    to_ring [dict get $down a]
+    lassign [dict get $up a] x1 y_up
+    lassign [dict get $down b] x2 y_down
+    hwire m2 $y_up $x1 $x_y 0.26
+    hwire m2 $y_down $x2 $x_y 0.26
+    stack m2 m3 $x_y $y_up
+    stack m2 m3 $x_y $y_down
+    set first_low $y_down
+    set y_in [expr {$y1 + 1.95}]
+    foreach device [list $up $down] {
+        lassign [dict get $device g] x y
+        gate_up [list $x $y]
+        vwire m3 $x $y $y_in 0.42
+        contact via3 $x $y_in
+    }
+    set x_port [expr {$xs + 33.0}]
+    hwire m4 $y_in [lindex [dict get $down g] 0] $x_port 0.3
+
+    # second inverter
+    set y2 [expr {$y1 + 5.3}]
+    set up [turned cds_core_p6 driver_up_2 [expr {$vdd_x - 2.32}] [expr {$y2 + 1.5}]]
+    set down [turned cds_core_n3 driver_down_2 [expr {$vss_x + 1.525}] [expr {$y2 - 1.5}]]
+    to_ring [dict get $up a]
+    to_ring [dict get $down a]
+    lassign [dict get $up ring] - y1r x2 y2r
+    foreach dy {-0.6 0 0.6} {
+        contact mcon [expr {$x2 - 0.085}] [expr {($y1r + $y2r) / 2.0 + $dy}]
+    }
+    lassign [dict get $up b] x1 y_up
+    lassign [dict get $down b] x2 y_down
+    hwire m2 $y_up $x1 $x_out 0.26
+    hwire m2 $y_down $x2 $x_out 0.26
+    stack m2 m3 $x_out $y_up
+    stack m2 m3 $x_out $y_down
+    set y_gate [expr {$y2 + 3.3}]
+    foreach device [list $up $down] {
+        lassign [dict get $device g] x y
+        gate_up [list $x $y]
+        vwire m3 $x $y $y_gate 0.42
+        contact via3 $x $y_gate
+    }
+    hwire m4 $y_gate [lindex [dict get $down g] 0] [lindex [dict get $up g] 0] 0.3
+    vwire m3 $x_y $first_low $y_gate 0.42
+    contact via3 $x_y $y_gate
+
+    # clamp_on down to the reset switch gate, and out along the top
+    set reset [dict get $taps reset]
+    lassign [dict get $reset g] gx gy
+    stack m1 m4 $gx $gy
+    vwire m3 $x_out $gy $y_up 0.42
+    contact via3 $x_out $gy
+    hwire m4 $gy $gx $x_out 0.3
+    set y_line [expr {$y_gate + 1.5}]
+    contact via3 $x_out $y_up
+    vwire m4 $x_out $y_up $y_line 0.3
+    dict set taps clamp_on [list $x_out $y_line]
+    dict set taps clamp [list $x_port $y_in]
+    dict set taps driver_top [expr {$y2 + 3.0}]
+    vwire m1 $vss_x [expr {$top - $slice_pitch / 2.0}] [expr {$y2 - 0.2}] 0.26
+    vwire m1 $vdd_x [expr {$top - $slice_pitch / 2.0}] [expr {$y2 + 2.4}] 0.26
+}
+
+# Clamp switch: turned, vref on the left, X on the right
+proc draw_clamp {xc yc} {
+    global clamp
+    mos_cell cds_core_clamp sky130_fd_pr__nfet_01v8 10 0.15 2
+    set clamp [turned cds_core_clamp clamp $xc $yc]
+    lassign [dict get $clamp ring] x1 y1 x2 y2
+    foreach dx {-2 0 2} {
+        contact mcon [expr {$xc + $dx}] [expr {$y2 - 0.085}]
+    }
+    hwire m1 [expr {$y2 - 0.085}] [expr {$xc - 2}] [expr {$xc + 2}] 0.23
+}
+
+# Buffer OTA
+
+# Drawn from xschem/cds_buffer.sch. Each row lists its transistors left to
+# right: name, generator, W, L, fingers, then the nets of the outer
+# contact columns (a), the inner ones (b), the gate and the body. A
+# terminal on the same net as the body goes straight onto the guard ring.
+# New sizes only need this table; rows, channels and tracks follow.
+set buffer_rows {
+    n {
+        mb0 nfet_01v8 2 1 1 vss pb bias vss
+        mnb2 nfet_01v8 2 1 1 vss vcp bias vss
+        mnb1 nfet_01v8 2 2 1 vss vcn vcn vss
+        mn9 nfet_01v8 10 1 5 vss f1 bias vss
+        mn11 nfet_01v8_lvt 4 0.5 1 f1 x1 vcn vss
+        mn12 nfet_01v8_lvt 4 0.5 1 f2 d2 vcn vss
+        mn10 nfet_01v8 10 1 5 vss f2 bias vss
+        mn6 nfet_01v8_lvt 40 0.25 8 vss out x1 vss
+    }
+    pair {
+        mp1a pfet_01v8_lvt 40 0.5 4 ts f1 inp ts
+        mp2a pfet_01v8_lvt 40 0.5 4 ts f2 inn ts
+        mp2b pfet_01v8_lvt 40 0.5 4 ts f2 inn ts
+        mp1b pfet_01v8_lvt 40 0.5 4 ts f1 inp ts
+    }
+    p {
+        mp0 pfet_01v8_lvt 8 1 1 vdd pb pb vdd
+        mpb1 pfet_01v8_lvt 8 1 1 vdd vcn pb vdd
+        mpb2 pfet_01v8_lvt 1 2 1 vdd vcp vcp vdd
+        mp13 pfet_01v8_lvt 4 1 1 vdd p1 d2 vdd
+        mp15 pfet_01v8_lvt 4 1 1 p1 x1 vcp vdd
+        mp16 pfet_01v8_lvt 4 1 1 p2 d2 vcp vdd
+        mp14 pfet_01v8_lvt 4 1 1 vdd p2 d2 vdd
+        mp5 pfet_01v8_lvt 64 1 8 vdd ts pb vdd
+        mp7 pfet_01v8_lvt 160 1 20 vdd out pb vdd
+    }
+}
+# The input pair is split in halves, ABBA, so both halves of each side
+# share one centroid; the ts connection of the pair also runs up from mp1a.
+set buffer_rz {1 8}
+set buffer_cc 15.66
+
+proc draw_buffer {x0 y0} {
+    global buffer_rows buffer_rz buffer_cc buffer
+    set track_pitch 0.6
+    set gap 1.0
+
+    # devices and their pins, row by row
+    set rows {}
+    foreach {row devices} $buffer_rows {
+        set list {}
+        foreach {name generator w l nf a b g body} $devices {
+            set pin [mos_cell cds_core_$name sky130_fd_pr__$generator $w $l $nf]
+            lappend list [list $name $pin $a $b $g $body]
+        }
+        lappend rows $row $list
+    }
+
+    # channel c sits below row c; the last one above the last row
+    set count [expr {[llength $rows] / 2}]
+    for {set c 0} {$c <= $count} {incr c} {
+        set low($c) {}
+        set high($c) {}
+    }
+    set r 0
+    foreach {row list} $rows {
+        foreach device $list {
+            lassign $device name pin a b g body
+            if {$a ne $body || $name eq "mp1a"} {
+                lappend low([expr {$r + 1}]) $a
+            }
+            lappend high($r) $b $g
+        }
+        incr r
+    }
+    for {set c 0} {$c <= $count} {incr c} {
+        set low($c) [lsort -unique $low($c)]
+        set high($c) [lsort -unique $high($c)]
+    }
+
+    # heights: channels from their tracks, rows from their tallest ring
+    set y $y0
+    for {set c 0} {$c <= $count} {incr c} {
+        set tracks [expr {[llength $low($c)] + [llength $high($c)]}]
+        set bottom($c) $y
+        set y [expr {$y + 0.8 + $tracks * $track_pitch}]
+        if {$c == $count} {
+            break
+        }
+        set list [lindex $rows [expr {2 * $c + 1}]]
+        set half [tcl::mathfunc::max {*}[lmap d $list {lindex [dict get [lindex $d 1] ring] 3}]]
+        set center($c) [expr {$y + 0.8 + $half}]
+        set y [expr {$y + 1.6 + 2 * $half}]
+    }
+    set top $y
+    for {set c 0} {$c <= $count} {incr c} {
+        set t 0
+        foreach net [concat $low($c) $high($c)] part [concat [lmap n $low($c) {list low}] [lmap n $high($c) {list high}]] {
+            set track($c,$part,$net) [expr {$bottom($c) + 0.7 + $t * $track_pitch}]
+            incr t
+        }
+    }
+
+    # place the rows, left aligned, and join neighbouring guard rings
+    set verticals {}
+    set supply [dict create]
+    set right 0
+    set r 0
+    foreach {row list} $rows {
+        set x $x0
+        set previous {}
+        foreach device $list {
+            lassign $device name pin a b g body
+            lassign [dict get $pin ring] rx1 ry1 rx2 ry2
+            set xc [expr {$x - $rx1}]
+            set yc $center($r)
+            place cds_core_$name $name $xc $yc
+            set x [expr {$xc + $rx2 + $gap}]
+            set right [expr {max($right, $x)}]
+            if {$previous ne {}} {
+                set y [expr {$yc + min($ry2, [lindex $previous 1]) - 0.3}]
+                rect li [expr {[lindex $previous 0] - 0.1}] [expr {$y - 0.1}] [expr {$xc + $rx1 + 0.1}] [expr {$y + 0.1}]
+            }
+            set previous [list [expr {$xc + $rx2}] $ry2]
+            dict set placed $name [list $xc $yc $row]
+
+            # outer columns: onto the ring, or up to the channel above
+            lassign [dict get $pin a] ax1 ax2 ay
+            if {$a eq $body && ![dict exists $supply $row]} {
+                dict set supply $row [list [expr {$xc + $ax1}] [expr {$yc + $ay}]]
+            }
+            if {$a eq $body} {
+                set columns [dict get $pin columns]
+                set spots [expr {[llength $columns] > 2 ? [lmap {- odd} $columns {set odd}] : [lrange $columns 0 0]}]
+                foreach xt [lsearch -all -inline -not $spots {}] {
+                    to_ring [list [expr {$xc + $xt}] [expr {$yc + $ay}]]
+                }
+            }
+            if {$a ne $body || $name eq "mp1a"} {
+                set xa [expr {$xc + $ax2}]
+                stack m2 m3 $xa [expr {$yc + $ay}]
+                lappend verticals [list $a $xa [expr {$yc + $ay}] $track([expr {$r + 1}],low,$a)]
+            }
+
+            # inner columns and gate down to the channel below
+            lassign [dict get $pin b] bx1 bx2 by
+            set xb [expr {$xc + $bx2}]
+            stack m2 m3 $xb [expr {$yc + $by}]
+            lappend verticals [list $b $xb [expr {$yc + $by}] $track($r,high,$b)]
+            lassign [dict get $pin g] gx gy
+            gate_up [list [expr {$xc + $gx}] [expr {$yc + $gy}]]
+            lappend verticals [list $g [expr {$xc + $gx}] [expr {$yc + $gy}] $track($r,high,$g)]
+        }
+        incr r
+    }
+
+    # wells: one n-well over each p row
+    set r 0
+    foreach {row list} $rows {
+        if {$row ne "n"} {
+            set first [dict get $placed [lindex $list 0 0]]
+            set last [dict get $placed [lindex $list end 0]]
+            set half [tcl::mathfunc::max {*}[lmap d $list {lindex [dict get [lindex $d 1] ring] 3}]]
+            set x1 [expr {[lindex $first 0] + [lindex [dict get [lindex $list 0 1] ring] 0] - 0.2}]
+            set x2 [expr {[lindex $last 0] + [lindex [dict get [lindex $list end 1] ring] 2] + 0.2}]
+            rect nwell $x1 [expr {$center($r) - $half - 0.2}] $x2 [expr {$center($r) + $half + 0.2}]
+        }
+        incr r
+    }
+
+    # side columns on metal 4 for every net with more than one track
+    set side_x [expr {$right + 1.0}]
+    set side [dict create]
+    set spans [dict create]
+    foreach key [lsort [array names track]] {
+        lassign [split $key ,] c part net
+        dict lappend spans $net $track($key)
+    }
+    foreach net {inp inn bias out} {
+        dict lappend spans $net {}
+    }
+    set order [lsort [dict keys $spans]]
+    set order [concat [lsearch -all -inline -not $order inp] inp]
+    foreach net $order {
+        if {[llength [dict get $spans $net]] > 1} {
+            dict set side $net $side_x
+            set side_x [expr {$side_x + 0.9}]
+        }
+    }
+
+    # metal 3 drops onto the tracks
+    foreach vertical $verticals {
+        lassign $vertical net x y1 y2
+        vwire m3 $x $y1 $y2 0.42
+        stack m2 m3 $x $y2
+        dict lappend reach $net,$y2 $x
+    }
+    dict for {key xs} $reach {
+        lassign [split $key ,] net y
+        set x1 [tcl::mathfunc::min {*}$xs]
+        set x2 [tcl::mathfunc::max {*}$xs]
+        if {[dict exists $side $net]} {
+            set x2 [dict get $side $net]
+            stack m2 m4 $x2 $y
+        }
+        hwire m2 $y $x1 $x2 0.26
+    }
+    dict for {net x} $side {
+        set ys [lmap key [dict keys $reach $net,*] {lindex [split $key ,] 1}]
+        if {[llength $ys] == 0} {
+            set ys [list $y0]
+        }
+        vwire m4 $x [tcl::mathfunc::min {*}$ys] [expr {max([tcl::mathfunc::max {*}$ys], [tcl::mathfunc::min {*}$ys] + 0.6)}] 0.4
+        dict set side $net [list $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]]
+    }
+    # feedback resistor and Miller capacitor beside the pair
+    lassign $buffer_rz rz_w rz_l
+    set unit [generate cds_core_rz sky130_fd_pr__res_high_po_1p41 [list w $rz_w l $rz_l guard 0]]
+    generate cds_core_cc sky130_fd_pr__cap_mim_m3_1 [list w $buffer_cc l $buffer_cc ccov 10]
+    load cds_core
+    set heads [lsort -real -index 1 [dict get $unit viali]]
+    set rz_x [expr {$right - 23.0}]
+    set rz_y [expr {$center(1) - 1.0}]
+    place cds_core_rz rz $rz_x $rz_y
+    set low_head [expr {$rz_y + ([lindex $heads 0 1] + [lindex $heads 0 3]) / 2.0}]
+    set high_head [expr {$rz_y + ([lindex $heads 1 1] + [lindex $heads 1 3]) / 2.0}]
+    set cc_x [expr {$right - 11.0}]
+    set cc_y [expr {$center(1) - 4.0}]
+    place cds_core_cc cc $cc_x $cc_y
+    stack m1 m4 $rz_x $low_head
+    hwire m4 $low_head $rz_x $cc_x 0.6
+    vwire m4 $cc_x $low_head $cc_y 0.6
+    contact via1 $rz_x $high_head
+    lassign [dict get $side x1] x_x1
+    hwire m2 $high_head $rz_x $x_x1 0.3
+    stack m2 m4 $x_x1 $high_head
+    lassign [dict get $side out] x_out
+    hwire m3 $cc_y [expr {$cc_x + 8}] $x_out 1.0
+    stack m3 m4 $x_out $cc_y
+
+    set buffer [dict create side $side box [list $x0 $y0 $side_x $top] right $right rows [array get center] \
+        n_supply [dict get $supply n] p_supply [dict get $supply p]]
+}
+
+# Capacitor array
+
+# Cc (ten units) and Co (one unit) in three columns of five: Co in the
+# centre with Cc all round it, so both have their centroid there, and
+# dummies in the corners. Bottom plates (metal 3) of Cc are bridged to
+# each other. The top plate contact is a narrow strip down the middle,
+# because Magic counts metal 4 over the bottom plate as extra capacitance
+# beside the device's own. Top plates reach metal 5 through metal 4 tabs
+# in the gaps between rows, as a via 4 cannot sit on the plate contact:
+# X runs along the gaps below row 1 and above row 3 and down both sides,
+# Y leaves Co along the gap below it.
+proc draw_caps {ax ay} {
+    global caps
+    generate cds_core_mim sky130_fd_pr__cap_mim_m3_1 {w 22.2 l 22.2 ccov 10}
+    load cds_core
+    set half_x 12.03
+    set half_y 11.3
+    set pitch_x 25.6
+    set pitch_y 26.0
+    for {set r 0} {$r < 5} {incr r} {
+        for {set c 0} {$c < 3} {incr c} {
+            set x [expr {$ax + $half_x + $c * $pitch_x}]
+            set y [expr {$ay + $half_y + $r * $pitch_y}]
+            place cds_core_mim cap_${r}_$c $x $y
+            dict set center $r,$c [list $x $y]
+        }
+    }
+    set gap [lmap r {0 1 2 3} {expr {$ay + $half_y + ($r + 0.5) * $pitch_y}}]
+    set left [expr {$ax}]
+    set right [expr {$ax + 2 * $pitch_x + 2 * $half_x}]
+    set low [expr {$ay - 3}]
+    set high [expr {$ay + 4 * $pitch_y + 2 * $half_y + 3}]
+
+    # Cc bottom plates
+    foreach {r1 c1 r2 c2} {1 0 1 1  1 1 1 2  3 0 3 1  3 1 3 2  1 0 2 0  2 0 3 0
+                           1 2 2 2  2 2 3 2  0 1 1 1  3 1 4 1} {
+        lassign [dict get $center $r1,$c1] x1 y1
+        lassign [dict get $center $r2,$c2] x2 y2
+        if {$r1 == $r2} {
+            rect m3 [expr {$x1 + 11}] [expr {$y1 - 2}] [expr {$x2 - 11}] [expr {$y1 + 2}]
+        } else {
+            rect m3 [expr {$x1 - 2}] [expr {$y1 + 10}] [expr {$x1 + 2}] [expr {$y2 - 10}]
+        }
+    }
+
+    # dummies: both plates joined, bottom plates to vss strips above and below
+    foreach rc {0,0 0,2 4,0 4,2} {
+        lassign [split $rc ,] r c
+        lassign [dict get $center $r,$c] x y
+        rect m4 [expr {$x - 1.0}] [expr {$y - 2}] [expr {$x + 11.8}] [expr {$y + 2}]
+        vwire m3 $x $y [expr {$r == 0 ? $low : $high}] 3
+    }
+    hwire m3 $low $left $right 1.2
+    hwire m3 $high $left $right 1.2
+
+    # top plate tabs: unit, gap above (1) or below (0)
+    foreach {r c up} {0 1 1  1 0 0  1 1 0  1 2 0  3 0 1  3 1 1  3 2 1  4 1 0  2 0 0  2 2 1  2 1 0} {
+        lassign [dict get $center $r,$c] x y
+        set g [lindex $gap [expr {$up ? $r : $r - 1}]]
+        set vx [expr {$x - 0.7}]
+        rect m4 [expr {$vx - 0.8}] [expr {$up ? $y + 10.5 : $g - 0.8}] [expr {$vx + 0.8}] [expr {$up ? $g + 0.8 : $y - 10.5}]
+        stack m4 m5 $vx $g
+        dict set tab $r,$c [list $vx $g]
+    }
+    set x_left [expr {$left - 3}]
+    set x_right [expr {$right + 3}]
+    set x_out [expr {$right + 8}]
+    lassign [dict get $tab 1,2] x_far
+    hwire m5 [lindex $gap 0] $x_left $x_far 1.6
+    hwire m5 [lindex $gap 3] $x_left $x_out 1.6
+    hwire m5 [lindex $gap 1] $x_left [lindex [dict get $tab 2,0] 0] 1.6
+    hwire m5 [lindex $gap 2] [lindex [dict get $tab 2,2] 0] $x_right 1.6
+    vwire m5 $x_left [lindex $gap 0] [lindex $gap 3] 1.6
+    vwire m5 $x_right [lindex $gap 2] [lindex $gap 3] 1.6
+    hwire m5 [lindex $gap 1] [lindex [dict get $tab 2,1] 0] $x_out 1.6
+
+    # Co bottom plate: vref up the gap between columns 1 and 2
+    lassign [dict get $center 2,1] x y
+    set x_ref [expr {$x + $half_x + 0.77}]
+    rect m4 [expr {$x + 11.6}] [expr {$y - 1}] $x_ref [expr {$y + 1}]
+    vwire m4 $x_ref $y $high 0.6
+
+    # Cc bottom plates out to the left on row 2
+    lassign [dict get $center 2,0] x y
+    set x_in [expr {$x_left - 3}]
+    hwire m3 $y [expr {$x - 10}] $x_in 3
+
+    set caps [dict create x [list $x_out [lindex $gap 3]] y [list $x_out [lindex $gap 1]] \
+        vref [list $x_ref $high] in [list $x_in $y] vss_low $low vss_high $high \
+        box [list $x_in $low $x_out $high]]
+}
+
+# Floor plan
+set column_x 163.0
+set column_y 60.0
+puts "cds_core: capacitor array"
+draw_caps 6 3
+puts "cds_core: R0 string"
+draw_string 98 62
+puts "cds_core: tap column, decoder and clamp driver"
+draw_taps $column_x $column_y
+draw_decoder $column_x $column_y
+draw_driver $column_x
+draw_clamp 89.5 97
+puts "cds_core: buffer"
+draw_buffer 88 2
+puts "cds_core: wiring and ports"
+
+# Tap wires: out of the string on metal 2, down or up a metal 3 column of
+# their own, across on metal 4 onto the switch sources
+set exit_x [lindex [dict get $string taps 0] 0]
+foreach code [range 0 15] {
+    lassign [dict get $string taps $code] x1 y1
+    lassign [dict get $taps entries $code] x2 y2
+    set column [expr {$exit_x + 0.8 + $code * 0.8}]
+    hwire m2 $y1 $x1 $column 0.26
+    stack m2 m3 $column $y1
+    vwire m3 $column $y1 $y2 0.42
+    stack m3 m4 $column $y2
+    hwire m4 $y2 $column $x2 0.3
+    stack m2 m4 $x2 $y2
+}
+
+# X: Cc top plates to the string's first unit and the clamp switch
+lassign [dict get $caps x] x_cap y_cap
+lassign [dict get $string x] x_head y_head
+lassign [dict get $clamp b] x_drain y_drain
+set x_x 93.6
+hwire m5 $y_cap $x_cap $x_x 1.6
+vwire m5 $x_x $y_drain $y_cap 1.6
+stack m2 m5 $x_x $y_head
+stack m2 m5 $x_x $y_drain
+hwire m2 $y_head $x_x $x_head 0.3
+contact via1 $x_head $y_head
+hwire m2 $y_drain $x_drain $x_x 0.3
+
+# clamp_on: along the top on metal 4, down to the clamp gate on metal 3
+lassign [dict get $taps clamp_on] x1 y1
+lassign [dict get $clamp g] gx gy
+gate_up [list $gx $gy]
+hwire m4 $y1 $gx $x1 0.3
+vwire m3 $gx $gy $y1 0.42
+contact via3 $gx $y1
+
+# vref: Co bottom plate, clamp source and reset source on a metal 4 trunk
+lassign [dict get $caps vref] x_ref y_ref
+set y_trunk [expr {[dict get $taps top] + 3.2}]
+lassign [dict get $clamp a] xa ya
+set reset [dict get $taps reset]
+lassign [dict get $reset a] xr yr
+set x_drop [expr {$column_x - 2.5}]
+hwire m2 $yr $xr $x_drop 0.26
+stack m2 m4 $x_drop $yr
+vwire m4 $x_drop $yr $y_trunk 0.6
+vwire m4 $x_ref $y_ref $y_trunk 0.6
+hwire m4 $y_trunk $x_ref $x_drop 0.6
+stack m2 m3 $xa $ya
+vwire m3 $xa $ya $y_trunk 0.42
+contact via3 $xa $y_trunk
+
+# Y: Co top plate along the bottom of the string to the y bus
+lassign [dict get $caps y] x_cap y_cap
+set x_bus [dict get $taps y_bus]
+set y_low [expr {$column_y - 2.5}]
+hwire m5 $y_cap $x_cap $x_bus 1.6
+vwire m5 $x_bus $y_cap $y_low 1.6
+stack m3 m5 $x_bus $y_low
+vwire m3 $x_bus $y_low $column_y 0.4
+
+# Buffer connections: input from Y, output to the well strip of the tap
+# switches, and the ports
+set side [dict get $buffer side]
+lassign [dict get $side inp] x y1 y2
+vwire m4 $x $y1 $y_cap 0.4
+stack m4 m5 $x $y_cap
+lassign [dict get $side out] x_out y1 y2
+set y_well [expr {$column_y - 2.2}]
+set x_well [expr {$column_x - 3.285}]
+vwire m4 $x_out 0.0 $y_well 0.4
+rect li [expr {$x_well - 0.085}] [expr {$y_well - 0.2}] [expr {$x_well + 0.085}] [expr {$y_well + 1.2}]
+stack li m4 $x_well $y_well
+hwire m4 $y_well $x_well $x_out 0.5
+foreach net {inn bias} {
+    lassign [dict get $side $net] x y1 y2
+    vwire m4 $x 0.0 $y1 0.4
+}
+
+# Supplies: vss and vdd trunks on metal 5 below the core, a second vdd
+# trunk above the tap column, joined down the right edge
+set x_left -2.0
+set x_right 199.0
+set y_vss -3.0
+set y_vdd -6.4
+set y_top 153.0
+hwire m5 $y_vss $x_left [expr {$x_right - 3.5}] 1.6
+hwire m5 $y_vdd $x_left $x_right 1.6
+hwire m5 $y_top 158.0 $x_right 1.6
+vwire m5 $x_right $y_vdd $y_top 1.6
+
+# vss: capacitor dummies, string ring, clamp switch ring, buffer n row,
+# tap column rail
+set y_low [dict get $caps vss_low]
+set y_high [dict get $caps vss_high]
+hwire m3 $y_low 1.0 10.0 1.2
+hwire m3 $y_high 1.0 10.0 1.2
+stack m3 m4 1.5 $y_low
+stack m3 m4 1.5 $y_high
+vwire m4 1.5 $y_low $y_high 0.6
+stack m3 m5 8.0 $y_low
+vwire m5 8.0 $y_vss $y_low 1.6
+lassign [dict get $string ring] rx1 ry1 rx2 ry2
+lassign [dict get $clamp ring] cx1 cy1 cx2 cy2
+hwire m1 [expr {$cy2 - 0.085}] [expr {$cx1 + 1.5}] $rx1 0.23
+stack m1 m4 [expr {$rx1 + 0.085}] [expr {$ry1 + 0.5}]
+vwire m4 [expr {$rx1 + 0.085}] $y_vss [expr {$ry1 + 0.5}] 0.6
+stack m4 m5 [expr {$rx1 + 0.085}] $y_vss
+lassign [dict get $buffer n_supply] x_n y_n
+stack m2 m4 $x_n $y_n
+vwire m4 $x_n $y_vss $y_n 0.6
+stack m4 m5 $x_n $y_vss
+set vss_x [dict get $taps vss_x]
+set vdd_x [dict get $taps vdd_x]
+set bottom [dict get $taps decoder_bottom]
+vwire m1 $vss_x 0.0 $bottom 0.26
+stack m1 m5 $vss_x 0.0
+vwire m5 $vss_x $y_vss 0.0 1.6
+
+# vdd: buffer p rows, tap column rail at both ends, deep n-well ring
+lassign [dict get $buffer p_supply] x_p y_p
+stack m2 m4 $x_p $y_p
+hwire m4 $y_p 86.0 $x_p 0.6
+vwire m4 86.0 $y_vdd $y_p 0.6
+stack m4 m5 86.0 $y_vdd
+vwire m1 $vdd_x -0.5 $bottom 0.26
+stack m1 m4 $vdd_x -0.5
+vwire m4 $vdd_x $y_vdd -0.5 0.6
+stack m4 m5 $vdd_x $y_vdd
+vwire m1 $vdd_x [dict get $taps driver_top] [expr {$y_top - 1.5}] 0.26
+stack m1 m5 $vdd_x [expr {$y_top - 1.5}]
+vwire m5 $vdd_x [expr {$y_top - 1.5}] $y_top 1.6
+set y_ring [expr {$column_y + 16 * $slice_pitch + 3.63}]
+stack li m5 $column_x $y_ring
+vwire m5 $column_x $y_ring $y_top 1.6
+
+# Ports
+label_port vdd m5 170.0 [expr {$y_vdd - 0.8}] 172.0 [expr {$y_vdd + 0.8}]
+label_port vss m5 170.0 [expr {$y_vss - 0.8}] 172.0 [expr {$y_vss + 0.8}]
+lassign [dict get $caps in] x y
+label_port in m3 $x [expr {$y - 1.5}] [expr {$x + 1.0}] [expr {$y + 1.5}]
+label_port buf_out m4 [expr {$x_out - 0.2}] 0.0 [expr {$x_out + 0.2}] 0.6
+lassign [dict get $side inn] x
+label_port buf_fb m4 [expr {$x - 0.2}] 0.0 [expr {$x + 0.2}] 0.6
+lassign [dict get $taps clamp] x y
+label_port clamp m4 [expr {$x - 0.6}] [expr {$y - 0.15}] $x [expr {$y + 0.15}]
+set bus [dict get $taps bus]
+foreach index {3 2 1 0} {
+    set x [dict get $bus trim\[$index\]]
+    vwire m3 $x 0.0 $bottom 0.3
+    label_port trim\[$index\] m3 [expr {$x - 0.15}] 0.0 [expr {$x + 0.15}] 0.6
+}
+hwire m4 $y_trunk 60.0 [expr {$x_ref + 0.3}] 0.6
+label_port vref m4 60.0 [expr {$y_trunk - 0.3}] 61.0 [expr {$y_trunk + 0.3}]
+lassign [dict get $side bias] x
+label_port bias m4 [expr {$x - 0.2}] 0.0 [expr {$x + 0.2}] 0.6
+
+save cds_core
+gds write cds_core
+puts "cds_core: wrote [file join $out cds_core.gds]"
