@@ -4,10 +4,11 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 RTL := rtl/phase_gen.sv rtl/phase_gen_cosim.sv
+PYTHON_EXE ?= python3
 
-.PHONY: all netlists rtl test channel signoff crossings clean
+.PHONY: all netlists rtl layout layout-png test channel signoff crossings clean
 
-all: netlists rtl
+all: netlists rtl layout
 
 netlists: $(NETLISTS)
 
@@ -34,6 +35,7 @@ channel: all
 
 signoff: all
 	signoff run signoff/alfis.toml
+	signoff run signoff/cds_core.toml
 
 # run each block's shortest bench at the crossings of the ranges
 CROSSINGS := ss_cold_high_supply ff_hot_low_supply ss_passives_low ff_passives_high
@@ -42,6 +44,19 @@ crossings: all
 	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 	  signoff sim benches/crossings.toml $$bench --corner $$corner | grep -v '^Not a sign-off'; \
 	done; done
+
+layout: build/layout/cds_core.gds
+
+# draw the CDS core in Magic from the kit's device generators
+build/layout/cds_core.gds: layout/cds_core.tcl
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/cds_core.tcl
+
+# render the drawn core for the README
+layout-png: build/layout/cds_core.gds
+	$(PYTHON_EXE) -c 'import klayout.lay as lay; view = lay.LayoutView(); \
+	view.load_layout("build/layout/cds_core.gds", 0); \
+	view.load_layer_props("$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp"); \
+	view.max_hier(); view.zoom_fit(); view.save_image("doc/cds_core_layout.png", 800, 600)'
 
 clean:
 	rm -rf build

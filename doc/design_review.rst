@@ -122,3 +122,96 @@ Second review
      - Restore starts at 12.5 ns and the CCD reset runs from 12.5 to 25 ns.
      - ``phase_bench`` checks the integrate-to-restore gap across the pixel
        boundary
+
+Third review
+------------
+
+The revised plan was read after the first channel, by hand calculation,
+against the first channel's files and runs. Cases 16 to 21 came from running
+that channel's benches at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 34 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 11
+     - A reset of the S/H bottom plate in the hold-to-integrate gap keeps most
+       of Cs's charge, because the floating top plate follows, and it has no
+       12.5 ns slot of its own.
+     - critical
+     - No bottom-plate reset. Tracking starts 12.5 ns before the clamp and
+       Co reset release, so the charge left on Cs lands on buf_out and vref
+       while Y is held; hold ends and adc_strobe rises one step earlier.
+     - ``phase_bench`` (windows, the two overlaps, the gaps);
+       ``crosstalk_n1`` and ``crosstalk_n4`` at every corner
+   * - 12
+     - In restore with the clamp closed, the restore switch puts a pole and a
+       zero inside the preamplifier's unity loop, near 52 degrees.
+     - major
+     - The loop bench measures restore with clamp as a phase of its own.
+     - ``preamp_loop``, phase ``restore_clamp``, every corner
+   * - 13
+     - Half the preamplifier current leaves too much of restore's release
+       step on X at t0 = 4 clocks at ss_hot.
+     - major
+     - The 960 uA tail stays; the supply budget is 3.0 mA.
+     - ``crosstalk_n4`` at ss_hot; ``power``
+   * - 14
+     - The noise budget counted the sampled S/H amplifier once, left out the
+       clamp's noise gain and the reference and restore terms.
+     - critical
+     - The noise bench prints one figure a term: restore residue, clamp,
+       Co reset, integrate, sample, hold and the bias cell's reference term.
+       The blocks were reworked against the three rules of the budget.
+     - ``noise`` at every corner
+   * - 15
+     - The lambda sweep was held against the ideal ratios, which the input
+       delay moves by -13 to +6 %.
+     - major
+     - The model carries td and tau0 per corner.
+     - the model stage (``signoff/pending``: model)
+   * - 16
+     - The channel bench's reset levels ramped within each pixel, because a
+       random parameter is drawn again at each use.
+     - major
+     - Each level is drawn once and copied into a plain parameter.
+     - ``tests/test_decks.tcl`` runs the bench's source lines and checks
+       that each level is flat and that the levels differ; a case with the
+       old form must ramp
+   * - 17
+     - Crosstalk at t0 = 1 clock was never run; 25 ns of tracking did not
+       settle at ss.
+     - critical
+     - Tracking now lasts 50 ns at t0 = 1 clock, and the buffer and S/H
+       recover within it.
+     - ``crosstalk_n1`` row of the project's configuration
+   * - 18
+     - R0 was drawn at a width that Magic's generator cannot draw.
+     - major
+     - R0 is built from identical units of a drawable width, each segment a
+       whole number of units.
+     - ``cds_core`` LVS
+   * - 19
+     - ff_cold landed past the trim table.
+     - major
+     - Taps re-placed, non-uniform, so ss, tt and ff land near a tap with
+       table to spare at each end; the trim bench prints the residual in
+       codes and the step around it.
+     - ``gain_trim``, ``gain_temp``, ``gain_trim_mismatch``
+   * - 20
+     - The drawn core's schematic carried ideal wire capacitors.
+     - major
+     - The drawn core's schematic drops them; extraction gives the wiring.
+     - ``cds_core`` LVS and extraction
+   * - 21
+     - A missing compiled phase generator only warns in d_cosim, so a bench
+       could read figures from a dead channel.
+     - major
+     - The pixel figures fail when the strobe or transfer never rise.
+     - ``tests/test_decks.tcl`` takes the compiled model away and expects no
+       figure (the run either shows stuck phases or hangs)
