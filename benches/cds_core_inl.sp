@@ -42,12 +42,14 @@ vtr2 trim_2 0 0
 vtr1 trim_1 0 0
 vtr0 trim_0 0 0
 
-* references: vref as the bias block's follower holds it, and the bias
-* line from a 40 uA diode as in the bias block
-vref vref 0 0.3
-ibias vdd bias 40u
-xdiode bias bias 0 0 sky130_fd_pr__nfet_01v8 l=1 w=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
-cbias bias 0 9p
+* references and bias line from the bias block, and the S/H as the
+* buffer's load, both from their schematics
+.include $ROOT/build/xschem/bias.spice
+.include $ROOT/build/xschem/sample_hold.spice
+.include $ROOT/build/xschem/sample_hold_ota.spice
+xbias vdd 0 bias vref vcm_pre vcm_sh bias
+xsh vdd 0 buf_out sh_out sh_out integrate hold vcm_sh bias sample_hold
+xadc sh_out 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
 * Steps of 0 to 0.72 V, 16 levels, about 0 to 0.4 V at the buffer. Each
 * level is set 18 ns into its pixel and applied at that pixel's transfer.
