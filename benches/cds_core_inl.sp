@@ -1,17 +1,8 @@
 CDS core linearity, 16 steps into the core alone at the mid trim code
 .param t0_code=2
 
-* phase generator in Icarus, bridged at half supply, as in spice/alfis.spice
-.subckt core_phase_gen clk rst_n t0_2 t0_1 t0_0
-+ restore clamp integrate hold ccd_reset transfer adc_strobe
-aadc [t0_2 t0_1 t0_0 rst_n clk] [d_t2 d_t1 d_t0 d_rst_n d_clk] phase_in
-aphase [d_t2 d_t1 d_t0 d_rst_n d_clk] [d_strobe d_transfer d_reset d_hold d_integrate d_clamp d_restore] phase_logic
-adac [d_strobe d_transfer d_reset d_hold d_integrate d_clamp d_restore]
-+ [adc_strobe transfer ccd_reset hold integrate clamp restore] phase_out
-.model phase_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
-.model phase_logic d_cosim delay=10p simulation="ivlng" sim_args=["$ROOT/build/rtl/phase_gen_cosim.vvp"]
-.model phase_out dac_bridge out_low=0 out_high={vdd} t_rise=0.2n t_fall=0.2n
-.ends
+* phase generator in Icarus
+.include $ROOT/spice/alfis.spice
 
 * Preamplifier output stand-in: rests at 0.5 V, rises by the level from
 * the transfer edge until the next CCD reset, through a 190 Ohm kit
@@ -60,7 +51,7 @@ vlevel level 0 pwl(0 0 218n 0 219n 0 418n 0 419n 0 618n 0 619n 0.048 818n 0.048 
 + 3418n 0.672 3419n 0.72 3618n 0.72 3619n 0)
 
 * phases, source and the core with its buffer loop closed
-xphase clk rst_n t0_2 t0_1 t0_0 restore clamp integrate hold ccd_reset transfer adc_strobe core_phase_gen
+xphase clk rst_n t0_2 t0_1 t0_0 restore clamp integrate hold ccd_reset transfer adc_strobe alfis_phase_gen
 xsource 0 ccd_reset transfer level in core_source
 xdut vdd 0 in buf_out buf_out clamp trim_3 trim_2 trim_1 trim_0 vref bias cds_core
 
