@@ -195,7 +195,7 @@ C {devices/lab_pin.sym} 20 530 0 1 {name=l115 lab=d2}
 C {devices/lab_pin.sym} -20 500 0 0 {name=l116 lab=vcp}
 C {devices/lab_pin.sym} 20 500 0 1 {name=l117 lab=vdd}
 T {cascode, diode side} -100 545 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 500 0 0 {name=MPB4 L=1 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 500 0 0 {name=MNB4 L=1 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 470 0 1 {name=l118 lab=gkr}
 C {devices/lab_pin.sym} 320 530 0 1 {name=l119 lab=sk}
 C {devices/lab_pin.sym} 280 500 0 0 {name=l120 lab=gkr}
