@@ -187,6 +187,47 @@ vref and common-mode filters
    INL 0.060 % at tt (inl). The filters take about 100 us to settle after
    power-up.
 
+Held sample into Y through the bootstrapped wells
+   When tracking starts, the charge that the last held sample leaves on Cs
+   lands on buf_out, and buf_out's recovery couples into Y through the tap
+   switches' p-wells and the Co reset switch's body, which sit on buf_out.
+   A study deck that fed the S/H from an ideal copy of buf_out took the
+   crosstalk at t0 = 1 clock at ss_hot from +0.73 mV to +0.02 mV, and the
+   INL at ss_hot had the same cause. The S/H now sits its top plate on a
+   local follower of vcm_sh (``ref``) in track and empties Cs for about
+   3 ns as tracking starts, before the input switch closes, so buf_out sees
+   the same kick after every pixel. Crosstalk reads within 0.033 % at every
+   corner and t0 (crosstalk, crosstalk_n1, crosstalk_n4).
+
+Slow local reference
+   The first follower of vcm_sh recovered in 50 to 70 ns, and crosstalk at
+   t0 = 1 clock read -0.31 % at ss_hot. A wider pair and a 150 uA tail
+   bring it to -0.07 %. A pair near triode gave up to 90 mV of offset at
+   ff_hot; a narrower pair brings it to 12 to 26 mV.
+
+Buffer speed against noise
+   A 5 pF Miller capacitor in the buffer lagged by about 7 ns and slewed,
+   and INL read 7.9 % at ss_hot. The buffer keeps 1.2 pF with a 2 kOhm zero
+   resistor, and the band limit of the tracking path moved to a 600 Ohm
+   resistor into Cs. With 0.32 V of sink degeneration the buffer's fold
+   node put its input pair in triode at a 0.25 V input (INL 2.3 % at
+   ff_hot); 0.15 V and a shorter cascode diode clear it. Cascode
+   compensation gave a negative margin, because the 20 uA cascode has only
+   about 0.4 mS against 6 pF, so both amplifiers keep Miller compensation
+   with a zero resistor.
+
+NMOS noise in this kit
+   The kit's models give NMOS devices a thermal noise factor of about 2.3
+   (nfet_01v8) and 1.7 (lvt) against 0.65 to 0.8 for PMOS, so the S/H's
+   NMOS output device led the hold term. Both amplifiers now have a PMOS
+   output device with an NMOS sink.
+
+Slewing S/H at t0 = 4 clocks
+   A dark hold after a full-scale one was slew-limited to about 5 V/us and
+   read 50 mV off at the ADC strobe at ss_hot, because the 140 uA sinks
+   carried less than the 240 uA tail. The sinks now carry 180 uA and the
+   mirror and cascodes are wider: about 14 V/us.
+
 Open
 ----
 
