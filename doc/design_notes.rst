@@ -228,6 +228,18 @@ Slewing S/H at t0 = 4 clocks
    carried less than the 240 uA tail. The sinks now carry 180 uA and the
    mirror and cascodes are wider: about 14 V/us.
 
+Dark hold at t0 = 4 clocks
+   A new linearity deck at t0 = 4 clocks, where the ADC samples 37.5 ns into
+   the hold, read 0.174 % at ss_hot and 0.211 % at ss_cold (inl_n4). Every
+   hold starts from vcm_sh, so a dark hold must pull the output down by
+   about 0.25 V through the S/H's NMOS sink, which ran out of headroom below
+   about 0.3 V; crosstalk_n4 cannot see this. The sink is now twice as wide
+   with half the degeneration (inl_n4 0.078 % at ss_hot). At ss_cold vref
+   sat at 0.245 V, because the reference ladder divides the supply and the
+   follower drops a cold Vgs, so the dark output was 0.224 V. The ladder's
+   vref tap moved up by 45 mV (vref 0.35 V at tt, 0.29 V at ss_cold and
+   0.41 V at ff_hot), and inl_n4 reads 0.093 % at ss_cold.
+
 Open
 ----
 

@@ -78,16 +78,16 @@ C {devices/parax_cap.sym} 1600 450 0 0 {name=CWB gnd=vss value=200f m=1}
 C {devices/lab_pin.sym} 1600 440 0 1 {name=l40 lab=bias}
 T {estimated route to every block} 1700 440 0 0 0.2 0.2 {}
 T {Reference ladder} 2400 -300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2400 0 0 0 {name=RL1 W=0.35 L=155.16 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2400 0 0 0 {name=RL1 W=0.35 L=146.2 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2400 -30 0 1 {name=l41 lab=vdd}
 C {devices/lab_pin.sym} 2400 30 0 1 {name=l42 lab=tap_vin}
 C {devices/lab_pin.sym} 2380 0 0 0 {name=l43 lab=vss}
-T {156 kOhm, top of the 5 uA ladder} 2500 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2400 150 0 0 {name=RL2 W=0.35 L=103.79 model=res_high_po spiceprefix=X mult=1}
+T {147 kOhm, top of the 5 uA ladder} 2500 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2400 150 0 0 {name=RL2 W=0.35 L=112.75 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2400 120 0 1 {name=l44 lab=tap_vin}
 C {devices/lab_pin.sym} 2400 180 0 1 {name=l45 lab=tap_vcm}
 C {devices/lab_pin.sym} 2380 150 0 0 {name=l46 lab=vss}
-T {104 kOhm, sets vref near 0.30 V} 2500 140 0 0 0.2 0.2 {}
+T {113 kOhm, sets vref near 0.35 V at tt and 0.29 V at ss_cold} 2500 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2400 300 0 0 {name=RL3 W=0.35 L=99.37 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2400 270 0 1 {name=l47 lab=tap_vcm}
 C {devices/lab_pin.sym} 2400 330 0 1 {name=l48 lab=vss}

@@ -195,13 +195,13 @@ C {devices/lab_pin.sym} 20 530 0 1 {name=l115 lab=d2}
 C {devices/lab_pin.sym} -20 500 0 0 {name=l116 lab=vcp}
 C {devices/lab_pin.sym} 20 500 0 1 {name=l117 lab=vdd}
 T {cascode, diode side} -100 545 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 500 0 0 {name=MNB4 L=1 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 500 0 0 {name=MNB4 L=1 W=6 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 470 0 1 {name=l118 lab=gkr}
 C {devices/lab_pin.sym} 320 530 0 1 {name=l119 lab=sk}
 C {devices/lab_pin.sym} 280 500 0 0 {name=l120 lab=gkr}
 C {devices/lab_pin.sym} 320 500 0 1 {name=l121 lab=vss}
-T {output sink replica at 10 uA} 200 545 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 600 500 0 0 {name=RK W=1.41 L=24.81 model=res_high_po spiceprefix=X mult=1}
+T {output sink replica at 10 uA, 1/20 of MN7} 200 545 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 600 500 0 0 {name=RK W=2.85 L=24.81 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 470 0 1 {name=l122 lab=sk}
 C {devices/lab_pin.sym} 600 530 0 1 {name=l123 lab=vss}
 C {devices/lab_pin.sym} 580 500 0 0 {name=l124 lab=vss}
@@ -241,17 +241,17 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 300 700 0 0 {name=CAB model=cap_mim_m3_1 W=22 
 C {devices/lab_pin.sym} 300 670 0 1 {name=l144 lab=x1}
 C {devices/lab_pin.sym} 300 730 0 1 {name=l145 lab=g7}
 T {drives MN7 above 1 MHz} 200 745 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 700 0 0 {name=MN7 L=1 W=60 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 700 0 0 {name=MN7 L=1 W=120 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 670 0 1 {name=l146 lab=out}
 C {devices/lab_pin.sym} 620 730 0 1 {name=l147 lab=s7}
 C {devices/lab_pin.sym} 580 700 0 0 {name=l148 lab=g7}
 C {devices/lab_pin.sym} 620 700 0 1 {name=l149 lab=vss}
-T {push-pull partner of MP6, 200 uA} 500 745 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 900 700 0 0 {name=R7 W=2.85 L=1.37 model=res_high_po spiceprefix=X mult=1}
+T {push-pull partner of MP6, 200 uA, wide to stay saturated on a dark hold} 500 745 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 900 700 0 0 {name=R7 W=5.73 L=1.37 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 900 670 0 1 {name=l150 lab=s7}
 C {devices/lab_pin.sym} 900 730 0 1 {name=l151 lab=vss}
 C {devices/lab_pin.sym} 880 700 0 0 {name=l152 lab=vss}
-T {300 Ohm, keeps 0.25 V output range} 800 745 0 0 0.2 0.2 {}
+T {150 Ohm, so the sink works down to 0.2 V} 800 745 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1200 700 0 0 {name=RZ W=2.85 L=1.37 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 670 0 1 {name=l153 lab=x1}
 C {devices/lab_pin.sym} 1200 730 0 1 {name=l154 lab=z}
