@@ -20,6 +20,7 @@ set reference {.xloops.xbias.}
 set sampler {.xloops.xcore.xbuf. .xloops.xsh.}
 set holder {.xloops.xsh.}
 set band "dec 20 100k 10g 1"
+set low_band "dec 20 1 100k 1"
 
 # transient gain of the channel and of the preamplifier alone
 proc transient_gains {} {
@@ -49,8 +50,11 @@ proc transient_gains {} {
 }
 
 # one static network and its .noise listings, one per output
-proc network {name restore clamp integrate hold outputs netlist} {
-    global here band
+proc network {name restore clamp integrate hold outputs netlist {band {}}} {
+    global here
+    if {$band eq {}} {
+        set band $::band
+    }
     set lines [list \
         ".param restore_on=$restore clamp_on=$clamp integrate_on=$integrate hold_on=$hold ccd_ac=1" \
         [decks::flatten [file join $here loop.spice]] \
@@ -78,6 +82,11 @@ if {[catch {
     set integrate [network integrate 0 0 1 0 {y "v(xloops.xcore.y)" cs "v(xloops.xsh.top, xloops.xsh.bot)"} $netlist]
     set hold [network hold 0 1 0 1 {out "v(out)"} $netlist]
 
+    # The buffer and the S/H come after the clamp, so their noise below
+    # 100 kHz is not cancelled; count it down to 1 Hz.
+    set track_low [network track_low 0 0 1 0 {cs_low "v(xloops.xsh.top, xloops.xsh.bot)"} $netlist $low_band]
+    set hold_low [network hold_low 0 1 0 1 {out_low "v(out)"} $netlist $low_band]
+
     # The restore switch's noise frozen on Cf when restore opens moves the
     # preamplifier output, and the clamp alone settles it with the clamp
     # loop's time constant; what is left at the clamp's release stays on X.
@@ -94,7 +103,9 @@ if {[catch {
         co_reset  [list [dict get $clamp co] $channel [expr {$from_y ** 2}]] \
         integrate [list [dict get $integrate y] $channel [expr {1.0 - exp(-2.0 * $lambda)}]] \
         sample    [list [dict get $integrate cs] $sampler 1.0] \
-        hold      [list [dict get $hold out] $holder 1.0]]
+        hold      [list [dict get $hold out] $holder 1.0] \
+        track_low [list [dict get $track_low cs_low] $sampler 1.0] \
+        hold_low  [list [dict get $hold_low out_low] $holder 1.0]]
 
     # Each term is taken without the bias cell, and the bias cell's share of
     # every network makes the reference term. Across Cs only what the bias
@@ -108,7 +119,7 @@ if {[catch {
         dict set terms $term [list [figures::noise_variance $values $paths $reference] $weight]
         if {$term eq "sample"} {
             lappend shared [figures::noise_excess $values [dict get $integrate y] $reference] $weight
-        } else {
+        } elseif {$term ni {track_low hold_low}} {
             lappend shared [figures::noise_variance $values $reference] $weight
         }
         foreach leader [figures::noise_leaders $values $paths 4] {
@@ -119,6 +130,11 @@ if {[catch {
         }
     }
     dict set terms reference $shared
+
+    # one low-frequency term from the two listings below 100 kHz
+    dict set terms flicker [concat [dict get $terms track_low] [dict get $terms hold_low]]
+    dict unset terms track_low
+    dict unset terms hold_low
 
     set all {}
     dict for {term pair} $terms {
