@@ -90,7 +90,7 @@ if {[catch {
     # The restore switch's noise frozen on Cf when restore opens moves the
     # preamplifier output, and the clamp alone settles it with the clamp
     # loop's time constant; what is left at the clamp's release stays on X.
-    lassign [decks::loop_probe preamp clamp $netlist] margin unity
+    lassign [decks::loop_probe preamp clamp] margin unity
     set settled [expr {exp(-$clamp_alone * 2.0 * acos(-1) * $unity)}]
     puts [format "clamp loop %.2f MHz, restore step left at release %.4f" [expr {$unity / 1e6}] $settled]
 

@@ -25,6 +25,18 @@ check_equal "other cell untouched" {lsearch -all -glob $lines {rkeep_*}} 4
 set lines [lines_of [decks::netlist_with_keepers {switch a b amp sum in}]]
 check_equal "keepers in two cells" {list [lsearch $lines {rkeep_sum sum in 1g noisy=0}] [lsearch $lines {rkeep_a a b 1g noisy=0}]} {4 8}
 
+# a loop opened at a device pin inside its own cell
+lassign [decks::netlist_with_break {amp sum in} amp m1 2 xdut.xamp] path driver return
+set lines [lines_of $path]
+check_equal "opened pin moves to loop_return" {lsearch $lines {m1 out loop_return vss vss nmos w=1 l=1}} 2
+check_equal "probe source inside the cell" {lsearch $lines {vloop_probe loop_return in dc 0 ac {vinj}}} 5
+check_equal "injection inside the cell" {lsearch $lines {iloop_probe 0 loop_return dc 0 ac {iinj}}} 6
+check_equal "nets as seen from the deck" {list $driver $return} {xdut.xamp.in xdut.xamp.loop_return}
+check_equal "the other cell has no probe" {lsearch -all -glob $lines {*loop_probe*}} {5 6}
+check_error "missing device" {decks::netlist_with_break {} amp m9 2 x} "no device m9 in subcircuit amp"
+check_error "device of another cell" {decks::netlist_with_break {} amp m2 2 x} "no device m2 in subcircuit amp"
+check_error "pin past the model name" {decks::netlist_with_break {} amp m1 5 x} "device m1 has no pin 5"
+
 # wrong names and a missing netlist fail
 check_error "missing cell" {decks::netlist_with_keepers {nocell sum in}} "no subcircuit nocell*"
 check_error "missing net" {decks::netlist_with_keepers {switch sum in}} "no net sum in subcircuit switch"

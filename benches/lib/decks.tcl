@@ -17,6 +17,12 @@ namespace eval decks {
         buffer      {buf_out buf_fb {tracking {0 0 1 0} idle {0 1 0 1}}}
         sample_hold {out sh_fb {hold {0 1 0 1} tracking {0 0 1 0}}}
     }
+    # loops inside a cell: cell, device and pin where the loop is opened,
+    # the cell's path in the deck, and the switch phases
+    variable inner_loops {
+        vref_follower {bias xmf2 2 xloops.xbias {clamp {0 1 0 1} integrate {0 0 1 0}}}
+        sh_reference  {sample_hold xmrp2 2 xloops.xsh {tracking {0 0 1 0} hold {0 1 0 1}}}
+    }
 }
 
 # read a project file with its $ROOT includes inlined
@@ -77,6 +83,45 @@ proc decks::netlist_with_keepers {keepers} {
     return $path
 }
 
+# The cells netlist with keepers, and one loop inside a cell opened at a
+# device pin (its position after the name, 2 for a MOS gate): the pin moves
+# to a new net loop_return, and a probe source from the pin's net to it and
+# a current injection into it are added inside the cell. Returns the path,
+# the pin's net and the new net, both as seen from the deck.
+proc decks::netlist_with_break {keepers cell device pin prefix} {
+    set path [netlist_with_keepers $keepers]
+    set handle [open $path r]
+    set lines [split [read $handle] \n]
+    close $handle
+    set start [lsearch -regexp $lines "(?i)^\\.subckt\\s+$cell\\s"]
+    if {$start < 0} {
+        error "no subcircuit $cell in the netlist"
+    }
+    set end [lsearch -start $start -regexp $lines {(?i)^\.ends}]
+    set index [lsearch -start $start -regexp $lines "(?i)^x?${device}\\s"]
+    if {$index < 0 || $index > $end} {
+        error "no device $device in subcircuit $cell"
+    }
+    set fields [regexp -all -inline {\S+} [lindex $lines $index]]
+    set named [lsearch -glob $fields *=*]
+    if {$named < 0} {
+        set named [llength $fields]
+    }
+    if {$pin < 1 || $pin >= $named - 1} {
+        error "device $device has no pin $pin"
+    }
+    set net [lindex $fields $pin]
+    lset fields $pin loop_return
+    lset lines $index [join $fields " "]
+    set lines [linsert $lines $end \
+        "vloop_probe loop_return $net dc 0 ac {vinj}" \
+        "iloop_probe 0 loop_return dc 0 ac {iinj}"]
+    set handle [open $path w]
+    puts $handle [join $lines \n]
+    close $handle
+    return [list $path $prefix.$net $prefix.loop_return]
+}
+
 # write a deck: title, corner header, cells, then the body
 proc decks::write {name title body {netlist {}}} {
     global env
@@ -122,22 +167,34 @@ proc decks::run {path} {
 # with the other loops closed on their own ports. Every floating node of a
 # switched-capacitor phase gets a 1 GOhm noiseless resistor to the node that
 # restores it (netlist_with_keepers), so the operating point is the restored
-# one; it moves the loop gain only below about 1 kHz. Returns the phase
-# margin in degrees and the unity-gain frequency in Hz.
-proc decks::loop_probe {loop phase netlist} {
+# one; it moves the loop gain only below about 1 kHz. A loop inside a cell
+# is opened at a device pin (netlist_with_break). Returns the phase margin
+# in degrees and the unity-gain frequency in Hz.
+proc decks::loop_probe {loop phase} {
     variable loops
+    variable inner_loops
+    variable keepers
     variable root
-    lassign [dict get $loops $loop] driver return phases
-    lassign [dict get $phases $phase] restore clamp integrate hold
     set ports [dict create pre_out pre_out pre_fb pre_out buf_out buf_out buf_fb buf_out out out sh_fb out]
-    dict set ports $return $return
+    if {[dict exists $loops $loop]} {
+        lassign [dict get $loops $loop] driver return phases
+        dict set ports $return $return
+        set netlist [netlist_with_keepers $keepers]
+        set probe [list "vprobe $return $driver dc 0 ac {vinj}" "iprobe 0 $return dc 0 ac {iinj}"]
+        set current i(vprobe)
+    } else {
+        lassign [dict get $inner_loops $loop] cell device pin prefix phases
+        lassign [netlist_with_break $keepers $cell $device $pin $prefix] netlist driver return
+        set probe {}
+        set current i(v.$prefix.vloop_probe)
+    }
+    lassign [dict get $phases $phase] restore clamp integrate hold
     set name loop_${loop}_$phase
     set body [join [list \
         ".param restore_on=$restore clamp_on=$clamp integrate_on=$integrate hold_on=$hold ccd_ac=0 vinj=1 iinj=0" \
         [flatten [file join $root benches loop.spice]] \
         "xloops vdd 0 ccd_in restore clamp integrate hold trim_3 trim_2 trim_1 trim_0 [join [lmap port {pre_out pre_fb buf_out buf_fb out sh_fb} {dict get $ports $port}]] bias vref alfis_channel_loops" \
-        "vprobe $return $driver dc 0 ac {vinj}" \
-        "iprobe 0 $return dc 0 ac {iinj}" \
+        {*}$probe \
         ".control" \
         "set width=400" \
         "ac dec 20 1k 10g" \
@@ -153,8 +210,8 @@ proc decks::loop_probe {loop phase netlist} {
         "let va_im = imag({\$voltage_run}.va)" \
         "let vb_re = real({\$voltage_run}.vb)" \
         "let vb_im = imag({\$voltage_run}.vb)" \
-        "let ic_re = real(i(vprobe))" \
-        "let ic_im = imag(i(vprobe))" \
+        "let ic_re = real($current)" \
+        "let ic_im = imag($current)" \
         "print frequency va_re va_im vb_re vb_im ic_re ic_im > $name.txt" \
         ".endc"] \n]
     run [write $name "ALFIS $loop loop gain, $phase phase" $body $netlist]
