@@ -10,11 +10,11 @@ vclamp clamp 0 {vdd * clamp_on}
 vintegrate integrate 0 {vdd * integrate_on}
 vhold hold 0 {vdd * hold_on}
 
-* mid trim code
-vtr3 trim_3 0 {vdd}
-vtr2 trim_2 0 0
-vtr1 trim_1 0 0
-vtr0 trim_0 0 0
+* static trim pins
+vtr3 trim_3 0 {vdd * (floor(trim_code / 8))}
+vtr2 trim_2 0 {vdd * (floor(trim_code / 4) - 2 * floor(trim_code / 8))}
+vtr1 trim_1 0 {vdd * (floor(trim_code / 2) - 2 * floor(trim_code / 4))}
+vtr0 trim_0 0 {vdd * (trim_code - 2 * floor(trim_code / 2))}
 
 * CCD at its reset level through 2 kOhm
 vccd ccd_source 0 dc 1.0 ac {ccd_ac}

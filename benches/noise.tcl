@@ -4,8 +4,11 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here lib figures.tcl]
 source [file join $here lib decks.tcl]
+source [file join $here lib trim.tcl]
 
-# The clocked channel is cut into its restore, clamp, integrate and hold
+# The channel runs at the code that the production trim picks at 27 C, so
+# lambda_eff is the one that gives a gain of 1.0 at every corner. The
+# clocked channel is cut into its restore, clamp, integrate and hold
 # networks, each held static for .noise from 100 kHz, where the CDS has
 # removed the slower noise, to 10 GHz, with its floating nodes kept at
 # their restored levels by decks::keepers. Each network's output variance
@@ -23,10 +26,10 @@ set band "dec 20 100k 10g 1"
 set low_band "dec 20 1 100k 1"
 
 # transient gain of the channel and of the preamplifier alone
-proc transient_gains {} {
+proc transient_gains {code} {
     global here
     set body [join [list \
-        ".param trim_code=8 t0_code=2" \
+        ".param trim_code=$code t0_code=2" \
         [decks::flatten [file join $here harness.spice]] \
         "vvideo video_level 0 pwl(0 0 218n 0 219n 0 618n 0 619n 0.4 818n 0.4 819n 0.2 1018n 0.2 1019n 0)" \
         "vreset reset_level 0 dc 0" \
@@ -50,13 +53,13 @@ proc transient_gains {} {
 }
 
 # one static network and its .noise listings, one per output
-proc network {name restore clamp integrate hold outputs netlist {band {}}} {
+proc network {name code restore clamp integrate hold outputs netlist {band {}}} {
     global here
     if {$band eq {}} {
         set band $::band
     }
     set lines [list \
-        ".param restore_on=$restore clamp_on=$clamp integrate_on=$integrate hold_on=$hold ccd_ac=1" \
+        ".param restore_on=$restore clamp_on=$clamp integrate_on=$integrate hold_on=$hold ccd_ac=1 trim_code=$code" \
         [decks::flatten [file join $here loop.spice]] \
         "xloops vdd 0 ccd_in restore clamp integrate hold trim_3 trim_2 trim_1 trim_0 pre_out pre_out buf_out buf_out out out bias vref alfis_channel_loops" \
         ".control"]
@@ -73,24 +76,26 @@ proc network {name restore clamp integrate hold outputs netlist {band {}}} {
 }
 
 if {[catch {
-    lassign [transient_gains] gain preamp_gain
+    set code [lindex [trim::search] 0]
+    puts "trim code $code"
+    lassign [transient_gains $code] gain preamp_gain
     puts [format "transient gain %.4f, preamplifier gain %.4f" $gain $preamp_gain]
 
     set netlist [decks::netlist_with_keepers $decks::keepers]
-    set restore [network restore 1 1 0 1 {pre "v(pre_out)"} $netlist]
-    set clamp [network clamp 0 1 0 1 {cc "v(pre_out, xloops.xcore.x)" co "v(xloops.xcore.y, vref)"} $netlist]
-    set integrate [network integrate 0 0 1 0 {y "v(xloops.xcore.y)" cs "v(xloops.xsh.top, xloops.xsh.bot)"} $netlist]
-    set hold [network hold 0 1 0 1 {out "v(out)"} $netlist]
+    set restore [network restore $code 1 1 0 1 {pre "v(pre_out)"} $netlist]
+    set clamp [network clamp $code 0 1 0 1 {cc "v(pre_out, xloops.xcore.x)" co "v(xloops.xcore.y, vref)"} $netlist]
+    set integrate [network integrate $code 0 0 1 0 {y "v(xloops.xcore.y)" cs "v(xloops.xsh.top, xloops.xsh.bot)"} $netlist]
+    set hold [network hold $code 0 1 0 1 {out "v(out)"} $netlist]
 
     # The buffer and the S/H come after the clamp, so their noise below
     # 100 kHz is not cancelled; count it down to 1 Hz.
-    set track_low [network track_low 0 0 1 0 {cs_low "v(xloops.xsh.top, xloops.xsh.bot)"} $netlist $low_band]
-    set hold_low [network hold_low 0 1 0 1 {out_low "v(out)"} $netlist $low_band]
+    set track_low [network track_low $code 0 0 1 0 {cs_low "v(xloops.xsh.top, xloops.xsh.bot)"} $netlist $low_band]
+    set hold_low [network hold_low $code 0 1 0 1 {out_low "v(out)"} $netlist $low_band]
 
     # The restore switch's noise frozen on Cf when restore opens moves the
     # preamplifier output, and the clamp alone settles it with the clamp
     # loop's time constant; what is left at the clamp's release stays on X.
-    lassign [decks::loop_probe preamp clamp] margin unity
+    lassign [decks::loop_probe preamp clamp $code] margin unity
     set settled [expr {exp(-$clamp_alone * 2.0 * acos(-1) * $unity)}]
     puts [format "clamp loop %.2f MHz, restore step left at release %.4f" [expr {$unity / 1e6}] $settled]
 

@@ -240,6 +240,14 @@ Dark hold at t0 = 4 clocks
    vref tap moved up by 45 mV (vref 0.35 V at tt, 0.29 V at ss_cold and
    0.41 V at ff_hot), and inl_n4 reads 0.093 % at ss_cold.
 
+Noise at the trimmed code
+   The noise bench referred every corner at the mid code, where the ss
+   corners run with lambda near 0.75 and a gain near 0.75, so their
+   estimate was the noise of an untrimmed channel. It now takes the code that
+   the production trim picks at 27 C (the trim bench's own search), and runs
+   the transient gain and every network at that code, so each corner is
+   estimated at the lambda_eff that gives a gain of 1.0.
+
 Open
 ----
 

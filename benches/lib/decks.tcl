@@ -169,8 +169,9 @@ proc decks::run {path} {
 # restores it (netlist_with_keepers), so the operating point is the restored
 # one; it moves the loop gain only below about 1 kHz. A loop inside a cell
 # is opened at a device pin (netlist_with_break). Returns the phase margin
-# in degrees and the unity-gain frequency in Hz.
-proc decks::loop_probe {loop phase} {
+# in degrees and the unity-gain frequency in Hz, at the mid trim code
+# unless another is given.
+proc decks::loop_probe {loop phase {code 8}} {
     variable loops
     variable inner_loops
     variable keepers
@@ -191,7 +192,7 @@ proc decks::loop_probe {loop phase} {
     lassign [dict get $phases $phase] restore clamp integrate hold
     set name loop_${loop}_$phase
     set body [join [list \
-        ".param restore_on=$restore clamp_on=$clamp integrate_on=$integrate hold_on=$hold ccd_ac=0 vinj=1 iinj=0" \
+        ".param restore_on=$restore clamp_on=$clamp integrate_on=$integrate hold_on=$hold ccd_ac=0 vinj=1 iinj=0 trim_code=$code" \
         [flatten [file join $root benches loop.spice]] \
         "xloops vdd 0 ccd_in restore clamp integrate hold trim_3 trim_2 trim_1 trim_0 [join [lmap port {pre_out pre_fb buf_out buf_fb out sh_fb} {dict get $ports $port}]] bias vref alfis_channel_loops" \
         {*}$probe \
