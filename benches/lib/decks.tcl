@@ -20,6 +20,8 @@ namespace eval decks {
     # loops inside a cell: cell, device and pin where the loop is opened,
     # the cell's path in the deck, and the switch phases
     variable inner_loops {
+        n_booster     {preamp xm4a 2 xloops.xpre {restore {1 0 0 1} integrate {0 0 1 0}}}
+        p_booster     {preamp xm6a 2 xloops.xpre {restore {1 0 0 1} integrate {0 0 1 0}}}
         vref_follower {bias xmf2 2 xloops.xbias {clamp {0 1 0 1} integrate {0 0 1 0}}}
         sh_reference  {sample_hold xmrp2 2 xloops.xsh {tracking {0 0 1 0} hold {0 1 0 1}}}
     }
