@@ -286,6 +286,18 @@ Railed start under the bench's options
    (inl). Shorter filters on vcc and vbn bring it to 0.227 % with the
    earlier S/H.
 
+Phases at the operating point
+   d_cosim shows zeros on its outputs until Icarus first runs, so the
+   operating point of every channel deck was solved with restore and clamp
+   open, the summing node railed, and the preamplifier's bias filters were
+   kicked when reset closed them 2 ns later. The dark level then drifted by
+   0.4 mV over the first 4 us, which tilted the endpoint line of the
+   linearity decks (inl_n4 read 0.115 % at ss_cold). The d_cosim wrapper now
+   sends restore and clamp inverted, and two XSPICE inverters in the deck
+   turn them back, so the operating point is the reset state with every
+   node on a DC path. The drift is gone and inl_n4 reads 0.096 % at
+   ss_cold.
+
 Filters on the shared bias line
    An RC filter at the entry of the shared ``bias`` line slowed the bias
    cell's start-up, and bias_startup read 0.77 at ss_cold. Each block
