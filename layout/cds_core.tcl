@@ -2,7 +2,7 @@
 
 # Trim string: unit length and the unit count after which each tap sits
 set unit_length 0.56
-set tap_units {81 84 87 90 94 97 101 105 108 114 119 125 130 137 143 150}
+set tap_units {62 65 68 71 74 77 81 85 89 94 99 105 110 116 123 130}
 
 set root [pwd]
 set out [file join $root build layout]
