@@ -151,25 +151,39 @@ proc column_via {x y} {
 # strap above the device, the inner ones (b) by a strap below, and the
 # gates by metal 1 bars over their contacts, joined on the left when the
 # fingers alternate between top and bottom contacts. Returns the pins in
-# the cell's coordinates.
-proc mos_cell {cell generator w l nf} {
+# the cell's coordinates. Extra generator settings may follow.
+proc mos_cell {cell generator w l nf {extra {}}} {
     global pins
     if {[info exists pins($cell)]} {
         return $pins($cell)
     }
-    set shapes [generate ${cell}_device $generator [list w [expr {double($w) / $nf}] l $l nf $nf guard 1]]
+    set shapes [generate ${cell}_device $generator [concat [list w [expr {double($w) / $nf}] l $l nf $nf guard 1] $extra]]
     set columns {}
     set top_pads {}
     set bottom_pads {}
+    set contacts {}
+    foreach layer {ndiffc pdiffc} {
+        if {[dict exists $shapes $layer]} {
+            set contacts [dict get $shapes $layer]
+        }
+    }
     foreach shape [dict get $shapes viali] {
         lassign $shape x1 y1 x2 y2
         set x [expr {($x1 + $x2) / 2.0}]
-        if {$y1 < 0 && $y2 > 0} {
+        set y [expr {($y1 + $y2) / 2.0}]
+        set on_column 0
+        foreach contact $contacts {
+            lassign $contact cx1 cy1 cx2 cy2
+            if {$x1 < $cx2 && $x2 > $cx1 && $y1 < $cy2 && $y2 > $cy1} {
+                set on_column 1
+            }
+        }
+        if {$on_column} {
             lappend columns [list $x $y1 $y2]
-        } elseif {$y1 > 0} {
-            lappend top_pads [list $x [expr {($y1 + $y2) / 2.0}]]
+        } elseif {$y > 0} {
+            lappend top_pads [list $x $y]
         } else {
-            lappend bottom_pads [list $x [expr {($y1 + $y2) / 2.0}]]
+            lappend bottom_pads [list $x $y]
         }
     }
     set columns [lsort -real -index 0 $columns]
@@ -233,7 +247,7 @@ proc mos_cell {cell generator w l nf} {
     set pins($cell) [dict create a [list [lindex $a_x 0] [lindex $a_x end] $a_y] \
         b [list [lindex $b_x 0] [lindex $b_x end] $b_y] g [list $left $bottom_y] \
         ring [list $ring_x1 $ring_y1 $ring_x2 $ring_y2] top_g [list $left $top_y] \
-        columns [lmap column $columns {lindex $column 0}]]
+        columns [lmap column $columns {lindex $column 0}] sided [expr {[llength $bottom_pads] == 0}]]
     return $pins($cell)
 }
 
@@ -785,245 +799,745 @@ proc draw_clamp {xc yc} {
 
 # Buffer OTA
 
-# Drawn from xschem/cds_buffer.sch. Each row lists its transistors left to
-# right: name, generator, W, L, fingers, then the nets of the outer
-# contact columns (a), the inner ones (b), the gate and the body. A
-# terminal on the same net as the body goes straight onto the guard ring.
-# New sizes only need this table; rows, channels and tracks follow.
+# Drawn from xschem/cds_buffer.sch as rows of cells, the bottom row first,
+# each with its left edge. Entries:
+#   mos NAME DEVICE W L FINGERS A B GATE BODY ?top? ?thin|halves? (A
+#       outer columns, B inner; top puts every gate contact above the
+#       device, thin keeps the metal of the inner columns to their lower
+#       half, halves also that of the outer ones to their upper half)
+#   res NAME WIDTH L TOP BOTTOM ?turned?
+#   filter NAME UNITS UNIT_L CAP INPUT OUTPUT PLATE
+#   comp NAME CAP RZ_WIDTH RZ_L INPUT OUTPUT
+# A pin leaves its row upwards (A, TOP, and every pin of the bottom row)
+# or downwards (B, gate, BOTTOM), unless its net carries ^ or v. A net
+# equal to the body goes onto the guard ring; + routes it as well.
 set buffer_rows {
-    n {
-        mb0 nfet_01v8 2 1 1 vss pb bias vss
-        mnb2 nfet_01v8 2 1 1 vss vcp bias vss
-        mnb1 nfet_01v8 2 2 1 vss vcn vcn vss
-        mn9 nfet_01v8 10 1 5 vss f1 bias vss
-        mn11 nfet_01v8_lvt 4 0.5 1 f1 x1 vcn vss
-        mn12 nfet_01v8_lvt 4 0.5 1 f2 d2 vcn vss
-        mn10 nfet_01v8 10 1 5 vss f2 bias vss
-        mn6 nfet_01v8_lvt 40 0.25 8 vss out x1 vss
+    filters 0.0 {
+        filter cfpb 10 19.13 30 pbr pb vdd
+        filter cfvcp 10 19.13 30 vcpr vcp vdd
+        filter cfgs 10 19.13 30 gsr gs vss
+        filter cfvcn 10 19.13 30 vcnr vcn vss
+        filter cfgk 10 19.13 30 gkr gk vss
+        comp cc 24.34 2.85 16.28 x1 out
     }
-    pair {
-        mp1a pfet_01v8_lvt 40 0.5 4 ts f1 inp ts
-        mp2a pfet_01v8_lvt 40 0.5 4 ts f2 inn ts
-        mp2b pfet_01v8_lvt 40 0.5 4 ts f2 inn ts
-        mp1b pfet_01v8_lvt 40 0.5 4 ts f1 inp ts
+    sinks 16.0 {
+        res rk 1.41 30.01 skv vss turned
+        mos mnb4 nfet_01v8 3 1 1 gkrv sk gkr vss
+        mos mb0 nfet_01v8 2 1 1 vss pbr bias vss
+        mos mnb2 nfet_01v8 2 1 1 vss vcpr bias vss
+        mos mnr nfet_01v8 4 1 1 gsrv sr gsr vss
+        res rr 0.35 14.09 srv vss turned
+        mos mnb1 nfet_01v8 1 1.5 1 vss vcnr vcnr vss
+        res r9 1.41 3.44 vss s9
+        mos mn9a nfet_01v8 28 1 4 s9v f1^ gs vss top halves
+        mos mn10a nfet_01v8 28 1 4 s10v f2^ gs vss top halves
+        mos mn10b nfet_01v8 28 1 4 s10v f2^ gs vss top halves
+        mos mn9b nfet_01v8 28 1 4 s9v f1^ gs vss top halves
+        res r10 1.41 3.44 vss s10
+        mos mn11 nfet_01v8_lvt 8 0.5 2 x1 f1^ vcn vss {} thin
+        mos mn12 nfet_01v8_lvt 8 0.5 2 d2 f2^ vcn vss {} thin
+        mos mn7 nfet_01v8 72 1 12 s7v out^ gk vss top
+        res r7 2.85 1.37 vss s7
     }
-    p {
-        mp0 pfet_01v8_lvt 8 1 1 vdd pb pb vdd
-        mpb1 pfet_01v8_lvt 8 1 1 vdd vcn pb vdd
-        mpb2 pfet_01v8_lvt 1 2 1 vdd vcp vcp vdd
-        mp13 pfet_01v8_lvt 4 1 1 vdd p1 d2 vdd
-        mp15 pfet_01v8_lvt 4 1 1 p1 x1 vcp vdd
-        mp16 pfet_01v8_lvt 4 1 1 p2 d2 vcp vdd
-        mp14 pfet_01v8_lvt 4 1 1 vdd p2 d2 vdd
-        mp5 pfet_01v8_lvt 64 1 8 vdd ts pb vdd
-        mp7 pfet_01v8_lvt 160 1 20 vdd out pb vdd
+    pair 86.0 {
+        mos mp1a pfet_01v8_lvt 70 0.35 8 ts+ f1 inp^ ts top thin
+        mos mp2a pfet_01v8_lvt 70 0.35 8 ts f2 inn^ ts top thin
+        mos mp2b pfet_01v8_lvt 70 0.35 8 ts f2 inn^ ts top thin
+        mos mp1b pfet_01v8_lvt 70 0.35 8 ts f1 inp^ ts top thin
+        mos mp15 pfet_01v8_lvt 4 0.5 2 p1v x1 vcp^ vdd
+        mos mp13 pfet_01v8_lvt 8 2 1 vdd p1 d2 vdd
+        mos mp14 pfet_01v8_lvt 8 2 1 vdd p2 d2 vdd
+        mos mp16 pfet_01v8_lvt 4 0.5 2 p2v d2 vcp^ vdd
+        mos mp6 pfet_01v8 80 0.35 8 vdd out x1 vdd top
+    }
+    bias 86.0 {
+        res r5 2.85 6.05 s5 vdd
+        res r0 0.35 19.1 sp0 vdd
+        res rb1 0.35 19.1 sb1 vdd
+        res rb3 0.35 19.1 sb3 vdd
+        res rb4 0.35 19.1 sb4 vdd
+        mos mp5 pfet_01v8_lvt 96 1 12 s5 ts pb vdd
+        mos mp0 pfet_01v8_lvt 4 1 1 sp0 pbr pbr vdd
+        mos mpb1 pfet_01v8_lvt 4 1 1 sb1 vcnr pb vdd
+        mos mpb3 pfet_01v8_lvt 4 1 1 sb3 gsr pb vdd
+        mos mpb5 pfet_01v8_lvt 4 1 1 sb4 gkr pb vdd
+        mos mpb2 pfet_01v8_lvt 2 2 1 vdd vcpr vcpr vdd
     }
 }
-# The input pair is split in halves, ABBA, so both halves of each side
-# share one centroid; the ts connection of the pair also runs up from mp1a.
-set buffer_rz {1 8}
-set buffer_cc 15.66
 
-proc draw_buffer {x0 y0} {
-    global buffer_rows buffer_rz buffer_cc buffer
-    set track_pitch 0.6
-    set gap 1.0
+# The input pair is split in halves, ABBA, and so are the sinks, each with
+# its degeneration resistor at its own end. Mirror halves and cascodes
+# stand side by side, and the bias legs stand in the order of their
+# degeneration resistors. The gate filters sit in the bottom row under the
+# devices they feed, away from Y and buf_out, with their resistors under
+# their own capacitors.
 
-    # devices and their pins, row by row
-    set rows {}
-    foreach {row devices} $buffer_rows {
-        set list {}
-        foreach {name generator w l nf a b g body} $devices {
-            set pin [mos_cell cds_core_$name sky130_fd_pr__$generator $w $l $nf]
-            lappend list [list $name $pin $a $b $g $body]
+# Channels: the bottom of the one below the pair row, the allowed x range
+# of each channel's tracks, and where each net's link column should stand
+set buffer_anchor -0.5
+set buffer_spans {0.0 197.0 0.0 197.0 86.0 158.0 86.0 157.0 86.0 157.0}
+set buffer_links {
+    pb 87 vcp 88.5 pbr 90 vcpr 91.5 gsr 93 gkr 94.5 vcnr 99 vss 102 vdd 106
+    inp 111 x1 140 out 152
+}
+
+# net, direction and whether it also goes onto the ring
+proc pin_net {raw default} {
+    set ring 0
+    set direction $default
+    if {[string index $raw end] eq "+"} {
+        set ring 1
+        set raw [string range $raw 0 end-1]
+    }
+    switch -- [string index $raw end] {
+        ^ { set direction up; set raw [string range $raw 0 end-1] }
+        v { set direction down; set raw [string range $raw 0 end-1] }
+    }
+    return [list $raw $direction $ring]
+}
+
+# bounding box of a layer's rectangles
+proc extent {shapes layer} {
+    set rects [dict get $shapes $layer]
+    return [list [tcl::mathfunc::min {*}[lmap r $rects {lindex $r 0}]] \
+        [tcl::mathfunc::min {*}[lmap r $rects {lindex $r 1}]] \
+        [tcl::mathfunc::max {*}[lmap r $rects {lindex $r 2}]] \
+        [tcl::mathfunc::max {*}[lmap r $rects {lindex $r 3}]]]
+}
+
+# A poly resistor with its guard ring, in a cell of its own: a head on
+# vss is strapped to the ring, the other is brought up to metal 3.
+proc res_cell {cell width length top bottom} {
+    set tag [dict get {0.35 0p35 0.69 0p69 1.41 1p41 2.85 2p85 5.73 5p73} $width]
+    set shapes [generate ${cell}_device sky130_fd_pr__res_high_po_$tag [list l $length guard 1]]
+    set heads [lsort -real -index 1 [dict get $shapes xpolycontact]]
+    set ring [extent $shapes psubdiffcont]
+    lassign $ring rx1 ry1 rx2 ry2
+    load $cell -silent
+    place ${cell}_device device 0 0
+    set pins {}
+    set tied 0
+    foreach raw [list $bottom $top] head $heads side {down up} {
+        lassign [pin_net $raw $side] net direction
+        lassign $head - y1 - y2
+        set y [expr {($y1 + $y2) / 2.0}]
+        if {$net eq "vss"} {
+            set edge [expr {$side eq "up" ? $ry2 - 0.05 : $ry1 + 0.05}]
+            rect li -0.1 [expr {min($y, $edge)}] 0.1 [expr {max($y, $edge)}]
+            set tied 1
+        } else {
+            stack m1 m3 0 $y
+            lappend pins [list $net $direction 0 $y]
         }
-        lappend rows $row $list
+    }
+    save $cell
+    load cds_core
+    return [dict create box $ring ring $ring body vss pins $pins tied $tied]
+}
+
+# A gate filter: the resistor string under its own capacitor, its units
+# joined in a serpentine that starts and ends at the top, the last unit
+# tied to the top plate by a metal 4 tab.
+proc filter_cell {cell units length cap input output plate} {
+    set shapes [generate ${cell}_cap sky130_fd_pr__cap_mim_m3_1 [list w $cap l $cap]]
+    lassign [extent $shapes metal3] px1 py1 px2 py2
+    lassign [extent $shapes mimcap] - - - cy2
+    set string [generate ${cell}_string sky130_fd_pr__res_high_po_0p35 [list l $length nx $units guard 0]]
+    set heads [dict get $string xpolycontact]
+    set top [tcl::mathfunc::max {*}[lmap h $heads {expr {([lindex $h 1] + [lindex $h 3]) / 2.0}}]]
+    set dy [expr {$py2 + 1.6 - $top}]
+    set columns [lsort -real -unique [lmap h $heads {expr {([lindex $h 0] + [lindex $h 2]) / 2.0}}]]
+    load $cell -silent
+    place ${cell}_cap cap 0 0
+    place ${cell}_string string 0 $dy
+    set y_top [expr {$top + $dy}]
+    set y_bottom [expr {-$top + $dy}]
+    for {set k 0} {$k < $units - 1} {incr k} {
+        set y [expr {$k % 2 == 0 ? $y_bottom : $y_top}]
+        rect m1 [expr {[lindex $columns $k] - 0.16}] [expr {$y - 0.3}] [expr {[lindex $columns [expr {$k + 1}]] + 0.16}] [expr {$y + 0.3}]
+    }
+    set x_in [lindex $columns 0]
+    set x_out [lindex $columns end]
+    stack m1 m3 $x_in $y_top
+    stack m1 m4 $x_out $y_top
+    rect m4 [expr {$x_out - 0.3}] [expr {$cy2 - 1.0}] [expr {$x_out + 0.3}] [expr {$y_top + 0.3}]
+    set x_plate [expr {$px1 + 1.0}]
+    save $cell
+    load cds_core
+    return [dict create box [list $px1 $py1 $px2 [expr {$y_top + 1.2}]] ring {} body {} \
+        pins [list [list $input up $x_in $y_top] [list $output up $x_out $y_top] [list $plate up $x_plate [expr {$py2 - 0.3}]]]]
+}
+
+# Miller capacitor with its zero resistor on its left. The bottom plate,
+# which carries the substrate capacitance, takes the resistor's lower
+# head through a metal 3 tab; the top plate reaches the output pin
+# through a metal 4 tab above the capacitor.
+proc comp_cell {cell cap width length input output} {
+    set shapes [generate ${cell}_cap sky130_fd_pr__cap_mim_m3_1 [list w $cap l $cap ccov 10]]
+    lassign [extent $shapes metal3] px1 py1 px2 py2
+    lassign [extent $shapes mimcapcontact] sx1 sy1 sx2 sy2
+    set tag [dict get {1.41 1p41 2.85 2p85} $width]
+    set resistor [generate ${cell}_rz sky130_fd_pr__res_high_po_$tag [list l $length guard 0]]
+    lassign [extent $resistor xpolycontact] hx1 hy1 hx2 hy2
+    set heads [lsort -real -index 1 [dict get $resistor xpolycontact]]
+    set x_rz [expr {$px1 - 1.6 - $hx2}]
+    load $cell -silent
+    place ${cell}_cap cap 0 0
+    place ${cell}_rz rz $x_rz 0
+    set y_low [expr {([lindex $heads 0 1] + [lindex $heads 0 3]) / 2.0}]
+    set y_high [expr {([lindex $heads 1 1] + [lindex $heads 1 3]) / 2.0}]
+    stack m1 m3 $x_rz $y_high
+    set x_via [expr {$px1 - 0.5}]
+    contact via1 $x_rz $y_low
+    hwire m2 $y_low $x_rz $x_via 0.3
+    contact via2 $x_via $y_low
+    rect m3 [expr {$x_via - 0.3}] [expr {$y_low - 0.3}] [expr {$px1 + 0.5}] [expr {$y_low + 0.3}]
+    set x_tab [expr {($sx1 + $sx2) / 2.0}]
+    set y_tab [expr {$py2 + 1.6}]
+    rect m4 [expr {$x_tab - 0.3}] [expr {$sy2 - 1.0}] [expr {$x_tab + 0.3}] [expr {$y_tab + 0.3}]
+    stack m3 m4 $x_tab $y_tab
+    rect m3 [expr {$x_tab - 0.25}] [expr {$y_tab - 0.25}] [expr {$x_tab + 0.25}] [expr {$y_tab + 0.25}]
+    save $cell
+    load cds_core
+    return [dict create box [list [expr {$x_rz + $hx1 - 0.3}] $py1 $px2 [expr {$y_tab + 0.5}]] ring {} body {} \
+        pins [list [list $input up $x_rz $y_high] [list $output up $x_tab $y_tab]]]
+}
+
+# a box or a point of a cell turned a quarter clockwise
+proc turn_box {box} {
+    lassign $box x1 y1 x2 y2
+    return [list $y1 [expr {-$x2}] $y2 [expr {-$x1}]]
+}
+
+# Free tracks needed between neighbouring tracks: one between a gate
+# filter line and a signal net of the buffer and between the folding
+# nodes, two between a filter line and Y or the output. Only tracks that
+# overlap in x count.
+proc apart {one two span} {
+    if {$one eq {}} {
+        return 0
+    }
+    set signal {inp inn out x1 f1 f2 d2 p1 p2}
+    set filter {pb vcp vcn gs gk pbr vcpr vcnr gsr gkr}
+    set pair [list $one $two]
+    set clash [expr {([lindex $pair 0] in $signal && [lindex $pair 1] in $filter) ||
+        ([lindex $pair 1] in $signal && [lindex $pair 0] in $filter) ||
+        ([lsort $pair] eq {f1 f2}) ||
+        ([lindex $pair 0] in {f1 f2} && [lindex $pair 1] in {out inn inp}) ||
+        ([lindex $pair 1] in {f1 f2} && [lindex $pair 0] in {out inn inp})}]
+    if {!$clash} {
+        return 0
+    }
+    set a [dict get $span $one]
+    set b [dict get $span $two]
+    if {[tcl::mathfunc::min {*}$a] >= [tcl::mathfunc::max {*}$b] || [tcl::mathfunc::min {*}$b] >= [tcl::mathfunc::max {*}$a]} {
+        return 0
+    }
+    set near {inp inn out}
+    if {($one in $near && $two in $filter) || ($two in $near && $one in $filter)} {
+        return 2
+    }
+    return 1
+}
+
+proc draw_buffer {} {
+    global buffer_rows buffer_anchor buffer_spans buffer_links buffer pins
+    set track_pitch 0.6
+
+    # cells and their pins, row by row; MOS pins are drawn in place
+    set rows {}
+    set row_index 0
+    foreach {row x0 devices} $buffer_rows {
+        set list {}
+        foreach entry [split [string trim $devices] \n] {
+            set entry [string trim $entry]
+            set kind [lindex $entry 0]
+            set name [lindex $entry 1]
+            switch -- $kind {
+                mos {
+                    lassign $entry - - generator w l nf a b g body
+                    set extra {}
+                    foreach option [lsearch -all -inline -not [lrange $entry 10 end] {}] {
+                        lappend extra {*}[dict get {top {botc 0} thin {viasrc +50} halves {viasrc +50 viadrn -50}} $option]
+                    }
+                    set pin [mos_cell cds_core_$name sky130_fd_pr__$generator $w $l $nf $extra]
+                    set ring [dict get $pin ring]
+                    set cell [dict create box $ring ring $ring body $body mos $pin nets [list $a $b $g]]
+                }
+                res {
+                    lassign $entry - - width length upper lower turned
+                    set cell [res_cell cds_core_$name $width $length $upper $lower]
+                    if {$turned ne ""} {
+                        dict set cell turned 1
+                        dict set cell box [turn_box [dict get $cell box]]
+                        dict set cell ring [dict get $cell box]
+                    }
+                }
+                filter {
+                    lassign $entry - - units length cap input output plate
+                    set cell [filter_cell cds_core_$name $units $length $cap $input $output $plate]
+                }
+                comp {
+                    lassign $entry - - cap width length input output
+                    set cell [comp_cell cds_core_$name $cap $width $length $input $output]
+                }
+            }
+            if {$row_index == 0} {
+                dict set cell bottom_row 1
+            }
+            lappend list $name $cell
+        }
+        lappend rows $row $x0 $list
+        incr row_index
+    }
+    set count [expr {[llength $rows] / 3}]
+
+    # x positions: same-body rings 1 um apart and joined, other bodies 2 um
+    set r 0
+    foreach {row x0 list} $rows {
+        set x $x0
+        set previous {}
+        set well 0
+        foreach {name cell} $list {
+            lassign [dict get $cell box] bx1 by1 bx2 by2
+            if {$previous ne {}} {
+                set same [expr {[dict get $previous body] ne {} && [dict get $previous body] eq [dict get $cell body]}]
+                set x [expr {$x + ($same ? 1.0 : 2.0)}]
+                if {!$same} {
+                    incr well
+                }
+            }
+            dict set cell well $well
+            dict set cell xc [expr {$x - $bx1}]
+            set x [expr {$x - $bx1 + $bx2}]
+            set previous $cell
+            dict set placed $r,$name $cell
+        }
+        set right($r) $x
+        set height($r) [tcl::mathfunc::max {*}[lmap {name cell} $list {expr {[lindex [dict get $cell box] 3] - [lindex [dict get $cell box] 1]}}]]
+        incr r
     }
 
-    # channel c sits below row c; the last one above the last row
-    set count [expr {[llength $rows] / 2}]
-    for {set c 0} {$c <= $count} {incr c} {
-        set low($c) {}
-        set high($c) {}
-    }
+    # pins: net, direction, x, the y offset from the row centre, and how
+    # a pin is brought to metal 3 once the row is placed
     set r 0
-    foreach {row list} $rows {
-        foreach device $list {
-            lassign $device name pin a b g body
-            if {$a ne $body || $name eq "mp1a"} {
-                lappend low([expr {$r + 1}]) $a
+    foreach {row x0 list} $rows {
+        set pinlist($r) {}
+        foreach {name -} $list {
+            set cell [dict get $placed $r,$name]
+            set xc [dict get $cell xc]
+            lassign [dict get $cell box] - by1 - by2
+            set yo [expr {-($by1 + $by2) / 2.0}]
+            if {[dict exists $cell mos]} {
+                set pin [dict get $cell mos]
+                lassign [dict get $cell nets] a b g
+                set body [dict get $cell body]
+                lassign [pin_net $a up] net direction ring
+                lassign [dict get $pin a] ax1 ax2 ay
+                if {$net eq $body} {
+                    dict lappend cell rings a
+                }
+                if {$net ne $body || $ring} {
+                    lappend pinlist($r) [list $net $direction [expr {$xc + $ax2}] [expr {$ay + $yo}] strap $name]
+                }
+                lassign [pin_net $b down] net direction
+                lassign [dict get $pin b] bx1 bx2 by
+                lappend pinlist($r) [list $net $direction [expr {$xc + $bx2}] [expr {$by + $yo}] strap $name]
+                lassign [pin_net $g down] net direction
+                if {$direction eq "up" || [dict get $pin sided]} {
+                    lassign [dict get $pin top_g] gx gy
+                    lappend pinlist($r) [list $net $direction [expr {$xc + $gx - 0.3}] [expr {$gy + $yo}] gate_high $name]
+                } else {
+                    lassign [dict get $pin g] gx gy
+                    lappend pinlist($r) [list $net down [expr {$xc + $gx}] [expr {$gy + $yo}] gate $name]
+                }
+            } else {
+                foreach pin [dict get $cell pins] {
+                    lassign $pin net direction px py
+                    if {[dict exists $cell turned]} {
+                        lassign [list $py [expr {-$px}]] px py
+                    }
+                    if {[dict exists $cell bottom_row]} {
+                        set direction up
+                    }
+                    lappend pinlist($r) [list $net $direction [expr {$xc + $px}] [expr {$py + $yo}] done $name]
+                }
             }
-            lappend high($r) $b $g
+            dict set placed $r,$name $cell
         }
         incr r
     }
-    for {set c 0} {$c <= $count} {incr c} {
-        set low($c) [lsort -unique $low($c)]
-        set high($c) [lsort -unique $high($c)]
+
+    # every well needs one routed terminal on its body: the first outer
+    # column strap on the body net is taken up to its track (the substrate
+    # ties itself through the rings)
+    set r 0
+    foreach {row x0 list} $rows {
+        set wells [dict create]
+        foreach {name -} $list {
+            set cell [dict get $placed $r,$name]
+            set body [dict get $cell body]
+            if {$body in {{} vss}} {
+                continue
+            }
+            foreach pin $pinlist($r) {
+                lassign $pin net - - - - owner
+                if {$net eq $body && $owner eq $name} {
+                    dict set wells $body,[dict get $cell well] 1
+                }
+            }
+        }
+        foreach {name -} $list {
+            set cell [dict get $placed $r,$name]
+            set body [dict get $cell body]
+            if {$body in {{} vss} || [dict exists $wells $body,[dict get $cell well]] || ![dict exists $cell rings]} {
+                continue
+            }
+            lassign [dict get [dict get $cell mos] a] - ax2 ay
+            lassign [dict get $cell box] - by1 - by2
+            lappend pinlist($r) [list $body up [expr {[dict get $cell xc] + $ax2}] [expr {$ay - ($by1 + $by2) / 2.0}] strap $name]
+            dict set wells $body,[dict get $cell well] 1
+        }
+        incr r
     }
 
-    # heights: channels from their tracks, rows from their tallest ring
-    set y $y0
+    # tracks: a net that rises onto its track must end two tracks below
+    # any other net that drops within 0.8 um of it; nets are taken rising
+    # only first, then rising and dropping, then dropping only, each on the
+    # lowest slot that its constraints allow
     for {set c 0} {$c <= $count} {incr c} {
-        set tracks [expr {[llength $low($c)] + [llength $high($c)]}]
+        set ups($c) {}
+        set downs($c) {}
+    }
+    for {set r 0} {$r < $count} {incr r} {
+        foreach pin $pinlist($r) {
+            lassign $pin net direction x
+            if {$direction eq "up"} {
+                lappend ups([expr {$r + 1}]) [list $net $x]
+            } else {
+                lappend downs($r) [list $net $x]
+            }
+        }
+    }
+    set split {}
+    for {set c 0} {$c <= $count} {incr c} {
+      while 1 {
+        set rising [lsort -unique [lmap p $ups($c) {lindex $p 0}]]
+        set falling [lsort -unique [lmap p $downs($c) {lindex $p 0}]]
+        set below [dict create]
+        foreach net [lsort -unique [concat $rising $falling]] {
+            dict set below $net {}
+            dict set rank $net [expr {($net in $rising) ? (($net in $falling) ? 1 : 0) : 2}]
+        }
+        foreach up $ups($c) {
+            lassign $up low xu
+            foreach down $downs($c) {
+                lassign $down high xd
+                if {$low ne $high && abs($xu - $xd) < 0.8 && $low ni [dict get $below $high]} {
+                    dict lappend below $high $low
+                }
+            }
+        }
+        set span [dict create]
+        foreach pin [concat $ups($c) $downs($c)] {
+            lassign $pin net x
+            dict lappend span $net $x
+            if {[dict exists $buffer_links $net]} {
+                dict lappend span $net [dict get $buffer_links $net]
+            }
+        }
+        set order($c) {}
+        set last -1
+        set previous {}
+        while {[llength $order($c)] < [dict size $below]} {
+            set pick {}
+            dict for {net under} $below {
+                if {$net in $order($c) || [llength [lmap m $under {expr {$m in $order($c) ? [continue] : $m}}]] > 0} {
+                    continue
+                }
+                set score [expr {3 * [dict get $rank $net] + [apart $previous $net $span]}]
+                if {$pick eq {} || $score < $best} {
+                    set pick $net
+                    set best $score
+                }
+            }
+            if {$pick eq {}} {
+                break
+            }
+            set at [expr {$last + 1 + [apart $previous $pick $span]}]
+            foreach m [dict get $below $pick] {
+                set at [expr {max($at, $slot($c,$m) + 2)}]
+            }
+            set slot($c,$pick) $at
+            set last $at
+            set previous $pick
+            lappend order($c) $pick
+        }
+        if {[llength $order($c)] == [dict size $below]} {
+            break
+        }
+
+        # a cycle: the drops of one net that rises and drops go onto a
+        # second track of their own, above, joined by the net's link
+        set walk {}
+        set net [lindex [lmap n [dict keys $below] {expr {$n in $order($c) ? [continue] : $n}}] 0]
+        while {$net ni $walk} {
+            lappend walk $net
+            set net [lindex [lmap m [dict get $below $net] {expr {$m in $order($c) ? [continue] : $m}}] 0]
+        }
+        set cut {}
+        foreach net [lrange $walk [lsearch $walk $net] end] {
+            if {[dict get $rank $net] == 1 && [string first : $net] < 0} {
+                set cut $net
+                break
+            }
+        }
+        if {$cut eq {}} {
+            error "channel $c: no track order keeps the drops apart"
+        }
+        set downs($c) [lmap p $downs($c) {expr {[lindex $p 0] eq $cut ? [list $cut:high [lindex $p 1]] : $p}}]
+        lappend split $c $cut
+        array unset slot $c,*
+      }
+        set slots($c) [expr {$last + 1}]
+        puts "channel $c: [lmap n $order($c) {list $n $slot($c,$n)}]"
+    }
+
+    # heights from the bottom, then shifted onto the anchor
+    set y 0.0
+    for {set c 0} {$c <= $count} {incr c} {
         set bottom($c) $y
-        set y [expr {$y + 0.8 + $tracks * $track_pitch}]
+        set y [expr {$y + 0.8 + $slots($c) * $track_pitch}]
+        set top($c) $y
         if {$c == $count} {
             break
         }
-        set list [lindex $rows [expr {2 * $c + 1}]]
-        set half [tcl::mathfunc::max {*}[lmap d $list {lindex [dict get [lindex $d 1] ring] 3}]]
-        set center($c) [expr {$y + 0.8 + $half}]
-        set y [expr {$y + 1.6 + 2 * $half}]
+        set center($c) [expr {$y + 0.8 + $height($c) / 2.0}]
+        set y [expr {$y + 1.6 + $height($c)}]
     }
-    set top $y
+    set shift [expr {$buffer_anchor - $bottom(2)}]
     for {set c 0} {$c <= $count} {incr c} {
-        set t 0
-        foreach net [concat $low($c) $high($c)] part [concat [lmap n $low($c) {list low}] [lmap n $high($c) {list high}]] {
-            set track($c,$part,$net) [expr {$bottom($c) + 0.7 + $t * $track_pitch}]
-            incr t
+        set bottom($c) [expr {$bottom($c) + $shift}]
+        set top($c) [expr {$top($c) + $shift}]
+        if {$c < $count} {
+            set center($c) [expr {$center($c) + $shift}]
+        }
+        foreach net $order($c) {
+            set track($c,$net) [expr {$bottom($c) + 0.7 + $slot($c,$net) * $track_pitch}]
         }
     }
 
-    # place the rows, left aligned, and join neighbouring guard rings
-    set verticals {}
-    set supply [dict create]
-    set right 0
+    # place the cells, join neighbouring rings, tie the pins to metal 3
     set r 0
-    foreach {row list} $rows {
-        set x $x0
+    foreach {row x0 list} $rows {
+        set yc $center($r)
         set previous {}
-        foreach device $list {
-            lassign $device name pin a b g body
-            lassign [dict get $pin ring] rx1 ry1 rx2 ry2
-            set xc [expr {$x - $rx1}]
-            set yc $center($r)
-            place cds_core_$name $name $xc $yc
-            set x [expr {$xc + $rx2 + $gap}]
-            set right [expr {max($right, $x)}]
-            if {$previous ne {}} {
-                set y [expr {$yc + min($ry2, [lindex $previous 1]) - 0.3}]
-                rect li [expr {[lindex $previous 0] - 0.1}] [expr {$y - 0.1}] [expr {$xc + $rx1 + 0.1}] [expr {$y + 0.1}]
+        foreach {name -} $list {
+            set cell [dict get $placed $r,$name]
+            set xc [dict get $cell xc]
+            lassign [dict get $cell box] bx1 by1 bx2 by2
+            set yo [expr {$yc - ($by1 + $by2) / 2.0}]
+            if {[dict exists $cell turned]} {
+                place cds_core_$name $name $xc $yo 90
+            } else {
+                place cds_core_$name $name $xc $yo
             }
-            set previous [list [expr {$xc + $rx2}] $ry2]
-            dict set placed $name [list $xc $yc $row]
-
-            # outer columns: onto the ring, or up to the channel above
-            lassign [dict get $pin a] ax1 ax2 ay
-            if {$a eq $body && ![dict exists $supply $row]} {
-                dict set supply $row [list [expr {$xc + $ax1}] [expr {$yc + $ay}]]
+            dict set cell yo $yo
+            if {$previous ne {} && [dict get $cell body] ne {} && [dict get $previous body] eq [dict get $cell body]} {
+                lassign [dict get $previous ring] - - px2 py2
+                set pxc [dict get $previous xc]
+                set y [expr {$yc + min($by2 - ($by1 + $by2) / 2.0, [dict get $previous half]) - 0.3}]
+                rect li [expr {$pxc + $px2 - 0.1}] [expr {$y - 0.1}] [expr {$xc + $bx1 + 0.1}] [expr {$y + 0.1}]
             }
-            if {$a eq $body} {
-                set columns [dict get $pin columns]
-                set spots [expr {[llength $columns] > 2 ? [lmap {- odd} $columns {set odd}] : [lrange $columns 0 0]}]
-                foreach xt [lsearch -all -inline -not $spots {}] {
-                    to_ring [list [expr {$xc + $xt}] [expr {$yc + $ay}]]
+            dict set cell half [expr {($by2 - $by1) / 2.0}]
+            if {[dict exists $cell mos]} {
+                set pin [dict get $cell mos]
+                lassign [dict get $pin a] - - ay
+                if {[dict exists $cell rings]} {
+                    set columns [dict get $pin columns]
+                    set spots [expr {[llength $columns] > 2 ? [lmap {- odd} $columns {set odd}] : [lrange $columns 0 0]}]
+                    foreach xt [lsearch -all -inline -not $spots {}] {
+                        to_ring [list [expr {$xc + $xt}] [expr {$yo + $ay}]]
+                    }
                 }
             }
-            if {$a ne $body || $name eq "mp1a"} {
-                set xa [expr {$xc + $ax2}]
-                stack m2 m3 $xa [expr {$yc + $ay}]
-                lappend verticals [list $a $xa [expr {$yc + $ay}] $track([expr {$r + 1}],low,$a)]
+            dict set placed $r,$name $cell
+            set previous $cell
+        }
+        foreach pin $pinlist($r) {
+            lassign $pin net direction x dy how
+            set y [expr {$yc + $dy}]
+            switch -- $how {
+                strap { stack m2 m3 $x $y }
+                gate { gate_up [list $x $y] }
+                gate_high {
+                    gate_up [list $x $y]
+                    rect m1 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.5}] [expr {$y + 0.13}]
+                }
             }
+        }
 
-            # inner columns and gate down to the channel below
-            lassign [dict get $pin b] bx1 bx2 by
-            set xb [expr {$xc + $bx2}]
-            stack m2 m3 $xb [expr {$yc + $by}]
-            lappend verticals [list $b $xb [expr {$yc + $by}] $track($r,high,$b)]
-            lassign [dict get $pin g] gx gy
-            gate_up [list [expr {$xc + $gx}] [expr {$yc + $gy}]]
-            lappend verticals [list $g [expr {$xc + $gx}] [expr {$yc + $gy}] $track($r,high,$g)]
+        # n-wells: one over each run of devices on the same well
+        set run {}
+        foreach {name -} [concat $list {{} {}}] {
+            set cell [expr {$name eq {} ? {} : [dict get $placed $r,$name]}]
+            set body [expr {$cell eq {} ? {} : [dict get $cell body]}]
+            if {$run ne {} && ($body ne [lindex $run 0] || $name eq {})} {
+                lassign $run well first last half
+                set x1 [expr {[dict get $first xc] + [lindex [dict get $first ring] 0] - 0.27}]
+                set x2 [expr {[dict get $last xc] + [lindex [dict get $last ring] 2] + 0.27}]
+                rect nwell $x1 [expr {$yc - $half - 0.27}] $x2 [expr {$yc + $half + 0.27}]
+                set run {}
+            }
+            if {$body ni {{} vss}} {
+                set half [dict get $cell half]
+                if {$run eq {}} {
+                    set run [list $body $cell $cell $half]
+                } else {
+                    set run [list $body [lindex $run 1] $cell [expr {max([lindex $run 3], $half)}]]
+                }
+            }
         }
         incr r
     }
 
-    # wells: one n-well over each p row
-    set r 0
-    foreach {row list} $rows {
-        if {$row ne "n"} {
-            set first [dict get $placed [lindex $list 0 0]]
-            set last [dict get $placed [lindex $list end 0]]
-            set half [tcl::mathfunc::max {*}[lmap d $list {lindex [dict get [lindex $d 1] ring] 3}]]
-            set x1 [expr {[lindex $first 0] + [lindex [dict get [lindex $list 0 1] ring] 0] - 0.2}]
-            set x2 [expr {[lindex $last 0] + [lindex [dict get [lindex $list end 1] ring] 2] + 0.2}]
-            rect nwell $x1 [expr {$center($r) - $half - 0.2}] $x2 [expr {$center($r) + $half + 0.2}]
-        }
-        incr r
-    }
-
-    # side columns on metal 4 for every net with more than one track
-    set side_x [expr {$right + 1.0}]
-    set side [dict create]
-    set spans [dict create]
-    foreach key [lsort [array names track]] {
-        lassign [split $key ,] c part net
-        dict lappend spans $net $track($key)
-    }
-    foreach net {inp inn bias out} {
-        dict lappend spans $net {}
-    }
-    set order [lsort [dict keys $spans]]
-    set order [concat [lsearch -all -inline -not $order inp] inp]
-    foreach net $order {
-        if {[llength [dict get $spans $net]] > 1} {
-            dict set side $net $side_x
-            set side_x [expr {$side_x + 0.9}]
+    # metal 3 from every pin to its track
+    set verticals {}
+    set reach [dict create]
+    for {set r 0} {$r < $count} {incr r} {
+        foreach pin $pinlist($r) {
+            lassign $pin net direction x dy
+            set y [expr {$center($r) + $dy}]
+            set c [expr {$direction eq "up" ? $r + 1 : $r}]
+            if {$direction eq "down" && [info exists track($c,$net:high)]} {
+                set net $net:high
+            }
+            set yt $track($c,$net)
+            vwire m3 $x $y $yt 0.42
+            stack m2 m3 $x $yt
+            lappend verticals [list $net $x [expr {min($y, $yt)}] [expr {max($y, $yt)}]]
+            dict lappend reach $c,$net $x
         }
     }
 
-    # metal 3 drops onto the tracks
-    foreach vertical $verticals {
-        lassign $vertical net x y1 y2
-        vwire m3 $x $y1 $y2 0.42
-        stack m2 m3 $x $y2
-        dict lappend reach $net,$y2 $x
-    }
+    # link columns on metal 4 for nets on more than one track, and for
+    # nets that reach the supply trunks or Y
+    global y_vss y_vdd
+    lassign [dict get $::caps y] - y_y
+    set extra [dict create vss $y_vss vdd $y_vdd inp $y_y out [expr {$::column_y - 2.2}]]
+    set obstacles [list [list 97.085 -3.0 61.5 0.3] [list 97.085 -3.8 -2.2 0.8]]
+    set links [dict create]
+    set spread [dict create]
     dict for {key xs} $reach {
-        lassign [split $key ,] net y
-        set x1 [tcl::mathfunc::min {*}$xs]
-        set x2 [tcl::mathfunc::max {*}$xs]
-        if {[dict exists $side $net]} {
-            set x2 [dict get $side $net]
-            stack m2 m4 $x2 $y
-        }
-        hwire m2 $y $x1 $x2 0.26
+        dict lappend spread [lindex [split [lindex [split $key ,] 1] :] 0] $key
     }
-    dict for {net x} $side {
-        set ys [lmap key [dict keys $reach $net,*] {lindex [split $key ,] 1}]
-        if {[llength $ys] == 0} {
-            set ys [list $y0]
+    set wanted $buffer_links
+    dict for {net keys} $spread {
+        if {([llength $keys] > 1 || [dict exists $extra $net]) && ![dict exists $wanted $net]} {
+            if {$net ni [lmap {- n} $split {set n}]} {
+                error "net $net needs a link column"
+            }
+            set xs [concat {*}[lmap key $keys {dict get $reach $key}]]
+            dict set wanted $net [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
         }
-        vwire m4 $x [tcl::mathfunc::min {*}$ys] [expr {max([tcl::mathfunc::max {*}$ys], [tcl::mathfunc::min {*}$ys] + 0.6)}] 0.4
-        dict set side $net [list $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]]
     }
-    # feedback resistor and Miller capacitor beside the pair
-    lassign $buffer_rz rz_w rz_l
-    set unit [generate cds_core_rz sky130_fd_pr__res_high_po_1p41 [list w $rz_w l $rz_l guard 0]]
-    generate cds_core_cc sky130_fd_pr__cap_mim_m3_1 [list w $buffer_cc l $buffer_cc ccov 10]
-    load cds_core
-    set heads [lsort -real -index 1 [dict get $unit viali]]
-    set rz_x [expr {$right - 23.0}]
-    set rz_y [expr {$center(1) - 1.0}]
-    place cds_core_rz rz $rz_x $rz_y
-    set low_head [expr {$rz_y + ([lindex $heads 0 1] + [lindex $heads 0 3]) / 2.0}]
-    set high_head [expr {$rz_y + ([lindex $heads 1 1] + [lindex $heads 1 3]) / 2.0}]
-    set cc_x [expr {$right - 11.0}]
-    set cc_y [expr {$center(1) - 4.0}]
-    place cds_core_cc cc $cc_x $cc_y
-    stack m1 m4 $rz_x $low_head
-    hwire m4 $low_head $rz_x $cc_x 0.6
-    vwire m4 $cc_x $low_head $cc_y 0.6
-    contact via1 $rz_x $high_head
-    lassign [dict get $side x1] x_x1
-    hwire m2 $high_head $rz_x $x_x1 0.3
-    stack m2 m4 $x_x1 $high_head
-    lassign [dict get $side out] x_out
-    hwire m3 $cc_y [expr {$cc_x + 8}] $x_out 1.0
-    stack m3 m4 $x_out $cc_y
+    foreach {net want} $wanted {
+        set ys {}
+        set channels {}
+        set keys {}
+        foreach key [dict get $spread $net] {
+            lassign [split $key ,] c name
+            lappend ys $track($c,$name)
+            lappend channels $c
+            lappend keys $key
+        }
+        set low [tcl::mathfunc::min {*}$ys]
+        set high [tcl::mathfunc::max {*}$ys]
+        if {[dict exists $extra $net]} {
+            set e [dict get $extra $net]
+            set low [expr {min($low, $e)}]
+            set high [expr {max($high, $e)}]
+        }
+        set x1 -1e9
+        set x2 1e9
+        foreach c $channels {
+            set x1 [expr {max($x1, [lindex $buffer_spans [expr {2 * $c}]] + 0.5)}]
+            set x2 [expr {min($x2, [lindex $buffer_spans [expr {2 * $c + 1}]] - 0.5)}]
+        }
+        set found {}
+        for {set step 0} {$step < 400 && $found eq {}} {incr step} {
+            set x [expr {$want + ($step % 2 ? 1 : -1) * (($step + 1) / 2) * 0.1}]
+            if {$x < $x1 || $x > $x2} {
+                continue
+            }
+            set clear 1
+            foreach obstacle $obstacles {
+                lassign $obstacle ox oy1 oy2 half
+                if {abs($x - $ox) < $half + 0.25 + 0.35 && $oy1 < $high + 0.6 && $oy2 > $low - 0.6} {
+                    set clear 0
+                    break
+                }
+                if {[dict exists $extra $net]} {
+                    set e [dict get $extra $net]
+                    if {abs($x - $ox) < $half + 0.8 + 0.35 && $oy1 < $e + 1.2 && $oy2 > $e - 1.2} {
+                        set clear 0
+                        break
+                    }
+                }
+            }
+            foreach yt $ys {
+                foreach vertical $verticals {
+                    lassign $vertical other vx vy1 vy2
+                    if {abs($x - $vx) < 0.8 && $vy1 < $yt + 0.85 && $vy2 > $yt - 0.85} {
+                        set clear 0
+                        break
+                    }
+                }
+            }
+            if {$clear} {
+                set found $x
+            }
+        }
+        if {$found eq {}} {
+            error "no room for the $net link"
+        }
+        dict set links $net [list $found $low $high]
+        lappend obstacles [list $found $low $high 0.25]
+        if {[dict exists $extra $net]} {
+            set e [dict get $extra $net]
+            lappend obstacles [list $found [expr {$e - 0.8}] [expr {$e + 0.8}] 0.8]
+        }
+        vwire m4 $found $low $high 0.4
+        foreach yt $ys key $keys {
+            stack m2 m4 $found $yt
+            dict lappend reach $key $found
+        }
+        if {$net in {vss vdd inp}} {
+            stack m4 m5 $found [dict get $extra $net]
+        }
+    }
 
-    set buffer [dict create side $side box [list $x0 $y0 $side_x $top] right $right rows [array get center] \
-        n_supply [dict get $supply n] p_supply [dict get $supply p]]
+    # metal 2 tracks; close landings of one net are bridged
+    dict for {key xs} $reach {
+        lassign [split $key ,] c net
+        set yt $track($c,$net)
+        set xs [lsort -real $xs]
+        hwire m2 $yt [lindex $xs 0] [expr {max([lindex $xs end], [lindex $xs 0] + 0.5)}] 0.26
+        foreach x1 [lrange $xs 0 end-1] x2 [lrange $xs 1 end] {
+            if {$x2 - $x1 < 0.8} {
+                rect m2 [expr {$x1 - 0.15}] [expr {$yt - 0.2}] [expr {$x2 + 0.15}] [expr {$yt + 0.2}]
+            }
+        }
+    }
+    foreach net {inn bias} {
+        foreach key [dict keys $reach *,$net] {
+            set c [lindex [split $key ,] 0]
+            dict set ports $net [list [tcl::mathfunc::min {*}[dict get $reach $key]] $track($c,$net)]
+        }
+    }
+
+    set buffer [dict create links $links ports $ports \
+        box [list 0.0 $bottom(0) 197.0 $top($count)]]
 }
 
 # Capacitor array
@@ -1130,8 +1644,10 @@ draw_taps $column_x $column_y
 draw_decoder $column_x $column_y
 draw_driver $column_x
 draw_clamp 89.5 97
+set y_vss -3.0
+set y_vdd -6.4
 puts "cds_core: buffer"
-draw_buffer 88 2
+draw_buffer
 puts "cds_core: wiring and ports"
 
 # Tap wires: out of the string on metal 2, down or up a metal 3 column of
@@ -1195,38 +1711,26 @@ vwire m5 $x_bus $y_cap $y_low 1.6
 stack m3 m5 $x_bus $y_low
 vwire m3 $x_bus $y_low $column_y 0.4
 
-# Buffer connections: input from Y, output to the well strip of the tap
-# switches, and the ports
-set side [dict get $buffer side]
-lassign [dict get $side inp] x y1 y2
-vwire m4 $x $y1 $y_cap 0.4
-stack m4 m5 $x $y_cap
-lassign [dict get $side out] x_out y1 y2
+# Buffer output to the well strip of the tap switches
+set links [dict get $buffer links]
+lassign [dict get $links out] x_out - y_out
 set y_well [expr {$column_y - 2.2}]
 set x_well [expr {$column_x - 3.285}]
-vwire m4 $x_out 0.0 $y_well 0.4
 rect li [expr {$x_well - 0.085}] [expr {$y_well - 0.2}] [expr {$x_well + 0.085}] [expr {$y_well + 1.2}]
 stack li m4 $x_well $y_well
 hwire m4 $y_well $x_well $x_out 0.5
-foreach net {inn bias} {
-    lassign [dict get $side $net] x y1 y2
-    vwire m4 $x 0.0 $y1 0.4
-}
 
 # Supplies: vss and vdd trunks on metal 5 below the core, a second vdd
 # trunk above the tap column, joined down the right edge
 set x_left -2.0
 set x_right 199.0
-set y_vss -3.0
-set y_vdd -6.4
 set y_top 153.0
 hwire m5 $y_vss $x_left [expr {$x_right - 3.5}] 1.6
 hwire m5 $y_vdd $x_left $x_right 1.6
 hwire m5 $y_top 158.0 $x_right 1.6
 vwire m5 $x_right $y_vdd $y_top 1.6
 
-# vss: capacitor dummies, string ring, clamp switch ring, buffer n row,
-# tap column rail
+# vss: capacitor dummies, string ring, clamp switch ring, tap column rail
 set y_low [dict get $caps vss_low]
 set y_high [dict get $caps vss_high]
 hwire m3 $y_low 1.0 10.0 1.2
@@ -1242,10 +1746,6 @@ hwire m1 [expr {$cy2 - 0.085}] [expr {$cx1 + 1.5}] $rx1 0.23
 stack m1 m4 [expr {$rx1 + 0.085}] [expr {$ry1 + 0.5}]
 vwire m4 [expr {$rx1 + 0.085}] $y_vss [expr {$ry1 + 0.5}] 0.6
 stack m4 m5 [expr {$rx1 + 0.085}] $y_vss
-lassign [dict get $buffer n_supply] x_n y_n
-stack m2 m4 $x_n $y_n
-vwire m4 $x_n $y_vss $y_n 0.6
-stack m4 m5 $x_n $y_vss
 set vss_x [dict get $taps vss_x]
 set vdd_x [dict get $taps vdd_x]
 set bottom [dict get $taps decoder_bottom]
@@ -1253,12 +1753,7 @@ vwire m1 $vss_x 0.0 $bottom 0.26
 stack m1 m5 $vss_x 0.0
 vwire m5 $vss_x $y_vss 0.0 1.6
 
-# vdd: buffer p rows, tap column rail at both ends, deep n-well ring
-lassign [dict get $buffer p_supply] x_p y_p
-stack m2 m4 $x_p $y_p
-hwire m4 $y_p 86.0 $x_p 0.6
-vwire m4 86.0 $y_vdd $y_p 0.6
-stack m4 m5 86.0 $y_vdd
+# vdd: tap column rail at both ends, deep n-well ring
 vwire m1 $vdd_x -0.5 $bottom 0.26
 stack m1 m4 $vdd_x -0.5
 vwire m4 $vdd_x $y_vdd -0.5 0.6
@@ -1275,9 +1770,9 @@ label_port vdd m5 170.0 [expr {$y_vdd - 0.8}] 172.0 [expr {$y_vdd + 0.8}]
 label_port vss m5 170.0 [expr {$y_vss - 0.8}] 172.0 [expr {$y_vss + 0.8}]
 lassign [dict get $caps in] x y
 label_port in m3 $x [expr {$y - 1.5}] [expr {$x + 1.0}] [expr {$y + 1.5}]
-label_port buf_out m4 [expr {$x_out - 0.2}] 0.0 [expr {$x_out + 0.2}] 0.6
-lassign [dict get $side inn] x
-label_port buf_fb m4 [expr {$x - 0.2}] 0.0 [expr {$x + 0.2}] 0.6
+label_port buf_out m4 [expr {$x_out + 1.0}] [expr {$y_well - 0.25}] [expr {$x_out + 2.0}] [expr {$y_well + 0.25}]
+lassign [dict get $buffer ports inn] x y
+label_port buf_fb m2 $x [expr {$y - 0.13}] [expr {$x + 0.5}] [expr {$y + 0.13}]
 lassign [dict get $taps clamp] x y
 label_port clamp m4 [expr {$x - 0.6}] [expr {$y - 0.15}] $x [expr {$y + 0.15}]
 set bus [dict get $taps bus]
@@ -1288,8 +1783,8 @@ foreach index {3 2 1 0} {
 }
 hwire m4 $y_trunk 60.0 [expr {$x_ref + 0.3}] 0.6
 label_port vref m4 60.0 [expr {$y_trunk - 0.3}] 61.0 [expr {$y_trunk + 0.3}]
-lassign [dict get $side bias] x
-label_port bias m4 [expr {$x - 0.2}] 0.0 [expr {$x + 0.2}] 0.6
+lassign [dict get $buffer ports bias] x y
+label_port bias m2 $x [expr {$y - 0.13}] [expr {$x + 0.5}] [expr {$y + 0.13}]
 
 save cds_core
 gds write cds_core

@@ -27,11 +27,11 @@ C {devices/lab_pin.sym} 320 -270 0 1 {name=l9 lab=pbr}
 C {devices/lab_pin.sym} 280 -300 0 0 {name=l10 lab=pbr}
 C {devices/lab_pin.sym} 320 -300 0 1 {name=l11 lab=vdd}
 T {PMOS reference diode, 10 uA} 200 -255 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 600 -300 0 0 {name=RFPB W=0.35 L=200 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 600 -330 0 1 {name=l12 lab=pbr}
-C {devices/lab_pin.sym} 600 -270 0 1 {name=l13 lab=pb}
+C {sky130_fd_pr/res_high_po.sym} 600 -300 0 0 {name=RFPB[1:10] W=0.35 L=19.13 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 600 -330 0 1 {name=l12 lab=pbr,pb_mid[1:9]}
+C {devices/lab_pin.sym} 600 -270 0 1 {name=l13 lab=pb_mid[1:9],pb}
 C {devices/lab_pin.sym} 580 -300 0 0 {name=l14 lab=vss}
-T {200 kOhm gate filter} 500 -255 0 0 0.2 0.2 {}
+T {200 kOhm gate filter in ten units} 500 -255 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -300 0 0 {name=CFPB model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 -330 0 1 {name=l15 lab=pb}
 C {devices/lab_pin.sym} 900 -270 0 1 {name=l16 lab=vdd}
@@ -53,11 +53,11 @@ C {devices/lab_pin.sym} 1820 -270 0 1 {name=l25 lab=vss}
 C {devices/lab_pin.sym} 1780 -300 0 0 {name=l26 lab=vcnr}
 C {devices/lab_pin.sym} 1820 -300 0 1 {name=l27 lab=vss}
 T {short diode keeps f1 below a 0.25 V input} 1700 -255 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} -300 -100 0 0 {name=RFVCN W=0.35 L=200 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} -300 -130 0 1 {name=l28 lab=vcnr}
-C {devices/lab_pin.sym} -300 -70 0 1 {name=l29 lab=vcn}
+C {sky130_fd_pr/res_high_po.sym} -300 -100 0 0 {name=RFVCN[1:10] W=0.35 L=19.13 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -300 -130 0 1 {name=l28 lab=vcnr,vcn_mid[1:9]}
+C {devices/lab_pin.sym} -300 -70 0 1 {name=l29 lab=vcn_mid[1:9],vcn}
 C {devices/lab_pin.sym} -320 -100 0 0 {name=l30 lab=vss}
-T {200 kOhm gate filter} -400 -55 0 0 0.2 0.2 {}
+T {200 kOhm gate filter in ten units} -400 -55 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -100 0 0 {name=CFVCN model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -130 0 1 {name=l31 lab=vcn}
 C {devices/lab_pin.sym} 0 -70 0 1 {name=l32 lab=vss}
@@ -84,11 +84,11 @@ C {devices/lab_pin.sym} 1200 -130 0 1 {name=l44 lab=sr}
 C {devices/lab_pin.sym} 1200 -70 0 1 {name=l45 lab=vss}
 C {devices/lab_pin.sym} 1180 -100 0 0 {name=l46 lab=vss}
 T {sink resistor scaled to 10 uA} 1100 -55 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1500 -100 0 0 {name=RFGS W=0.35 L=200 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1500 -130 0 1 {name=l47 lab=gsr}
-C {devices/lab_pin.sym} 1500 -70 0 1 {name=l48 lab=gs}
+C {sky130_fd_pr/res_high_po.sym} 1500 -100 0 0 {name=RFGS[1:10] W=0.35 L=19.13 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1500 -130 0 1 {name=l47 lab=gsr,gs_mid[1:9]}
+C {devices/lab_pin.sym} 1500 -70 0 1 {name=l48 lab=gs_mid[1:9],gs}
 C {devices/lab_pin.sym} 1480 -100 0 0 {name=l49 lab=vss}
-T {200 kOhm gate filter} 1400 -55 0 0 0.2 0.2 {}
+T {200 kOhm gate filter in ten units} 1400 -55 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 -100 0 0 {name=CFGS model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1800 -130 0 1 {name=l50 lab=gs}
 C {devices/lab_pin.sym} 1800 -70 0 1 {name=l51 lab=vss}
@@ -105,11 +105,11 @@ C {devices/lab_pin.sym} 20 130 0 1 {name=l57 lab=vcpr}
 C {devices/lab_pin.sym} -20 100 0 0 {name=l58 lab=vcpr}
 C {devices/lab_pin.sym} 20 100 0 1 {name=l59 lab=vdd}
 T {keeps MP13 and MP14 saturated} -100 145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 300 100 0 0 {name=RFVCP W=0.35 L=200 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 300 70 0 1 {name=l60 lab=vcpr}
-C {devices/lab_pin.sym} 300 130 0 1 {name=l61 lab=vcp}
+C {sky130_fd_pr/res_high_po.sym} 300 100 0 0 {name=RFVCP[1:10] W=0.35 L=19.13 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 300 70 0 1 {name=l60 lab=vcpr,vcp_mid[1:9]}
+C {devices/lab_pin.sym} 300 130 0 1 {name=l61 lab=vcp_mid[1:9],vcp}
 C {devices/lab_pin.sym} 280 100 0 0 {name=l62 lab=vss}
-T {200 kOhm gate filter} 200 145 0 0 0.2 0.2 {}
+T {200 kOhm gate filter in ten units} 200 145 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 100 0 0 {name=CFVCP model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 70 0 1 {name=l63 lab=vcp}
 C {devices/lab_pin.sym} 600 130 0 1 {name=l64 lab=vdd}
@@ -206,11 +206,11 @@ C {devices/lab_pin.sym} 600 470 0 1 {name=l122 lab=sk}
 C {devices/lab_pin.sym} 600 530 0 1 {name=l123 lab=vss}
 C {devices/lab_pin.sym} 580 500 0 0 {name=l124 lab=vss}
 T {replica of R7} 500 545 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 900 500 0 0 {name=RFGK W=0.35 L=200 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 900 470 0 1 {name=l125 lab=gkr}
-C {devices/lab_pin.sym} 900 530 0 1 {name=l126 lab=gk}
+C {sky130_fd_pr/res_high_po.sym} 900 500 0 0 {name=RFGK[1:10] W=0.35 L=19.13 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 900 470 0 1 {name=l125 lab=gkr,gk_mid[1:9]}
+C {devices/lab_pin.sym} 900 530 0 1 {name=l126 lab=gk_mid[1:9],gk}
 C {devices/lab_pin.sym} 880 500 0 0 {name=l127 lab=vss}
-T {200 kOhm gate filter} 800 545 0 0 0.2 0.2 {}
+T {200 kOhm gate filter in ten units} 800 545 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 500 0 0 {name=CFGK model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 470 0 1 {name=l128 lab=gk}
 C {devices/lab_pin.sym} 1200 530 0 1 {name=l129 lab=vss}
@@ -249,15 +249,6 @@ C {devices/lab_pin.sym} 600 730 0 1 {name=l149 lab=z}
 C {devices/lab_pin.sym} 580 700 0 0 {name=l150 lab=vss}
 T {2 kOhm, zero for 65 deg into Cs} 500 745 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 700 0 0 {name=CC model=cap_mim_m3_1 W=24.34 L=24.34 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 900 670 0 1 {name=l151 lab=z}
-C {devices/lab_pin.sym} 900 730 0 1 {name=l152 lab=out}
-T {1.2 pF keeps the tracking lag near 2 ns} 800 745 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 1200 700 0 0 {name=CW1 gnd=vss value=2f m=1}
-C {devices/lab_pin.sym} 1200 690 0 1 {name=l153 lab=x1}
-T {stage one output} 1100 735 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 1500 700 0 0 {name=CW2 gnd=vss value=15f m=1}
-C {devices/lab_pin.sym} 1500 690 0 1 {name=l154 lab=out}
-T {route to the S/H input} 1400 735 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 1800 700 0 0 {name=CW3 gnd=vss value=3f m=1}
-C {devices/lab_pin.sym} 1800 690 0 1 {name=l155 lab=inp}
-T {Y route inside the core} 1700 735 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 900 670 0 1 {name=l151 lab=out}
+C {devices/lab_pin.sym} 900 730 0 1 {name=l152 lab=z}
+T {1.2 pF keeps the tracking lag near 2 ns; bottom plate on z, off the output} 800 745 0 0 0.2 0.2 {}
