@@ -23,10 +23,7 @@ xrs drive out vss sky130_fd_pr__res_high_po_5p73 l=2
 vdd vdd 0 {vdd}
 vclk clk 0 pulse(0 {vdd} 24.5n 1n 1n 11.5n 25n)
 
-* Breakpoints 1 ps past the mid-supply crossing of every clock edge and of
-* the phase edge that follows it, so that each bridge sees its edge at the
-* same instant in every pixel. Without them the detection moves with the
-* time step by up to 0.25 ns, and each sample with it by up to 1 mV.
+* Breakpoints just past every clock and phase edge fix each bridge's edge in time, which reltol alone does not
 vmark_clock mark_clock 0 pulse(0 1 25.001n 1p 1p 6.248n 12.5n)
 vmark_phase mark_phase 0 pulse(0 1 25.113n 1p 1p 6.248n 12.5n)
 vrst rst_n 0 pwl(0 0 190n 0 191n {vdd})

@@ -1,8 +1,10 @@
 # CDS core layout
 
-# Trim string: unit length and the unit count after which each tap sits
+# Trim string: unit length, the unit count at each tap from code 0 up,
+# and the units in the whole string
 set unit_length 0.56
 set tap_units {81 84 87 90 94 97 101 105 108 114 119 125 130 137 143 150}
+set total_units 150
 
 set root [pwd]
 set out [file join $root build layout]
@@ -261,7 +263,7 @@ load cds_core -silent
 # Each row is a serpentine that enters and leaves at a top head; the
 # links between rows run on metal 3 beside the array, nested.
 proc draw_string {ax ay} {
-    global unit_length tap_units string
+    global unit_length tap_units total_units string
     set unit [generate cds_core_runit sky130_fd_pr__res_high_po_1p41 [list l $unit_length guard 0]]
     load cds_core
     lassign [lindex [dict get $unit xpolycontact] 0] - head_bottom - head_top
@@ -271,7 +273,10 @@ proc draw_string {ax ay} {
     set pitch_y [expr {$height + $gap}]
     set columns 20
     set order {4 3 5 2 6 1 7 0}
-    set count [lindex $tap_units end]
+    set count $total_units
+    if {[llength $tap_units] != 16 || [lindex $tap_units end] > $count || $count > [llength $order] * $columns} {
+        error "the string cannot hold taps {$tap_units} in $count units"
+    }
     set head_y [expr {($head_bottom + $head_top) / 2.0}]
 
     # unit centres: physical row p 0..9, column c 0..21
@@ -314,9 +319,16 @@ proc draw_string {ax ay} {
         }
         if {[llength $spare] > 0} {
             set y [lindex $center_y $p]
-            set low [lindex $center_x [expr {[tcl::mathfunc::min {*}$spare] - 1}]]
-            set high [lindex $center_x [tcl::mathfunc::max {*}$spare]]
-            rect m1 $low [expr {$y - $head_top + 0.01}] [expr {$high + 0.655}] [expr {$y + $head_top - 0.01}]
+            set first [tcl::mathfunc::min {*}$spare]
+            set last [tcl::mathfunc::max {*}$spare]
+            if {$first == 1} {
+                set low [lindex $center_x 0]
+                set high [expr {[lindex $center_x $last] + 0.655}]
+            } else {
+                set low [expr {[lindex $center_x $first] - 0.655}]
+                set high [lindex $center_x 21]
+            }
+            rect m1 $low [expr {$y - $head_top + 0.01}] $high [expr {$y + $head_top - 0.01}]
         }
     }
 
@@ -827,7 +839,7 @@ set buffer_rows {
         mos mnb2 nfet_01v8 2 1 1 vss vcpr bias vss
         mos mnr nfet_01v8 4 1 1 gsrv sr gsr vss
         res rr 0.35 14.09 srv vss turned
-        mos mnb1 nfet_01v8 1 1.5 1 vss vcnr vcnr vss
+        mos mnb1 nfet_01v8 1 1.5 1 vss+ vcnr vcnr vss
         res r9 1.41 3.44 vss s9
         mos mn9a nfet_01v8 28 1 4 s9v f1^ gs vss top halves
         mos mn10a nfet_01v8 28 1 4 s10v f2^ gs vss top halves
@@ -1169,8 +1181,9 @@ proc draw_buffer {} {
     }
 
     # every well needs one routed terminal on its body: the first outer
-    # column strap on the body net is taken up to its track (the substrate
-    # ties itself through the rings)
+    # column strap on the body net is taken up to its track. A row of
+    # substrate rings needs a vss strap marked + instead, because LVS
+    # takes a tie through the substrate alone for an open.
     set r 0
     foreach {row x0 list} $rows {
         set wells [dict create]
