@@ -303,6 +303,38 @@ Filters on the shared bias line
    cell's start-up, and bias_startup read 0.77 at ss_cold. Each block
    filters the lines it derives from ``bias``, never the shared line.
 
+Time step of the pixel decks
+   With ngspice's default reltol and a 0.5 ns largest step, the held
+   samples moved by up to 1 mV with the step, so INL read 0.198 % at ff_hot
+   and the gain was 0.5 % off the 0.1 ns result (inl and trim at ff_hot).
+   A 0.2 ns step alone did not fix it. Both configurations now set
+   reltol=1e-4, and INL at ff_hot reads 0.033 % with the gain of the 0.1 ns
+   run.
+
+Trim span after the S/H rework
+   The reworked buffer and S/H lowered the chain's gain by about 9 %, so
+   code 8 read 0.884 at tt, ss fell 6.3 codes short of code 0
+   (gain_trim -12.6 % at ss_cold) and ff landed on code 10 (trim at every
+   corner, schematic). A fit of G = A (1 - exp(-k/u)), with u the units in
+   the string, to three codes of each corner gives A between 1.558 and
+   1.576 at ss, tt and ff, so the spread comes from R0 and the capacitors
+   alone (k = 66, 91 and 123 units). The string now has 130 units, with
+   ss on code 1 (65 units), tt on code 8 (89) and ff on code 14 (123), and
+   the taps step about 4.6 % below tt and 5.5 % above it. The trim bench
+   lands -0.008, -0.004 and +0.037 codes from a tap at ss_cold, tt and
+   ff_cold (schematic).
+
+Tracking lag in the S/H
+   With the taps re-placed, code 8 gives ss a higher gain and a wider swing,
+   and INL read 0.116 % at ss_hot (inl). Y is still settling when the S/H
+   samples it, so the tracking current flows at the sample instant. Probes
+   of one inl run at ss_hot put 0.28 mV of the bow in the bottom plate's lag
+   behind buf_out and 0.26 mV in the top plate's lag behind ref, through the
+   4 um top-plate switch MST. MST is now 16 um and the input transmission
+   gate 40 um a side, and INL reads 0.052 % at ss_hot (inl), with noise
+   149.9 uV at tt (noise) and crosstalk at t0 = 1 clock -0.037 % at ss_cold
+   (crosstalk_n1), all on the schematic.
+
 Open
 ----
 

@@ -215,3 +215,48 @@ that channel's benches at tt.
      - The pixel figures fail when the strobe or transfer never rise.
      - ``tests/test_decks.tcl`` takes the compiled model away and expects no
        figure (the run either shows stuck phases or hangs)
+
+Review of the S/H rework
+------------------------
+
+The S/H that empties Cs at the start of tracking and samples onto a local
+reference follower was read against the plan, its schematic netlists and
+case 11, by hand calculation only. No fault was critical.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 34 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 22
+     - At t0 = 4 clocks a dark pixel's hold settles only to about 0.3 % at
+       the strobe at ss_hot, short of the plan's 0.02 %.
+     - major
+     - The S/H sink and its bias ladder were resized for headroom, and the
+       linearity row of that mode judges the effect on the held samples.
+     - ``inl_n4`` at every corner
+   * - 23
+     - The follower's lag and the emptied Cs lower the chain's gain, so the
+       trim table no longer spans ss to ff.
+     - major
+     - Taps re-placed on the new gains, ss, tt and ff each within a
+       quarter code of a tap. A fit to the trim runs shows the loss is
+       the same 9 % at every corner.
+     - ``gain_trim``, ``gain_temp``, ``gain_trim_mismatch``
+   * - 24
+     - The noise budget leaves out the follower's own noise and the
+       amplifier's flicker noise.
+     - minor
+     - The noise bench counts the reference term and a flicker term over
+       1 Hz to 100 kHz.
+     - ``noise`` at every corner
+   * - 25
+     - The follower is a loop of its own, with 20 pF on its output, and no
+       bench shows its margin.
+     - minor
+     - The local loop bench breaks it in two switch phases.
+     - ``local_loops`` (row ``pm_local``)

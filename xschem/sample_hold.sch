@@ -100,12 +100,12 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 -100 0 0 {name=CREF model=cap_mim_m3_1 W=
 C {devices/lab_pin.sym} 1800 -130 0 1 {name=l54 lab=ref}
 C {devices/lab_pin.sym} 1800 -70 0 1 {name=l55 lab=vss}
 T {20 pF holds ref against the Cs kicks} 1700 -55 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -300 100 0 0 {name=MST L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -300 100 0 0 {name=MST L=0.15 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -280 70 0 1 {name=l56 lab=top}
 C {devices/lab_pin.sym} -280 130 0 1 {name=l57 lab=ref}
 C {devices/lab_pin.sym} -320 100 0 0 {name=l58 lab=top_g}
 C {devices/lab_pin.sym} -280 100 0 1 {name=l59 lab=vss}
-T {top plate to ref in track} -400 145 0 0 0.2 0.2 {}
+T {16 um, top plate to ref in track; the tracking current through it sets a lag} -400 145 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=MSI L=0.15 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 70 0 1 {name=l60 lab=top}
 C {devices/lab_pin.sym} 20 130 0 1 {name=l61 lab=sum}
@@ -129,13 +129,13 @@ C {devices/lab_pin.sym} 900 70 0 1 {name=l72 lab=in}
 C {devices/lab_pin.sym} 900 130 0 1 {name=l73 lab=in_r}
 C {devices/lab_pin.sym} 880 100 0 0 {name=l74 lab=vss}
 T {600 Ohm band limit into Cs} 800 145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 100 0 0 {name=MSN L=0.15 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 100 0 0 {name=MSN L=0.15 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 70 0 1 {name=l75 lab=bot}
 C {devices/lab_pin.sym} 1220 130 0 1 {name=l76 lab=in_r}
 C {devices/lab_pin.sym} 1180 100 0 0 {name=l77 lab=in_g}
 C {devices/lab_pin.sym} 1220 100 0 1 {name=l78 lab=vss}
-T {low Ron over 0.3 to 0.7 V} 1100 145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 100 0 0 {name=MSP L=0.35 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {Ron well below RIN over 0.3 to 0.7 V} 1100 145 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 100 0 0 {name=MSP L=0.35 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1520 70 0 1 {name=l79 lab=in_r}
 C {devices/lab_pin.sym} 1520 130 0 1 {name=l80 lab=bot}
 C {devices/lab_pin.sym} 1480 100 0 0 {name=l81 lab=in_b}
