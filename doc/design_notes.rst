@@ -335,6 +335,62 @@ Tracking lag in the S/H
    149.9 uV at tt (noise) and crosstalk at t0 = 1 clock -0.037 % at ss_cold
    (crosstalk_n1), all on the schematic.
 
+Drawn core
+----------
+
+Entries from drawing and extracting the CDS core (layout/cds_core.tcl).
+
+Long gate filters
+   The buffer's five 200 kOhm gate filters were single res_high_po bodies
+   200 um long, which fit no row of the core. Each is now ten units of
+   0.35 x 19.13 um in series, which read 199.97 kOhm against 199.95 kOhm at
+   tt (a deck of the two alone).
+
+Sink row tied only through the substrate
+   LVS reported the vcnr diode of the buffer (mnb1) as reaching vss only
+   through the substrate. The whole sink row, 17 guard rings, had no metal
+   path to vss, because the buffer's wiring gave each well a body tie but
+   left vss to the substrate. mnb1's source strap is now routed onto a vss
+   track above the row and up to the metal 5 vss trunk, and LVS matches.
+
+Dummy short in a part-filled row
+   Reading the script showed that in a part-filled row of R0 units the metal
+   1 that shorts the spare dummies started at the centre of the last used
+   unit, which would have shorted that unit and tied the string to the dummy
+   ring. The short now starts at the first spare unit. The earlier tap lists
+   filled whole rows, so no drawn core had the fault.
+
+Bridge edges in the core bench
+   cds_core_inl reads the held samples of the extracted core after the
+   XSPICE bridges of the phase generator, whose edges the simulator detects
+   within one time step. Two breakpoint sources 1 ps past each clock and
+   phase edge keep each detection at the same instant in every pixel.
+   Without them core_inl read 0.0999 % at ss_hot against 0.0874 % with
+   them, and 0.0679 against 0.0672 % at tt (extracted, reltol=1e-4).
+
+Gain of the extracted core
+   The extracted core lowers the channel's gain at code 8 from 1.000 to
+   0.925 at tt (trim at tt, extracted core against the schematic), mostly
+   through the 128 fF of wiring on Y beside Co and the 185 fF on buf_out.
+   The taps were re-placed on the extracted channel, which took three
+   rounds of trim at ss_cold, tt and ff_cold, because the units past the
+   selected tap hang on Y and their capacitance moves with the string's
+   length. Shortening the string from 130 to 108 units raised the gain at a
+   given tap by 1 to 3 %. The string now has 115 units, with ss on code 1
+   (59 units), tt on code 8 (79) and ff on code 14 (108).
+
+Tap tracks between rows
+   The script routes each tap along a track in the gap between two rows of
+   units, and a gap holds five tracks. One tap list put six taps in one gap
+   and the script stopped. The tap at code 2 moved from 61 to 62 units.
+
+Run time of the extracted core
+   A channel deck with the extracted core takes two and a half times the
+   CPU time of the schematic (59 s against 23 s for one trim deck at tt on
+   one thread), because of its 2,300 coupling capacitors. KLU made the deck
+   slower (32.6 s against 23.1 s with ngspice's own threads), so the default
+   solver stays.
+
 Open
 ----
 

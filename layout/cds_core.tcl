@@ -3,8 +3,8 @@
 # Trim string: unit length, the unit count at each tap from code 0 up,
 # and the units in the whole string
 set unit_length 0.56
-set tap_units {62 65 68 71 74 77 81 85 89 94 99 105 110 116 123 130}
-set total_units 130
+set tap_units {57 59 62 64 67 70 73 76 79 83 88 92 97 102 108 115}
+set total_units 115
 
 set root [pwd]
 set out [file join $root build layout]
