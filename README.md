@@ -34,7 +34,7 @@ ngspice through d_cosim and Icarus in every channel bench.
 | Cell | Schematic | Contents |
 |------|-----------|----------|
 | `preamp` | `xschem/preamp.sch` | folded-cascode OTA, Cin, Cf, DC-restore switch |
-| `cds_core` | `xschem/cds_core.sch` | Cc and clamp switch, res_high_po R0 string with 4-to-16 tap decoder, MIM Co, NMOS Co reset switch, unity buffer on a two-stage Miller OTA |
+| `cds_core` | `xschem/cds_core.sch`, drawn in `layout/cds_core.tcl` | Cc and clamp switch, R0 string of 115 res_high_po units with a 4-to-16 tap decoder, MIM Co, NMOS Co reset switch, unity buffer on a two-stage Miller OTA |
 | `sample_hold` | `xschem/sample_hold.sch` | bottom-plate flip-around sample-and-hold on a Miller OTA |
 | `bias` | `xschem/bias.sch` | constant-gm core with start-up, vref follower, vcm taps |
 | `alfis_channel` | `spice/channel.spice` | the four cells, with each OTA loop closed |
@@ -49,7 +49,7 @@ ngspice through d_cosim and Icarus in every channel bench.
 | `clk` | in | 40 MHz clock, eight clocks per pixel |
 | `rst_n` | in | active-low reset |
 | `t0_2` to `t0_0` | in | integration time in clocks (1 to 4, held to that range; 2 is lambda = 1) |
-| `trim[3]` to `trim[0]` | in | static tau0 trim code, 3.44 % per code, code 8 at mid-scale |
+| `trim[3]` to `trim[0]` | in | static tau0 trim code, 2 to 3.5 % of gain per code, higher codes giving less, code 8 at mid-scale |
 | `ccd_in` | in | CCD output |
 | `out` | out | held sample, for the ADC's 2 pF input |
 | `ccd_reset`, `transfer` | out | CCD reset and charge transfer clocks |
@@ -57,17 +57,21 @@ ngspice through d_cosim and Icarus in every channel bench.
 
 ## Phases
 
-A pixel is 200 ns, in 16 half-steps of 12.5 ns. N is the t0 code.
+A pixel is 200 ns, in 16 half-steps of 12.5 ns numbered from 0, and N is
+the t0 code. Restore overlaps the clamp, and tracking starts inside the
+clamp's last half-step, so the charge that the last held sample leaves on Cs
+settles while Y is still held. Phases that must not overlap are at least
+12.5 ns apart.
 
 | Phase | Half-steps | Function |
 |-------|-----------|----------|
-| `restore` | 1 to 3 | reset the preamplifier's Cf |
-| `ccd_reset` | 1 to 2 | reset the CCD's sense node |
-| `clamp` | 4 to 15 - 2N | clamp X and reset Co to vref, both released on one edge |
-| `transfer` | 16 - 2N to 17 - 2N | move the charge onto the sense node |
-| `integrate` | 16 - 2N to 16 | S/H tracks the buffer while R0 integrates onto Co |
-| `hold` | 1 to 15 - 2N | S/H flips Cs around its OTA and holds `out` |
-| `adc_strobe` | 14 - 2N to 15 - 2N | ADC samples `out` |
+| `restore` | 1 to 12 - 2N | reset the preamplifier's Cf |
+| `ccd_reset` | 1 | reset the CCD's sense node |
+| `clamp` | 3 to 14 - 2N | clamp X and reset Co to vref, both released on one edge |
+| `transfer` | 16 - 2N | move the charge onto the sense node |
+| `integrate` | 14 - 2N to 15 | S/H tracks the buffer, from inside the clamp to the end of the pixel, while R0 integrates onto Co |
+| `hold` | 1 to 12 - 2N | S/H flips Cs around its OTA and holds `out` |
+| `adc_strobe` | 12 - 2N | ADC samples `out` |
 
 ## Results
 
