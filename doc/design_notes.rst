@@ -303,6 +303,34 @@ Filters on the shared bias line
    cell's start-up, and bias_startup read 0.77 at ss_cold. Each block
    filters the lines it derives from ``bias``, never the shared line.
 
+Noise before the rework
+   Before the rework of the blocks the estimate was 339.3 uV against the
+   200 uV limit (noise at tt, from .noise, schematic). Its terms were clamp
+   72.1, Co reset 37.2, integrate 113.9, sample 254.8 and hold 175.1 uV.
+   The sample term was the CDS buffer's noise sampled on Cs, led by its
+   fold sinks MN9 and MN10, its zero resistor and its input pair. The hold
+   term was the S/H amplifier's own output noise into the ADC, led by the
+   same devices of its OTA. Three attempts came first, each from the noise
+   bench at tt:
+
+   1. An RC filter (200 kOhm res_high_po into the 3.4 pF gate capacitors)
+      between the preamplifier's bias diodes and its current-source gates.
+   2. A 200 kOhm filter between the bias core's diode and the ``bias`` line
+      that feeds every block. Attempts 1 and 2 together took the estimate
+      from 347.8 to 343.8 uV (with the earlier preamplifier currents).
+   3. The S/H top plate sampled onto vcm_sh through its 200 kOhm filter
+      instead of the amplifier's own virtual ground. Each sample moved
+      Cs x (change of level) of charge through the filter, so vcm_sh
+      followed the signal history and INL read 0.28 % (inl at tt). A
+      switch that opened the filter in hold gave 304 uV and INL 0.082 %,
+      but reset-step rejection fell to 40.3 dB while vcm_sh and vcm_pre
+      were still recovering (read from both nodes in a reset_step run).
+
+   The rework above kept the filters of attempt 2 only on the lines each
+   block derives, gave the top plate a low-impedance local follower of
+   vcm_sh, and brought the estimate to 111.7 to 151.5 uV over the corners
+   (noise, extracted core).
+
 Time step of the pixel decks
    With ngspice's default reltol and a 0.5 ns largest step, the held
    samples moved by up to 1 mV with the step, so INL read 0.198 % at ff_hot
@@ -318,11 +346,10 @@ Trim span after the S/H rework
    corner, schematic). A fit of G = A (1 - exp(-k/u)), with u the units in
    the string, to three codes of each corner gives A between 1.558 and
    1.576 at ss, tt and ff, so the spread comes from R0 and the capacitors
-   alone (k = 66, 91 and 123 units). The string now has 130 units, with
-   ss on code 1 (65 units), tt on code 8 (89) and ff on code 14 (123), and
-   the taps step about 4.6 % below tt and 5.5 % above it. The trim bench
-   lands -0.008, -0.004 and +0.037 codes from a tap at ss_cold, tt and
-   ff_cold (schematic).
+   alone (k = 66, 91 and 123 units). A string of 130 units, with ss on
+   code 1 (65 units), tt on code 8 (89) and ff on code 14 (123), landed
+   -0.008, -0.004 and +0.037 codes from a tap at ss_cold, tt and ff_cold
+   (trim, schematic). The drawn core moved the taps again (below).
 
 Tracking lag in the S/H
    With the taps re-placed, code 8 gives ss a higher gain and a wider swing,
@@ -391,36 +418,76 @@ Run time of the extracted core
    slower (32.6 s against 23.1 s with ngspice's own threads), so the default
    solver stays.
 
+Crossings
+---------
+
+Each block's shortest bench ran once at four crossings of the ranges,
+outside the sign-off (``make crossings``, extracted core, trim code 8). The
+buffer margins are from a run after the change below, and the other
+figures from the run before it, which the change does not touch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Gain (channel)
+     - Preamplifier margin
+     - Buffer margin
+     - S/H margin
+     - Crosstalk, t0 = 4
+     - Start-up ratio
+   * - ss FETs, 0 C, 1.89 V
+     - 0.855
+     - 67.6 deg
+     - 64.6 deg
+     - 68.5 deg
+     - +0.012 %
+     - 0.987
+   * - ff FETs, 70 C, 1.71 V
+     - 1.136
+     - 66.7 deg
+     - 63.7 deg
+     - 71.4 deg
+     - +0.051 %
+     - 1.000
+   * - ss FETs, res and cap low, 27 C, 1.8 V
+     - 1.191
+     - 65.1 deg
+     - 58.9 deg
+     - 64.2 deg
+     - +0.014 %
+     - 1.000
+   * - ff FETs, res and cap high, 27 C, 1.8 V
+     - 0.821
+     - 67.3 deg
+     - 70.8 deg
+     - 69.2 deg
+     - -0.024 %
+     - 0.984
+
+Buffer margin with res and cap low
+   At ss FETs with res and cap low the buffer's tracking loop read 53.7
+   degrees (buffer_loop), below the 55 degrees of its row, because the
+   smaller Miller capacitor raises the unity-gain frequency to 98 MHz and
+   the smaller zero resistor gives less lead. RZ went from 2.0 to 2.5 kOhm
+   (L = 20.35 um), and the loop reads 58.9 degrees there and 61.5 degrees
+   or more at the five corners of the specification (buffer_loop, extracted
+   core). The buffer margin row covers the crossings only through this
+   run, so it is listed as an open item.
+
 Open
 ----
 
-Noise
-   The estimate is 339.3 uV against the 200 uV limit (noise at tt, from
-   .noise, schematic). Its terms are clamp 72.1, Co reset 37.2, integrate
-   113.9, sample 254.8 and hold 175.1 uV. The sample term is the CDS
-   buffer's noise sampled on Cs, led by its fold sinks MN9 and MN10, its
-   zero resistor and its input pair; the hold term is the S/H amplifier's
-   own output noise into the ADC, led by the same devices of its OTA. Three
-   attempts are recorded, each from the noise bench at tt:
+Hold settling at t0 = 4 clocks
+   The plan asks the S/H to settle a full-scale hold to 0.02 % by the strobe
+   at t0 = 4 clocks. A dark hold after a full-scale one read about 0.3 %
+   off at ss_hot (a study deck on the S/H before its sink was widened), and
+   no bench has measured it since, so that figure stays open. The
+   linearity row of that mode, which judges the held samples themselves,
+   reads at most 0.087 % (inl_n4 at ss_cold, extracted core).
 
-   1. An RC filter (200 kOhm res_high_po into the 3.4 pF gate capacitors)
-      between the preamplifier's bias diodes and its current-source gates.
-   2. A 200 kOhm filter between the bias core's diode and the ``bias`` line
-      that feeds every block. Attempts 1 and 2 together take the estimate
-      from 347.8 to 343.8 uV (noise at tt, with the earlier preamplifier
-      currents); both stay in the design.
-   3. The S/H top plate sampled onto vcm_sh instead of the amplifier's own
-      virtual ground, so that the amplifier's noise is not sampled on Cs.
-      Each sample moves Cs x (change of level) of charge through the
-      200 kOhm vcm_sh filter, so vcm_sh follows the signal history: INL
-      read 0.28 % (inl at tt). A switch that opened the filter in hold gave
-      304 uV and INL 0.082 % (noise and inl at tt). With the faster
-      preamplifier INL read 0.085 %, and 0.155 % once Cin was raised 1 %,
-      and reset-step rejection 40.3 dB, while
-      vcm_sh, 53 mV low after the first samples, and vcm_pre, through the
-      shared ladder tap, were still recovering (read from both nodes in a
-      reset_step run). The S/H is back to its own virtual ground. A sampling
-      reference needs a low-impedance, low-noise buffer, which is work for
-      the next stage.
-
-   The row stays open on the pending list.
+Supply current
+   The channel draws 3.12 mA at tt (power, 5.61 mW, extracted core),
+   against the plan's budget of 3.0 mA and within the 6 mW limit. The
+   preamplifier takes 1.50 mA of it, over its own 1.25 mA budget, for the
+   input cascodes and boosters that its noise needed.

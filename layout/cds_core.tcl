@@ -830,7 +830,7 @@ set buffer_rows {
         filter cfgs 10 19.13 30 gsr gs vss
         filter cfvcn 10 19.13 30 vcnr vcn vss
         filter cfgk 10 19.13 30 gkr gk vss
-        comp cc 24.34 2.85 16.28 x1 out
+        comp cc 24.34 2.85 20.35 x1 out
     }
     sinks 16.0 {
         res rk 1.41 30.01 skv vss turned

@@ -243,11 +243,11 @@ C {devices/lab_pin.sym} 300 670 0 1 {name=l145 lab=s7}
 C {devices/lab_pin.sym} 300 730 0 1 {name=l146 lab=vss}
 C {devices/lab_pin.sym} 280 700 0 0 {name=l147 lab=vss}
 T {300 Ohm, keeps 0.25 V output range} 200 745 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 600 700 0 0 {name=RZ W=2.85 L=16.28 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 600 700 0 0 {name=RZ W=2.85 L=20.35 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 670 0 1 {name=l148 lab=x1}
 C {devices/lab_pin.sym} 600 730 0 1 {name=l149 lab=z}
 C {devices/lab_pin.sym} 580 700 0 0 {name=l150 lab=vss}
-T {2 kOhm, zero for 65 deg into Cs} 500 745 0 0 0.2 0.2 {}
+T {2.5 kOhm, zero keeps 55 deg into Cs with res and cap low} 500 745 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 700 0 0 {name=CC model=cap_mim_m3_1 W=24.34 L=24.34 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 670 0 1 {name=l151 lab=out}
 C {devices/lab_pin.sym} 900 730 0 1 {name=l152 lab=z}

@@ -75,41 +75,66 @@ settles while Y is still held. Phases that must not overlap are at least
 
 ## Results
 
-Every figure comes from the schematic at the typical corner (tt, 1.8 V,
-27 C), from `signoff sim signoff/alfis.toml BENCH --corner tt`. The noise of
-the clocked channel is an estimate from .noise of its clamp, integrate and
-hold networks, not a transient noise run.
+The figures below are the worst over the five corners of the specification
+(tt, ss and ff at 0 and 70 C, 1.71 to 1.89 V), from `signoff run
+signoff/alfis.toml`. The extracted column simulates the preamplifier, the S/H
+and the bias block from their schematics and the CDS core from its extracted
+layout, which is how the channel is signed off. The schematic column is the
+same run with the core's layout key taken out. The trim taps are placed for
+the extracted core, so the schematic reads high gains and ff falls past the
+table. Noise of the clocked channel is an estimate from .noise of its
+switch-phase networks, referred by the transient gain, not a transient
+noise run.
 
-| Row | Limit | Figure | Bench |
-|-----|-------|--------|-------|
-| Untrimmed gain | 0.95 to 1.05 | 0.988 | channel |
-| Offset before trim | reported | 1.33 mV | channel |
-| Gain error after trim | +/-1 % | +0.065 % at code 8 | trim |
-| Gain over temperature with the 27 C code | +/-3 % | +0.065 % | trim |
-| Input-referred noise at lambda = 1 | 200 uV rms | 339 uV rms (not met) | noise |
-| Reset-step rejection | 40 dB | 52.1 dB | reset_step |
-| Crosstalk at t0 = 2 clocks | +/-0.2 % | -0.037 % | crosstalk |
-| Crosstalk at t0 = 4 clocks | +/-0.2 % | -0.166 % | crosstalk_n4 |
-| INL, 16 levels over 0 to 400 mV | 0.1 % | 0.027 % | inl |
-| Supply power | 6 mW | 4.62 mW | power |
-| Preamplifier phase margin | 55 degrees | 77.4 degrees | preamp_loop |
-| Buffer phase margin | 55 degrees | 66.4 degrees | buffer_loop |
-| S/H phase margin | 55 degrees | 58.0 degrees | sample_hold_loop |
-| Bias start-up, current ratio | 0.95 to 1.05 | 1.00 | bias_startup |
-| Phase generator bench failures | 0 | 0 | phase_bench |
-| Unknown outputs after reset | 0 | 0 | phase_reset |
+| Row | Limit | Extracted core | Schematic | Bench |
+|-----|-------|----------------|-----------|-------|
+| Untrimmed gain at tt | 0.95 to 1.05 | 1.000 | 1.087 (missed) | channel |
+| Untrimmed gain | 0.75 to 1.25 | 0.824 to 1.179 | 0.900 to 1.273 (missed) | channel |
+| Offset before trim | reported | -37.6 to -13.5 mV | -37.4 to -13.6 mV | channel |
+| Gain error after trim, 27 C | +/-1 % | -0.14 to +0.12 % | up to +5.69 % (missed) | trim |
+| Gain error after trim, mismatch samples at tt | +/-1 % | -0.34 to +0.50 % | -0.21 to +0.47 % | trim |
+| Gain over temperature with the 27 C code | +/-3 % | -1.92 to +1.11 % | up to +6.69 % (missed) | trim |
+| Input-referred noise at lambda = 1 | 200 uV rms | 111.7 to 151.5 uV | 133.0 to 173.5 uV | noise |
+| Reset-step rejection | 40 dB | 80 dB, the bench's 1 uV floor | 80 dB, the floor | reset_step |
+| Crosstalk at t0 = 1 clock | +/-0.2 % | -0.044 % | -0.036 % | crosstalk_n1 |
+| Crosstalk at t0 = 2 clocks | +/-0.2 % | +0.028 % | -0.026 % | crosstalk |
+| Crosstalk at t0 = 4 clocks | +/-0.2 % | +0.028 % | +0.039 % | crosstalk_n4 |
+| INL, 16 levels over 0 to 400 mV | 0.1 % | 0.062 % | 0.067 % | inl |
+| INL at t0 = 4 clocks, 0 to 292 mV | 0.1 % | 0.087 % | 0.073 % | inl_n4 |
+| Supply power at tt | 6 mW | 5.61 mW | 5.61 mW | power |
+| Preamplifier phase margin | 55 degrees | 62.9 degrees | 61.4 degrees | preamp_loop |
+| Buffer phase margin | 55 degrees | 56.3 degrees | 61.1 degrees | buffer_loop |
+| S/H phase margin | 55 degrees | 65.2 degrees | 65.2 degrees | sample_hold_loop |
+| Margin of the local loops | 55 degrees | 61.9 degrees | 62.0 degrees | local_loops |
+| Bias start-up, current ratio | 0.95 to 1.05 | 0.985 | 0.985 | bias_startup |
+| Phase generator bench failures | 0 | 0 | 0 | phase_bench |
+| Unknown outputs after reset | 0 | 0 | 0 | phase_reset |
 
-The rows that are not met, at this corner or at the others, stand in
-`signoff/pending` with their best figure and their reason. The model, the
-phase generator's OpenROAD flow and the drawn core are not built yet and are
-listed there too. The design's failures and their fixes are in
-`doc/design_notes.rst`, and the review of the plan in `doc/design_review.rst`.
+The drawn core passes `signoff run signoff/cds_core.toml` on its own: DRC
+with zero errors, LVS matched, and INL of the extracted core alone of
+0.046 to 0.083 % (core_inl, at most 0.1 %). It covers 42,965 um2 with
+2,551 fF of extracted wiring capacitance.
+
+![Drawn CDS core](doc/cds_core_layout.png)
+
+The core holds Cc (ten MIM units) and Co (one unit) in one common-centroid
+array with dummies at the left, the R0 units in common centroid inside a
+ring of dummies at the top centre, the tap switches in their isolated
+p-well with the decoder to the right, and the buffer OTA with its gate
+filters below. `make layout` draws it under `build/` and `make layout-png`
+renders the picture.
+
+The rows not met stand in `signoff/pending` with their reason. The model and
+the phase generator's OpenROAD flow are not built yet and are listed there
+too. The design's failures and their fixes are in `doc/design_notes.rst`,
+and the review of the plan in `doc/design_review.rst`.
 
 ## Getting started
 
 You need the tools of the machine this project was built on: ngspice 45,
-xschem, Icarus Verilog, tclsh 8.6, GNU make, the SKY130 kit in `$PDK_ROOT`
-and `signoff`, the project's sign-off command. Only a `signoff run` whose last
+xschem, Icarus Verilog, Magic, KLayout with its Python module (for the
+picture only), tclsh 8.6, GNU make, the SKY130 kit in `$PDK_ROOT` and
+`signoff`, the project's sign-off command. Only a `signoff run` whose last
 line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every miss is
 on the pending list.
 
@@ -126,13 +151,16 @@ make test
 ```
 
 `.ci/run` does both on a fresh machine and then runs `signoff run` on every
-configuration in `signoff/`. The whole sign-off takes about 6 minutes on 8
-cores.
+configuration in `signoff/`. The whole sign-off takes about 22 minutes on 8
+cores, most of it in the channel's decks with the extracted core.
 
 | Target | Action |
 |--------|--------|
-| `make` | netlist the schematics and compile the phase generator into `build/` |
+| `make` | netlist the schematics, compile the phase generator and draw the core into `build/` |
+| `make layout` | draw the CDS core in Magic |
+| `make layout-png` | render the drawn core into `doc/cds_core_layout.png` |
 | `make test` | run the measurement scripts' own tests |
 | `make channel` | simulate ten pixels at typical |
 | `make signoff` | run every bench at every corner |
+| `make crossings` | run each block's shortest bench at the crossings of the ranges (outside the sign-off) |
 | `make clean` | remove `build/` |
