@@ -9,6 +9,14 @@ vdd vdd 0 {vdd}
 * 40 MHz clock, 1 ns edges, rising through half supply at every 25 ns
 vclk clk 0 pulse(0 {vdd} 24.5n 1n 1n 11.5n 25n)
 
+* Breakpoints 1 ps past every mid-supply clock crossing and past the phase
+* edges that follow it, so each bridge sees its edge at the same instant in
+* every pixel. Without them the detection moves with the time step by up
+* to 0.5 ns, and Y, still settling at the sample, moves the held sample by
+* up to 1 mV.
+vmark_clock mark_clock 0 pulse(0 1 25.001n 1p 1p 6.248n 12.5n)
+vmark_phase mark_phase 0 pulse(0 1 25.113n 1p 1p 6.248n 12.5n)
+
 * reset until 190 ns, so pixel 0 starts at 200 ns
 vrst rst_n 0 pwl(0 0 190n 0 191n {vdd})
 

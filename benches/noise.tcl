@@ -27,26 +27,8 @@ set low_band "dec 20 1 100k 1"
 
 # transient gain of the channel and of the preamplifier alone
 proc transient_gains {code} {
-    global here
-    set body [join [list \
-        ".param trim_code=$code t0_code=2" \
-        [decks::flatten [file join $here harness.spice]] \
-        "vvideo video_level 0 pwl(0 0 218n 0 219n 0 618n 0 619n 0.4 818n 0.4 819n 0.2 1018n 0.2 1019n 0)" \
-        "vreset reset_level 0 dc 0" \
-        ".control" \
-        "tran 0.1n 1340n 0 0.5n" \
-        "let strobe = v(adc_strobe)" \
-        "let transfer = v(transfer)" \
-        "let video = v(video_level)" \
-        "let reset = v(reset_level)" \
-        "let reference = v(xdut.xchannel.vref)" \
-        "let pre = v(xdut.xchannel.pre_out)" \
-        "set wr_singlescale" \
-        "set wr_vecnames" \
-        "wrdata noise_gain.txt out strobe transfer video reset reference pre" \
-        ".endc"] \n]
-    decks::run [decks::write noise_gain "ALFIS transient gain for the noise estimate" $body]
-    set waves [figures::read_waves [file join [decks::folder] noise_gain.txt] {out strobe transfer video reset reference pre}]
+    lassign [decks::short_stream noise_gain "ALFIS transient gain for the noise estimate" $code {pre v(xdut.xchannel.pre_out)}] path vectors
+    set waves [figures::read_waves $path $vectors]
     set rows [lrange [figures::pixels $waves] 1 end]
     return [list [figures::slope [figures::column $rows video] [figures::column $rows sample]] \
                  [figures::slope [figures::column $rows video] [figures::column $rows pre]]]

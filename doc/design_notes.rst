@@ -424,7 +424,7 @@ Crossings
 Each block's shortest bench ran once at four crossings of the ranges,
 outside the sign-off (``make crossings``, extracted core, trim code 8). The
 buffer margins are from a run after the change below, and the other
-figures from the run before it, which the change does not touch.
+figures from the run before it.
 
 .. list-table::
    :header-rows: 1

@@ -54,6 +54,18 @@ close $handle
 set env(SIGNOFF_NETLIST) $built
 check_equal "bench keepers match the cells" {llength [lsearch -all -glob [lines_of [decks::netlist_with_keepers $decks::keepers]] {rkeep_*}]} [expr {[llength $decks::keepers] / 3}]
 
+# short pixel stream: temperature only when given, extra vectors written
+lassign [decks::short_stream_text gain_run 5 {pre v(xdut.xchannel.pre_out)}] text vectors
+set lines [split $text \n]
+check_equal "stream without a temperature" {llength [lsearch -all -glob $lines {.temp *}]} 0
+check_equal "stream code" {lsearch -inline -glob $lines {.param trim_code=*}} {.param trim_code=5 t0_code=2}
+check_equal "extra vector defined" {lsearch -inline -glob $lines {let pre = *}} {let pre = v(xdut.xchannel.pre_out)}
+check_equal "extra vector written last" {lsearch -inline -glob $lines {wrdata *}} {wrdata gain_run.txt out strobe transfer video reset reference pre}
+check_equal "vectors returned" {set vectors} {out strobe transfer video reset reference pre}
+lassign [decks::short_stream_text cold_run 8 {} 0] text vectors
+check_equal "stream at a temperature" {lindex [split $text \n] 0} {.temp 0}
+check_equal "stream with the clock markers" {llength [lsearch -all -glob [split $text \n] {vmark_*}]} 2
+
 # run a deck in the scratch folder and read its dump
 proc run_deck {name text dump vectors} {
     global scratch

@@ -54,6 +54,42 @@ proc decks::folder {} {
     return [pwd]
 }
 
+# text of a short pixel stream around the channel (dark, full scale, half
+# scale, dark) and the vectors it writes; extra holds more vector names and
+# expressions to write
+proc decks::short_stream_text {name code {extra {}} {temperature {}}} {
+    variable root
+    set vectors {out strobe transfer video reset reference}
+    set lines {}
+    if {$temperature ne {}} {
+        lappend lines ".temp $temperature"
+    }
+    lappend lines ".param trim_code=$code t0_code=2" \
+        [flatten [file join $root benches harness.spice]] \
+        "vvideo video_level 0 pwl(0 0 218n 0 219n 0 618n 0 619n 0.4 818n 0.4 819n 0.2 1018n 0.2 1019n 0)" \
+        "vreset reset_level 0 dc 0" \
+        ".control" \
+        "tran 0.1n 1340n 0 0.5n" \
+        "let strobe = v(adc_strobe)" \
+        "let transfer = v(transfer)" \
+        "let video = v(video_level)" \
+        "let reset = v(reset_level)" \
+        "let reference = v(xdut.xchannel.vref)"
+    foreach {vector expression} $extra {
+        lappend lines "let $vector = $expression"
+        lappend vectors $vector
+    }
+    lappend lines "set wr_singlescale" "set wr_vecnames" "wrdata $name.txt [join $vectors]" ".endc"
+    return [list [join $lines \n] $vectors]
+}
+
+# run a short pixel stream and return its waves file and vectors
+proc decks::short_stream {name title code {extra {}} {temperature {}}} {
+    lassign [short_stream_text $name $code $extra $temperature] text vectors
+    run [write $name $title $text]
+    return [list [file join [folder] $name.txt] $vectors]
+}
+
 # the cells netlist with 1 GOhm noiseless resistors added inside its
 # subcircuits, each from a floating node to the node that sets its level
 proc decks::netlist_with_keepers {keepers} {

@@ -14,25 +14,8 @@ proc trim::channel_gain {code temperature} {
         error "trim search needed more than $run_limit runs"
     }
     set name trim_code${code}_[string map {. p - m} $temperature]c
-    set body [join [list \
-        ".temp $temperature" \
-        ".param trim_code=$code t0_code=2" \
-        [decks::flatten [file join $decks::root benches harness.spice]] \
-        "vvideo video_level 0 pwl(0 0 218n 0 219n 0 618n 0 619n 0.4 818n 0.4 819n 0.2 1018n 0.2 1019n 0)" \
-        "vreset reset_level 0 dc 0" \
-        ".control" \
-        "tran 0.1n 1340n 0 0.5n" \
-        "let strobe = v(adc_strobe)" \
-        "let transfer = v(transfer)" \
-        "let video = v(video_level)" \
-        "let reset = v(reset_level)" \
-        "let reference = v(xdut.xchannel.vref)" \
-        "set wr_singlescale" \
-        "set wr_vecnames" \
-        "wrdata $name.txt out strobe transfer video reset reference" \
-        ".endc"] \n]
-    decks::run [decks::write $name "ALFIS trim run, code $code at $temperature C" $body]
-    set waves [figures::read_waves [file join [decks::folder] $name.txt] {out strobe transfer video reset reference}]
+    lassign [decks::short_stream $name "ALFIS trim run, code $code at $temperature C" $code {} $temperature] path vectors
+    set waves [figures::read_waves $path $vectors]
     set gain [figures::gain [figures::pixels $waves] 1]
     puts [format "code %2d at %s C: gain %.5f" $code $temperature $gain]
     return $gain
