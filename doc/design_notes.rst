@@ -328,7 +328,7 @@ Noise before the rework
 
    The rework above kept the filters of attempt 2 only on the lines each
    block derives, gave the top plate a low-impedance local follower of
-   vcm_sh, and brought the estimate to 111.7 to 151.5 uV over the corners
+   vcm_sh, and brought the estimate to 113.2 to 153.0 uV over the corners
    (noise, extracted core).
 
 Time step of the pixel decks
@@ -387,13 +387,17 @@ Dummy short in a part-filled row
    ring. The short now starts at the first spare unit. The earlier tap lists
    filled whole rows, so no drawn core had the fault.
 
-Bridge edges in the core bench
-   cds_core_inl reads the held samples of the extracted core after the
-   XSPICE bridges of the phase generator, whose edges the simulator detects
-   within one time step. Two breakpoint sources 1 ps past each clock and
-   phase edge keep each detection at the same instant in every pixel.
+Bridge edges in the pixel decks
+   The XSPICE bridges of the phase generator see a clock or phase edge at
+   the first time point after it, so an edge moves by up to one time step
+   from pixel to pixel. Y is still settling when the S/H samples it, so
+   each held sample moved by up to 1 mV. Two breakpoint sources 1 ps past
+   each clock and phase edge now keep every detection at the same instant.
    Without them core_inl read 0.0999 % at ss_hot against 0.0874 % with
-   them, and 0.0679 against 0.0672 % at tt (extracted, reltol=1e-4).
+   them (extracted core), and after a small change of the buffer's zero
+   resistor the channel's INL read 0.308 % at tt and 0.139 % at ff_cold,
+   against 0.038 and 0.011 % with them (inl, extracted core). Every pixel
+   deck now carries them in its harness.
 
 Gain of the extracted core
    The extracted core lowers the channel's gain at code 8 from 1.000 to
@@ -484,7 +488,7 @@ Hold settling at t0 = 4 clocks
    off at ss_hot (a study deck on the S/H before its sink was widened), and
    no bench has measured it since, so that figure stays open. The
    linearity row of that mode, which judges the held samples themselves,
-   reads at most 0.087 % (inl_n4 at ss_cold, extracted core).
+   reads at most 0.079 % (inl_n4 at ss_cold, extracted core).
 
 Supply current
    The channel draws 3.12 mA at tt (power, 5.61 mW, extracted core),

@@ -88,22 +88,22 @@ noise run.
 
 | Row | Limit | Extracted core | Schematic | Bench |
 |-----|-------|----------------|-----------|-------|
-| Untrimmed gain at tt | 0.95 to 1.05 | 1.000 | 1.087 (missed) | channel |
-| Untrimmed gain | 0.75 to 1.25 | 0.824 to 1.179 | 0.900 to 1.273 (missed) | channel |
-| Offset before trim | reported | -37.6 to -13.5 mV | -37.4 to -13.6 mV | channel |
-| Gain error after trim, 27 C | +/-1 % | -0.14 to +0.12 % | up to +5.69 % (missed) | trim |
-| Gain error after trim, mismatch samples at tt | +/-1 % | -0.34 to +0.50 % | -0.21 to +0.47 % | trim |
+| Untrimmed gain at tt | 0.95 to 1.05 | 0.999 | 1.086 (missed) | channel |
+| Untrimmed gain | 0.75 to 1.25 | 0.824 to 1.179 | 0.899 to 1.273 (missed) | channel |
+| Offset before trim | reported | -37.6 to -13.8 mV | -37.3 to -13.9 mV | channel |
+| Gain error after trim, 27 C | +/-1 % | -0.18 to +0.12 % | up to +5.68 % (missed) | trim |
+| Gain error after trim, mismatch samples at tt | +/-1 % | -0.30 to +0.50 % | -0.22 to +0.12 % | trim |
 | Gain over temperature with the 27 C code | +/-3 % | -1.92 to +1.11 % | up to +6.69 % (missed) | trim |
-| Input-referred noise at lambda = 1 | 200 uV rms | 111.7 to 151.5 uV | 133.0 to 173.5 uV | noise |
-| Reset-step rejection | 40 dB | 80 dB, the bench's 1 uV floor | 80 dB, the floor | reset_step |
-| Crosstalk at t0 = 1 clock | +/-0.2 % | -0.044 % | -0.036 % | crosstalk_n1 |
-| Crosstalk at t0 = 2 clocks | +/-0.2 % | +0.028 % | -0.026 % | crosstalk |
+| Input-referred noise at lambda = 1 | 200 uV rms | 113.2 to 153.0 uV | 135.5 to 176.0 uV | noise |
+| Reset-step rejection | 40 dB | 80 dB, the bench's 1 uV floor | 74.4 dB | reset_step |
+| Crosstalk at t0 = 1 clock | +/-0.2 % | -0.031 % | -0.034 % | crosstalk_n1 |
+| Crosstalk at t0 = 2 clocks | +/-0.2 % | -0.012 % | -0.016 % | crosstalk |
 | Crosstalk at t0 = 4 clocks | +/-0.2 % | +0.028 % | +0.039 % | crosstalk_n4 |
-| INL, 16 levels over 0 to 400 mV | 0.1 % | 0.062 % | 0.067 % | inl |
-| INL at t0 = 4 clocks, 0 to 292 mV | 0.1 % | 0.087 % | 0.073 % | inl_n4 |
+| INL, 16 levels over 0 to 400 mV | 0.1 % | 0.061 % | 0.064 % | inl |
+| INL at t0 = 4 clocks, 0 to 292 mV | 0.1 % | 0.079 % | 0.075 % | inl_n4 |
 | Supply power at tt | 6 mW | 5.61 mW | 5.61 mW | power |
 | Preamplifier phase margin | 55 degrees | 62.9 degrees | 61.4 degrees | preamp_loop |
-| Buffer phase margin | 55 degrees | 56.3 degrees | 61.1 degrees | buffer_loop |
+| Buffer phase margin | 55 degrees | 61.5 degrees | 67.3 degrees | buffer_loop |
 | S/H phase margin | 55 degrees | 65.2 degrees | 65.2 degrees | sample_hold_loop |
 | Margin of the local loops | 55 degrees | 61.9 degrees | 62.0 degrees | local_loops |
 | Bias start-up, current ratio | 0.95 to 1.05 | 0.985 | 0.985 | bias_startup |
@@ -112,7 +112,7 @@ noise run.
 
 The drawn core passes `signoff run signoff/cds_core.toml` on its own: DRC
 with zero errors, LVS matched, and INL of the extracted core alone of
-0.046 to 0.083 % (core_inl, at most 0.1 %). It covers 42,965 um2 with
+0.047 to 0.084 % (core_inl, at most 0.1 %). It covers 42,965 um2 with
 2,551 fF of extracted wiring capacitance.
 
 ![Drawn CDS core](doc/cds_core_layout.png)
