@@ -326,8 +326,8 @@ Noise before the rework
       but reset-step rejection fell to 40.3 dB while vcm_sh and vcm_pre
       were still recovering (read from both nodes in a reset_step run).
 
-   The rework above kept the filters of attempt 2 only on the lines each
-   block derives, gave the top plate a low-impedance local follower of
+   The rework above moved the filter of attempt 2 from the shared bias line
+   into the lines each block derives, gave the top plate a local follower of
    vcm_sh, and brought the estimate to 113.2 to 153.0 uV over the corners
    (noise, extracted core).
 
@@ -355,9 +355,11 @@ Tracking lag in the S/H
    With the taps re-placed, code 8 gives ss a higher gain and a wider swing,
    and INL read 0.116 % at ss_hot (inl). Y is still settling when the S/H
    samples it, so the tracking current flows at the sample instant. Probes
-   of one inl run at ss_hot put 0.28 mV of the bow in the bottom plate's lag
+   of a copy of the inl deck at ss_hot, run outside signoff and without its
+   ngspice start-up file, put 0.28 mV of the bow in the bottom plate's lag
    behind buf_out and 0.26 mV in the top plate's lag behind ref, through the
-   4 um top-plate switch MST. MST is now 16 um and the input transmission
+   4 um top-plate switch MST. These split the bow between causes only; the
+   figures below come from signoff. MST is now 16 um and the input transmission
    gate 40 um a side, and INL reads 0.052 % at ss_hot (inl), with noise
    149.9 uV at tt (noise) and crosstalk at t0 = 1 clock -0.037 % at ss_cold
    (crosstalk_n1), all on the schematic.
@@ -369,7 +371,7 @@ Entries from drawing and extracting the CDS core (layout/cds_core.tcl).
 
 Long gate filters
    The buffer's five 200 kOhm gate filters were single res_high_po bodies
-   200 um long, which fit no row of the core. Each is now ten units of
+   200 um long. For the layout each is now ten units of
    0.35 x 19.13 um in series, which read 199.97 kOhm against 199.95 kOhm at
    tt (a deck of the two alone).
 
@@ -401,14 +403,17 @@ Bridge edges in the pixel decks
 
 Gain of the extracted core
    The extracted core lowers the channel's gain at code 8 from 1.000 to
-   0.925 at tt (trim at tt, extracted core against the schematic), mostly
-   through the 128 fF of wiring on Y beside Co and the 185 fF on buf_out.
-   The taps were re-placed on the extracted channel, which took three
-   rounds of trim at ss_cold, tt and ff_cold, because the units past the
-   selected tap hang on Y and their capacitance moves with the string's
-   length. Shortening the string from 130 to 108 units raised the gain at a
-   given tap by 1 to 3 %. The string now has 115 units, with ss on code 1
-   (59 units), tt on code 8 (79) and ff on code 14 (108).
+   0.925 at tt (trim at tt, extracted core against the schematic). The
+   extraction of the 150-unit string put 128 fF of wiring on Y beside Co
+   and 185 fF on buf_out. Which of the two costs more gain was not
+   separated. The taps were re-placed on the extracted channel in three
+   rounds of trim at ss_cold, tt and ff_cold, because the gain at a given
+   tap moves with the string's length. Shortening the string from 130 to
+   108 units raised the gain at 81 units by 1.4 % at tt and at 62 units by
+   3.4 % at ss_cold (trim decks run outside signoff with its start-up file,
+   extracted core). The units past the selected tap hang on Y, which is the
+   likely cause. The string now has 115 units, with ss on code 1 (59
+   units), tt on code 8 (79) and ff on code 14 (108).
 
 Tap tracks between rows
    The script routes each tap along a track in the gap between two rows of
@@ -419,8 +424,8 @@ Run time of the extracted core
    A channel deck with the extracted core takes two and a half times the
    CPU time of the schematic (59 s against 23 s for one trim deck at tt on
    one thread), because of its 2,300 coupling capacitors. KLU made the deck
-   slower (32.6 s against 23.1 s with ngspice's own threads), so the default
-   solver stays.
+   slower (32.6 s against 23.1 s, run outside signoff with ngspice's own
+   threads), so the default solver stays.
 
 Crossings
 ---------
@@ -473,8 +478,10 @@ Buffer margin with res and cap low
    At ss FETs with res and cap low the buffer's tracking loop read 53.7
    degrees (buffer_loop), below the 55 degrees of its row, because the
    smaller Miller capacitor raises the unity-gain frequency to 98 MHz and
-   the smaller zero resistor gives less lead. RZ went from 2.0 to 2.5 kOhm
-   (L = 20.35 um), and the loop reads 58.9 degrees there and 61.5 degrees
+   the smaller zero resistor gives less lead. On a copy of that deck, RZ
+   25 % longer read 58.9 degrees, CC 15 % larger 57.5, and both 62.5. RZ
+   went from 2.0 to 2.5 kOhm (L = 20.35 um), which keeps the buffer fast,
+   and the loop reads 58.9 degrees there and 61.5 degrees
    or more at the five corners of the specification (buffer_loop, extracted
    core). The buffer margin row covers the crossings only through this
    run, so it is listed as an open item.
@@ -495,3 +502,10 @@ Supply current
    against the plan's budget of 3.0 mA and within the 6 mW limit. The
    preamplifier takes 1.50 mA of it, over its own 1.25 mA budget, for the
    input cascodes and boosters that its noise needed.
+
+Length of the layout script
+   layout/cds_core.tcl draws the core from the kit's generators and plain
+   boxes, but it has grown to 1,800 lines, and its buffer section places
+   rows from a device table and assigns channel tracks itself. That is more
+   than the one short script the project asks for. It is to be cut down to
+   placed cells with hand-drawn wires.

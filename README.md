@@ -49,7 +49,7 @@ ngspice through d_cosim and Icarus in every channel bench.
 | `clk` | in | 40 MHz clock, eight clocks per pixel |
 | `rst_n` | in | active-low reset |
 | `t0_2` to `t0_0` | in | integration time in clocks (1 to 4, held to that range; 2 is lambda = 1) |
-| `trim[3]` to `trim[0]` | in | static tau0 trim code, 2 to 3.5 % of gain per code, higher codes giving less, code 8 at mid-scale |
+| `trim[3]` to `trim[0]` | in | static tau0 trim code, 1.9 % (ss) to 3.5 % (ff) of gain per code, higher codes giving less, code 8 at mid-scale |
 | `ccd_in` | in | CCD output |
 | `out` | out | held sample, for the ADC's 2 pF input |
 | `ccd_reset`, `transfer` | out | CCD reset and charge transfer clocks |
@@ -79,8 +79,9 @@ The figures below are the worst over the five corners of the specification
 (tt, ss and ff at 0 and 70 C, 1.71 to 1.89 V), from `signoff run
 signoff/alfis.toml`. The extracted column simulates the preamplifier, the S/H
 and the bias block from their schematics and the CDS core from its extracted
-layout, which is how the channel is signed off. The schematic column is the
-same run with the core's layout key taken out. The trim taps are placed for
+layout, which is how the channel is signed off. The schematic column is a
+run of a copy of that configuration with the core's layout key taken out.
+The steps per trim code are from the same trim runs. The trim taps are placed for
 the extracted core, so the schematic reads high gains and ff falls past the
 table. Noise of the clocked channel is an estimate from .noise of its
 switch-phase networks, referred by the transient gain, not a transient
