@@ -10,13 +10,29 @@ if {$testbench eq "" || $figure eq ""} {
 set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : [pwd]}]
 set image [file join $folder $testbench.vvp]
 
+# sources of each testbench besides its own
+set sources {
+    phase_gen_tb {rtl/phase_gen.sv model/alfis_model.sv}
+    phase_reset_tb {rtl/phase_gen.sv}
+}
+if {![dict exists $sources $testbench]} {
+    puts stderr "logic.tcl: no sources listed for $testbench"
+    exit 2
+}
+set files [list [file join $root benches rtl $testbench.sv]]
+foreach source [dict get $sources $testbench] {
+    lappend files [file join $root $source]
+}
+
+# The phase bench writes its own model parameters into the run folder.
+set plusargs [list +model_parameters=[file join $folder $testbench.parameters]]
+
 # compile and run, then pass on the figure line
 if {[catch {
     puts "compiling $testbench"
-    exec iverilog -g2012 -Wall -o $image -s $testbench \
-        [file join $root benches rtl $testbench.sv] [file join $root rtl phase_gen.sv] 2>@1
+    exec iverilog -g2012 -Wall -o $image -s $testbench {*}$files 2>@1
     puts "running $testbench"
-    set output [exec vvp -n $image 2>@1]
+    set output [exec vvp -n $image {*}$plusargs 2>@1]
 } message]} {
     puts stderr "logic.tcl: $message"
     exit 1

@@ -5,130 +5,18 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here lib figures.tcl]
 source [file join $here lib decks.tcl]
 source [file join $here lib trim.tcl]
+source [file join $here lib noise.tcl]
 
-# The channel runs at the code that the production trim picks at 27 C, so
-# lambda_eff is the one that gives a gain of 1.0 at every corner. The
-# clocked channel is cut into its restore, clamp, integrate and hold
-# networks, each held static for .noise from 100 kHz, where the CDS has
-# removed the slower noise, to 10 GHz, with its floating nodes kept at
-# their restored levels by decks::keepers. Each network's output variance
-# is carried to the held sample and the total is referred by the transient
-# gain. The bias cell's share of every network (vref, vcm_pre, vcm_sh and
-# the bias line) is split out as the reference term.
-set lambda 1.0
-set co_share [expr {1.0 / 11.0}]
-set clamp_alone 25e-9
-set channel {.xloops.}
-set reference {.xloops.xbias.}
-set sampler {.xloops.xcore.xbuf. .xloops.xsh.}
-set holder {.xloops.xsh.}
-set band "dec 20 100k 10g 1"
-set low_band "dec 20 1 100k 1"
-
-# transient gain of the channel and of the preamplifier alone
-proc transient_gains {code} {
-    lassign [decks::short_stream noise_gain "ALFIS transient gain for the noise estimate" $code {pre v(xdut.xchannel.pre_out)}] path vectors
-    set waves [figures::read_waves $path $vectors]
-    set rows [lrange [figures::pixels $waves] 1 end]
-    return [list [figures::slope [figures::column $rows video] [figures::column $rows sample]] \
-                 [figures::slope [figures::column $rows video] [figures::column $rows pre]]]
-}
-
-# one static network and its .noise listings, one per output
-proc network {name code restore clamp integrate hold outputs netlist {band {}}} {
-    global here
-    if {$band eq {}} {
-        set band $::band
-    }
-    set lines [list \
-        ".param restore_on=$restore clamp_on=$clamp integrate_on=$integrate hold_on=$hold ccd_ac=1 trim_code=$code" \
-        [decks::flatten [file join $here loop.spice]] \
-        "xloops vdd 0 ccd_in restore clamp integrate hold trim_3 trim_2 trim_1 trim_0 pre_out pre_out buf_out buf_out out out bias vref alfis_channel_loops" \
-        ".control"]
-    foreach {label output} $outputs {
-        lappend lines "noise $output vccd $band" "print all > noise_$label.txt"
-    }
-    lappend lines ".endc"
-    decks::run [decks::write noise_$name "ALFIS $name network for the noise estimate" [join $lines \n] $netlist]
-    set result [dict create]
-    foreach {label output} $outputs {
-        dict set result $label [figures::read_noise [file join [decks::folder] noise_$label.txt]]
-    }
-    return $result
-}
-
+# Run at the code that the production trim picks at 27 C, so that
+# lambda_eff is the one that gives a gain of 1.0 at every corner.
 if {[catch {
     set code [lindex [trim::search] 0]
     puts "trim code $code"
-    lassign [transient_gains $code] gain preamp_gain
-    puts [format "transient gain %.4f, preamplifier gain %.4f" $gain $preamp_gain]
-
-    set netlist [decks::netlist_with_keepers $decks::keepers]
-    set restore [network restore $code 1 1 0 1 {pre "v(pre_out)"} $netlist]
-    set clamp [network clamp $code 0 1 0 1 {cc "v(pre_out, xloops.xcore.x)" co "v(xloops.xcore.y, vref)"} $netlist]
-    set integrate [network integrate $code 0 0 1 0 {y "v(xloops.xcore.y)" cs "v(xloops.xsh.top, xloops.xsh.bot)"} $netlist]
-    set hold [network hold $code 0 1 0 1 {out "v(out)"} $netlist]
-
-    # The buffer and the S/H come after the clamp, so their noise below
-    # 100 kHz is not cancelled; count it down to 1 Hz.
-    set track_low [network track_low $code 0 0 1 0 {cs_low "v(xloops.xsh.top, xloops.xsh.bot)"} $netlist $low_band]
-    set hold_low [network hold_low $code 0 1 0 1 {out_low "v(out)"} $netlist $low_band]
-
-    # The restore switch's noise frozen on Cf when restore opens moves the
-    # preamplifier output, and the clamp alone settles it with the clamp
-    # loop's time constant; what is left at the clamp's release stays on X.
-    lassign [decks::loop_probe preamp clamp $code] margin unity
-    set settled [expr {exp(-$clamp_alone * 2.0 * acos(-1) * $unity)}]
-    puts [format "clamp loop %.2f MHz, restore step left at release %.4f" [expr {$unity / 1e6}] $settled]
-
-    # carry each network's variance to the held sample
-    set from_x [expr {$gain / $preamp_gain}]
-    set from_y [expr {exp(-$lambda) + $co_share * (1.0 - exp(-$lambda))}]
-    set weights [dict create \
-        restore   [list [dict get $restore pre] $channel [expr {($from_x * $settled) ** 2}]] \
-        clamp     [list [dict get $clamp cc] $channel [expr {$from_x ** 2}]] \
-        co_reset  [list [dict get $clamp co] $channel [expr {$from_y ** 2}]] \
-        integrate [list [dict get $integrate y] $channel [expr {1.0 - exp(-2.0 * $lambda)}]] \
-        sample    [list [dict get $integrate cs] $sampler 1.0] \
-        hold      [list [dict get $hold out] $holder 1.0] \
-        track_low [list [dict get $track_low cs_low] $sampler 1.0] \
-        hold_low  [list [dict get $hold_low out_low] $holder 1.0]]
-
-    # Each term is taken without the bias cell, and the bias cell's share of
-    # every network makes the reference term. Across Cs only what the bias
-    # cell adds beyond its share at Y counts (vcm_sh and the bias line into
-    # the buffer and S/H), because its noise at Y is already in the
-    # integrate network.
-    set terms [dict create]
-    set shared {}
-    dict for {term entry} $weights {
-        lassign $entry values paths weight
-        dict set terms $term [list [figures::noise_variance $values $paths $reference] $weight]
-        if {$term eq "sample"} {
-            lappend shared [figures::noise_excess $values [dict get $integrate y] $reference] $weight
-        } elseif {$term ni {track_low hold_low}} {
-            lappend shared [figures::noise_variance $values $reference] $weight
-        }
-        foreach leader [figures::noise_leaders $values $paths 4] {
-            lassign $leader device rms
-            regsub {^onoise_total[._]} $device {} device
-            regsub {\.msky130_fd_pr__\S+$} $device {} device
-            puts [format "  %-10s %-40s %8.2f uV" $term $device [expr {1e6 * $rms * sqrt($weight) / $gain}]]
-        }
+    set estimate [noise::estimate $code]
+    dict for {term uv} [dict get $estimate terms] {
+        puts [format "noise_%s_uv = %.2f" $term $uv]
     }
-    dict set terms reference $shared
-
-    # one low-frequency term from the two listings below 100 kHz
-    dict set terms flicker [concat [dict get $terms track_low] [dict get $terms hold_low]]
-    dict unset terms track_low
-    dict unset terms hold_low
-
-    set all {}
-    dict for {term pair} $terms {
-        puts [format "noise_%s_uv = %.2f" $term [figures::input_noise_uv $pair $gain]]
-        lappend all {*}$pair
-    }
-    puts [format "input_uv = %.2f" [figures::input_noise_uv $all $gain]]
+    puts [format "input_uv = %.2f" [dict get $estimate input_uv]]
 } message]} {
     puts stderr "noise: $message"
     exit 1

@@ -184,9 +184,20 @@ proc decks::write {name title body {netlist {}}} {
 
 # run one deck in batch mode; any error fails the bench
 proc decks::run {path} {
+    return [finish $path [start $path]]
+}
+
+# start ngspice on a deck in the background, returning its pipe
+proc decks::start {path} {
     set log [file rootname $path].log
     puts "running [file tail $path]"
-    set status [catch {exec sh -c "cd '[folder]' && ngspice -b '$path' > '$log' 2>&1"} message]
+    return [open "|sh -c {cd '[folder]' && ngspice -b '$path' > '$log' 2>&1}" r]
+}
+
+# wait for a deck started in the background and check its log
+proc decks::finish {path pipe} {
+    set log [file rootname $path].log
+    set status [catch {close $pipe} message]
     set handle [open $log r]
     set text [read $handle]
     close $handle

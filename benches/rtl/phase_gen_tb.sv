@@ -1,4 +1,4 @@
-// Phase generator self-checking testbench
+// Phase generator self-checking testbench around the channel model
 `timescale 1ns / 1ps
 
 module phase_gen_tb;
@@ -6,12 +6,50 @@ module phase_gen_tb;
     localparam real HALF = 12.5;
     localparam real SLACK = 0.001;
 
+    // ideal channel
+    localparam real VREF = 0.9;
+    localparam real CIN_CF = 2.0;
+    localparam real SHARE = 0.9;
+    localparam real TD_NS = 5.0;
+    localparam real TAU0_NS = 40.0;
+    localparam int TRIM_CODE = 8;
+    localparam real SAMPLE_TOLERANCE = 1e-6;
+
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
     logic [2:0] t0_clocks = 3'd2;
+    logic [3:0] trim = 4'(TRIM_CODE);
+    real        ccd_in = 1.0;
+    real        out;
     logic       restore, clamp, integrate, hold, ccd_reset, transfer, adc_strobe;
 
-    phase_gen dut (.*);
+    alfis_model dut (.*);
+
+    assign restore   = dut.generator.restore;
+    assign clamp     = dut.generator.clamp;
+    assign integrate = dut.generator.integrate;
+    assign hold      = dut.generator.hold;
+
+    // Write the model's parameter file before any delay, because the model
+    // opens it after a zero delay at time 0.
+    initial begin
+        string path;
+        int handle;
+        if (!$value$plusargs("model_parameters=%s", path))
+            $fatal(1, "phase_gen_tb: no +model_parameters=PATH given");
+        handle = $fopen(path, "w");
+        if (handle == 0)
+            $fatal(1, "phase_gen_tb: cannot write %s", path);
+        $fwrite(handle, "# Ideal channel\n");
+        $fwrite(handle, "vref %g\ncin_cf %g\nshare %g\ntd_ns %g\ntau0_ns_%0d %g\n", VREF, CIN_CF,
+                SHARE, TD_NS, TRIM_CODE, TAU0_NS);
+        $fwrite(handle, "preamp_error 0\npreamp_k2 0\npreamp_k3 0\n");
+        $fwrite(handle, "buffer_gain 1\nbuffer_k2 0\nbuffer_k3 0\nhold_gain 1\nout_offset 0\n");
+        $fwrite(handle, "noise_lambda 1\nnoise_restore 0\nnoise_clamp 0\nnoise_co_reset 0\n");
+        $fwrite(handle, "noise_integrate 0\nnoise_sample 0\nnoise_hold 0\nnoise_reference 0\n");
+        $fwrite(handle, "noise_flicker 0\n");
+        $fclose(handle);
+    end
 
     always #(HALF) clk = ~clk;
 
@@ -122,6 +160,48 @@ module phase_gen_tb;
         previous = now;
     end
 
+    // CCD with ideal edges, unequal video levels
+    real videos [7] = '{0.1, 0.4, 0.05, 0.3, 0.0, 0.25, 0.15};
+    real resets [5] = '{0.0, 0.007, 0.003, 0.01, 0.005};
+    int ccd_pixel = 0;
+    real reset_level = 0.0;
+    real video_level = 0.0;
+    real video_held = 0.0;
+
+    always @(posedge ccd_reset) begin
+        video_held = 0.0;
+        reset_level = resets[ccd_pixel % 5];
+        video_level = videos[ccd_pixel % 7];
+        ccd_pixel++;
+    end
+
+    always @(reset_level or video_held or ccd_reset)
+        ccd_in = 1.0 + reset_level + (ccd_reset === 1'b1 ? 0.1 : 0.0) - video_held;
+
+    // latch the video and expect its held sample
+    real expected_sample;
+    bit sampled = 1'b0;
+    int sample_checks = 0;
+
+    always @(posedge transfer) begin
+        video_held = video_level;
+        expected_sample = VREF + CIN_CF * SHARE * (1.0 - $exp(-(25.0 * t0_model - TD_NS) / TAU0_NS)) * video_held;
+        sampled = 1'b1;
+    end
+
+    // compare the held sample with its closed form
+    always @(posedge adc_strobe) begin
+        if (pixels >= 2) begin
+            checks++;
+            sample_checks++;
+            if (!sampled)
+                fail("strobe with no transfer in the pixel before");
+            else if (out - expected_sample > SAMPLE_TOLERANCE || expected_sample - out > SAMPLE_TOLERANCE)
+                fail($sformatf("held sample %.9f V, expected %.9f V", out, expected_sample));
+        end
+        sampled = 1'b0;
+    end
+
     initial begin
         // every t0 code for two pixels
         #(4 * HALF + 3) rst_n = 1'b1;
@@ -137,7 +217,12 @@ module phase_gen_tb;
             repeat (16) @(posedge clk);
         end
 
+        // held samples of every pixel but the first two and the last
+        if (sample_checks < pixels - 3)
+            fail($sformatf("only %0d held samples in %0d pixels", sample_checks, pixels));
+
         $display("checks = %0d", checks);
+        $display("sample_checks = %0d", sample_checks);
         $display("failures = %0d", failures);
         $finish;
     end
