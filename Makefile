@@ -6,7 +6,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memor
 RTL := rtl/phase_gen.sv rtl/phase_gen_cosim.sv
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists rtl layout layout-png test channel signoff crossings clean
+.PHONY: all netlists rtl layout layout-png test channel flow signoff crossings clean
 
 all: netlists rtl layout
 
@@ -32,6 +32,10 @@ test: all
 channel: all
 	signoff sim signoff/alfis.toml channel --corner tt
 	@grep '^pixel' build/signoff/alfis.sim.channel/spec/channel/tt/post.log
+
+# route and time the phase generator in the stock flow
+flow:
+	tclsh flow/phase_flow.tcl
 
 signoff: all
 	signoff run signoff/alfis.toml
