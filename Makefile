@@ -6,7 +6,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memor
 RTL := rtl/phase_gen.sv rtl/phase_gen_cosim.sv
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists rtl layout layout-png test channel flow signoff crossings clean
+.PHONY: all netlists rtl layout layout-png test channel flow signoff crossings records plots clean
 
 all: netlists rtl layout
 
@@ -64,3 +64,30 @@ layout-png: build/layout/cds_core.gds
 
 clean:
 	rm -rf build
+
+# record the lambda sweep, the model's SNR curve and fine-grid linearity
+RECORD_CORNERS := tt ss_hot ss_cold ff_hot ff_cold
+RECORDS := $(patsubst %,build/records/%.log,$(RECORD_CORNERS))
+records: $(RECORDS) build/records/production_trim.txt
+	@grep -h -E '^lambda_sweep|^t0 ' $(RECORDS)
+	@cat build/records/production_trim.txt
+
+build/records/%.log: all
+	@mkdir -p build/records
+	signoff sim benches/records.toml lambda_sweep --corner $* --out build/records/$* > $@ 2>&1 || { tail -n 20 $@; exit 1; }
+	@cp build/records/$*/spec/lambda_sweep/$*/command.log build/records/$*.command.log
+
+# gain at every trim code at 27 C at ss, tt and ff, and the production table
+TRIM_CORNERS := ss_cold tt ff_cold
+TRIM_GAINS := $(patsubst %,build/records/trim_%.gains,$(TRIM_CORNERS))
+build/records/trim_%.gains: all
+	@mkdir -p build/records
+	signoff sim benches/records.toml trim_table --corner $* --out build/records/trim_$* > build/records/trim_$*.log 2>&1 || { tail -n 20 build/records/trim_$*.log; exit 1; }
+	cp build/records/trim_$*/spec/trim_table/$*/gains.txt $@
+
+build/records/production_trim.txt: $(TRIM_GAINS)
+	tclsh benches/production_trim.tcl $^ > $@
+
+# draw the datasheet's plots from the records at typical
+plots:
+	gnuplot -e "records='build/records/tt/spec/lambda_sweep/tt'" doc/plots.gp

@@ -17,15 +17,9 @@ if {[catch {
     set channel_run [model::start_channel $pattern $t0_code $trim_code]
 
     # parameters from block runs at this corner
-    set parameters [model::step_parameters [model::step_run $trim_code] $trim_code]
-    set stream [model::stream_run $trim_code]
-    set parameters [dict merge $parameters [model::hold_parameters $stream $parameters]]
-    set parameters [dict merge $parameters [model::noise_parameters $trim_code $stream]]
+    set parameters [lindex [model::parameters $trim_code] 0]
     set path [file join [decks::folder] model_parameters.txt]
     model::write_parameters $path $parameters $env(SIGNOFF_CORNER)
-    dict for {key value} $parameters {
-        puts [format "  %-16s %.6g" $key $value]
-    }
 
     # the same pixels through the model
     set model_rows [lrange [model::run_model $path $pattern $t0_code $trim_code] 1 end]

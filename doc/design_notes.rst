@@ -486,6 +486,73 @@ Buffer margin with res and cap low
    core). The buffer margin row covers the crossings only through this
    run, so it is listed as an open item.
 
+Model
+-----
+
+Elmore delays as td and tau0
+   The first model bench took td and tau0 from the areas between the
+   normalized step responses of the source, the preamplifier output, Y and
+   Cs (td 12.08 ns, tau0 39.02 ns at code 8). The sampled step is not a
+   single exponential behind a delay: it leads that curve early and lags it
+   late, and the model read a gain 0.77 % above the transistors (model at
+   tt, extracted core). The bench now fits 1 - n = exp(-(t - td)/tau0) to
+   the normalized Cs response where it lies between 0.2 and 0.92, which is
+   where t0 of 1 to 4 clocks samples it (td 10.70 ns, tau0 41.19 ns). The
+   error went to -0.30 %.
+
+Model bench time
+   Run one step after another, the block runs, the noise estimate and the
+   transistor channel took 4.7 minutes at tt, and the bench runs again for
+   the circuit fault. The noise estimate now takes its transient gain from
+   the S/H transfer run instead of a stream of its own, and the transistor
+   channel runs in the background beside the block runs. The bench takes
+   2.1 minutes with the same figures.
+
+Preamplifier gain of the noise estimate at t0 = 1 clock
+   The noise estimate reads the preamplifier output 45 ns after transfer.
+   At t0 = 1 clock that instant falls into the next pixel's restore, so the
+   preamplifier gain read -0.228 and the clamp term, carried by the ratio of
+   the two gains, grew. The noise estimate read 437 uV at t0 = 1 clock
+   against 260 uV from the model (lambda_sweep at tt). The lambda sweep
+   takes the preamplifier gain from the stream at t0 = 2 clocks, because it
+   does not depend on t0. The noise bench itself runs at t0 = 2 clocks and
+   was not affected.
+
+Lambda through td
+   The first SNR curve moved lambda by changing td at t0 = 4 clocks. Past
+   td of about 60 ns the delayed reset pulse of the CCD reaches the
+   preamplifier after restore has ended, and the gain jumped from 1.74 to
+   0.80 between lambda 0.6 and 0.7 (lambda_sweep at tt). The curve now
+   moves tau0 at a fixed td, as a wider trim would.
+
+Phase generator flow
+--------------------
+
+Functions with return in Yosys
+   The stock flow's Yosys reader stopped at ``return`` inside a function of
+   phase_gen. The configuration sets ``SYNTH_HDL_FRONTEND = slang``.
+
+Slack at each Liberty corner
+   This OpenSTA keeps its corners as scenes, and ``report_worst_slack
+   -corner`` is not a command there. The timing script reads
+   ``report_checks -scenes`` for each corner and takes the lowest group.
+
+Empty reports on a clean route
+   The detailed router's DRC report and the antenna log are empty on a clean
+   route, so an empty file cannot tell a clean route from a step that did
+   not run. The route figure reads the route log instead: the last DRT-0199
+   count and the last ANT-0002 count after detailed routing ends.
+
+Drivers without parasitics
+   Five drivers had no extracted parasitics on a clean extraction. They are
+   unused half-adder outputs and the clock tree's dummy load, so only a
+   driver with a load and no parasitics stops the timing script.
+
+Scratch file in the flow tree
+   The final report writes a scratch file into the folder make runs in,
+   which was the flow's own tree under ``make -C``. The script runs make
+   from its work folder with ``--file`` instead.
+
 Open
 ----
 

@@ -42,7 +42,7 @@ First review
      - The phase generator has a ``transfer`` output at 200 - 25N ns, and the
        bench CCD model steps on it.
      - ``channel`` at N = 2; ``phase_bench`` checks ``transfer`` for every
-       code; the model's lambda sweep *later*
+       code; the lambda sweep of ``make records``
    * - 4
      - The ADC sampled on the edge that ends hold.
      - major
@@ -173,8 +173,11 @@ that channel's benches at tt.
      - The lambda sweep was held against the ideal ratios, which the input
        delay moves by -13 to +6 %.
      - major
-     - The model carries td and tau0 per corner.
-     - the model stage (``signoff/pending``: model)
+     - The model carries td and tau0 per corner, fitted to the core's step
+       where t0 of 1 to 4 clocks samples it, and the lambda sweep holds the
+       transistor gain in each mode against the model.
+     - ``model`` (model_gain at tt); the lambda sweep of ``make records``,
+       recorded in the datasheet
    * - 16
      - The channel bench's reset levels ramped within each pixel, because a
        random parameter is drawn again at each use.

@@ -46,6 +46,40 @@ check_error "cubic on two points" {model::fit_cubic {0 0.1 0.2} {0 1 2}} "*three
 check "line through the origin" {model::fit_line {0.1 0.2 0.4} {-0.3 -0.6 -1.2}} -3.0
 check_error "line on zero only" {model::fit_line {0 0} {1 2}} "*points off zero*"
 
+check "rms of a known list" {model::rms {1 3 1 3}} [expr {sqrt(4.0 / 3.0)}]
+check "rms of a shifted list" {model::rms {11 13 11 13}} [expr {sqrt(4.0 / 3.0)}]
+check_error "rms of one value" {model::rms {1}} "*two or more*"
+check "white noise shape at lambda 1" {model::white_shape 1.0} 1.47104 1e-5
+check "white noise shape at lambda 3" {model::white_shape 3.0} 1.82054 1e-5
+check "1/f noise shape at lambda 0.1" {model::flicker_shape 0.1} 2.47452 1e-5
+
+# trim table of three codes with 2 % steps at one corner
+set table [model::trim_table {{7 1.02 8 1.0 9 0.98}}]
+check "code 7 up to" {lindex $table 0 2} [expr {2.0 / 2.02}]
+check "code 8 from" {lindex $table 1 1} [expr {2.0 / 2.02}]
+check "code 8 up to" {lindex $table 1 2} [expr {2.0 / 1.98}]
+check "residual of code 8" {lindex $table 1 3} [expr {100.0 * (2.0 / 1.98 - 1.0)}]
+check "residual of code 9" {lindex $table 2 3} [expr {100.0 * (1.0 - 0.98 * 2.0 / 1.98)}]
+check_error "trim table with the gain rising" {model::trim_table {{7 0.98 8 1.0 9 1.02}}} "*does not fall*"
+check_error "trim table without code 8" {model::trim_table {{7 1.02 9 0.98}}} "*code 8*"
+
+# two corners: 2 % steps at a code-8 gain of 1.0, 4 % at 1.2, in both orders
+set slow {7 1.02 8 1.0 9 0.98}
+set fast {7 1.248 8 1.2 9 1.152}
+check "ratio between the corners" {model::ratio_at [list $slow $fast] 9 1.1} 0.97
+check "ratio beyond the fast corner" {model::ratio_at [list $slow $fast] 9 1.3} 0.96
+check "ratio with the corners swapped" {model::ratio_at [list $fast $slow] 9 1.1} 0.97
+check "ratio below the slow corner" {model::ratio_at [list $fast $slow] 7 0.9} 1.02
+# between 8 and 9 the edge solves g (1 + 0.98 - 0.1 (g - 1)) = 2
+set edge [expr {(2.08 - sqrt(2.08 ** 2 - 0.8)) / 0.2}]
+check "edge of code 8 and 9 over two corners" {lindex [model::trim_table [list $slow $fast]] 1 2} $edge 1e-9
+check "edge with the corners swapped" {lindex [model::trim_table [list $fast $slow]] 1 2} $edge 1e-9
+
+check "gain read from a file" {dict get [model::read_gains [file join $cases gains_tt.txt]] 9} 1.11
+check_error "gain file with a garbled line" {model::read_gains [file join $cases gains_garbled.txt]} "garbled*"
+check_error "gain file short of codes" {model::read_gains [file join $cases gains_short.txt]} "*2 codes, not 16"
+check_error "no gain file" {model::read_gains [file join $cases none.txt]} "*no such file*"
+
 set good "pixel 0 video 0.1 sample 1.02 reference 0.9 lambda 1.1\npixel 1 video 0.4 sample 1.38 reference 0.9 lambda 1.1\npixels = 2"
 check "samples read" {dict get [lindex [model::read_samples $good] 1] sample} 1.38
 check_error "garbled sample" {model::read_samples [string map {1.38 1.3x8} $good]} "garbled*"

@@ -57,14 +57,14 @@ proc decks::folder {} {
 # text of a short pixel stream around the channel (dark, full scale, half
 # scale, dark) and the vectors it writes; extra holds more vector names and
 # expressions to write
-proc decks::short_stream_text {name code {extra {}} {temperature {}}} {
+proc decks::short_stream_text {name code {extra {}} {temperature {}} {t0_code 2}} {
     variable root
     set vectors {out strobe transfer video reset reference}
     set lines {}
     if {$temperature ne {}} {
         lappend lines ".temp $temperature"
     }
-    lappend lines ".param trim_code=$code t0_code=2" \
+    lappend lines ".param trim_code=$code t0_code=$t0_code" \
         [flatten [file join $root benches harness.spice]] \
         "vvideo video_level 0 pwl(0 0 218n 0 219n 0 618n 0 619n 0.4 818n 0.4 819n 0.2 1018n 0.2 1019n 0)" \
         "vreset reset_level 0 dc 0" \
@@ -84,8 +84,8 @@ proc decks::short_stream_text {name code {extra {}} {temperature {}}} {
 }
 
 # run a short pixel stream and return its waves file and vectors
-proc decks::short_stream {name title code {extra {}} {temperature {}}} {
-    lassign [short_stream_text $name $code $extra $temperature] text vectors
+proc decks::short_stream {name title code {extra {}} {temperature {}} {t0_code 2}} {
+    lassign [short_stream_text $name $code $extra $temperature $t0_code] text vectors
     run [write $name $title $text]
     return [list [file join [folder] $name.txt] $vectors]
 }

@@ -151,6 +151,135 @@ proc model::solve {matrix vector} {
     return $result
 }
 
+# standard deviation of a list about its mean
+proc model::rms {values} {
+    if {[llength $values] < 2} {
+        error "rms needs two or more values"
+    }
+    set mean [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + ($value - $mean) ** 2}]
+    }
+    return [expr {sqrt($sum / ([llength $values] - 1))}]
+}
+
+# Table I of Wey and Guggenbuehl, "An Improved Correlated Double Sampling
+# Circuit for Low Noise Charge-Coupled Devices", improved CDS at a fixed
+# t0: the equivalent input noise of white noise, and of 1/f noise for
+# lambda below 0.3, each up to a constant
+proc model::white_shape {lambda} {
+    return [expr {sqrt($lambda * (1.0 + exp(-$lambda)) / (1.0 - exp(-$lambda)))}]
+}
+proc model::flicker_shape {lambda} {
+    return [expr {$lambda * sqrt(8.0 * log(2.0)) / (1.0 - exp(-$lambda))}]
+}
+
+# gains of a trim table run: lines of code and gain, comments after #
+proc model::read_gains {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set gains [dict create]
+    foreach line [split $text \n] {
+        set line [string trim [lindex [split $line #] 0]]
+        if {$line eq {}} {
+            continue
+        }
+        if {[llength $line] != 2 || ![string is integer -strict [lindex $line 0]]
+            || ![string is double -strict [lindex $line 1]]} {
+            error "garbled gain line '$line' in $path"
+        }
+        dict set gains {*}$line
+    }
+    if {[dict size $gains] != 16} {
+        error "$path holds [dict size $gains] codes, not 16"
+    }
+    return $gains
+}
+
+# Gain ratio of a code to code 8 for a die whose code-8 gain is g8, taken
+# linearly between the process corners' ratios (each corner a dict of
+# code and gain at 27 C), and held at the end corners beyond them
+proc model::ratio_at {corners code g8} {
+    set points {}
+    foreach gains $corners {
+        if {![dict exists $gains 8] || ![dict exists $gains $code]} {
+            error "a corner of the trim table has no gain at code 8 or $code"
+        }
+        set mid [dict get $gains 8]
+        lappend points [list $mid [expr {[dict get $gains $code] / double($mid)}]]
+    }
+    set points [lsort -real -index 0 $points]
+    if {$g8 <= [lindex $points 0 0]} {
+        return [lindex $points 0 1]
+    }
+    foreach left [lrange $points 0 end-1] right [lrange $points 1 end] {
+        lassign $left x0 y0
+        lassign $right x1 y1
+        if {$g8 <= $x1} {
+            return [expr {$y0 + ($y1 - $y0) * ($g8 - $x0) / ($x1 - $x0)}]
+        }
+    }
+    return [lindex $points end 1]
+}
+
+# Production trim table from the gain at every code at 27 C at one or more
+# process corners. For each code: the range of code-8 gains for which it
+# lands nearest 1.0, and the worst gain error in percent inside that range.
+# The table ends are open (0 and Inf), and their residual counts the inner
+# edge only.
+proc model::trim_table {corners} {
+    set codes [lsort -integer [dict keys [lindex $corners 0]]]
+    if {[lsearch $codes 8] < 0} {
+        error "the trim table needs the gain at code 8"
+    }
+    foreach gains $corners {
+        set previous Inf
+        foreach code $codes {
+            set gain [dict get $gains $code]
+            if {$gain >= $previous} {
+                error "the gain does not fall with the code"
+            }
+            set previous $gain
+        }
+    }
+
+    # bisect for the code-8 gain where two neighbours are equally far from 1.0
+    set edges {}
+    foreach upper [lrange $codes 0 end-1] lower [lrange $codes 1 end] {
+        set low 0.5
+        set high 2.0
+        for {set step 0} {$step < 60} {incr step} {
+            set middle [expr {0.5 * ($low + $high)}]
+            set sum [expr {[ratio_at $corners $upper $middle] + [ratio_at $corners $lower $middle]}]
+            if {$middle * $sum > 2.0} {
+                set high $middle
+            } else {
+                set low $middle
+            }
+        }
+        lappend edges $middle
+    }
+
+    set rows {}
+    set count [llength $codes]
+    for {set index 0} {$index < $count} {incr index} {
+        set code [lindex $codes $index]
+        set low [expr {$index > 0 ? [lindex $edges [expr {$index - 1}]] : 0.0}]
+        set high [expr {$index < $count - 1 ? [lindex $edges $index] : "Inf"}]
+        set residual 0.0
+        if {$index > 0} {
+            set residual [expr {max($residual, 1.0 - $low * [ratio_at $corners $code $low])}]
+        }
+        if {$index < $count - 1} {
+            set residual [expr {max($residual, $high * [ratio_at $corners $code $high] - 1.0)}]
+        }
+        lappend rows [list $code $low $high [expr {100.0 * $residual}]]
+    }
+    return $rows
+}
+
 # rows of the model testbench's output: pixel, video, sample, reference, lambda
 proc model::read_samples {text} {
     set rows {}
@@ -292,9 +421,9 @@ proc model::step_parameters {waves code} {
 }
 
 # Short pixel stream with the preamplifier output, Y, Cs and integrate
-proc model::stream_run {code} {
+proc model::stream_run {code {t0_code 2}} {
     set extra {pre v(xdut.xchannel.pre_out) y v(xdut.xchannel.xloops.xcore.y) cs {v(xdut.xchannel.xloops.xsh.top) - v(xdut.xchannel.xloops.xsh.bot)} integrate v(xdut.integrate)}
-    lassign [decks::short_stream model_stream "ALFIS model stream run, code $code" $code $extra] path vectors
+    lassign [decks::short_stream model_stream_$t0_code "ALFIS model stream run, code $code, t0 code $t0_code" $code $extra {} $t0_code] path vectors
     return [figures::read_waves $path $vectors]
 }
 
@@ -363,6 +492,19 @@ proc model::noise_parameters {code waves} {
         dict set result noise_$term [expr {1e-6 * $uv * [dict get $estimate gain]}]
     }
     return $result
+}
+
+# Every parameter at one trim code from the block runs at this corner.
+# Returns the parameters and the stream run's waves.
+proc model::parameters {code} {
+    set parameters [step_parameters [step_run $code] $code]
+    set stream [stream_run $code]
+    set parameters [dict merge $parameters [hold_parameters $stream $parameters]]
+    set parameters [dict merge $parameters [noise_parameters $code $stream]]
+    dict for {key value} $parameters {
+        puts [format "  %-16s %.6g" $key $value]
+    }
+    return [list $parameters $stream]
 }
 
 # write the parameter file that the model reads

@@ -39,7 +39,8 @@ ngspice through d_cosim and Icarus in every channel bench.
 | `bias` | `xschem/bias.sch` | constant-gm core with start-up, vref follower, vcm taps |
 | `alfis_channel` | `spice/channel.spice` | the four cells, with each OTA loop closed |
 | `alfis` | `spice/alfis.spice` | channel plus the phase generator |
-| `phase_gen` | `rtl/phase_gen.sv` | phase generator |
+| `phase_gen` | `rtl/phase_gen.sv` | phase generator, with its OpenROAD configuration in `flow/` |
+| `alfis_model` | `model/alfis_model.sv` | real-number model of the channel around `phase_gen` |
 
 ## Ports of `alfis`
 
@@ -108,8 +109,13 @@ noise run.
 | S/H phase margin | 55 degrees | 65.2 degrees | 65.2 degrees | sample_hold_loop |
 | Margin of the local loops | 55 degrees | 61.9 degrees | 62.0 degrees | local_loops |
 | Bias start-up, current ratio | 0.95 to 1.05 | 0.985 | 0.985 | bias_startup |
-| Phase generator bench failures | 0 | 0 | 0 | phase_bench |
+| Model gain against transistors at tt | +/-1 % | -0.30 % | | model |
+| Model gain at tt | 0.95 to 1.05 | 0.997 | | model |
+| Phase bench failures, around the model | 0 | 0 | 0 | phase_bench |
 | Unknown outputs after reset | 0 | 0 | 0 | phase_reset |
+| Routed phase generator, setup slack | 0 ns | 1.697 ns | | phase_flow |
+| Routed phase generator, hold slack | 0 ns | 0.247 ns | | phase_flow |
+| Routed phase generator, DRC and antenna violations | 0 | 0 | | phase_flow |
 
 The drawn core passes `signoff run signoff/cds_core.toml` on its own: DRC
 with zero errors, LVS matched, and INL of the extracted core alone of
@@ -125,16 +131,35 @@ p-well with the decoder to the right, and the buffer OTA with its gate
 filters below. `make layout` draws it under `build/` and `make layout-png`
 renders the picture.
 
-The rows not met stand in `signoff/pending` with their reason. The model and
-the phase generator's OpenROAD flow are not built yet and are listed there
-too. The design's failures and their fixes are in `doc/design_notes.rst`,
-and the review of the plan in `doc/design_review.rst`.
+The model rows take the extracted core, and the phase generator's rows
+come from Icarus and from the stock OpenROAD flow, so they have no schematic
+column. The rows not met stand in `signoff/pending` with their reason. The
+datasheet, with the error budget, the t0 modes and the production trim
+table, is `doc/datasheet.rst`. The design's failures and their fixes are in
+`doc/design_notes.rst`, and the review of the plan in `doc/design_review.rst`.
+
+## Model
+
+`model/alfis_model.sv` models the channel in real numbers for the sensor
+chip's simulations. It runs `phase_gen` itself and reads its parameters
+from a file that the model bench writes at each corner from block runs:
+
+```
+signoff sim signoff/alfis.toml model --corner tt
+```
+
+The bench leaves `model_parameters.txt` in its run folder, beside the model's
+and the transistors' held samples of the same ten pixels. Pass the file to
+your simulator as `+model_parameters=PATH`, and add `+model_noise=1
++model_seed=N` for the noise terms. `benches/rtl/model_tb.sv` shows the
+pins in use.
 
 ## Getting started
 
 You need the tools of the machine this project was built on: ngspice 45,
-xschem, Icarus Verilog, Magic, KLayout with its Python module (for the
-picture only), tclsh 8.6, GNU make, the SKY130 kit in `$PDK_ROOT` and
+xschem, Icarus Verilog, Magic, Yosys and OpenROAD with OpenROAD-flow-scripts
+in `$FLOW_HOME`, KLayout with its Python module and gnuplot (for the
+pictures only), tclsh 8.6, GNU make, the SKY130 kit in `$PDK_ROOT` and
 `signoff`, the project's sign-off command. Only a `signoff run` whose last
 line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every miss is
 on the pending list.
@@ -152,7 +177,7 @@ make test
 ```
 
 `.ci/run` does both on a fresh machine and then runs `signoff run` on every
-configuration in `signoff/`. The whole sign-off takes about 22 minutes on 8
+configuration in `signoff/`. The whole of it takes about 28 minutes on 8
 cores, most of it in the channel's decks with the extracted core.
 
 | Target | Action |
@@ -164,4 +189,7 @@ cores, most of it in the channel's decks with the extracted core.
 | `make channel` | simulate ten pixels at typical |
 | `make signoff` | run every bench at every corner |
 | `make crossings` | run each block's shortest bench at the crossings of the ranges (outside the sign-off) |
+| `make flow` | route and time the phase generator in the stock OpenROAD flow |
+| `make -j5 records` | run the lambda sweep at every corner and the trim table runs (outside the sign-off, about an hour) |
+| `make plots` | draw the datasheet's plots from the records at tt |
 | `make clean` | remove `build/` |
