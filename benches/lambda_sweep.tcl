@@ -104,12 +104,16 @@ if {[catch {
     set flicker_at [model::flicker_shape $at]
     set curve [lmap row $curve {
         set lambda [lindex $row 0]
-        list {*}$row [expr {$scale * [model::white_shape $lambda] / $white_at}] \
-            [expr {$lambda <= 0.3 ? $scale * [model::flicker_shape $lambda] / $flicker_at : "NaN"}]
+        set flicker NaN
+        if {$lambda <= 0.3} {
+            set flicker [expr {$scale * [model::flicker_shape $lambda] / $flicker_at}]
+        }
+        list {*}$row [expr {$scale * [model::white_shape $lambda] / $white_at}] $flicker
     }]
     write_table lambda_snr.txt "lambda_eff model_gain model_noise_uv snr_db (0.4 V full scale) table_white_uv table_flicker_uv" $curve
     foreach row $curve {
-        puts [format "lambda %.2f: model gain %.4f, input noise %.1f uV, SNR %.2f dB, Table I white %.1f uV, 1/f %s uV" {*}$row]
+        puts [format "lambda %.2f: model gain %.4f, input noise %.1f uV, SNR %.2f dB, Table I white %.1f uV, 1/f %s uV" {*}[lrange $row 0 4] \
+            [expr {[lindex $row 5] eq "NaN" ? "-" : [format %.1f [lindex $row 5]]}]]
     }
 
     # fine-grid transfer at t0 = 2 clocks

@@ -1,8 +1,8 @@
 Design notes
 ============
 
-Each entry is a failure met while the first transistor-level channel was
-built, with its cause and the fix. Figures are from the schematic at the
+Each entry is a failure met while the channel, its model and its flow
+were built, with its cause and the fix. Figures are from the schematic at the
 typical corner unless an entry says otherwise.
 
 Channel
@@ -576,3 +576,40 @@ Length of the layout script
    rows from a device table and assigns channel tracks itself. That is more
    than the one short script the project asks for. It is to be cut down to
    placed cells with hand-drawn wires.
+
+Model gain at t0 = 1 clock
+   The lambda sweep (``make records``, extracted core, code 8) holds the
+   model within 1 % of the transistor gain in modes 2 to 4 at every corner
+   (-0.17 to -0.71 %), but in mode 1 it reads -4.05 % at tt, -7.9 and
+   -9.1 % at ss_cold and ss_hot and -1.9 and -2.1 % at ff. The static core
+   step that sets td and tau0 matches the transistors' sampled level 25 ns
+   after the step at tt, so the shortfall comes from the clocked channel in
+   its shortest mode, and it grows where the buffer and the S/H are slow.
+   It would take about 1 ns more of integration at ss to explain it in mode
+   1, and the same time would put mode 2 off by 2 %, which it is not. The
+   cause is not isolated yet.
+
+Model linearity from static steps
+   The model's preamplifier cubic comes from four static steps, and alone
+   it gives 0.079 % of INL at tt. The model reads 0.065 to 0.087 % over
+   256 levels at the five corners (lambda sweep), while the transistor
+   channel reads 0.011 to 0.061 % over 16 levels (inl, extracted core), where
+   the core's own bend, 0.047 to 0.084 % (core_inl), partly cancels the
+   preamplifier's. The model carries no cubic for the core, so it overstates
+   the channel's INL.
+
+Model noise along tau0
+   The model scales each noise term by its law in lambda from the estimate
+   at the trim code's tau0. That holds along t0, where it agrees with the
+   noise bench within 3.5 % in modes 2 to 4. Along tau0 it leaves out the
+   bandwidth that a white input noise density brings, so its SNR curve
+   rises with lambda to 73.5 dB at lambda = 4 (model at tt), while the
+   white-noise curve of Table I at a fixed t0 gets worse with lambda.
+
+Trim residual between the corners
+   The production table puts ss, tt and ff within a tenth of a code of a
+   tap, but the steps between codes grow from 1.9 % at ss to 3.5 % at ff.
+   A die halfway between two codes keeps up to 1.8 % of gain error at the
+   fast end of the table (trim table runs at ss, tt and ff, extracted
+   core), more than the 1 % that gain_trim holds at the corners.
+

@@ -54,6 +54,8 @@ set style data histograms
 set style histogram clustered gap 1
 set style fill solid 0.8 border -1
 set boxwidth 0.9
-set xtics rotate by -30
+set xtics rotate by -30 noenhanced
+set yrange [0:*]
+set offsets 0, 0, graph 0.1, 0
 plot records."/noise_terms.txt" using 2:xtic(1) title "t0 = 1", \
      "" using 3 title "t0 = 2", "" using 4 title "t0 = 3", "" using 5 title "t0 = 4"
