@@ -185,6 +185,13 @@ Routed phase generator, DRC and antenna violations           0              0   
 with zero errors, LVS matched, and an INL of the extracted core of 0.047 to
 0.084 % (at most 0.1 %).
 
+.. image:: cds_core_layout.png
+
+The drawn core holds Cc and Co in one common-centroid MIM array with
+dummies, the R0 units in common centroid inside a ring of dummies, the tap
+switches in their isolated p-well with the decoder, and the buffer OTA. It
+covers 42,965 um2.
+
 .. image:: transfer.png
 
 The transfer plot is the model's, over 256 levels at tt. The model reads
