@@ -210,10 +210,10 @@ stages.
 Gain term                                   Size                   Source
 =========================================== ====================== ===================================
 Quantisation at the process corners         -0.18 to +0.12 %       trim, extracted core
-Quantisation, a die between two codes       up to 1.1 to 1.8 %     production trim table above
-Temperature, 0 to 70 C with the 27 C code   -1.92 to +1.11 %                 trim, extracted core
+Quantisation, a die between two codes       up to 1.1 to 1.8 %     production trim table below
+Temperature, 0 to 70 C with the 27 C code   -1.92 to +1.11 %       trim, extracted core
 Mismatch, six samples at tt                 -0.30 to +0.50 %       trim, extracted core
-Tracking lag of the buffer and the S/H      -0.29 to -0.41 %                       model parameters, extracted core
+Tracking lag of the buffer and the S/H      -0.29 to -0.41 %       model parameters, extracted core
 Crosstalk from the previous pixel           -0.031 to +0.028 %     crosstalk benches, extracted core
 =========================================== ====================== ===================================
 

@@ -177,8 +177,9 @@ make test
 ```
 
 `.ci/run` does both on a fresh machine and then runs `signoff run` on every
-configuration in `signoff/`. The whole of it takes about 28 minutes on 8
-cores, most of it in the channel's decks with the extracted core.
+configuration in `signoff/`. The whole of it took 32 minutes on 8 cores in
+its last clean run, most of it in the channel's decks with the extracted
+core, which is over the 30-minute budget and is listed in `signoff/pending`.
 
 | Target | Action |
 |--------|--------|
