@@ -525,6 +525,16 @@ Lambda through td
    0.80 between lambda 0.6 and 0.7 (lambda_sweep at tt). The curve now
    moves tau0 at a fixed td, as a wider trim would.
 
+Trim table from the typical corner alone
+   The first production table took each code's gain ratio to code 8 from
+   tt only (trim table run at tt, extracted core). Applied to the code-8
+   gains of ss (0.839) and ff (1.169), it picked codes 0 and 13, where the
+   trim bench lands on 1 and 14 (trim, extracted core): the ratio between
+   codes moves with lambda, so ss and ff would have been left about 1.7 %
+   and 3.6 % off. The table now takes the gain at every code at ss, tt and
+   ff and interpolates each code's ratio in the code-8 gain, and it picks
+   codes 1, 8 and 14 at the three corners.
+
 Phase generator flow
 --------------------
 
