@@ -530,8 +530,8 @@ Trim table from the typical corner alone
    tt only (trim table run at tt, extracted core). Applied to the code-8
    gains of ss (0.839) and ff (1.169), it picked codes 0 and 13, where the
    trim bench lands on 1 and 14 (trim, extracted core): the ratio between
-   codes moves with lambda, so ss and ff would have been left about 1.7 %
-   and 3.6 % off. The table now takes the gain at every code at ss, tt and
+   codes moves with lambda, so ss and ff would have been left 1.7 % and
+   3.3 % off (trim table runs at ss and ff). The table now takes the gain at every code at ss, tt and
    ff and interpolates each code's ratio in the code-8 gain, and it picks
    codes 1, 8 and 14 at the three corners.
 
