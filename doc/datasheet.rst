@@ -91,8 +91,8 @@ The five corner columns give lambda_eff. Its values are the model's, from td and
 each corner and code 8 (td 10.7 ns and tau0 41.2 ns at tt, 13.0 to 13.7 ns
 and 50.4 to 51.5 ns at ss, 8.2 to 8.9 ns and 32.4 to 33.5 ns at ff). The
 gains are the transistor channel's, and the noise is the noise bench's
-estimate at each mode's lambda_eff and transient gain. Trim moves lambda_eff
-at ss and ff back to that of tt in mode 2.
+estimate at each mode's lambda_eff and transient gain. The trim brings the
+gain at ss and ff back to 1.0 in mode 2 (trim).
 
 The model follows the transistors within 1 % in modes 2 to 4 at every
 corner, and reads low in mode 1. The table gives the model's gain error
