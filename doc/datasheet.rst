@@ -87,8 +87,8 @@ t0, clocks t0, ns tt    ss_cold ss_hot ff_cold ff_hot Gain at tt Noise at tt, uV
 4          100    2.168 1.725   1.676  2.836   2.724  1.453      94
 ========== ====== ===== ======= ====== ======= ====== ========== ===============
 
-The five corner columns give lambda_eff. Its values are the model's, from td and tau0 of the block runs at
-each corner and code 8 (td 10.7 ns and tau0 41.2 ns at tt, 13.0 to 13.7 ns
+The five corner columns give lambda_eff. Its values are the model's, from
+td and tau0 of the block runs at each corner and code 8 (td 10.7 ns and tau0 41.2 ns at tt, 13.0 to 13.7 ns
 and 50.4 to 51.5 ns at ss, 8.2 to 8.9 ns and 32.4 to 33.5 ns at ff). The
 gains are the transistor channel's, and the noise is the noise bench's
 estimate at each mode's lambda_eff and transient gain. The trim brings the
