@@ -3,8 +3,8 @@
 # Trim string: unit length, the unit count at each tap from code 0 up,
 # and the units in the whole string
 set unit_length 0.56
-set tap_units {57 59 62 64 67 70 73 76 79 83 88 92 97 102 108 115}
-set total_units 115
+set tap_units {60 62 64 66 69 71 74 77 80 83 86 90 94 99 104 109}
+set total_units 109
 
 set root [pwd]
 set out [file join $root build layout]
