@@ -24,8 +24,8 @@ vdd vdd 0 {vdd}
 vclk clk 0 pulse(0 {vdd} 24.5n 1n 1n 11.5n 25n)
 
 * Breakpoints just past every clock and phase edge fix each bridge's edge in time, which reltol alone does not
-vmark_clock mark_clock 0 pulse(0 1 25.001n 1p 1p 6.248n 12.5n)
-vmark_phase mark_phase 0 pulse(0 1 25.113n 1p 1p 6.248n 12.5n)
+vmark_clock mark_clock 0 pwl(0 0 25.001n 0 37.501n 1 50.001n 0) r=25.001n
+vmark_phase mark_phase 0 pwl(0 0 25.113n 0 37.613n 1 50.113n 0) r=25.113n
 vrst rst_n 0 pwl(0 0 190n 0 191n {vdd})
 vt02 t0_2 0 0
 vt01 t0_1 0 {vdd}

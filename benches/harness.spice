@@ -13,9 +13,11 @@ vclk clk 0 pulse(0 {vdd} 24.5n 1n 1n 11.5n 25n)
 * edges that follow it, so each bridge sees its edge at the same instant in
 * every pixel. Without them the detection moves with the time step by up
 * to 0.5 ns, and Y, still settling at the sample, moves the held sample by
-* up to 1 mV.
-vmark_clock mark_clock 0 pulse(0 1 25.001n 1p 1p 6.248n 12.5n)
-vmark_phase mark_phase 0 pulse(0 1 25.113n 1p 1p 6.248n 12.5n)
+* up to 1 mV. Each marker is a triangle with one corner at each mark,
+* because a pulse adds a pair of breakpoints 1 ps apart at each edge and
+* more in mid-period, and the steps after them took 40 % of the time points.
+vmark_clock mark_clock 0 pwl(0 0 25.001n 0 37.501n 1 50.001n 0) r=25.001n
+vmark_phase mark_phase 0 pwl(0 0 25.113n 0 37.613n 1 50.113n 0) r=25.113n
 
 * reset until 190 ns, so pixel 0 starts at 200 ns
 vrst rst_n 0 pwl(0 0 190n 0 191n {vdd})
