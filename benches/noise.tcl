@@ -12,7 +12,19 @@ source [file join $here lib noise.tcl]
 if {[catch {
     set code [lindex [trim::search] 0]
     puts "trim code $code"
-    set estimate [noise::estimate $code]
+
+    # take the transient gains from the search's own run where it ran at
+    # this corner's temperature, or else from a gain stream at it
+    set key [list $code $trim::temperature]
+    if {$env(SIGNOFF_TEMP) == $trim::temperature && [dict exists $trim::streams $key]} {
+        set path [dict get $trim::streams $key]
+        set vectors [lindex [decks::gain_stream_text noise_gain $code] 1]
+    } else {
+        lassign [decks::gain_stream noise_gain "ALFIS transient gain for the noise estimate" $code] path vectors
+    }
+    set gains [noise::stream_gains [figures::read_waves $path $vectors]]
+
+    set estimate [noise::estimate $code $gains]
     dict for {term uv} [dict get $estimate terms] {
         puts [format "noise_%s_uv = %.2f" $term $uv]
     }

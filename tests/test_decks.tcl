@@ -66,6 +66,81 @@ lassign [decks::short_stream_text cold_run 8 {} 0] text vectors
 check_equal "stream at a temperature" {lindex [split $text \n] 0} {.temp 0}
 check_equal "stream with the clock markers" {llength [lsearch -all -glob [split $text \n] {vmark_*}]} 2
 
+# gain stream: three pixels, the pre vector, options of its own
+set decks::gain_stream_options {}
+lassign [decks::gain_stream_text gain_run 5] text vectors
+set lines [split $text \n]
+check_equal "gain stream code" {lsearch -inline -glob $lines {.param trim_code=*}} {.param trim_code=5 t0_code=2}
+check_equal "gain stream without a temperature" {llength [lsearch -all -glob $lines {.temp *}]} 0
+check_equal "gain stream vectors" {set vectors} {out strobe transfer video reset reference pre}
+check_equal "gain stream ends after the full-scale read" {lsearch -inline -glob $lines {tran *}} {tran 0.1n 910n 0 0.5n}
+check_equal "gain stream with the clock markers" {llength [lsearch -all -glob $lines {vmark_*}]} 2
+set decks::gain_stream_options {{.options reltol=1e-3}}
+lassign [decks::gain_stream_text cold_run 8 0] text vectors
+check_equal "gain stream at a temperature, then its options" {lrange [split $text \n] 0 1} {{.temp 0} {.options reltol=1e-3}}
+set decks::gain_stream_options {}
+
+# Trim search on gain tables in place of channel runs: the gain at each code
+# falls by a fixed step a code from the gain at code 8.
+source [file join $root benches lib trim.tcl]
+proc table_gains {mid step} {
+    set gains [dict create]
+    for {set code 0} {$code < 16} {incr code} {
+        dict set gains $code [expr {$mid * (1.0 + $step) ** (8 - $code)}]
+    }
+    return $gains
+}
+proc nearest {gains} {
+    set best 0
+    dict for {code gain} $gains {
+        if {abs($gain - 1.0) < abs([dict get $gains $best] - 1.0)} {
+            set best $code
+        }
+    }
+    return $best
+}
+proc search_table {gains} {
+    set ::table $gains
+    set trim::runs 0
+    proc trim::channel_gain {code temperature} {
+        if {[incr trim::runs] > $trim::run_limit} {
+            error "trim search needed more than $trim::run_limit runs"
+        }
+        return [dict get $::table $code]
+    }
+    lassign [trim::search] code measured
+    return [list $code [dict size $measured] $trim::runs]
+}
+foreach {name mid step} {
+    typical 0.9994 0.0225
+    slow 0.839 0.022
+    fast 1.169 0.023
+    slow_with_small_steps 0.87 0.019
+    midway_low 0.9885 0.023
+    midway_high 1.0115 0.023
+    fast_with_large_steps 1.12 0.035
+} {
+    set gains [table_gains $mid $step]
+    lassign [search_table $gains] code distinct runs
+    check_equal "search picks the nearest code, $name" {set code} [nearest $gains]
+    check_equal "each code run once, $name" {expr {$distinct == $runs}} 1
+}
+check_equal "typical runs code 8 and one neighbour" {lindex [search_table [table_gains 0.9994 0.0225]] 2} 2
+check_equal "slow lands on code 0 in two runs" {lrange [search_table [table_gains 0.839 0.022]] 0 2} {0 2 2}
+check_equal "fast lands on code 15 in two runs" {lrange [search_table [table_gains 1.169 0.023]] 0 2} {15 2 2}
+check_equal "a prediction a code off takes a third run" {lrange [search_table [table_gains 0.87 0.019]] 0 2} {1 3 3}
+check_equal "past the slow end stays on code 0" {lindex [search_table [table_gains 0.7 0.022]] 0} 0
+check_equal "past the fast end stays on code 15" {lindex [search_table [table_gains 1.4 0.022]] 0} 15
+check "mean step from code 8" {trim::mean_step [table_gains 0.839 0.022] 0} 0.022 1e-9
+check "mean step from above code 8" {trim::mean_step [table_gains 1.169 0.023] 15} 0.023 1e-9
+check_equal "code 8 is never sure alone" {trim::sure [table_gains 1.0 0.022] 8} 0
+check_equal "sure within 0.4 of the step" {trim::sure [dict create 8 0.9 3 0.9999] 3} 1
+check_equal "not sure near midway" {trim::sure [dict create 8 1.12 13 1.0097] 13} 0
+check_error "mean step of code 8 alone" {trim::mean_step [table_gains 1.0 0.022] 8} "*code other than 8"
+set trim::run_limit 2
+check_error "run limit" {search_table [table_gains 0.87 0.019]} "trim search needed more than 2 runs"
+set trim::run_limit 8
+
 # run a deck in the scratch folder and read its dump
 proc run_deck {name text dump vectors} {
     global scratch
