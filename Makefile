@@ -43,7 +43,7 @@ signoff: all
 
 # run each block's shortest bench at the crossings of the ranges
 CROSSINGS := ss_cold_high_supply ff_hot_low_supply ss_passives_low ff_passives_high
-CROSSING_BENCHES := channel crosstalk_n4 preamp_loop buffer_loop sample_hold_loop bias_startup
+CROSSING_BENCHES := channel t0_stream preamp_loop buffer_loop sample_hold_loop bias_startup
 crossings: all
 	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 	  signoff sim benches/crossings.toml $$bench --corner $$corner | grep -v '^Not a sign-off'; \

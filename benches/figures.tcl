@@ -5,6 +5,7 @@ source [file join [file dirname [info script]] lib figures.tcl]
 
 proc usage {} {
     puts stderr "usage: figures.tcl channel|crosstalk|reset_step|inl FILE ?FIRST?"
+    puts stderr "       figures.tcl t0_stream FILE FIRST LATER"
     puts stderr "       figures.tcl power FILE FIRST"
     puts stderr "       figures.tcl loop FILE ?FILE ...?"
     puts stderr "       figures.tcl startup RAMPED BIASED"
@@ -67,6 +68,24 @@ if {[catch {
             set rows [figures::pixels [figures::read_waves $path $pixel_vectors]]
             report inl_pct [figures::inl_pct $rows $first]
             report gain [figures::gain $rows $first]
+        }
+        t0_stream {
+            # rows at t0 = 1 clock from FIRST, at t0 = 4 clocks from the next argument
+            set later [lindex $argv 3]
+            if {![string is integer -strict $first] || ![string is integer -strict $later] || $later <= $first} {
+                usage
+            }
+            set waves [figures::read_waves $path $pixel_vectors]
+            set rows [figures::pixels $waves]
+            if {[llength $rows] <= $later} {
+                error "only [llength $rows] pixels in the dump"
+            }
+            report crosstalk_n1_pct [figures::crosstalk_pct [lrange $rows 0 $later-1] $first]
+            set staircase [lrange $rows $later end]
+            report crosstalk_n4_pct [figures::stream_crosstalk_pct $staircase 0]
+            report inl_n4_pct [figures::inl_pct $staircase 0]
+            report gain_n4 [figures::gain $staircase 0]
+            report hold_settling_pct [figures::hold_settling_pct $waves $later]
         }
         power {
             # mean over four whole pixels after the settling ones

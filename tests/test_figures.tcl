@@ -73,6 +73,21 @@ check "crosstalk -0.25 %" {figures::crosstalk_pct [pixels_of $down] 1} -0.25
 set last [synth_waves last.txt {0 0 0 0.4} {0 0 0 0} 1.0]
 check_error "crosstalk needs a dark pixel after" {figures::crosstalk_pct [pixels_of $last] 1} "*dark*"
 
+# crosstalk in a staircase, against the stream's first dark pixel
+set stair [synth_waves stair.txt {0 0 0.1 0.2 0.3 0.4 0 0} {0 0 0 0 0 0 0 0} 1.0 {0 0 0 0 0 0 0.0004 0}]
+check "staircase crosstalk +0.1 %" {figures::stream_crosstalk_pct [pixels_of $stair] 0} 0.1
+set stair_down [synth_waves stair_down.txt {0 0 0.1 0.2 0.3 0.4 0 0} {0 0 0 0 0 0 0 0} 1.0 {0 0 0 0 0 0 -0.001 0}]
+check "staircase crosstalk -0.25 %" {figures::stream_crosstalk_pct [pixels_of $stair_down] 1} -0.25
+set dark_high [synth_waves dark_high.txt {0 0.1 0.2 0.4 0 0} {0 0 0 0 0 0} 1.0 {0.0004 0 0 0 0 0}]
+check "first dark is the reference" {figures::stream_crosstalk_pct [pixels_of $dark_high] 0} [expr {-100.0 * 0.0004 / 0.3996}] 1e-9
+set bright_first [synth_waves bright_first.txt {0 0.4 0 0.2 0 0} {0 0 0 0 0 0} 1.0 {0 0 0.0004 0 -0.001 0}]
+check "brightest first" {figures::stream_crosstalk_pct [pixels_of $bright_first] 0} 0.1
+set bright_last [synth_waves bright_last.txt {0 0.2 0 0.4 0 0} {0 0 0 0 0 0} 1.0 {0 0 -0.001 0 0.0004 0}]
+check "brightest last" {figures::stream_crosstalk_pct [pixels_of $bright_last] 0} 0.1
+check_error "staircase needs a dark pixel after" {figures::stream_crosstalk_pct [pixels_of $last] 0} "*dark pixel after*"
+set no_dark [synth_waves no_dark.txt {0.1 0.2 0.4 0.3} {0 0 0 0} 1.0]
+check_error "staircase needs a dark pixel ahead" {figures::stream_crosstalk_pct [pixels_of $no_dark] 0} "*dark pixel ahead*"
+
 # reset-step rejection, one figure per step, in order
 set steps [synth_waves steps.txt {0 0 0 0 0 0} {0 0 0.01 0.01 0 0} 1.0 {0 0 0.0001 0.0001 -0.0009 -0.0009}]
 check "rejection of the +10 mV step" {lindex [figures::rejection_db [pixels_of $steps] 1] 0} 40.0
@@ -207,6 +222,136 @@ check "excess over another base listing" {figures::noise_excess $louder_first {o
 check "no excess where the base is louder" {figures::noise_excess {onoise_total 1.0 onoise_ra 2.0} $louder_first {r}} 0.0
 check_equal "leaders without the excluded" {lmap leader [figures::noise_leaders $louder_last {r} 0 {rb}] {lindex $leader 0}} {onoise_ra}
 check_error "gain of zero" {figures::input_noise_uv {1e-9 1.0} 0.0} "*cannot refer*"
+
+# Dump of holds that settle: 200 ns pixels on a 0.25 ns grid, the hold from
+# 90 to 137.5 ns with the strobe high from 125 ns to its end, transfer at
+# 150 ns. The held output is level + amplitude x exp(-(t - 90 ns)/tau),
+# times cos(pi (t - 124.875 ns)/5.75 ns) where ringing is asked for, and
+# 0.9 V outside the hold. ramp adds a drift in V/ns that never settles.
+proc hold_waves {name amplitudes tau {ringing 0} {ramp 0.0}} {
+    global scratch
+    set path [file join $scratch $name]
+    set handle [open $path w]
+    puts $handle " time out strobe transfer video reset reference"
+    set count [llength $amplitudes]
+    set pi [expr {acos(-1)}]
+    for {set step 0} {$step <= 800 * ($count + 1)} {incr step} {
+        set ns [expr {$step * 0.25}]
+        set pixel [expr {int($ns / 200)}]
+        set phase [expr {$ns - 200 * $pixel}]
+        set strobe [expr {$phase >= 125 && $phase < 137.5 ? 1.8 : 0.0}]
+        set transfer [expr {$phase >= 150 && $phase < 162.5 ? 1.8 : 0.0}]
+        set out 0.9
+        set amplitude [lindex $amplitudes [expr {$pixel - 1}]]
+        if {$pixel >= 1 && $amplitude ne {} && $phase >= 90 && $phase < 137.5} {
+            set tail [expr {$amplitude * exp(-($phase - 90) / $tau)}]
+            if {$ringing} {
+                set tail [expr {$tail * cos($pi * ($phase - 124.875) / 5.75)}]
+            }
+            set out [expr {0.5 + $tail + $ramp * ($phase - 90)}]
+        }
+        puts $handle [format " %.9e %.9e %.3f %.3f 0 0 0.3" [expr {$ns * 1e-9}] $out $strobe $transfer]
+    }
+    close $handle
+    return [figures::read_waves $path $::vectors]
+}
+
+# residual at the strobe's crossing, 124.875 ns, in % of 0.4 V
+proc hold_residual {amplitude tau} {
+    return [expr {100.0 * $amplitude * exp(-(124.875 - 90) / $tau) / 0.4}]
+}
+
+# settled level of a sampled tail, falling and rising, and a flat one
+check "tail halving to 0 settles at 0" {figures::settled_level 1.0 0.5 0.25} 0.0 1e-12
+check "tail rising to 2 settles at 2" {figures::settled_level 1.2 1.6 1.8} 2.0 1e-12
+check "ringing tail settles between its samples" {figures::settled_level 1.4 0.8 1.1} 1.0 1e-12
+check "flat samples are their level" {figures::settled_level 0.3 0.3 0.3} 0.3 1e-12
+check "steps within the solver's microvolts give the last sample" {figures::settled_level 0.5 0.500001 0.500003} 0.500003 1e-12
+check_error "a first step of 6 uV that grows does not settle" {figures::settled_level 0.5 0.500006 0.500013} "the hold does not settle*"
+check_error "a tail that grows does not settle" {figures::settled_level 0.0 0.1 0.3} "the hold does not settle*"
+check_error "a straight ramp does not settle" {figures::settled_level 0.0 0.1 0.2} "the hold does not settle*"
+check_error "a tail too slow for its samples does not settle" {figures::settled_level 0.0 0.1 0.191} "the hold does not settle*"
+check "a tail just fast enough settles" {figures::settled_level 0.0 0.1 0.189} 0.9090909 1e-6
+
+# hold settling at the strobe against known exponential tails
+set falling [hold_waves falling.txt {0.2 0.2} 5e0]
+check "falling tail, tau 5 ns" {lindex [figures::hold_settling $falling 0] 0} [hold_residual 0.2 5.0] 1e-4
+check "two holds read" {llength [figures::hold_settling $falling 0]} 2
+set rising [hold_waves rising.txt {-0.1 -0.1} 4e0]
+check "rising tail, tau 4 ns, negative" {lindex [figures::hold_settling $rising 0] 0} [hold_residual -0.1 4.0] 1e-5
+set ringing [hold_waves ringing.txt {0.2 0.2} 6e0 1]
+check "ringing tail, tau 6 ns" {lindex [figures::hold_settling $ringing 0] 0} [hold_residual 0.2 6.0] 1e-3
+set slow [hold_waves slow.txt {0.2 0.2} 10e0]
+check "slow tail is a factor above the fast one" {expr {[lindex [figures::hold_settling $slow 0] 0] / [hold_residual 0.2 5.0]}} [expr {[hold_residual 0.2 10.0] / [hold_residual 0.2 5.0]}] 0.01
+
+# the worst hold, with its sign, in both orders
+set worst_last [hold_waves worst_last.txt {0.05 -0.02 -0.3} 5e0]
+set worst_first [hold_waves worst_first.txt {-0.3 -0.02 0.05} 5e0]
+check "worst hold last" {figures::hold_settling_pct $worst_last 0} [hold_residual -0.3 5.0] 1e-4
+check "worst hold first" {figures::hold_settling_pct $worst_first 0} [hold_residual -0.3 5.0] 1e-4
+check "holds before first are left out" {figures::hold_settling_pct $worst_first 1} [hold_residual 0.05 5.0] 1e-4
+check "full scale of 0.2 V doubles the share" {figures::hold_settling_pct $worst_last 0 0.2} [expr {2 * [hold_residual -0.3 5.0]}] 2e-4
+
+# a hold that drifts, and a dump with no hold, fail
+set drifting [hold_waves drifting.txt {0.0 0.0} 5e0 0 1e-4]
+check_error "a drifting hold fails" {figures::hold_settling $drifting 0} "the hold does not settle*"
+check_error "no complete hold" {figures::hold_settling $falling 5} "no complete hold*"
+check_error "dark strobe" {
+    figures::hold_settling [dict replace $falling strobe [lmap value [dict get $falling strobe] {expr {0.0}}]] 0
+} "the phases never toggle*"
+
+# The t0 stream's figures through the bench script: rows at t0 = 1 clock
+# from pixel 1, at t0 = 4 clocks from pixel 6. The held output stays flat
+# until the strobe falls, so every hold has settled.
+proc stream_waves {name videos shifts} {
+    global scratch
+    set path [file join $scratch $name]
+    set handle [open $path w]
+    puts $handle " time out strobe transfer video reset reference"
+    for {set step 0} {$step <= 200 * [llength $videos]} {incr step} {
+        set pixel [expr {$step / 200}]
+        set phase [expr {$step % 200}]
+        set video [lindex $videos [expr {$phase >= 18 ? $pixel : $pixel - 1}]]
+        if {$video eq {}} { set video 0.0 }
+        set strobe [expr {$phase >= 125 && $phase < 138 ? 1.8 : 0.0}]
+        set transfer [expr {$phase >= 150 && $phase < 163 ? 1.8 : 0.0}]
+        set out 0.9
+        if {$pixel >= 1 && $phase >= 13 && $phase <= 138} {
+            set out [expr {0.305 + [lindex $videos $pixel-1] + [lindex $shifts $pixel-1]}]
+        }
+        puts $handle [format " %.9e %.9e %.3f %.3f %.6f 0 0.3" [expr {$step * 1e-9}] $out $strobe $transfer $video]
+    }
+    close $handle
+    return $path
+}
+proc stream_figures {args} {
+    global root
+    set figures [dict create]
+    foreach line [split [exec tclsh [file join $root benches figures.tcl] t0_stream {*}$args] \n] {
+        if {[regexp {^(\S+) = (\S+)$} $line -> name value]} {
+            dict set figures $name $value
+        }
+    }
+    return $figures
+}
+set videos {0 0 0.4 0 0 0 0}
+set shifts {0 0 0 0.0004 0 0 0}
+for {set level 1} {$level <= 15} {incr level} {
+    lappend videos [expr {0.292 * $level / 15}]
+    lappend shifts [expr {$level == 8 ? 0.000584 : 0.0}]
+}
+lappend videos 0 0
+lappend shifts -0.000292 0
+set stream [stream_waves t0_stream.txt $videos $shifts]
+set figures [stream_figures $stream 1 6]
+check "stream crosstalk at t0 = 1 clock" {dict get $figures crosstalk_n1_pct} 0.1 1e-4
+check "stream crosstalk at t0 = 4 clocks" {dict get $figures crosstalk_n4_pct} -0.1 1e-4
+check "stream INL at t0 = 4 clocks" {dict get $figures inl_n4_pct} 0.2 1e-3
+check "stream gain at t0 = 4 clocks" {dict get $figures gain_n4} 1.0 2e-3
+check "flat holds have settled" {dict get $figures hold_settling_pct} 0.0 1e-6
+check_error "stream rows in the wrong order" {stream_figures $stream 6 1} "*usage*"
+check_error "stream without its dump" {stream_figures [file join $cases no_such_file.txt] 1 6} "*no waveform dump*"
+check_error "stream cut before the last dark pixel" {stream_figures [stream_waves t0_short.txt [lrange $videos 0 end-2] [lrange $shifts 0 end-2]] 1 6} "*dark pixel after*"
 
 # garbled and missing inputs
 check_error "missing noise listing" {figures::read_noise [file join $cases no_such_file.txt]} "no noise listing*"

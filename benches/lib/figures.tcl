@@ -305,6 +305,41 @@ proc figures::crosstalk_pct {rows first} {
     return [expr {100.0 * ([lindex $samples $bright+1] - $before) / $step}]
 }
 
+# Crosstalk in a staircase: the dark pixel after the brightest one against
+# the step from the stream's first dark pixel, where the pixel before the
+# brightest is not dark.
+proc figures::stream_crosstalk_pct {rows first} {
+    set videos [column $rows video]
+    set dark -1
+    for {set index $first} {$index < [llength $rows]} {incr index} {
+        if {[lindex $videos $index] == 0} {
+            set dark $index
+            break
+        }
+    }
+    if {$dark < 0} {
+        error "crosstalk needs a dark pixel ahead of the bright one"
+    }
+    set bright -1
+    set brightest 0.0
+    for {set index $dark} {$index < [llength $rows]} {incr index} {
+        if {[lindex $videos $index] > $brightest} {
+            set brightest [lindex $videos $index]
+            set bright $index
+        }
+    }
+    if {$bright < 0 || $bright + 1 >= [llength $rows] || [lindex $videos $bright+1] != 0} {
+        error "crosstalk needs a dark pixel after the bright one"
+    }
+    set samples [column $rows sample]
+    set before [lindex $samples $dark]
+    set step [expr {[lindex $samples $bright] - $before}]
+    if {$step == 0} {
+        error "the bright pixel gave no output step"
+    }
+    return [expr {100.0 * ([lindex $samples $bright+1] - $before) / $step}]
+}
+
 # rejection of each reset-level step between dark pixels, in dB
 proc figures::rejection_db {rows first {floor_v 1e-6}} {
     set result {}
@@ -375,6 +410,84 @@ proc figures::inl_pct {rows first} {
         }
     }
     return [expr {100.0 * $worst}]
+}
+
+# Level that a tail sampled at three equally spaced instants settles to.
+# A tail v = V + A r^n gives V exactly for any ratio r between -1 and 1, so a
+# hold that rings while it settles counts too. A ratio of 0.9 or more, a
+# time constant of about ten spacings, is taken as a hold that does not
+# settle, because the extrapolation then rests on the difference of two
+# nearly equal steps.
+proc figures::settled_level {first second third {floor_v 5e-6}} {
+    set early [expr {$second - $first}]
+    set late [expr {$third - $second}]
+    if {abs($early) < $floor_v && abs($late) < $floor_v} {
+        return $third
+    }
+    if {abs($early) < $floor_v || abs($late) >= 0.9 * abs($early)} {
+        error "the hold does not settle: steps of [format %.3g $early] V and then [format %.3g $late] V"
+    }
+    return [expr {$third - $late * $late / ($late - $early)}]
+}
+
+# Settling of each hold at the ADC strobe, in % of the full scale: the
+# output at the strobe's rise less the level that the hold settles to,
+# found from the output at the rise and at two later instants spaced
+# evenly up to 1 ns before the strobe falls, where the hold ends. One row
+# per pixel from first on, read by the strobe that reads its held sample.
+proc figures::hold_settling {waves first {full_scale 0.4}} {
+    set times [dict get $waves time]
+    set high [tcl::mathfunc::max {*}[dict get $waves strobe]]
+    if {$high <= 0} {
+        error "the phases never toggle: the ADC strobe stays low"
+    }
+    set level [expr {$high / 2.0}]
+    set transfers [crossings $times [dict get $waves transfer] $level rise]
+    set rises [crossings $times [dict get $waves strobe] $level rise]
+    set falls [crossings $times [dict get $waves strobe] $level fall]
+    set out [dict get $waves out]
+    set result {}
+    foreach transfer [lrange $transfers $first end] {
+        set rise {}
+        foreach time $rises {
+            if {$time > $transfer} {
+                set rise $time
+                break
+            }
+        }
+        set fall {}
+        foreach time $falls {
+            if {$rise ne {} && $time > $rise} {
+                set fall $time
+                break
+            }
+        }
+        if {$fall eq {}} {
+            break
+        }
+        set spacing [expr {($fall - $rise - 1e-9) / 2.0}]
+        if {$spacing <= 0} {
+            error "the strobe at [format %.2f [expr {$rise * 1e9}]] ns is too short to see the hold settle"
+        }
+        set samples [lmap step {0 1 2} {value_at $times $out [expr {$rise + $step * $spacing}]}]
+        set settled [settled_level {*}$samples]
+        lappend result [expr {100.0 * ([lindex $samples 0] - $settled) / $full_scale}]
+    }
+    if {[llength $result] == 0} {
+        error "no complete hold in the dump"
+    }
+    return $result
+}
+
+# the largest settling residual of the holds, with its sign
+proc figures::hold_settling_pct {waves first {full_scale 0.4}} {
+    set worst 0.0
+    foreach residual [hold_settling $waves $first $full_scale] {
+        if {abs($residual) > abs($worst)} {
+            set worst $residual
+        }
+    }
+    return $worst
 }
 
 # supply power from the mean supply current, in mW
