@@ -2,14 +2,21 @@ ALFIS reset-level steps of +10 mV and -10 mV between dark pixels
 .param trim_code=8 t0_code=2
 .include $ROOT/benches/harness.spice
 
-* video levels, set 18 ns into each pixel while the CCD is in reset
-vvideo video_level 0 pwl(0 0 218n 0 219n 0 418n 0 419n 0 618n 0 619n 0 818n 0 819n 0 1018n 0 1019n 0 1218n 0 1219n 0 1418n 0 1419n 0)
+* The configuration's reltol of 1e-4 is relaxed to ngspice's default here,
+* because the reset rows keep a margin of 40 dB and the default leaves both
+* figures at the 80 dB that the 1 uV floor gives.
+.options reltol=1e-3
 
-* reset levels
-vreset reset_level 0 pwl(0 0 218n 0 219n 0 418n 0 419n 0 618n 0 619n 0 818n 0 819n 0.01 1018n 0.01 1019n 0.01 1218n 0.01 1219n 0 1418n 0 1419n 0)
+* dark pixels
+vvideo video_level 0 dc 0
+
+* Reset levels, set 18 ns into each pixel while the CCD is in reset: a pixel
+* that settles the channel, a step of +10 mV after the second pixel and of
+* -10 mV after the fourth. The stream ends once the fifth pixel is read.
+vreset reset_level 0 pwl(0 0 618n 0 619n 0.01 1018n 0.01 1019n 0)
 
 .control
-tran 0.1n 1750n 0 0.5n
+tran 0.1n 1310n 0 0.5n
 let strobe = v(adc_strobe)
 let transfer = v(transfer)
 let video = v(video_level)
