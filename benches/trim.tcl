@@ -9,30 +9,28 @@ source [file join $here lib trim.tcl]
 if {[catch {
     lassign [trim::search] code gains
     set gain [dict get $gains $code]
+    puts [format "trim_code = %d" $code]
+    puts [format "gain_error_pct = %.4f" [expr {100.0 * ($gain - 1.0)}]]
 
-    # Take the step to the code on the far side of 1.0, or inward at a table
-    # end. A code that the search found sure to be nearest without that
-    # neighbour takes the mean step from code 8 instead.
+    # A mismatch sample gives its gain error alone, because the rows hold
+    # the landing step and the corner temperature at the nominal run only.
+    if {[info exists env(SIGNOFF_SEED)] && $env(SIGNOFF_SEED) ne ""} {
+        puts "mismatch sample $env(SIGNOFF_SEED): no step or temperature run"
+        exit 0
+    }
+
+    # step to the code on the far side of 1.0, or inward at a table end
     set neighbour [expr {$gain > 1.0 ? $code + 1 : $code - 1}]
     if {$neighbour < 0 || $neighbour > 15} {
         set neighbour [expr {2 * $code - $neighbour}]
     }
-    if {[dict exists $gains $neighbour]} {
-        set step [expr {abs([dict get $gains $neighbour] - $gain)}]
-        puts "step to code $neighbour"
-    } elseif {[trim::sure $gains $code]} {
-        set step [expr {$gain * [trim::mean_step $gains $code]}]
-        puts "mean step from code 8"
-    } else {
+    if {![dict exists $gains $neighbour]} {
         dict set gains $neighbour [trim::channel_gain $neighbour $trim::temperature]
-        set step [expr {abs([dict get $gains $neighbour] - $gain)}]
-        puts "step to code $neighbour"
     }
+    set step [expr {abs([dict get $gains $neighbour] - $gain)}]
     if {$step == 0} {
-        error "the step around code $code is zero"
+        error "codes $code and $neighbour give the same gain"
     }
-    puts [format "trim_code = %d" $code]
-    puts [format "gain_error_pct = %.4f" [expr {100.0 * ($gain - 1.0)}]]
     puts [format "step_pct = %.4f" [expr {100.0 * $step}]]
     puts [format "landing_codes = %.3f" [expr {($gain - 1.0) / $step}]]
     if {$env(SIGNOFF_TEMP) == $trim::temperature} {

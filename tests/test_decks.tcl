@@ -99,7 +99,7 @@ proc nearest {gains} {
     }
     return $best
 }
-proc search_table {gains} {
+proc search_table {gains {process tt}} {
     set ::table $gains
     set trim::runs 0
     proc trim::channel_gain {code temperature} {
@@ -108,37 +108,49 @@ proc search_table {gains} {
         }
         return [dict get $::table $code]
     }
-    lassign [trim::search] code measured
+    lassign [trim::search $process] code measured
     return [list $code [dict size $measured] $trim::runs]
 }
-foreach {name mid step} {
-    typical 0.9994 0.0225
-    slow 0.839 0.022
-    fast 1.169 0.023
-    slow_with_small_steps 0.87 0.019
-    midway_low 0.9885 0.023
-    midway_high 1.0115 0.023
-    fast_with_large_steps 1.12 0.035
+foreach {name mid step process} {
+    typical 0.9994 0.0225 tt
+    slow 0.839 0.022 ss
+    fast 1.169 0.023 ff
+    slow_from_typical 0.839 0.022 tt
+    fast_from_typical 1.169 0.023 tt
+    slow_with_small_steps 0.87 0.019 tt
+    midway_low 0.9885 0.023 tt
+    midway_high 1.0115 0.023 tt
+    fast_with_large_steps 1.12 0.035 ff
+    typical_from_slow 0.9994 0.0225 ss
+    typical_from_fast 0.9994 0.0225 ff
 } {
     set gains [table_gains $mid $step]
-    lassign [search_table $gains] code distinct runs
+    lassign [search_table $gains $process] code distinct runs
     check_equal "search picks the nearest code, $name" {set code} [nearest $gains]
     check_equal "each code run once, $name" {expr {$distinct == $runs}} 1
 }
-check_equal "typical runs code 8 and one neighbour" {lindex [search_table [table_gains 0.9994 0.0225]] 2} 2
-check_equal "slow lands on code 0 in two runs" {lrange [search_table [table_gains 0.839 0.022]] 0 2} {0 2 2}
-check_equal "fast lands on code 15 in two runs" {lrange [search_table [table_gains 1.169 0.023]] 0 2} {15 2 2}
-check_equal "a prediction a code off takes a third run" {lrange [search_table [table_gains 0.87 0.019]] 0 2} {1 3 3}
-check_equal "past the slow end stays on code 0" {lindex [search_table [table_gains 0.7 0.022]] 0} 0
-check_equal "past the fast end stays on code 15" {lindex [search_table [table_gains 1.4 0.022]] 0} 15
+check_equal "typical sure at code 8 in one run" {lrange [search_table [table_gains 0.9994 0.0225] tt] 0 2} {8 1 1}
+check_equal "slow sure at code 0 in one run" {lrange [search_table [table_gains 0.839 0.022] ss] 0 2} {0 1 1}
+check_equal "fast sure at code 15 in one run" {lrange [search_table [table_gains 1.169 0.023] ff] 0 2} {15 1 1}
+check_equal "slow from code 8 in two runs" {lrange [search_table [table_gains 0.839 0.022] tt] 0 2} {0 2 2}
+check_equal "a prediction a code off takes a third run" {lrange [search_table [table_gains 0.87 0.019] tt] 0 2} {1 3 3}
+check_equal "past the slow end stays on code 0" {lindex [search_table [table_gains 0.7 0.022] ss] 0} 0
+check_equal "past the fast end stays on code 15" {lindex [search_table [table_gains 1.4 0.022] ff] 0} 15
+check_equal "start codes" {lmap process {ss tt ff} {trim::start_code $process}} {0 8 15}
 check "mean step from code 8" {trim::mean_step [table_gains 0.839 0.022] 0} 0.022 1e-9
 check "mean step from above code 8" {trim::mean_step [table_gains 1.169 0.023] 15} 0.023 1e-9
-check_equal "code 8 is never sure alone" {trim::sure [table_gains 1.0 0.022] 8} 0
-check_equal "sure within 0.4 of the step" {trim::sure [dict create 8 0.9 3 0.9999] 3} 1
+check_equal "code 8 sure within 0.4 of the predicted step" {trim::sure [dict create 8 1.0089] 8} 1
+check_equal "code 8 not sure beyond it" {trim::sure [dict create 8 0.9908] 8} 0
+check_equal "sure within 0.4 of the mean step" {trim::sure [dict create 8 0.9 3 0.9999] 3} 1
 check_equal "not sure near midway" {trim::sure [dict create 8 1.12 13 1.0097] 13} 0
+check_equal "code 0 below 1.0 is sure" {trim::sure [dict create 0 0.95] 0} 1
+check_equal "code 0 above 1.0 by a step is not" {trim::sure [dict create 0 1.02] 0} 0
+check_equal "code 15 above 1.0 is sure" {trim::sure [dict create 15 1.05] 15} 1
 check_error "mean step of code 8 alone" {trim::mean_step [table_gains 1.0 0.022] 8} "*code other than 8"
+check_error "prediction from no gain" {trim::predict 8 0.0} "code 8 gave a gain of 0.0"
+check_error "search without a process corner" {trim::search} "SIGNOFF_PROCESS*"
 set trim::run_limit 2
-check_error "run limit" {search_table [table_gains 0.87 0.019]} "trim search needed more than 2 runs"
+check_error "run limit" {search_table [table_gains 0.87 0.019] tt} "trim search needed more than 2 runs"
 set trim::run_limit 8
 
 # run a deck in the scratch folder and read its dump

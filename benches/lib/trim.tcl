@@ -4,12 +4,15 @@ namespace eval trim {
     variable temperature 27
     variable run_limit 8
     variable runs 0
-    # gain step a code that the prediction from code 8 takes
+    # gain step a code that a prediction takes
     variable predicted_step 0.0225
     # A code is taken as nearest 1.0 without running its neighbour when its
-    # gain error is within this share of the mean step from code 8, which
-    # leaves room for steps a fifth smaller than the mean.
+    # gain error is within this share of the step, which leaves room for
+    # local steps a fifth smaller.
     variable sure_share 0.4
+    # The taps put the slow corner on code 0 and the fast one on code 15,
+    # so the search starts there.
+    variable start_codes {ss 0 ff 15}
     # waves file of every run, by code and temperature
     variable streams [dict create]
 }
@@ -30,13 +33,13 @@ proc trim::channel_gain {code temperature} {
     return $gain
 }
 
-# code predicted from the gain at code 8, higher codes giving less gain
-proc trim::predict {mid} {
+# code predicted from the gain at another code, higher codes giving less gain
+proc trim::predict {code gain} {
     variable predicted_step
-    if {$mid <= 0} {
-        error "code 8 gave a gain of $mid"
+    if {$gain <= 0} {
+        error "code $code gave a gain of $gain"
     }
-    return [expr {min(15, max(0, 8 + round(log($mid) / log(1.0 + $predicted_step))))}]
+    return [expr {min(15, max(0, $code + round(log($gain) / log(1.0 + $predicted_step))))}]
 }
 
 # mean gain step a code between code 8 and another code
@@ -47,25 +50,47 @@ proc trim::mean_step {gains code} {
     return [expr {abs(pow([dict get $gains $code] / [dict get $gains 8], 1.0 / (8 - $code)) - 1.0)}]
 }
 
-# whether a code is nearest 1.0 by its error against the mean step
+# Whether a code is nearest 1.0: at a table end on the far side of 1.0, or
+# by its error against the mean step from code 8 where that was run, and
+# otherwise against the predicted step.
 proc trim::sure {gains code} {
     variable sure_share
-    if {$code == 8} {
-        return 0
+    variable predicted_step
+    set gain [dict get $gains $code]
+    if {($code == 0 && $gain <= 1.0) || ($code == 15 && $gain >= 1.0)} {
+        return 1
     }
-    return [expr {abs([dict get $gains $code] - 1.0) <= $sure_share * [mean_step $gains $code]}]
+    set step $predicted_step
+    if {$code != 8 && [dict exists $gains 8]} {
+        set step [mean_step $gains $code]
+    }
+    return [expr {abs($gain - 1.0) <= $sure_share * $step}]
 }
 
-# Search from the code predicted by the gain at code 8 until 1.0 is
-# bracketed, at the trim temperature, or until the predicted code is sure
-# to be nearest. Returns the code nearest 1.0 and the gains measured.
-proc trim::search {} {
-    variable temperature
-    set gains [dict create]
-    set mid [channel_gain 8 $temperature]
-    dict set gains 8 $mid
+# code that the search starts from at a process corner
+proc trim::start_code {process} {
+    variable start_codes
+    if {[dict exists $start_codes $process]} {
+        return [dict get $start_codes $process]
+    }
+    return 8
+}
 
-    set code [predict $mid]
+# Search from the process corner's code at the trim temperature: jump to
+# the predicted code while it moves, then step until 1.0 is bracketed or
+# the code is sure to be nearest. Returns the code nearest 1.0 and the
+# gains measured.
+proc trim::search {{process {}}} {
+    variable temperature
+    global env
+    if {$process eq {}} {
+        if {![info exists env(SIGNOFF_PROCESS)]} {
+            error "SIGNOFF_PROCESS does not give the process corner"
+        }
+        set process $env(SIGNOFF_PROCESS)
+    }
+    set gains [dict create]
+    set code [start_code $process]
     while {1} {
         if {![dict exists $gains $code]} {
             dict set gains $code [channel_gain $code $temperature]
@@ -74,6 +99,11 @@ proc trim::search {} {
             return [list $code $gains]
         }
         set gain [dict get $gains $code]
+        set predicted [predict $code $gain]
+        if {$predicted != $code && ![dict exists $gains $predicted]} {
+            set code $predicted
+            continue
+        }
         set next [expr {$gain > 1.0 ? $code + 1 : $code - 1}]
         if {$next < 0 || $next > 15} {
             return [list $code $gains]
