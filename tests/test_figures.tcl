@@ -267,7 +267,9 @@ check "tail rising to 2 settles at 2" {figures::settled_level 1.2 1.6 1.8} 2.0 1
 check "ringing tail settles between its samples" {figures::settled_level 1.4 0.8 1.1} 1.0 1e-12
 check "flat samples are their level" {figures::settled_level 0.3 0.3 0.3} 0.3 1e-12
 check "steps within the solver's microvolts give the last sample" {figures::settled_level 0.5 0.500001 0.500003} 0.500003 1e-12
-check_error "a first step of 6 uV that grows does not settle" {figures::settled_level 0.5 0.500006 0.500013} "the hold does not settle*"
+check_error "a first step of 30 uV that grows does not settle" {figures::settled_level 0.5 0.50003 0.500065} "the hold does not settle*"
+check "opposite tails with a last step under 20 uV settle at the last sample" {figures::settled_level 0.5 0.5000092 0.4999947} 0.4999947 1e-12
+check "a last step under 20 uV after a large one is extrapolated" {figures::settled_level 0.0 0.00047 0.000501} [expr {0.000501 + 0.000031 * 0.000031 / (0.00047 - 0.000031)}] 1e-12
 check_error "a tail that grows does not settle" {figures::settled_level 0.0 0.1 0.3} "the hold does not settle*"
 check_error "a straight ramp does not settle" {figures::settled_level 0.0 0.1 0.2} "the hold does not settle*"
 check_error "a tail too slow for its samples does not settle" {figures::settled_level 0.0 0.1 0.191} "the hold does not settle*"
@@ -277,8 +279,8 @@ check "a tail just fast enough settles" {figures::settled_level 0.0 0.1 0.189} 0
 set falling [hold_waves falling.txt {0.2 0.2} 5e0]
 check "falling tail, tau 5 ns" {lindex [figures::hold_settling $falling 0] 0} [hold_residual 0.2 5.0] 1e-4
 check "two holds read" {llength [figures::hold_settling $falling 0]} 2
-set rising [hold_waves rising.txt {-0.1 -0.1} 4e0]
-check "rising tail, tau 4 ns, negative" {lindex [figures::hold_settling $rising 0] 0} [hold_residual -0.1 4.0] 1e-5
+set rising [hold_waves rising.txt {-1.0 -1.0} 4e0]
+check "rising tail, tau 4 ns, negative" {lindex [figures::hold_settling $rising 0] 0} [hold_residual -1.0 4.0] 1e-4
 set ringing [hold_waves ringing.txt {0.2 0.2} 6e0 1]
 check "ringing tail, tau 6 ns" {lindex [figures::hold_settling $ringing 0] 0} [hold_residual 0.2 6.0] 1e-3
 set slow [hold_waves slow.txt {0.2 0.2} 10e0]

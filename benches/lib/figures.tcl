@@ -417,17 +417,20 @@ proc figures::inl_pct {rows first} {
 # hold that rings while it settles counts too. A ratio of 0.9 or more, a
 # time constant of about ten spacings, is taken as a hold that does not
 # settle, because the extrapolation then rests on the difference of two
-# nearly equal steps.
-proc figures::settled_level {first second third {floor_v 5e-6}} {
+# nearly equal steps. A last step under floor_v is taken as settled at the
+# last sample instead, because where two tails of opposite sign meet, steps
+# that small neither shrink nor keep their sign. The default of 20 uV is a
+# quarter of the 0.02 % settling limit of a 0.4 V full scale.
+proc figures::settled_level {first second third {floor_v 20e-6}} {
     set early [expr {$second - $first}]
     set late [expr {$third - $second}]
-    if {abs($early) < $floor_v && abs($late) < $floor_v} {
+    if {abs($early) >= $floor_v && abs($late) < 0.9 * abs($early)} {
+        return [expr {$third - $late * $late / ($late - $early)}]
+    }
+    if {abs($late) < $floor_v} {
         return $third
     }
-    if {abs($early) < $floor_v || abs($late) >= 0.9 * abs($early)} {
-        error "the hold does not settle: steps of [format %.3g $early] V and then [format %.3g $late] V"
-    }
-    return [expr {$third - $late * $late / ($late - $early)}]
+    error "the hold does not settle: steps of [format %.3g $early] V and then [format %.3g $late] V"
 }
 
 # Settling of each hold at the ADC strobe, in % of the full scale: the
