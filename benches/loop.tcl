@@ -15,9 +15,9 @@ foreach loop [linsert $argv 0 [lindex $argv 0]] {
 
 if {[catch {
     foreach loop $argv {
-        set phases [dict keys [lindex [dict get $all $loop] end]]
-        dict for {phase figures} [decks::loop_probes $loop $phases] {
-            lassign $figures margin unity
+        set phases [lindex [dict get $all $loop] end]
+        foreach phase [dict keys $phases] {
+            lassign [decks::loop_probe $loop $phase] margin unity
             puts "loop $loop, phase $phase"
             puts [format "pm_deg = %.2f" $margin]
             puts [format "unity_mhz = %.2f" [expr {$unity / 1e6}]]

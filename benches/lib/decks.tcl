@@ -259,85 +259,50 @@ proc decks::finish {path pipe} {
 # in degrees and the unity-gain frequency in Hz, at the mid trim code
 # unless another is given.
 proc decks::loop_probe {loop phase {code 8}} {
-    return [dict get [loop_probes $loop [list $phase] $code] $phase]
-}
-
-# The same for several switch phases of one loop in one deck. Each phase
-# sets the phase sources with alter and each injection the probe's AC
-# magnitudes, so the netlist is read once and each operating point starts
-# from the last one. Returns a dict of phase and {margin unity}.
-proc decks::loop_probes {loop phases {code 8}} {
     variable loops
     variable inner_loops
     variable keepers
     variable root
-    global env
-    if {![info exists env(SIGNOFF_VDD)] || ![string is double -strict $env(SIGNOFF_VDD)]} {
-        error "SIGNOFF_VDD does not give the supply"
-    }
     set ports [dict create pre_out pre_out pre_fb pre_out buf_out buf_out buf_fb buf_out out out sh_fb out]
     if {[dict exists $loops $loop]} {
-        lassign [dict get $loops $loop] driver return levels
+        lassign [dict get $loops $loop] driver return phases
         dict set ports $return $return
         set netlist [netlist_with_keepers $keepers]
-        set probe [list "vprobe $return $driver dc 0 ac 1" "iprobe 0 $return dc 0 ac 0"]
-        set voltage_source vprobe
-        set current_source iprobe
+        set probe [list "vprobe $return $driver dc 0 ac {vinj}" "iprobe 0 $return dc 0 ac {iinj}"]
+        set current i(vprobe)
     } else {
-        lassign [dict get $inner_loops $loop] cell device pin prefix levels
+        lassign [dict get $inner_loops $loop] cell device pin prefix phases
         lassign [netlist_with_break $keepers $cell $device $pin $prefix] netlist driver return
         set probe {}
-        set voltage_source v.$prefix.vloop_probe
-        set current_source i.$prefix.iloop_probe
+        set current i(v.$prefix.vloop_probe)
     }
-    set first [lindex $phases 0]
-    if {![dict exists $levels $first]} {
-        error "loop $loop has no phase $first"
-    }
-    lassign [dict get $levels $first] restore clamp integrate hold
-    set lines [list \
+    lassign [dict get $phases $phase] restore clamp integrate hold
+    set name loop_${loop}_$phase
+    set body [join [list \
         ".param restore_on=$restore clamp_on=$clamp integrate_on=$integrate hold_on=$hold ccd_ac=0 vinj=1 iinj=0 trim_code=$code" \
         [flatten [file join $root benches loop.spice]] \
         "xloops vdd 0 ccd_in restore clamp integrate hold trim_3 trim_2 trim_1 trim_0 [join [lmap port {pre_out pre_fb buf_out buf_fb out sh_fb} {dict get $ports $port}]] bias vref alfis_channel_loops" \
         {*}$probe \
         ".control" \
-        "set width=400"]
-    foreach phase $phases {
-        if {![dict exists $levels $phase]} {
-            error "loop $loop has no phase $phase"
-        }
-        foreach source {vrestore vclamp vintegrate vhold} level [dict get $levels $phase] {
-            lappend lines "alter $source dc = [expr {$env(SIGNOFF_VDD) * $level}]"
-        }
-        lappend lines \
-            "alter $voltage_source acmag = 1" \
-            "alter $current_source acmag = 0" \
-            "ac dec 20 1k 10g" \
-            "set voltage_run = \$curplot" \
-            "let va = v($driver)" \
-            "let vb = v($return)" \
-            "alter $voltage_source acmag = 0" \
-            "alter $current_source acmag = 1" \
-            "ac dec 20 1k 10g" \
-            "let frequency = real(frequency)" \
-            "let va_re = real({\$voltage_run}.va)" \
-            "let va_im = imag({\$voltage_run}.va)" \
-            "let vb_re = real({\$voltage_run}.vb)" \
-            "let vb_im = imag({\$voltage_run}.vb)" \
-            "let ic_re = real(i($voltage_source))" \
-            "let ic_im = imag(i($voltage_source))" \
-            "print frequency va_re va_im vb_re vb_im ic_re ic_im > loop_${loop}_$phase.txt"
-    }
-    lappend lines ".endc"
-    set name loop_$loop
-    if {[llength $phases] == 1} {
-        append name _$first
-    }
-    run [write $name "ALFIS $loop loop gain, [join $phases {, }] [expr {[llength $phases] == 1 ? {phase} : {phases}}]" [join $lines \n] $netlist]
-    set result [dict create]
-    foreach phase $phases {
-        set rows [figures::read_table [file join [folder] loop_${loop}_$phase.txt] {frequency va_re va_im vb_re vb_im ic_re ic_im}]
-        dict set result $phase [figures::phase_margin [figures::loop_gain $rows]]
-    }
-    return $result
+        "set width=400" \
+        "ac dec 20 1k 10g" \
+        "set voltage_run = \$curplot" \
+        "let va = v($driver)" \
+        "let vb = v($return)" \
+        "alterparam vinj=0" \
+        "alterparam iinj=1" \
+        "reset" \
+        "ac dec 20 1k 10g" \
+        "let frequency = real(frequency)" \
+        "let va_re = real({\$voltage_run}.va)" \
+        "let va_im = imag({\$voltage_run}.va)" \
+        "let vb_re = real({\$voltage_run}.vb)" \
+        "let vb_im = imag({\$voltage_run}.vb)" \
+        "let ic_re = real($current)" \
+        "let ic_im = imag($current)" \
+        "print frequency va_re va_im vb_re vb_im ic_re ic_im > $name.txt" \
+        ".endc"] \n]
+    run [write $name "ALFIS $loop loop gain, $phase phase" $body $netlist]
+    set rows [figures::read_table [file join [folder] $name.txt] {frequency va_re va_im vb_re vb_im ic_re ic_im}]
+    return [figures::phase_margin [figures::loop_gain $rows]]
 }
