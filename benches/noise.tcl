@@ -10,23 +10,18 @@ source [file join $here lib noise.tcl]
 # Run at the code that the production trim picks at 27 C, so that
 # lambda_eff is the one that gives a gain of 1.0 at every corner.
 if {[catch {
-    # Relax reltol to ngspice's default in the gain streams, because the
-    # noise rows keep a margin of over 40 uV and the default moves the gain
-    # by about 0.015 %.
-    set decks::gain_stream_options {{.options reltol=1e-3}}
     set code [lindex [trim::search] 0]
     puts "trim code $code"
 
     # take the transient gains from the search's own run where it ran at
-    # this corner's temperature, or else from a gain stream at it
+    # this corner's temperature, or else from a stream at it
     set key [list $code $trim::temperature]
     if {$env(SIGNOFF_TEMP) == $trim::temperature && [dict exists $trim::streams $key]} {
-        set path [dict get $trim::streams $key]
-        set vectors [lindex [decks::gain_stream_text noise_gain $code] 1]
+        lassign [dict get $trim::streams $key] path vectors
+        set gains [noise::stream_gains [figures::read_waves $path $vectors]]
     } else {
-        lassign [decks::gain_stream noise_gain "ALFIS transient gain for the noise estimate" $code] path vectors
+        set gains [noise::transient_gains $code]
     }
-    set gains [noise::stream_gains [figures::read_waves $path $vectors]]
 
     set estimate [noise::estimate $code $gains]
     dict for {term uv} [dict get $estimate terms] {

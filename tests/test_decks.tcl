@@ -66,20 +66,6 @@ lassign [decks::short_stream_text cold_run 8 {} 0] text vectors
 check_equal "stream at a temperature" {lindex [split $text \n] 0} {.temp 0}
 check_equal "stream with the clock markers" {llength [lsearch -all -glob [split $text \n] {vmark_*}]} 2
 
-# gain stream: three pixels, the pre vector, options of its own
-set decks::gain_stream_options {}
-lassign [decks::gain_stream_text gain_run 5] text vectors
-set lines [split $text \n]
-check_equal "gain stream code" {lsearch -inline -glob $lines {.param trim_code=*}} {.param trim_code=5 t0_code=2}
-check_equal "gain stream without a temperature" {llength [lsearch -all -glob $lines {.temp *}]} 0
-check_equal "gain stream vectors" {set vectors} {out strobe transfer video reset reference pre}
-check_equal "gain stream ends after the full-scale read" {lsearch -inline -glob $lines {tran *}} {tran 0.1n 910n 0 0.5n}
-check_equal "gain stream with the clock markers" {llength [lsearch -all -glob $lines {vmark_*}]} 2
-set decks::gain_stream_options {{.options reltol=1e-3}}
-lassign [decks::gain_stream_text cold_run 8 0] text vectors
-check_equal "gain stream at a temperature, then its options" {lrange [split $text \n] 0 1} {{.temp 0} {.options reltol=1e-3}}
-set decks::gain_stream_options {}
-
 # Trim search on gain tables in place of channel runs: the gain at each code
 # falls by a fixed step a code from the gain at code 8.
 source [file join $root benches lib trim.tcl]

@@ -17,8 +17,6 @@ namespace eval decks {
         buffer      {buf_out buf_fb {tracking {0 0 1 0} idle {0 1 0 1}}}
         sample_hold {out sh_fb {hold {0 1 0 1} tracking {0 0 1 0}}}
     }
-    # options that the gain stream adds to the configuration's
-    variable gain_stream_options {}
     # loops inside a cell: cell, device and pin where the loop is opened,
     # the cell's path in the deck, and the switch phases
     variable inner_loops {
@@ -88,42 +86,6 @@ proc decks::short_stream_text {name code {extra {}} {temperature {}} {t0_code 2}
 # run a short pixel stream and return its waves file and vectors
 proc decks::short_stream {name title code {extra {}} {temperature {}} {t0_code 2}} {
     lassign [short_stream_text $name $code $extra $temperature $t0_code] text vectors
-    run [write $name $title $text]
-    return [list [file join [folder] $name.txt] $vectors]
-}
-
-# Text of the gain stream of the trim search at t0 = 2 clocks: a dark pixel
-# that settles the channel after reset, a dark and a full-scale pixel, ending
-# once the full-scale sample is read. It writes the preamplifier output too,
-# for the noise estimate's gains.
-proc decks::gain_stream_text {name code {temperature {}}} {
-    variable root
-    variable gain_stream_options
-    set vectors {out strobe transfer video reset reference pre}
-    set lines {}
-    if {$temperature ne {}} {
-        lappend lines ".temp $temperature"
-    }
-    lappend lines {*}$gain_stream_options
-    lappend lines ".param trim_code=$code t0_code=2" \
-        [flatten [file join $root benches harness.spice]] \
-        "vvideo video_level 0 pwl(0 0 618n 0 619n 0.4)" \
-        "vreset reset_level 0 dc 0" \
-        ".control" \
-        "tran 0.1n 910n 0 0.5n" \
-        "let strobe = v(adc_strobe)" \
-        "let transfer = v(transfer)" \
-        "let video = v(video_level)" \
-        "let reset = v(reset_level)" \
-        "let reference = v(xdut.xchannel.vref)" \
-        "let pre = v(xdut.xchannel.pre_out)" \
-        "set wr_singlescale" "set wr_vecnames" "wrdata $name.txt [join $vectors]" ".endc"
-    return [list [join $lines \n] $vectors]
-}
-
-# run a gain stream and return its waves file and vectors
-proc decks::gain_stream {name title code {temperature {}}} {
-    lassign [gain_stream_text $name $code $temperature] text vectors
     run [write $name $title $text]
     return [list [file join [folder] $name.txt] $vectors]
 }

@@ -17,7 +17,8 @@ namespace eval trim {
     variable streams [dict create]
 }
 
-# gain of a gain stream at one code and temperature
+# Gain of a short pixel stream at one code and temperature. The stream
+# writes the preamplifier output too, for the noise estimate's gains.
 proc trim::channel_gain {code temperature} {
     variable runs
     variable run_limit
@@ -26,9 +27,9 @@ proc trim::channel_gain {code temperature} {
         error "trim search needed more than $run_limit runs"
     }
     set name trim_code${code}_[string map {. p - m} $temperature]c
-    lassign [decks::gain_stream $name "ALFIS trim run, code $code at $temperature C" $code $temperature] path vectors
+    lassign [decks::short_stream $name "ALFIS trim run, code $code at $temperature C" $code {pre v(xdut.xchannel.pre_out)} $temperature] path vectors
     set gain [figures::gain [figures::pixels [figures::read_waves $path $vectors]] 1]
-    dict set streams [list $code $temperature] $path
+    dict set streams [list $code $temperature] [list $path $vectors]
     puts [format "code %2d at %s C: gain %.5f" $code $temperature $gain]
     return $gain
 }
