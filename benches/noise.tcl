@@ -10,6 +10,10 @@ source [file join $here lib noise.tcl]
 # Run at the code that the production trim picks at 27 C, so that
 # lambda_eff is the one that gives a gain of 1.0 at every corner.
 if {[catch {
+    # Relax reltol to ngspice's default in the pixel streams, because the
+    # noise rows keep a margin of over 40 uV and the default moves the gain
+    # by about 0.015 %.
+    set decks::stream_options {{.options reltol=1e-3}}
     set code [lindex [trim::search] 0]
     puts "trim code $code"
 

@@ -65,6 +65,12 @@ check_equal "vectors returned" {set vectors} {out strobe transfer video reset re
 lassign [decks::short_stream_text cold_run 8 {} 0] text vectors
 check_equal "stream at a temperature" {lindex [split $text \n] 0} {.temp 0}
 check_equal "stream with the clock markers" {llength [lsearch -all -glob [split $text \n] {vmark_*}]} 2
+set decks::stream_options {{.options reltol=1e-3}}
+lassign [decks::short_stream_text cold_run 8 {} 0] text vectors
+check_equal "stream at a temperature, then its options" {lrange [split $text \n] 0 1} {{.temp 0} {.options reltol=1e-3}}
+set decks::stream_options {}
+lassign [decks::short_stream_text plain_run 8] text vectors
+check_equal "stream without options" {llength [lsearch -all -glob [split $text \n] {.options*}]} 0
 
 # Trim search on gain tables in place of channel runs: the gain at each code
 # falls by a fixed step a code from the gain at code 8.

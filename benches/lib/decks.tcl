@@ -17,6 +17,8 @@ namespace eval decks {
         buffer      {buf_out buf_fb {tracking {0 0 1 0} idle {0 1 0 1}}}
         sample_hold {out sh_fb {hold {0 1 0 1} tracking {0 0 1 0}}}
     }
+    # lines that short streams add to the configuration's options
+    variable stream_options {}
     # loops inside a cell: cell, device and pin where the loop is opened,
     # the cell's path in the deck, and the switch phases
     variable inner_loops {
@@ -59,11 +61,13 @@ proc decks::folder {} {
 # expressions to write
 proc decks::short_stream_text {name code {extra {}} {temperature {}} {t0_code 2}} {
     variable root
+    variable stream_options
     set vectors {out strobe transfer video reset reference}
     set lines {}
     if {$temperature ne {}} {
         lappend lines ".temp $temperature"
     }
+    lappend lines {*}$stream_options
     lappend lines ".param trim_code=$code t0_code=$t0_code" \
         [flatten [file join $root benches harness.spice]] \
         "vvideo video_level 0 pwl(0 0 218n 0 219n 0 618n 0 619n 0.4 818n 0.4 819n 0.2 1018n 0.2 1019n 0)" \
