@@ -12,8 +12,8 @@ if {[catch {
     puts [format "trim_code = %d" $code]
     puts [format "gain_error_pct = %.4f" [expr {100.0 * ($gain - 1.0)}]]
 
-    # A mismatch sample gives its gain error alone, because the rows hold
-    # the landing step and the corner temperature at the nominal run only.
+    # A mismatch sample gives its gain error alone, because gain_temp and
+    # the landing step are read from the nominal run only.
     if {[info exists env(SIGNOFF_SEED)] && $env(SIGNOFF_SEED) ne ""} {
         puts "mismatch sample $env(SIGNOFF_SEED): no step or temperature run"
         exit 0

@@ -13,7 +13,7 @@ namespace eval trim {
     # The taps put the slow corner on code 0 and the fast one on code 15,
     # so the search starts there.
     variable start_codes {ss 0 ff 15}
-    # waves file of every run, by code and temperature
+    # waves file and vectors of every run, by code and temperature
     variable streams [dict create]
 }
 
