@@ -620,6 +620,311 @@ Gain lost in the S/H
    about 0.2 %. Both losses are ratios of capacitors and of time constants
    that track each other, so the trim absorbs them like td.
 
+Sign-off budget
+---------------
+
+The sign-off must fit 100 CPU-minutes (user and system time) and 20
+minutes on 8 cores with every row, corner, mismatch sample and fault kept.
+Each bench below was timed in its own run of ``signoff sim
+signoff/alfis.toml BENCH --corner tt`` (extracted core, one ngspice
+thread), before and after the changes of this section. Other simulations
+shared the machine meanwhile (a load of about 8 on 8 cores), and the same
+reset_step deck took 45 s of CPU in one run and 70 s in another, so a time
+can be off by half between two runs of the same deck. The number of time
+points does not move with the load.
+
+.. list-table:: CPU seconds at tt, extracted core
+   :header-rows: 1
+
+   * - Bench
+     - Runs in CI
+     - Before
+     - After
+   * - channel
+     - 5 corners and 1 fault
+     - 170
+     - 85
+   * - trim, nominal run
+     - 5
+     - 196
+     - 157
+   * - trim, mismatch sample
+     - 6
+     - about 196
+     - 78
+   * - noise
+     - 5
+     - 262
+     - 102
+   * - reset_step
+     - 5
+     - 130
+     - 70
+   * - crosstalk
+     - 5
+     - 108
+     - 42
+   * - inl
+     - 5
+     - 379
+     - 200
+   * - crosstalk_n1, crosstalk_n4 and inl_n4, now t0_stream
+     - 5
+     - 574
+     - 296
+   * - supply_rejection
+     - 5
+     - 152
+     - 104
+   * - preamp, buffer, S/H and local loops
+     - 5
+     - 112
+     - 112
+   * - bias_startup
+     - 5
+     - 13
+     - 13
+   * - power
+     - 1
+     - 97
+     - 95
+   * - model
+     - 1 and 1 fault
+     - not timed
+     - 270
+   * - cds_core_inl (cds_core.toml)
+     - 5
+     - 204
+     - 178
+
+Inside a pixel deck the analog solve takes nearly all the time. A profile
+of the crosstalk deck at tt (perf, one thread, 43.6 s) puts 92 % in
+ngspice itself, 6 % in the C and maths libraries, and 0.2 % in the
+phase generator under d_cosim (Icarus and the XSPICE bridges). Of the
+transient analysis, device evaluation takes 57 %, LU factoring 20 % and
+the solve 5 %. The 1,140 ns stream takes 4,892 time points (a mean step of
+0.23 ns) with 394 rejected, on 2,788 equations. The same deck takes 21.8 s
+with the core from its schematic against 42.1 s extracted, so the
+extracted core costs about half of every pixel deck.
+
+The changes, each held to the rule that a cheaper deck's figure agrees
+with the present deck's within a tenth of its margin to the limit, at tt
+and at the row's worst corner:
+
+- Every pixel deck marks its clock and phase edges with triangles instead
+  of 1 ps pulses. A pulse adds two breakpoints at each edge and more
+  within the period. The triangles cut the time points of supply_rejection
+  from 20,456 to 12,256 and of power from 15,086 to 8,969.
+- Each stream drops the dark pixels it did not read: crosstalk runs
+  1,140 ns (was 1,550), inl 3,920 ns (was 4,150) and reset_step 1,310 ns
+  (was 1,750).
+- channel, crosstalk, reset_step and the noise bench's pixel streams run
+  at ngspice's default reltol of 1e-3. inl, t0_stream, cds_core_inl, the trim search and supply_rejection
+  keep 1e-4, because their margins are too small (inl_n4's tenth is
+  8 uV) or, for supply_rejection, the row is not met.
+- crosstalk_n1, crosstalk_n4 and inl_n4 share one stream (t0_stream) that
+  runs four pixels at t0 = 1 clock, moves the t0 pins 50 ns into pixel 4
+  and runs the INL staircase at t0 = 4 clocks. The phase generator takes
+  t0 at slot 0, so pixel 5 is the first at the new timing and is left out.
+  crosstalk_n4 is now read against the staircase's first dark pixel,
+  because the pixel before the full-scale one is the 14/15 level.
+- The trim search starts on the tap of the process corner (code 0 at ss,
+  15 at ff, 8 otherwise) and takes a code as nearest 1.0 when it lies on
+  the far side of 1.0 at a table end or within 0.4 of a 2.25 % step, so
+  most searches take one run. A mismatch sample prints its 27 C gain error
+  alone, since the step and the corner temperature enter rows only at the
+  nominal run. A check with two samples at ss_hot (``--samples 2``) was
+  judged without complaint, and read -0.5608 % and -1.3047 % for them, both
+  on code 0, where no code gives more gain.
+- The noise bench takes its gains from the search's own stream where the
+  corner runs at 27 C.
+
+Two cheaper decks failed the rule and were not kept. A three-pixel trim
+stream (dark, dark, full scale) read a gain error of -0.8649 % at ss_hot
+against -0.8467 % for the five-pixel stream, a move of 0.018 % against a
+tenth of 0.015 %, because the five-pixel stream's fit takes in the
+half-scale pixel and with it the channel's bow. The trim search keeps the
+five-pixel stream. Probing every switch phase of a loop in one deck, with
+the phase sources set by alter, gave the same margins to 0.01 degree but
+took 141 s for the four loop benches against 112 s for one deck a phase,
+so the loop benches were left as they were.
+
+.. list-table:: Figures of the present and the cheaper decks (extracted core)
+   :header-rows: 1
+
+   * - Row
+     - Corner
+     - Present
+     - Cheaper
+     - Margin
+   * - function_tt, gain
+     - tt
+     - 0.99485
+     - 0.99472
+     - 0.045
+   * - function, gain
+     - ss_hot
+     - 0.81928
+     - 0.81909
+     - 0.069
+   * - gain_trim, %
+     - tt
+     - -0.5228
+     - -0.5219
+     - 0.48
+   * - gain_trim, %
+     - ss_hot
+     - -0.8467
+     - -0.8523
+     - 0.15
+   * - gain_temp, %
+     - ss_hot
+     - -2.4064
+     - -2.4081
+     - 0.59
+   * - noise, uV
+     - tt
+     - 128.36
+     - 128.37
+     - 72
+   * - noise, uV
+     - ff_hot
+     - 153.33
+     - 153.33
+     - 47
+   * - reset_rejection, dB
+     - tt
+     - 80, 80
+     - 80, 80
+     - 40
+   * - crosstalk, %
+     - tt
+     - -0.0071
+     - -0.0081
+     - 0.19
+   * - crosstalk, %
+     - ss_cold
+     - -0.0105
+     - -0.0100
+     - 0.19
+   * - inl, %
+     - tt
+     - 0.0381
+     - 0.0374
+     - 0.062
+   * - inl, %
+     - ss_hot
+     - 0.0647
+     - 0.0649
+     - 0.035
+   * - crosstalk_n1, %
+     - tt
+     - -0.0201
+     - -0.0201
+     - 0.18
+   * - crosstalk_n1, %
+     - ss_cold
+     - -0.0289
+     - -0.0271
+     - 0.17
+   * - crosstalk_n4, %
+     - tt
+     - +0.0249
+     - +0.0258
+     - 0.18
+   * - crosstalk_n4, %
+     - ss_hot
+     - +0.0291
+     - +0.0415
+     - 0.17
+   * - inl_n4, %
+     - tt
+     - 0.02575
+     - 0.02577
+     - 0.074
+   * - inl_n4, %
+     - ss_cold
+     - 0.07880
+     - 0.07767
+     - 0.021
+   * - supply_rejection, dB
+     - tt
+     - 27.061
+     - 27.057
+     - not met
+   * - power, mW
+     - tt
+     - 5.6116
+     - 5.6117
+     - 0.39
+   * - core_inl, %
+     - tt
+     - 0.0600
+     - 0.0603
+     - 0.040
+
+The largest move is crosstalk_n4 at ss_hot, +0.0123 % against a tenth of
+0.017 %. The dark pixel after the staircase reads higher than the dark
+pixel after a lone full-scale one. The old inl_n4 stream, read the same
+way, gives +0.0257 % at tt and +0.0265 % at ss_cold. reset_step reads
+80 dB at ss_hot with the cheaper deck, the floor that a move under 1 uV
+gives. The present deck was not run there, and the last clean run read
+80 dB at every corner. The worst corners were taken from the last clean
+run, and core_inl was not run at its worst corner.
+
+Hold settling at t0 = 4 clocks
+   t0_stream also prints the S/H's settling at the strobe (hold_settling_pct):
+   the output at the strobe's rise less the level that the hold settles
+   to, in % of 0.4 V, worst over the 17 holds at t0 = 4 clocks. The level
+   is extrapolated from the output at the rise and at two later instants up
+   to 1 ns before the strobe falls, or taken as the last of them where
+   the last step is under 20 uV. The dark holds are the worst at every
+   corner.
+
+   .. list-table:: t0_stream, extracted core
+      :header-rows: 1
+
+      * - Corner
+        - tt
+        - ss_cold
+        - ss_hot
+        - ff_cold
+        - ff_hot
+      * - Settling at the strobe, %
+        - +0.0092
+        - -0.1261
+        - -0.0572
+        - -0.0006
+        - -0.0020
+
+   The hold meets 0.02 % at tt and ff and misses it at ss, by six times at
+   ss_cold. The old inl_n4 stream, read the same way, gives the same
+   figures (+0.0092 % at tt, -0.1263 % at ss_cold).
+
+CI estimate
+   The before column, summed the same way over corners, samples and
+   faults, gives 224 CPU-minutes without supply_rejection, against the 234
+   of the last clean run, which had no such row. It comes that close only
+   with the six mismatch samples at tt, which is where signoff's help puts
+   the samples of a row that names no corners. The after column sums to
+   about 135 CPU-minutes: t0_stream 19, inl 18, the trim's nominal runs 15,
+   cds_core_inl 15, the loops 9, model 9, noise 9, supply_rejection 9,
+   channel 8, the trim's samples 8 and the rest 15. Where a bench ran at
+   another corner its own figure was used (the ss_hot trim took 215 s, inl
+   took 294 s at ss_hot, noise 141 s at ff_hot), and elsewhere its tt
+   figure. The phase generator's flow (82 s), the logic benches, the build
+   and the core's DRC and LVS are taken as 210 s in all. Spread over 8
+   cores that is about 17 minutes, and the cds_core configuration runs
+   after it, so the 20 minutes are about reached. Neither total was
+   measured, since the whole CI was not run.
+
+   The 100 CPU-minutes are not reached. The extracted core is about half
+   of every pixel deck, and what is left has no margin to trade: inl,
+   inl_n4 and core_inl keep reltol at 1e-4, and each pixel in those
+   streams is one of the 16 levels that their rows ask for. If the
+   mismatch samples ran at every corner, the after column would sum to
+   166 CPU-minutes.
+
 Open
 ----
 
