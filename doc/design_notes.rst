@@ -719,9 +719,10 @@ and at the row's worst corner:
   1,140 ns (was 1,550), inl 3,920 ns (was 4,150) and reset_step 1,310 ns
   (was 1,750).
 - channel, crosstalk, reset_step and the noise bench's pixel streams run
-  at ngspice's default reltol of 1e-3. inl, t0_stream, cds_core_inl, the trim search and supply_rejection
-  keep 1e-4, because their margins are too small (inl_n4's tenth is
-  8 uV) or, for supply_rejection, the row is not met.
+  at ngspice's default reltol of 1e-3. inl, t0_stream, cds_core_inl, the
+  trim search and supply_rejection keep 1e-4, because their margins are
+  too small (inl_n4's tenth is 8 uV) or, for supply_rejection, the row is
+  not met.
 - crosstalk_n1, crosstalk_n4 and inl_n4 share one stream (t0_stream) that
   runs four pixels at t0 = 1 clock, moves the t0 pins 50 ns into pixel 4
   and runs the INL staircase at t0 = 4 clocks. The phase generator takes
@@ -873,13 +874,13 @@ gives. The present deck was not run there, and the last clean run read
 run, and core_inl was not run at its worst corner.
 
 Hold settling at t0 = 4 clocks
-   t0_stream also prints the S/H's settling at the strobe (hold_settling_pct):
-   the output at the strobe's rise less the level that the hold settles
-   to, in % of 0.4 V, worst over the 17 holds at t0 = 4 clocks. The level
-   is extrapolated from the output at the rise and at two later instants up
-   to 1 ns before the strobe falls, or taken as the last of them where
-   the last step is under 20 uV. The dark holds are the worst at every
-   corner.
+   t0_stream also prints the S/H's settling at the strobe
+   (hold_settling_pct): the output at the strobe's rise less the level
+   that the hold settles to, in % of 0.4 V, worst over the 17 holds at
+   t0 = 4 clocks. The level is extrapolated from the output at the rise and
+   at two later instants up to 1 ns before the strobe falls, or taken as
+   the last of them where the last step is under 20 uV. The dark holds are
+   the worst at every corner.
 
    .. list-table:: t0_stream, extracted core
       :header-rows: 1
