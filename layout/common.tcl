@@ -1,0 +1,161 @@
+# Layout helpers
+
+# All coordinates are in microns.
+proc um {value} {
+    return [format %.3fum $value]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+# Manhattan path through a list of points
+proc draw_path {layer width points} {
+    set half [expr {$width / 2.0}]
+    foreach {x1 y1} [lrange $points 0 end-2] {x2 y2} [lrange $points 2 end] {
+        rect $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
+            [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
+    }
+}
+
+# One cut centred at x y, drawn by the kit with its enclosures
+proc cut {kind x y} {
+    set half [expr {[dict get {mcon 0.17 via1 0.26 via2 0.28 via3 0.32 via4 1.18} $kind] / 2.0}]
+    box [um [expr {$x - $half}]] [um [expr {$y - $half}]] [um [expr {$x + $half}]] [um [expr {$y + $half}]]
+    sky130::${kind}_draw
+}
+
+# Cuts from one layer up to another, with pads on the metals between
+proc via {from to x y} {
+    set layers {li m1 m2 m3 m4 m5}
+    set first [lsearch $layers $from]
+    set last [lsearch $layers $to]
+    for {set index $first} {$index < $last} {incr index} {
+        cut [lindex {mcon via1 via2 via3 via4} $index] $x $y
+        set layer [lindex $layers [expr {$index + 1}]]
+        if {$index + 1 < $last && $layer in {m3 m4}} {
+            rect $layer [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+        }
+    }
+}
+
+# Label a port on a metal rectangle
+proc label_port {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make
+}
+
+# Draw a kit device into a cell of its own, once, and read back its
+# shapes: a dict from layer to rectangles, each {x1 y1 x2 y2}
+proc kit_device {cell generator parameters} {
+    global kit_shapes
+    if {[info exists kit_shapes($cell)]} {
+        return $kit_shapes($cell)
+    }
+    select clear
+    set top [cellname list self]
+    load $cell -silent
+    box 0 0 0 0
+    set values [sky130::${generator}_defaults]
+    foreach {key value} $parameters {
+        dict set values $key $value
+    }
+    sky130::${generator}_draw $values
+    save $cell
+    set shapes [dict create]
+    set handle [open $cell.mag r]
+    set layer {}
+    while {[gets $handle line] >= 0} {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} {
+            continue
+        }
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
+            dict lappend shapes $layer [lmap value [list $x1 $y1 $x2 $y2] {expr {$value * 0.005}}]
+        }
+    }
+    close $handle
+    load $top
+    set kit_shapes($cell) $shapes
+    return $shapes
+}
+
+# Place a cell with its origin at x y (orientation as getcell takes it)
+proc place {cell name x y {orientation 0}} {
+    box [um $x] [um $y] [um $x] [um $y]
+    if {$orientation eq "0"} {
+        getcell $cell child 0 0
+    } else {
+        getcell $cell $orientation child 0 0
+    }
+    identify $name
+}
+
+# Kit devices and their pins
+
+# Draw a kit MOS once and note its contact columns {x y1 y2}, gate
+# contacts {x y} and guard ring {x1 y1 x2 y2}
+proc mos {cell generator w l nf {extra {}}} {
+    global pins
+    set shapes [kit_device $cell sky130_fd_pr__$generator [concat [list w $w l $l nf $nf] $extra]]
+    set type [expr {[string match n* $generator] ? "n" : "p"}]
+    set columns {}
+    foreach r [dict get $shapes ${type}diffc] {
+        lassign $r x1 y1 x2 y2
+        lappend columns [list [expr {($x1 + $x2) / 2.0}] $y1 $y2]
+    }
+    set gates {}
+    foreach r [dict get $shapes polycont] {
+        lassign $r x1 y1 x2 y2
+        lappend gates [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+    }
+    set ring [dict get $shapes [dict get {n psubdiffcont p nsubdiffcont} $type]]
+    set pins($cell) [dict create columns [lsort -real -index 0 $columns] \
+        gates [lsort -real -index 0 $gates] \
+        ring [list [tcl::mathfunc::min {*}[lmap r $ring {lindex $r 0}]] [tcl::mathfunc::min {*}[lmap r $ring {lindex $r 1}]] \
+            [tcl::mathfunc::max {*}[lmap r $ring {lindex $r 2}]] [tcl::mathfunc::max {*}[lmap r $ring {lindex $r 3}]]]]
+}
+
+# A point of a cell placed at x y, turned clockwise by 90 or not
+proc turn {x y orientation px py} {
+    if {$orientation eq "90"} {
+        return [list [expr {$x + $py}] [expr {$y - $px}]]
+    }
+    return [list [expr {$x + $px}] [expr {$y + $py}]]
+}
+
+# Place a device and keep its pins in the top cell's coordinates:
+# column i as {x1 y1 x2 y2} from its lower end to its upper end (as
+# drawn), gate i as {x y}, and the ring
+proc put {cell name x y {orientation 0}} {
+    global pins at
+    place $cell $name $x $y $orientation
+    set columns [lmap c [dict get $pins($cell) columns] {
+        lassign $c px y1 y2
+        concat [turn $x $y $orientation $px $y1] [turn $x $y $orientation $px $y2]
+    }]
+    set gates [lmap g [dict get $pins($cell) gates] {turn $x $y $orientation {*}$g}]
+    lassign [dict get $pins($cell) ring] rx1 ry1 rx2 ry2
+    lassign [concat [turn $x $y $orientation $rx1 $ry1] [turn $x $y $orientation $rx2 $ry2]] ax ay bx by
+    set at($name) [dict create c $columns g $gates \
+        ring [list [expr {min($ax, $bx)}] [expr {min($ay, $by)}] [expr {max($ax, $bx)}] [expr {max($ay, $by)}]]]
+}
+
+# A point on column i of a placed device, t from its lower end (0) to
+# its upper end (1)
+proc col {name i {t 0.5}} {
+    global at
+    lassign [lindex [dict get $at($name) c] $i] x1 y1 x2 y2
+    return [list [expr {$x1 + $t * ($x2 - $x1)}] [expr {$y1 + $t * ($y2 - $y1)}]]
+}
+
+proc gate {name i} {
+    global at
+    return [lindex [dict get $at($name) g] $i]
+}
+
+proc ring {name} {
+    global at
+    return [dict get $at($name) ring]
+}
