@@ -8,6 +8,7 @@ proc usage {} {
     puts stderr "       figures.tcl power FILE FIRST"
     puts stderr "       figures.tcl loop FILE ?FILE ...?"
     puts stderr "       figures.tcl startup RAMPED BIASED"
+    puts stderr "       figures.tcl supply FILE FIRST RIPPLE_V"
     exit 2
 }
 
@@ -50,6 +51,17 @@ if {[catch {
             foreach value [figures::rejection_db $rows $first] {
                 report rejection_db $value
             }
+        }
+        supply {
+            set ripple [lindex $argv 3]
+            if {![string is double -strict $ripple]} {
+                usage
+            }
+            set rows [figures::pixels [figures::read_waves $path $pixel_vectors]]
+            set samples [figures::column $rows sample $first]
+            set spread [expr {[tcl::mathfunc::max {*}$samples] - [tcl::mathfunc::min {*}$samples]}]
+            report spread_mv [expr {1000.0 * $spread}]
+            report rejection_db [figures::supply_rejection_db $rows $first $ripple]
         }
         inl {
             set rows [figures::pixels [figures::read_waves $path $pixel_vectors]]

@@ -563,6 +563,63 @@ Scratch file in the flow tree
    which was the flow's own tree under ``make -C``. The script runs make
    from its work folder with ``--file`` instead.
 
+Supply and gain chain
+---------------------
+
+Supply ripple through the vcm_f filter
+   With 10 mV of ripple at 1.37 MHz on vdd, dark pixels' held samples
+   spread over 13.3 mV peak to peak at tt, a rejection of 3.5 dB
+   (supply_rejection, extracted core). The preamplifier's vcm_f filter
+   capacitors MDV1 to MDV3 were PMOS capacitors to vdd, so above the
+   filter's 2 kHz corner vcm_f followed the supply, and the preamplifier
+   passed it on with a gain of 1 + Cin/Cf. The three devices now keep
+   their size but have their n-well, source and drain on vss. Their gates
+   sit at about 0.5 V, in accumulation, where a 40 x 20 um device gives
+   5.9 pF against 5.5 pF in inversion to vdd (an AC run of the lone
+   device at tt). The spread fell to 0.67 mV (29.5 dB).
+
+Other preamplifier filters on the wrong rail
+   An AC run of the channel with static phases and an AC source on vdd
+   gave the preamplifier output 0.084 of the ripple at 1.37 MHz in
+   integrate (tt, schematic). The cascode gate vcc is set by a current
+   into RCC to vss, and the booster tap vr1 is 0.18 of vdd, yet both were
+   filtered by PMOS capacitors to vdd. With both moved into accumulation
+   on vss the preamplifier output carries 0.0083 of the ripple. Moving the
+   other filters was tried one at a time: vcp to vss made it 0.035 (vcp is
+   set from a PMOS diode to vdd, so its capacitor stays on vdd), and the
+   booster capacitors CBA and CBP and the vr2 tap changed it by less than
+   10 %, so they stay as drawn.
+
+Supply ripple through the S/H amplifier
+   After the preamplifier's filters were mended, the spread at tt read
+   0.89 mV (27.1 dB, supply_rejection, extracted core), against the
+   0.2 mV that 40 dB allows. What is left is the S/H amplifier in hold,
+   which puts 0.032 of the supply ripple on out at 1.37 MHz (the same AC
+   run in hold). Its output device MP6 has its source on vdd and its gate
+   on x1, and the Miller capacitor ties x1 to out, so the ripple appears
+   across the gate-source voltage and only the loop gain at 1.37 MHz,
+   about 30, takes it out. The ADC samples it at the strobe, after the
+   CDS has done its work, so nothing cancels it. Cascode compensation
+   (the Miller capacitor returned to the cascode node f1) took the hold's
+   supply gain to 0.0097 but left the loop at -49 degrees of phase margin
+   (sample_hold_loop at tt, schematic), so it was not kept. The row stays
+   in ``signoff/pending`` with this figure.
+
+Gain lost in the S/H
+   A fit to the trim runs put the gain that the S/H loses at about 9 %, the
+   same at every corner (the design review, case 23). A study deck of the
+   crosstalk stream that dumps the S/H nodes (tt, schematic) shows where.
+   During the full-scale pixel's tracking buf_out rises by 467.4 mV, the
+   bottom plate of Cs by 456.3 mV and the top plate, held on the reference
+   follower's output ref, by 23.6 mV more than in a dark pixel. The sampled
+   difference is 92.4 % of the buffer's step, a loss of 7.6 % at tt. The
+   reference follower gives 5.0 %, because its 20 pF output capacitor takes
+   the charge of the 2 pF Cs faster than the follower can return it (a bare
+   charge share would take 9.1 %). The lag of the bottom plate behind
+   buf_out through RIN and the input switches gives 2.4 %, and the hold
+   about 0.2 %. Both losses are ratios of capacitors and of time constants
+   that track each other, so the trim absorbs them like td.
+
 Open
 ----
 

@@ -3,9 +3,9 @@ Design review of the channel plan
 
 The plan was reviewed against the specification before any design work, by
 hand calculation only. Each finding below names the failing case, its
-severity, what the design does about it, and the run that covers it. Runs
-marked *later* belong to the corner, layout and model stages and are listed
-in ``signoff/pending`` until they exist.
+severity, what the design does about it, and the run that covers it. A
+row that is not built yet, or not met, stands in ``signoff/pending`` with its
+reason.
 
 First review
 ------------
@@ -26,8 +26,8 @@ First review
      - Four pins decode to 16 taps spaced 3.44 % in R0 (about 2 % of gain per
        code) with code 8 at 55 kOhm, so 8 codes face ff. The trim bench prints
        the landing residual in codes.
-     - ``trim`` (gain_trim at tt now, every corner later; gain_trim_mismatch
-       later)
+     - ``trim`` (gain_trim at every corner, gain_trim_mismatch in six
+       mismatch samples at tt)
    * - 2
      - The gain chain left out the input lags, so the typical mid-code gain was
        about 0.95.
@@ -70,7 +70,7 @@ First review
      - major
      - The tap switches are 16 um nfets in an isolated p-well that follows
        ``buf_out``, about 60 to 100 Ohm at typical over the swing.
-     - gain_temp at ss_hot and ff_cold *later*
+     - ``trim`` (gain_temp at every corner, ss_hot and ff_cold included)
    * - 8
      - Trim switches on X see 0.3 to 1.06 V, so at 1.71 V their resistance
        moves with level and costs about 0.34 % INL.
@@ -78,7 +78,7 @@ First review
      - The switches sit on the Y side (0.3 to 0.7 V). Their junctions on Y are
        bootstrapped by the well, because 15 plain 16 um switches gave 0.13 %
        INL in a study run.
-     - ``inl`` (tt now, every corner later)
+     - ``inl`` at every corner
    * - 9
      - At N = 4 the clamp lasts 37.5 ns and leaves 1.4 mV on X, about 0.29 %
        crosstalk.
@@ -91,7 +91,9 @@ First review
      - major
      - The core gets its layout key and an analog configuration when it is
        drawn.
-     - *later*: the drawn core
+     - ``signoff/cds_core.toml`` (DRC, LVS, extraction, core_inl and the
+       layout fault); the core's layout key in ``signoff/alfis.toml``, so
+       every row of the channel runs on the extraction
 
 Second review
 -------------
@@ -110,10 +112,10 @@ Second review
        preamplifier's closed-loop output resistance, (Ron + 1/(beta gm1)) x Cc
        of about 16 ns, which leaves about 0.28 % crosstalk.
      - major
-     - Fixed at typical: the preamplifier tail went from 480 to 960 uA at
-       the same input width, gm1 from 3.0 to 4.4 mS, and crosstalk at
-       t0 = 4 from -0.47 % to -0.166 %. Still open at ss (-0.49 % at
-       ss_hot) and on the pending list; the corners are the next stage.
+     - The preamplifier tail went from 480 to 960 uA at the same input
+       width, gm1 from 3.0 to 4.4 mS, and crosstalk at t0 = 4 from -0.47 %
+       to -0.166 % at tt. With the revised phases of the third review the
+       row is met at every corner.
      - ``crosstalk_n4`` row of the project's configuration
    * - 2
      - Restore and the CCD reset began on the edge that ends integrate, where
@@ -263,3 +265,76 @@ case 11, by hand calculation only. No fault was critical.
      - minor
      - The local loop bench breaks it in two switch phases.
      - ``local_loops`` (row ``pm_local``)
+
+Fourth review
+-------------
+
+The second stage of the plan (the sign-off budget, short layout scripts,
+nearly equal trim steps, the model in every mode, and the gain_x2 and pd
+modes) was read by hand calculation against the built channel's netlists,
+datasheet and pending list. Case 31 comes from runs of the landed channel
+at tt. Cases 27 to 30 belong to the two modes, which are not built yet, so
+their rows stand in ``signoff/pending`` under ``gain_x2_mode`` and
+``pd_mode``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 34 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 26
+     - Equal trim steps with half a code of table beyond ss and ff put both
+       corners midway between two taps, about 0.9 % off, and ff_hot then
+       reads about -3.1 % with its 27 C code.
+     - critical
+     - The taps are re-placed for nearly equal steps with each process
+       corner on a tap: ss on code 0, tt on code 8 and ff on code 15. The
+       string ends at the last tap, so no unit hangs past code 15.
+     - ``trim`` (gain_trim, gain_temp at every corner,
+       gain_trim_mismatch); the trim table record of ``make records``;
+       ``trim_between_codes`` in ``signoff/pending``
+   * - 27
+     - The bias start-up fires only once after the supply ramps, so after a
+       power-down pulse the core would stay at zero current.
+     - critical
+     - In power-down the start-up's timing capacitor is emptied and its
+       injecting branch opened, so it fires again when pd falls.
+     - startup_pd, with the pd mode (``pd_mode`` in ``signoff/pending``)
+   * - 28
+     - A 1 ms wake-up run as a clocked channel costs about 650 pixel decks
+       a corner, far past the sign-off's CPU budget.
+     - critical
+     - The wake-up runs as two decks of one bench: 1 ms without the clock,
+       then a short pixel stream started from its node voltages. The
+       budget is 100 CPU-minutes for the present rows.
+     - wake_gain, with the pd mode; the README's CPU time of the last clean
+       run; ``ci_time`` in ``signoff/pending`` while over budget
+   * - 29
+     - With the idle Cf half on the summing node the feedback factor halves
+       exactly, so td grows by about 1.8 ns, the x2 gain at the x1 code
+       reads 4 to 6 % low, and the preamplifier's bow doubles.
+     - major
+     - The x2 mode takes its own code from the same 27 C search and is held
+       to the x1 limits; its INL is budgeted at the halved feedback factor.
+     - gain_x2, gain_temp_x2 and inl_x2, with the gain_x2 mode
+       (``gain_x2_mode`` in ``signoff/pending``)
+   * - 30
+     - In power-down with the clock running, the phase generator's flops and
+       the reference ladder draw more than the 10 uA standby budget.
+     - major
+     - The phase generator is held in reset behind the library's clock
+       gate, and the ladder is switched off.
+     - standby and standby_logic, with the pd mode
+   * - 31
+     - 10 mV of supply ripple at 1.37 MHz spread dark samples over 14.3 mV
+       peak to peak (2.9 dB), because the preamplifier's vcm_f filter
+       capacitors were PMOS capacitors to vdd.
+     - major
+     - Every filter is referenced to the node that its signal is referred
+       to. The vcm_f capacitors are now PMOS devices in accumulation, with
+       their n-well on vss.
+     - ``supply_rejection`` at every corner (at least 40 dB)

@@ -2,8 +2,8 @@
 
 # Trim string: units from X to the tap of each code, code 0 first, and
 # the units in the whole string
-set tap_units {57 59 62 64 67 70 73 76 79 83 88 92 97 102 108 115}
-set total_units 115
+set tap_units {60 62 64 66 69 71 74 77 80 83 86 90 94 99 104 109}
+set total_units 109
 
 set root [pwd]
 source [file join $root layout common.tcl]

@@ -80,6 +80,16 @@ check "rejection of the -10 mV step" {lindex [figures::rejection_db [pixels_of $
 check "two steps found" {llength [figures::rejection_db [pixels_of $steps] 1]} 2
 check_error "no reset step" {figures::rejection_db [pixels_of $unity] 1} "no reset step*"
 
+# supply rejection from the dark samples' spread, highest first and lowest first
+set ripple_a [synth_waves ripple_a.txt {0 0 0 0 0 0 0} {0 0 0 0 0 0 0} 1.0 {0.005 0.0006 -0.0004 0.0001 0 -0.0002 0}]
+set ripple_b [synth_waves ripple_b.txt {0 0 0 0 0 0 0} {0 0 0 0 0 0 0} 1.0 {0.005 -0.0004 0.0006 0 0.0001 0 -0.0002}]
+check "rejection of a 1 mV spread, highest first" {figures::supply_rejection_db [pixels_of $ripple_a] 1 0.01} 26.0206
+check "rejection of a 1 mV spread, lowest first" {figures::supply_rejection_db [pixels_of $ripple_b] 1 0.01} 26.0206
+check "the settling pixel is left out" {figures::supply_rejection_db [pixels_of $ripple_a] 0 0.01} 11.3727 1e-4
+check_error "supply rejection on a bright pixel" {figures::supply_rejection_db [pixels_of $unity] 1 0.01} "*dark pixels only"
+check_error "supply rejection on three pixels" {figures::supply_rejection_db [lrange [pixels_of $ripple_a] 0 3] 1 0.01} "*four or more*"
+check_error "supply rejection of no ripple" {figures::supply_rejection_db [pixels_of $ripple_a] 1 0} "*not positive"
+
 # INL against the endpoint line, worst point first and last
 set bow_a [synth_waves bow_a.txt {0 0 0.1 0.2 0.3 0.4 0} {0 0 0 0 0 0 0} 1.0 {0 0 0.0001 0 -0.0003 0 0}]
 set bow_b [synth_waves bow_b.txt {0 0.4 0.3 0.2 0.1 0 0} {0 0 0 0 0 0 0} 1.0 {0 0 -0.0003 0 0.0001 0 0}]

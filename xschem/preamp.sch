@@ -20,22 +20,23 @@ C {devices/lab_pin.sym} -420 -300 0 0 {name=l3 lab=vss}
 T {3.7 MOhm, vcm_pre filter near 2 kHz} -355 -345 0 0 0.18 0.18 {}
 T {vcm_pre is filtered again here, because the bias cell filter passes its own resistor noise above 70 kHz.} -355 -250 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} -100 -300 0 0 {name=MDV1 L=20 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -80 -330 0 1 {name=l4 lab=vdd}
-C {devices/lab_pin.sym} -80 -270 0 1 {name=l5 lab=vdd}
+C {devices/lab_pin.sym} -80 -330 0 1 {name=l4 lab=vss}
+C {devices/lab_pin.sym} -80 -270 0 1 {name=l5 lab=vss}
 C {devices/lab_pin.sym} -120 -300 0 0 {name=l6 lab=vcm_f}
-C {devices/lab_pin.sym} -80 -300 0 1 {name=l7 lab=vdd}
-T {6.8 pF, three keep its noise below 100 kHz} -55 -345 0 0 0.18 0.18 {}
+C {devices/lab_pin.sym} -80 -300 0 1 {name=l7 lab=vss}
+T {6.8 pF, three keep its noise below 100 kHz; n-well, source and drain on vss,} -55 -345 0 0 0.18 0.18 {}
+T {so the gate sits in accumulation and vcm_f stays with vcm_pre, not with vdd} -55 -330 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -300 0 0 {name=MDV2 L=20 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 -330 0 1 {name=l8 lab=vdd}
-C {devices/lab_pin.sym} 220 -270 0 1 {name=l9 lab=vdd}
+C {devices/lab_pin.sym} 220 -330 0 1 {name=l8 lab=vss}
+C {devices/lab_pin.sym} 220 -270 0 1 {name=l9 lab=vss}
 C {devices/lab_pin.sym} 180 -300 0 0 {name=l10 lab=vcm_f}
-C {devices/lab_pin.sym} 220 -300 0 1 {name=l11 lab=vdd}
+C {devices/lab_pin.sym} 220 -300 0 1 {name=l11 lab=vss}
 T {as MDV1} 245 -345 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 500 -300 0 0 {name=MDV3 L=20 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 520 -330 0 1 {name=l12 lab=vdd}
-C {devices/lab_pin.sym} 520 -270 0 1 {name=l13 lab=vdd}
+C {devices/lab_pin.sym} 520 -330 0 1 {name=l12 lab=vss}
+C {devices/lab_pin.sym} 520 -270 0 1 {name=l13 lab=vss}
 C {devices/lab_pin.sym} 480 -300 0 0 {name=l14 lab=vcm_f}
-C {devices/lab_pin.sym} 520 -300 0 1 {name=l15 lab=vdd}
+C {devices/lab_pin.sym} 520 -300 0 1 {name=l15 lab=vss}
 T {as MDV1} 545 -345 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} -400 20 0 0 {name=MB1 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -380 -10 0 1 {name=l16 lab=vbp_diode}
@@ -152,11 +153,11 @@ C {devices/lab_pin.sym} 2580 340 0 0 {name=l88 lab=vss}
 T {91 kOhm into MDCC} 2645 295 0 0 0.18 0.18 {}
 T {The large gates of M1C and M2C kick vcc when the amplifier starts from a railed operating point, so this filter is kept short.} 2645 390 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2900 340 0 0 {name=MDCC L=20 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2920 310 0 1 {name=l89 lab=vdd}
-C {devices/lab_pin.sym} 2920 370 0 1 {name=l90 lab=vdd}
+C {devices/lab_pin.sym} 2920 310 0 1 {name=l89 lab=vss}
+C {devices/lab_pin.sym} 2920 370 0 1 {name=l90 lab=vss}
 C {devices/lab_pin.sym} 2880 340 0 0 {name=l91 lab=vcc}
-C {devices/lab_pin.sym} 2920 340 0 1 {name=l92 lab=vdd}
-T {3.4 pF gate filter} 2945 295 0 0 0.18 0.18 {}
+C {devices/lab_pin.sym} 2920 340 0 1 {name=l92 lab=vss}
+T {3.4 pF gate filter in accumulation on vss, because vcc is set by RCC to vss} 2945 295 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} -400 660 0 0 {name=M5 L=1 W=384 nf=96 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -380 630 0 1 {name=l93 lab=vdd}
 C {devices/lab_pin.sym} -380 690 0 1 {name=l94 lab=tail}
@@ -314,11 +315,11 @@ C {devices/lab_pin.sym} 1400 1330 0 1 {name=l191 lab=vr1}
 C {devices/lab_pin.sym} 1380 1300 0 0 {name=l192 lab=vss}
 T {divider bottom} 1445 1255 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1700 1300 0 0 {name=MDR L=20 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1720 1270 0 1 {name=l193 lab=vdd}
-C {devices/lab_pin.sym} 1720 1330 0 1 {name=l194 lab=vdd}
+C {devices/lab_pin.sym} 1720 1270 0 1 {name=l193 lab=vss}
+C {devices/lab_pin.sym} 1720 1330 0 1 {name=l194 lab=vss}
 C {devices/lab_pin.sym} 1680 1300 0 0 {name=l195 lab=vr1}
-C {devices/lab_pin.sym} 1720 1300 0 1 {name=l196 lab=vdd}
-T {3.4 pF on the tap} 1745 1255 0 0 0.18 0.18 {}
+C {devices/lab_pin.sym} 1720 1300 0 1 {name=l196 lab=vss}
+T {3.4 pF on the tap, in accumulation on vss like the tap} 1745 1255 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 1300 0 0 {name=MBS1R L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 1270 0 1 {name=l197 lab=vdd}
 C {devices/lab_pin.sym} 2020 1330 0 1 {name=l198 lab=nsfr}

@@ -330,6 +330,26 @@ proc figures::rejection_db {rows first {floor_v 1e-6}} {
     return $result
 }
 
+# supply rejection: ripple amplitude over half the dark samples' spread, in dB
+proc figures::supply_rejection_db {rows first ripple_v {floor_v 1e-6}} {
+    if {$ripple_v <= 0} {
+        error "ripple amplitude $ripple_v V is not positive"
+    }
+    set samples {}
+    foreach row [lrange $rows $first end] {
+        if {[dict get $row video] != 0} {
+            error "supply rejection needs dark pixels only"
+        }
+        lappend samples [dict get $row sample]
+    }
+    if {[llength $samples] < 4} {
+        error "supply rejection needs four or more dark pixels"
+    }
+    set spread [expr {[tcl::mathfunc::max {*}$samples] - [tcl::mathfunc::min {*}$samples]}]
+    set half [expr {max($spread / 2.0, $floor_v)}]
+    return [expr {20.0 * log10($ripple_v / $half)}]
+}
+
 # INL against the endpoint line, % of the output full scale
 proc figures::inl_pct {rows first} {
     set points {}
