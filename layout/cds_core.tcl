@@ -2,7 +2,7 @@
 
 # Trim string: units from X to the tap of each code, code 0 first, and
 # the units in the whole string
-set tap_units {60 62 64 66 69 71 74 77 80 83 86 90 94 99 104 109}
+set tap_units {59 61 63 65 67 70 73 76 79 83 87 91 95 99 104 109}
 set total_units 109
 
 set root [pwd]
@@ -60,7 +60,6 @@ proc draw_string {x0 y_entry jog_x} {
         set j [expr {($k - 1) % $columns}]
         set c [expr {$i % 2 == 0 ? $j + 1 : $columns - $j}]
         dict set unit $k [list [lindex $order $i] $c $j [expr {$j % 2 ? 1 : -1}]]
-        dict set used [lindex $order $i],$c 1
     }
 
     # taps into each gap g (between physical rows g and g+1)
@@ -88,54 +87,29 @@ proc draw_string {x0 y_entry jog_x} {
     set bottom [expr {$center(0) - $band}]
     set right [expr {$x0 + ($columns + 1) * $pitch_x}]
 
-    # units and dummies
+    # units, and dummies in the ring and at the end of the last row, their
+    # heads shorted on metal 1 and tied to the substrate ring
     for {set p 0} {$p <= $rows + 1} {incr p} {
         for {set c 0} {$c <= $columns + 1} {incr c} {
             place cds_core_unit r_${p}_$c [expr {$x0 + $c * $pitch_x}] $center($p)
-            if {![dict exists $used $p,$c]} {
-                lappend spare($p) $c
-            }
         }
     }
-
-    # dummy heads shorted on metal 1, out to the substrate ring
-    set ring [list [expr {$x0 - 1.9}] [expr {$bottom - 1.2}] [expr {$right + 1.9}] [expr {$top + 1.2}]]
-    foreach p [array names spare] {
-        set runs {}
-        foreach c [lsort -integer $spare($p)] {
-            if {[llength $runs] && [lindex $runs end 1] == $c - 1} {
-                lset runs end 1 $c
-            } else {
-                lappend runs [list $c $c]
-            }
-        }
-        foreach run $runs {
-            lassign $run first last
-            set x1 [expr {$x0 + $first * $pitch_x - 0.655}]
-            set x2 [expr {$x0 + $last * $pitch_x + 0.655}]
-            set y1 [expr {$p == 1 ? $center(0) : $center($p) - 2.33}]
-            set y2 [expr {$p == $rows ? $center([expr {$p + 1}]) : $center($p) + 2.33}]
-            rect m1 $x1 $y1 $x2 $y2
-        }
-    }
-    foreach c [list 0 [expr {$columns + 1}]] {
-        set x [expr {$x0 + $c * $pitch_x}]
-        rect m1 [expr {$x - 0.655}] [expr {$bottom + 0.03}] [expr {$x + 0.655}] [expr {$top - 0.03}]
-    }
-    lassign $ring x1 y1 x2 y2
+    lassign [list [expr {$x0 - 1.9}] [expr {$bottom - 1.2}] [expr {$right + 1.9}] [expr {$top + 1.2}]] x1 y1 x2 y2
     foreach p [list 0 [expr {$rows + 1}]] {
+        rect m1 [expr {$x0 - 0.655}] [expr {$center($p) - 2.33}] [expr {$right + 0.655}] [expr {$center($p) + 2.33}]
         draw_path m1 0.3 [list $x1 $center($p) $x2 $center($p)]
     }
-    foreach {bx1 by1 bx2 by2} [list $x1 $y1 $x2 [expr {$y1 + 0.17}] $x1 [expr {$y2 - 0.17}] $x2 $y2 \
-            $x1 $y1 [expr {$x1 + 0.17}] $y2 [expr {$x2 - 0.17}] $y1 $x2 $y2] {
-        box [um $bx1] [um $by1] [um $bx2] [um $by2]
-        sky130::subconn_draw
-        rect m1 [expr {$bx1 - 0.1}] [expr {$by1 - 0.1}] [expr {$bx2 + 0.1}] [expr {$by2 + 0.1}]
-        set along [expr {$bx2 - $bx1 > $by2 - $by1}]
-        for {set d 0.6} {$d < ($along ? $bx2 - $bx1 : $by2 - $by1) - 0.5} {set d [expr {$d + 1.0}]} {
-            cut mcon [expr {$along ? $bx1 + $d : ($bx1 + $bx2) / 2.0}] [expr {$along ? ($by1 + $by2) / 2.0 : $by1 + $d}]
-        }
+    foreach x [list $x0 $right] {
+        rect m1 [expr {$x - 0.655}] [expr {$bottom + 0.03}] [expr {$x + 0.655}] [expr {$top - 0.03}]
     }
+    set used [expr {$count - ($rows - 1) * $columns}]
+    if {$rows % 2} {
+        lassign [list [expr {$x0 + ($used + 1) * $pitch_x - 0.655}] [expr {$right + 0.655}]] xa xb
+    } else {
+        lassign [list [expr {$x0 - 0.655}] [expr {$right - ($used + 1) * $pitch_x + 0.655}]] xa xb
+    }
+    rect m1 $xa [expr {$center($rows) - 2.33}] $xb $center([expr {$rows + 1}])
+    tap_ring $x1 $y1 $x2 $y2
 
     # junctions inside a row and links between rows
     set link(1) 0
@@ -185,7 +159,7 @@ proc draw_string {x0 y_entry jog_x} {
 
     lassign [dict get $unit 1] p c
     set string [dict create x [list [expr {$x0 + $c * $pitch_x}] [expr {$center($p) + $head}]] \
-        taps $entries ring $ring]
+        taps $entries ring [list $x1 $y1 $x2 $y2]]
 }
 
 # Capacitor array
@@ -416,7 +390,7 @@ proc draw_column {} {
     sky130::deep_nwell_draw
 
     # clamp driver: a small inverter, then one that drives both clamp gates
-    set y1 [expr {$y_reset + 4.2}]
+    set y1 [expr {$y_reset + 4.8}]
     set y2 [expr {$y1 + 5.2}]
     lassign [gate_slice inv drive_1 $y1 clamp {} in_n] a1
     lassign [gate_slice drive drive_2 $y2 in_n in_n clamp_on] a2 b2
@@ -605,30 +579,6 @@ proc draw_buffer {} {
     dict set pin cc.out [list 232.0 [expr {$y_filter - 1.8}] m4]
 }
 
-# A trunk on metal 4 at y, with a metal 3 drop from each pin
-proc net {name y args} {
-    global pin
-    set xs {}
-    foreach key $args {
-        if {[llength $key] > 1} {
-            lassign $key x py layer
-        } else {
-            lassign [dict get $pin [expr {[string match *.* $key] ? $key : "$key.$name"}]] x py layer
-        }
-        lappend xs $x
-        if {$layer eq "end"} {
-            continue
-        } elseif {$layer eq "m4"} {
-            via m3 m4 $x $py
-        } elseif {$layer ne "m3"} {
-            via $layer m3 $x $py
-        }
-        draw_path m3 0.3 [list $x $py $x $y]
-        via m3 m4 $x $y
-    }
-    draw_path m4 0.3 [list [tcl::mathfunc::min {*}$xs] $y [tcl::mathfunc::max {*}$xs] $y]
-}
-
 # Floor plan
 puts "cds_core: capacitor array"
 draw_caps
@@ -691,7 +641,6 @@ draw_path m4 0.6 [list $x_ref $y_g3 $x_ref $y_reset_ref $x_reset $y_reset_ref]
 
 puts "cds_core: buffer"
 draw_buffer
-if {[info exists ::env(PINS)]} { set f [open $::env(PINS) w]; puts $f $pin; close $f }
 
 # Buffer nets, below the row then above it
 set x_well [lindex [dict get $column well] 0]

@@ -159,3 +159,43 @@ proc ring {name} {
     global at
     return [dict get $at($name) ring]
 }
+
+# Substrate tap ring with metal 1 over it
+proc tap_ring {x1 y1 x2 y2} {
+    foreach {bx1 by1 bx2 by2} [list $x1 $y1 $x2 [expr {$y1 + 0.17}] $x1 [expr {$y2 - 0.17}] $x2 $y2 \
+            $x1 $y1 [expr {$x1 + 0.17}] $y2 [expr {$x2 - 0.17}] $y1 $x2 $y2] {
+        box [um $bx1] [um $by1] [um $bx2] [um $by2]
+        sky130::subconn_draw
+        rect m1 [expr {$bx1 - 0.1}] [expr {$by1 - 0.1}] [expr {$bx2 + 0.1}] [expr {$by2 + 0.1}]
+        set along [expr {$bx2 - $bx1 > $by2 - $by1}]
+        for {set d 0.6} {$d < ($along ? $bx2 - $bx1 : $by2 - $by1) - 0.5} {set d [expr {$d + 1.0}]} {
+            cut mcon [expr {$along ? $bx1 + $d : ($bx1 + $bx2) / 2.0}] [expr {$along ? ($by1 + $by2) / 2.0 : $by1 + $d}]
+        }
+    }
+}
+
+# A trunk on metal 4 at y, with a metal 3 drop from each pin: a pin is a
+# key of the global pin table (NAME, taken as NAME.net, or NAME.PIN) or
+# a point {x y layer}, where layer end only extends the trunk
+proc net {name y args} {
+    global pin
+    set xs {}
+    foreach key $args {
+        if {[llength $key] > 1} {
+            lassign $key x py layer
+        } else {
+            lassign [dict get $pin [expr {[string match *.* $key] ? $key : "$key.$name"}]] x py layer
+        }
+        lappend xs $x
+        if {$layer eq "end"} {
+            continue
+        } elseif {$layer eq "m4"} {
+            via m3 m4 $x $py
+        } elseif {$layer ne "m3"} {
+            via $layer m3 $x $py
+        }
+        draw_path m3 0.3 [list $x $py $x $y]
+        via m3 m4 $x $y
+    }
+    draw_path m4 0.3 [list [tcl::mathfunc::min {*}$xs] $y [tcl::mathfunc::max {*}$xs] $y]
+}

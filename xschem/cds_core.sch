@@ -49,13 +49,13 @@ C {devices/lab_pin.sym} -320 150 0 0 {name=l19 sig_type=std_logic lab=vss}
 T {R0: 109 identical units of 1.41 x 0.56 um, 407 Ohm each at tt;} -280 110 0 0 0.2 0.2 {}
 T {one unit moves the gain 0.6 to 0.9 %; narrower widths need longer units for their heads, wider ones add poly capacitance} -280 130 0 0 0.2 0.2 {}
 T {each tap is the node after a whole number of units (XTAP list below, code 15 first);} -300 220 0 0 0.2 0.2 {}
-T {the counts put ss on code 0, tt on code 8 (80 units, 32.6 kOhm) and ff on code 15, in steps of 1.6 to 2.8 % of gain} -300 240 0 0 0.2 0.2 {}
+T {the counts put ss on code 0, tt on code 8 (79 units, 32.2 kOhm) and ff on code 15} -300 240 0 0 0.2 0.2 {}
 C {cds_core_tap.sym} 200 450 0 0 {name=XTAP[15:0]}
 C {devices/lab_pin.sym} 120 390 0 0 {name=l65 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 120 410 0 0 {name=l66 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 120 450 0 0 {name=l67 sig_type=std_logic lab=a_n[3:0],a_n[3:0],a_n[3:0],a_n[3:0]}
 C {devices/lab_pin.sym} 120 470 0 0 {name=l68 sig_type=std_logic lab=b_n[3],b_n[3],b_n[3],b_n[3],b_n[2],b_n[2],b_n[2],b_n[2],b_n[1],b_n[1],b_n[1],b_n[1],b_n[0],b_n[0],b_n[0],b_n[0]}
-C {devices/lab_pin.sym} 280 430 0 1 {name=l69 sig_type=std_logic lab=s[109],s[104],s[99],s[94],s[90],s[86],s[83],s[80],s[77],s[74],s[71],s[69],s[66],s[64],s[62],s[60]}
+C {devices/lab_pin.sym} 280 430 0 1 {name=l69 sig_type=std_logic lab=s[109],s[104],s[99],s[95],s[91],s[87],s[83],s[79],s[76],s[73],s[70],s[67],s[65],s[63],s[61],s[59]}
 C {devices/lab_pin.sym} 280 450 0 1 {name=l70 sig_type=std_logic lab=y}
 C {devices/lab_pin.sym} 280 470 0 1 {name=l71 sig_type=std_logic lab=buf_out}
 T {one switch per tap, closed by its decoded code} 120 540 0 0 0.2 0.2 {}

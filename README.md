@@ -34,7 +34,7 @@ ngspice through d_cosim and Icarus in every channel bench.
 | Cell | Schematic | Contents |
 |------|-----------|----------|
 | `preamp` | `xschem/preamp.sch` | folded-cascode OTA with input cascodes and gain boosters, Cin, Cf, DC-restore switch |
-| `cds_core` | `xschem/cds_core.sch`, drawn in `layout/cds_core.tcl` | Cc and clamp switch, R0 string of 115 res_high_po units with a 4-to-16 tap decoder, MIM Co, NMOS Co reset switch, unity buffer on a two-stage Miller OTA |
+| `cds_core` | `xschem/cds_core.sch`, drawn in `layout/cds_core.tcl` | Cc and clamp switch, R0 string of 109 res_high_po units with a 4-to-16 tap decoder, MIM Co, NMOS Co reset switch, unity buffer on a two-stage Miller OTA |
 | `sample_hold` | `xschem/sample_hold.sch` | bottom-plate flip-around sample-and-hold on a Miller OTA, whose Cs is emptied as tracking starts and sampled against a local follower of vcm_sh |
 | `bias` | `xschem/bias.sch` | constant-gm core with start-up, vref follower, vcm taps |
 | `alfis_channel` | `spice/channel.spice` | the four cells, with each OTA loop closed |
