@@ -20,146 +20,104 @@ load cds_core -silent
 
 # R0 string
 
-# The units stand in rows of twelve inside a ring of dummies and fill the
-# rows from the centre outwards, so that the units up to every tap have
-# their centroid near the middle of the array. Each row is a serpentine
-# that enters at a top head, and rows are linked at their ends on metal
-# 3, nested beside the array. A tap leaves its head into the gap above or
-# below its row and runs left along the gap to its jog column; in each
-# gap the leftmost taps take the tracks nearest their own row, so that no
-# stub crosses another tap's track.
-proc draw_string {x0 y_entry jog_x} {
-    global tap_units total_units string
-    set shapes [kit_device cds_core_unit sky130_fd_pr__res_high_po_1p41 {l 0.56 guard 0}]
-    set count $total_units
-    set columns 12
-    set rows [expr {($count + $columns - 1) / $columns}]
-    if {[llength $tap_units] != 16 || [lindex $tap_units end] > $count || $count < 100 || $count > 125
-            || [lsort -integer -increasing $tap_units] ne $tap_units} {
-        error "the string cannot hold taps {$tap_units} in $count units"
+# Units lie turned along lanes of 2.1 um, so that every other lane is level
+# with a tap slice and each tap runs straight across to its switch on
+# metal 3. Columns 1 and 5 hold the 59 units ahead of the first tap, one
+# column either side of the tapped units in columns 2 to 4, with a ring of
+# dummies round the whole array. The sites below are in string order, as
+# {column lane}.
+proc draw_string {} {
+    global tap_units total_units x_sw y_tap pitch string
+    kit_device cds_core_unit sky130_fd_pr__res_high_po_1p41 {l 0.56 guard 0}
+    set x0 [expr {$x_sw + 10.6}]
+    set sites {}
+    for {set lane 1} {$lane <= 29} {incr lane} {
+        lappend sites [list 5 $lane]
     }
-    set pitch_x 1.83
-    set head 1.28
-    set band 2.36
-    set track 0.45
+    for {set lane 29} {$lane >= 0} {incr lane -1} {
+        lappend sites [list 1 $lane]
+    }
+    lappend sites {2 0} {2 1} {2 2} {2 3} {2 4} {2 5} {2 6} {2 7} \
+        {2 8} {3 8} {3 9} {3 10} {3 11} {2 11} {2 12} {3 12} {3 13} {3 14} {3 15} {2 15}
+    for {set lane 16} {$lane < 26} {incr lane 2} {
+        lappend sites [list 2 $lane] [list 3 $lane] [list 3 [expr {$lane + 1}]] [list 2 [expr {$lane + 1}]]
+    }
+    lappend sites {2 26} {3 26} {4 26} {4 27} {3 27} {3 28} {4 28} {4 29} {3 29} {2 29}
+    if {[llength $sites] != $total_units} {
+        error "the string has [llength $sites] sites for $total_units units"
+    }
 
-    # row order from the centre outwards, physical rows 1..rows
-    set middle [expr {($rows + 1) / 2}]
-    set order $middle
-    for {set step 1} {[llength $order] < $rows} {incr step} {
-        foreach p [list [expr {$middle - $step}] [expr {$middle + $step}]] {
-            if {$p >= 1 && $p <= $rows} {
-                lappend order $p
-            }
+    # units and dummies
+    set used [dict create]
+    foreach site $sites {
+        dict set used $site 1
+    }
+    for {set column 0} {$column <= 6} {incr column} {
+        for {set lane -1} {$lane <= 32} {incr lane} {
+            place cds_core_unit r_${column}_[expr {$lane + 1}] [expr {$x0 + 5.32 * $column}] [expr {$y_tap + 2.1 * $lane}] 90
         }
     }
 
-    # unit k: physical row, column, place in its row, exit head (+1 top)
-    for {set k 1} {$k <= $count} {incr k} {
-        set i [expr {($k - 1) / $columns}]
-        set j [expr {($k - 1) % $columns}]
-        set c [expr {$i % 2 == 0 ? $j + 1 : $columns - $j}]
-        dict set unit $k [list [lindex $order $i] $c $j [expr {$j % 2 ? 1 : -1}]]
-    }
-
-    # taps into each gap g (between physical rows g and g+1)
-    set gaps [dict create]
-    foreach n $tap_units code [lsearch -all $tap_units *] {
-        lassign [dict get $unit $n] p c - side
-        set g [expr {$side > 0 ? $p : $p - 1}]
-        dict lappend gaps $g,$side [list [expr {$c * $pitch_x}] $code $n]
-    }
-
-    # row centres: a gap holds its tracks
-    set y 0.0
-    for {set p 0} {$p <= $rows + 1} {incr p} {
-        set center($p) [expr {$y + $band}]
-        set below [expr {[dict exists $gaps $p,1] ? [llength [dict get $gaps $p,1]] : 0}]
-        set above [expr {[dict exists $gaps $p,-1] ? [llength [dict get $gaps $p,-1]] : 0}]
-        set y [expr {$y + 2 * $band + max(0.6, ($below + $above + 1) * $track)}]
-    }
-    lassign [dict get $unit 1] p1
-    set shift [expr {$y_entry - $center($p1) - $head}]
-    for {set p 0} {$p <= $rows + 1} {incr p} {
-        set center($p) [expr {$center($p) + $shift}]
-    }
-    set top [expr {$center([expr {$rows + 1}]) + $band}]
-    set bottom [expr {$center(0) - $band}]
-    set right [expr {$x0 + ($columns + 1) * $pitch_x}]
-
-    # units, and dummies in the ring and at the end of the last row, their
-    # heads shorted on metal 1 and tied to the substrate ring
-    for {set p 0} {$p <= $rows + 1} {incr p} {
-        for {set c 0} {$c <= $columns + 1} {incr c} {
-            place cds_core_unit r_${p}_$c [expr {$x0 + $c * $pitch_x}] $center($p)
+    # series joints: along a lane between facing heads, or across to the
+    # next lane at the side where the unit ends
+    set side 1
+    foreach this [lrange $sites 0 end-1] next [lrange $sites 1 end] {
+        lassign $this c1 l1
+        lassign $next c2 l2
+        set x [expr {$x0 + 5.32 * $c1}]
+        set y [expr {$y_tap + 2.1 * $l1}]
+        set out [expr {-$side}]
+        if {$l1 == $l2 && $c2 == $c1 + $out} {
+            rect m1 [expr {$x + $out * 1.8}] [expr {$y - 0.65}] [expr {$x + $out * 3.52}] [expr {$y + 0.65}]
+        } elseif {$c1 == $c2 && abs($l2 - $l1) == 1} {
+            rect m1 [expr {$x + $out * 0.5}] $y [expr {$x + $out * 2.05}] [expr {$y_tap + 2.1 * $l2}]
+            set side $out
+        } elseif {$l1 == $l2} {
+            set x2 [expr {$x0 + 5.32 * $c2 - $out * 1.28}]
+            via m1 m2 [expr {$x + $out * 1.28}] $y
+            via m1 m2 $x2 $y
+            draw_path m2 0.3 [list [expr {$x + $out * 1.28}] $y [expr {$x + $out * 1.28}] [expr {$y + 1.05}] $x2 [expr {$y + 1.05}] $x2 $y]
+        } else {
+            error "sites $this and $next do not join"
         }
+        dict set entry $next [list [expr {$x0 + 5.32 * $c2 + $side * 1.28}] [expr {$y_tap + 2.1 * $l2}]]
     }
-    lassign [list [expr {$x0 - 1.9}] [expr {$bottom - 1.2}] [expr {$right + 1.9}] [expr {$top + 1.2}]] x1 y1 x2 y2
-    foreach p [list 0 [expr {$rows + 1}]] {
-        rect m1 [expr {$x0 - 0.655}] [expr {$center($p) - 2.33}] [expr {$right + 0.655}] [expr {$center($p) + 2.33}]
-        draw_path m1 0.3 [list $x1 $center($p) $x2 $center($p)]
-    }
-    foreach x [list $x0 $right] {
-        rect m1 [expr {$x - 0.655}] [expr {$bottom + 0.03}] [expr {$x + 0.655}] [expr {$top - 0.03}]
-    }
-    set used [expr {$count - ($rows - 1) * $columns}]
-    if {$rows % 2} {
-        lassign [list [expr {$x0 + ($used + 1) * $pitch_x - 0.655}] [expr {$right + 0.655}]] xa xb
-    } else {
-        lassign [list [expr {$x0 - 0.655}] [expr {$right - ($used + 1) * $pitch_x + 0.655}]] xa xb
-    }
-    rect m1 $xa [expr {$center($rows) - 2.33}] $xb $center([expr {$rows + 1}])
-    tap_ring $x1 $y1 $x2 $y2
+    set last [list [expr {$x0 + 5.32 * $c2 - $side * 1.28}] [expr {$y_tap + 2.1 * $l2}]]
 
-    # junctions inside a row and links between rows
-    set link(1) 0
-    set link(-1) 0
-    for {set k 1} {$k < $count} {incr k} {
-        lassign [dict get $unit $k] p c j side
-        lassign [dict get $unit [expr {$k + 1}]] q d
-        set y [expr {$center($p) + $side * $head}]
-        if {$p == $q} {
-            set xa [expr {$x0 + min($c, $d) * $pitch_x}]
-            rect m1 [expr {$xa + 0.6}] [expr {$y - 0.65}] [expr {$xa + $pitch_x - 0.6}] [expr {$y + 0.65}]
-            continue
+    # dummies: heads shorted on metal 1 to the ring, the pairs inside the
+    # array through metal 2
+    set ring [list [expr {$x0 - 3.6}] [expr {$y_tap - 4.05}] [expr {$x0 + 35.52}] [expr {$y_tap + 69.15}]]
+    foreach {c1 l1 c2 l2} {0 -1 0 32  6 -1 6 32  0 -1 6 -1  0 30 6 32  3 -1 6 0  3 -1 4 7  4 7 4 25
+            2 9 2 10  2 13 2 14  2 27 2 28} {
+        rect m1 [expr {$x0 + 5.32 * $c1 - 2.33}] [expr {$y_tap + 2.1 * $l1 - 0.655}] \
+            [expr {$x0 + 5.32 * $c2 + 2.33}] [expr {$y_tap + 2.1 * $l2 + 0.655}]
+    }
+    foreach lane {9.5 13.5 27.5} {
+        set y [expr {$y_tap + 2.1 * $lane}]
+        via m1 m2 [expr {$x0 + 10.64}] $y
+        via m1 m2 $x0 $y
+        draw_path m2 0.3 [list $x0 $y [expr {$x0 + 10.64}] $y]
+    }
+    foreach y [list [expr {$y_tap - 2.1}] [expr {$y_tap + 67.2}]] {
+        draw_path m1 0.3 [list [lindex $ring 0] $y [lindex $ring 2] $y]
+    }
+    tap_ring {*}$ring
+
+    # taps: straight across to the slice on metal 3; the last one steps up
+    # a lane beside the column
+    foreach units $tap_units code [lsearch -all $tap_units *] {
+        set y_slice [expr {$y_tap + $code * $pitch}]
+        if {$units < $total_units} {
+            lassign [dict get $entry [lindex $sites $units]] x y
+        } else {
+            lassign $last x y
         }
-        set edge [expr {$c == 1 ? -1 : 1}]
-        set x [expr {$x0 + $c * $pitch_x}]
-        set xl [expr {$edge < 0 ? $x1 - 0.8 - $link(-1) * 0.7 : $x2 + 0.8 + $link(1) * 0.7}]
-        incr link($edge)
-        set y2 [expr {$center($q) + $head}]
-        foreach yy [list $y $y2] {
-            via m1 m3 $x $yy
-            draw_path m3 0.3 [list $x $yy $xl $yy]
-        }
-        draw_path m3 0.3 [list $xl $y $xl $y2]
+        via m1 m3 $x $y
+        draw_path m3 0.3 [list $x $y [expr {$x_sw + 4.0}] $y [expr {$x_sw + 4.0}] $y_slice [expr {$x_sw + 2.2}] $y_slice]
     }
 
-    # taps: stub into the gap, then left to the jog column of the code
-    set entries [dict create]
-    dict for {key list} $gaps {
-        lassign [split $key ,] g side
-        set list [lsort -real -index 0 $list]
-        set index 0
-        foreach tap $list {
-            lassign $tap - code n
-            lassign [dict get $unit $n] p c
-            set x [expr {$x0 + $c * $pitch_x}]
-            set y_head [expr {$center($p) + $side * $head}]
-            incr index
-            set y_track [expr {$side > 0 ? $center($g) + $band + $index * $track : $center([expr {$g + 1}]) - $band - $index * $track}]
-            set x_jog [expr {$jog_x + $code * 0.7}]
-            via m1 m2 $x $y_head
-            draw_path m2 0.26 [list $x $y_head $x $y_track]
-            draw_path m2 0.2 [list $x $y_track $x_jog $y_track]
-            via m2 m3 $x_jog $y_track
-            dict set entries $code [list $x_jog $y_track]
-        }
-    }
-
-    lassign [dict get $unit 1] p c
-    set string [dict create x [list [expr {$x0 + $c * $pitch_x}] [expr {$center($p) + $head}]] \
-        taps $entries ring [list $x1 $y1 $x2 $y2]]
+    lassign [lindex $sites 0] column lane
+    set string [dict create x [list [expr {$x0 + 5.32 * $column + 1.28}] [expr {$y_tap + 2.1 * $lane}]] ring $ring]
 }
 
 # Capacitor array
@@ -367,7 +325,7 @@ proc draw_column {} {
             via m1 m2 [expr {$x_sw + 2.2}] [lindex [col switch_$code $i] 1]
         }
         draw_path m2 0.26 [list [expr {$x_sw + 2.2}] [expr {$y - 0.96}] [expr {$x_sw + 2.2}] [expr {$y + 0.96}]]
-        via m2 m4 [expr {$x_sw + 2.2}] $y
+        via m2 m3 [expr {$x_sw + 2.2}] $y
     }
 
     # Co reset switch on top: y on the left, vref and its gate on the right
@@ -586,19 +544,7 @@ puts "cds_core: tap column"
 draw_column
 puts "cds_core: R0 string"
 set y_x [lindex [dict get $caps x] 1]
-draw_string 126.1 $y_x [expr {$x_sw + 6.2}]
-
-# Tap wires: down or up the jog column, across on metal 4
-dict for {code entry} [dict get $string taps] {
-    lassign $entry x y
-    set y_slice [expr {$y_tap + $code * $pitch}]
-    draw_path m3 0.3 [list $x $y $x $y_slice]
-    foreach yy [list $y $y_slice] {
-        rect m3 [expr {$x - 0.15}] [expr {$yy - 0.4}] [expr {$x + 0.15}] [expr {$yy + 0.4}]
-    }
-    via m3 m4 $x $y_slice
-    draw_path m4 0.3 [list [expr {$x_sw + 2.2}] $y_slice $x $y_slice]
-}
+draw_string
 
 # Clamp switch between the array and the column: X in the middle, vref
 # on both sides
@@ -624,7 +570,7 @@ draw_path m3 0.3 [list 77.6 $y 77.6 99.0]
 
 # X across to the string's first unit
 lassign [dict get $string x] x_head y_head
-draw_path m5 1.6 [list 76.0 $y_x $x_head $y_x]
+draw_path m5 1.6 [list 76.0 $y_x $x_head $y_x $x_head $y_head]
 via m1 m5 $x_head $y_head
 
 # Y from Co to the y bus
