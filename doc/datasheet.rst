@@ -183,14 +183,14 @@ Routed phase generator, DRC and antenna violations           0              0   
 
 ``signoff run signoff/cds_core.toml`` judges the drawn core on its own: DRC
 with zero errors, LVS matched, and an INL of the extracted core of 0.047 to
-0.084 % (at most 0.1 %).
+0.089 % (at most 0.1 %).
 
 .. image:: cds_core_layout.png
 
 The drawn core holds Cc and Co in one common-centroid MIM array with
 dummies, the R0 units in common centroid inside a ring of dummies, the tap
 switches in their isolated p-well with the decoder, and the buffer OTA. It
-covers 42,965 um2.
+covers 59,412 um2.
 
 .. image:: transfer.png
 
@@ -244,7 +244,7 @@ INL term, endpoint line, % of full scale        Size             Source
 =============================================== ================ ===================================
 Preamplifier, static cubic over 0 to 400 mV     0.079 % at tt    model parameters, schematic
 Buffer and S/H tracking, static cubic           0.002 % at tt    model parameters, extracted core
-CDS core alone                                  0.047 to 0.084 % core_inl, extracted core
+CDS core alone                                  0.047 to 0.089 % core_inl, extracted core
 Channel, 16 levels                              0.011 to 0.061 % inl, extracted core
 Model, 256 levels                               0.065 to 0.087 %        lambda sweep, model
 =============================================== ================ ===================================

@@ -427,6 +427,102 @@ Run time of the extracted core
    slower (32.6 s against 23.1 s, run outside signoff with ngspice's own
    threads), so the default solver stays.
 
+Implant spacing at the clamp driver
+   KLayout reported four nsdm.1 errors (n+ implant closer than 0.38 um) at
+   the first inverter of the clamp driver, just above the Co reset switch.
+   The n+ implant of the inverter's well tap came too close to the n+
+   implant round the isolated p-well. The driver now stands 0.6 um higher.
+
+Dummy plates joined by narrow metal
+   With the string redrawn in lanes, Magic reported 12 met1.3a errors in the
+   outer lanes of dummies, where a metal 1 strip 1.3 um wide joined two
+   dummy plates wider than 3 um across the gap between unit heads. One plate
+   now covers each block of neighbouring dummies, and the check is clean.
+
+String units missing from the redrawn array
+   LVS counted 16 res_high_po in the layout against 32 in the schematic
+   (parallel ones as one), with X and every tap unmatched. The redrawn
+   string placed instances of its unit cell before the kit's generator had
+   drawn it, so every instance was empty. The string now draws its unit
+   first.
+
+Core parasitics
+---------------
+
+The wiring capacitance of the extracted core loads Y and the R0 string in
+the same way as a larger Co, so the extracted channel reads less gain at a
+given tap than the schematic. With the taps at 59 to 109 units and code 8
+on 79 units, the channel bench at tt reads a gain of 1.0875 on the
+schematic, 1.0144 with the previous drawing of the core extracted and
+1.0200 with the present one (``signoff sim signoff/alfis.toml channel
+--corner tt``, with ``--schematic`` for the first, the other blocks as
+schematics in every run).
+
+The present drawing lays the units along lanes of 2.1 um beside the tap
+column, every other lane level with a tap slice, so that each tap crosses
+straight to its switch on metal 3 in 18 to 23 um. The 59 units ahead of the
+first tap fill the outer two of the five columns of units, the 50 tapped
+units stand between them, and a ring of dummies surrounds them all. The centroid of the units up
+to any tap lies within 1.3 um of the array's centre along the lanes and
+within 5.1 um across them, in an array of 39 by 73 um. The previous drawing
+stood the units in rows of twelve, filled from the centre outwards, and took
+each tap along the gap beside its row to a jog column and then up or down
+to its slice.
+
+The table sums the capacitors of each extraction (``signoff extract
+signoff/cds_core.toml cds_core``) by the nets at their two ends, with each
+capacitor counted once. Fixed nodes are vss, vdd, vref and the decoder,
+which stay still while Y integrates. buf_out and the buffer's inner nodes
+follow Y, and in drives X through Cc. The weighted load is the capacitance
+of each string node to fixed nodes, times its share of the R0 between X and
+the code-8 tap, plus that of Y. The units past the tap count in full.
+
+.. list-table:: Wiring capacitance of the extracted core, fF
+   :header-rows: 1
+
+   * - Capacitance
+     - Previous drawing
+     - Present drawing
+   * - X to in (in parallel with Cc)
+     - 88.2
+     - 88.2
+   * - X to fixed nodes
+     - 38.6
+     - 41.8
+   * - 93 inner nodes of the string to fixed nodes
+     - 67.4
+     - 76.3
+   * - 16 tap lines to fixed nodes
+     - 48.6
+     - 35.1
+   * - Between tap lines
+     - 40.7
+     - 7.5
+   * - Tap lines to Y, in the tap switches
+     - 24.0
+     - 23.9
+   * - Tap lines to buf_out and the buffer
+     - 14.4
+     - 14.2
+   * - Y to fixed nodes
+     - 32.7
+     - 32.7
+   * - Y to buf_out and the buffer
+     - 21.4
+     - 21.4
+   * - Weighted load at code 8
+     - 122.5
+     - 108.0
+
+The shorter taps take 13.5 fF from the tap lines to fixed nodes, 33 fF from
+between them and 14.5 fF from the weighted load. The inner nodes gain
+8.9 fF, which the extraction does not split by cause, and X gains 3.2 fF,
+its metal 5 now running down the array to the string's first unit. What is
+left does not depend on the tap lines or the spacing of the string: about
+0.8 fF in the heads of each inner node, 1.5 fF from each tap to Y inside its
+switch, and the path of Y from Co along the tap column to the buffer's input
+pair.
+
 Crossings
 ---------
 
@@ -636,13 +732,6 @@ Supply current
    against the plan's budget of 3.0 mA and within the 6 mW limit. The
    preamplifier takes 1.50 mA of it, over its own 1.25 mA budget, for the
    input cascodes and boosters that its noise needed.
-
-Length of the layout script
-   layout/cds_core.tcl draws the core from the kit's generators and plain
-   boxes, but it has grown to 1,800 lines, and its buffer section places
-   rows from a device table and assigns channel tracks itself. That is more
-   than the one short script the project asks for. It is to be cut down to
-   placed cells with hand-drawn wires.
 
 Model gain at t0 = 1 clock
    The lambda sweep (``make records``, extracted core, code 8) holds the

@@ -112,6 +112,9 @@ proc draw_string {} {
         } else {
             lassign $last x y
         }
+        if {abs($y - $y_slice) > 2.2} {
+            error "the tap of code $code lands [expr {$y - $y_slice}] um off its slice"
+        }
         via m1 m3 $x $y
         draw_path m3 0.3 [list $x $y [expr {$x_sw + 4.0}] $y [expr {$x_sw + 4.0}] $y_slice [expr {$x_sw + 2.2}] $y_slice]
     }

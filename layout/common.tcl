@@ -58,27 +58,19 @@ proc kit_device {cell generator parameters} {
     set top [cellname list self]
     load $cell -silent
     box 0 0 0 0
-    set values [sky130::${generator}_defaults]
-    foreach {key value} $parameters {
-        dict set values $key $value
-    }
-    sky130::${generator}_draw $values
+    sky130::${generator}_draw [dict merge [sky130::${generator}_defaults] $parameters]
     save $cell
     set shapes [dict create]
     set handle [open $cell.mag r]
-    set layer {}
     while {[gets $handle line] >= 0} {
-        if {[regexp {^<< (\S+) >>} $line -> layer]} {
-            continue
-        }
+        regexp {^<< (\S+) >>} $line -> layer
         if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
             dict lappend shapes $layer [lmap value [list $x1 $y1 $x2 $y2] {expr {$value * 0.005}}]
         }
     }
     close $handle
     load $top
-    set kit_shapes($cell) $shapes
-    return $shapes
+    return [set kit_shapes($cell) $shapes]
 }
 
 # Place a cell with its origin at x y (orientation as getcell takes it)
@@ -92,29 +84,24 @@ proc place {cell name x y {orientation 0}} {
     identify $name
 }
 
-# Kit devices and their pins
-
 # Draw a kit MOS once and note its contact columns {x y1 y2}, gate
 # contacts {x y} and guard ring {x1 y1 x2 y2}
 proc mos {cell generator w l nf {extra {}}} {
     global pins
     set shapes [kit_device $cell sky130_fd_pr__$generator [concat [list w $w l $l nf $nf] $extra]]
-    set type [expr {[string match n* $generator] ? "n" : "p"}]
-    set columns {}
-    foreach r [dict get $shapes ${type}diffc] {
-        lassign $r x1 y1 x2 y2
-        lappend columns [list [expr {($x1 + $x2) / 2.0}] $y1 $y2]
-    }
-    set gates {}
-    foreach r [dict get $shapes polycont] {
-        lassign $r x1 y1 x2 y2
-        lappend gates [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
-    }
+    set type [string index $generator 0]
+    set columns [lmap r [dict get $shapes ${type}diffc] {
+        list [expr {([lindex $r 0] + [lindex $r 2]) / 2.0}] [lindex $r 1] [lindex $r 3]
+    }]
+    set gates [lmap r [dict get $shapes polycont] {
+        list [expr {([lindex $r 0] + [lindex $r 2]) / 2.0}] [expr {([lindex $r 1] + [lindex $r 3]) / 2.0}]
+    }]
     set ring [dict get $shapes [dict get {n psubdiffcont p nsubdiffcont} $type]]
-    set pins($cell) [dict create columns [lsort -real -index 0 $columns] \
-        gates [lsort -real -index 0 $gates] \
-        ring [list [tcl::mathfunc::min {*}[lmap r $ring {lindex $r 0}]] [tcl::mathfunc::min {*}[lmap r $ring {lindex $r 1}]] \
-            [tcl::mathfunc::max {*}[lmap r $ring {lindex $r 2}]] [tcl::mathfunc::max {*}[lmap r $ring {lindex $r 3}]]]]
+    set bounds {}
+    foreach index {0 1 2 3} pick {min min max max} {
+        lappend bounds [tcl::mathfunc::$pick {*}[lmap r $ring {lindex $r $index}]]
+    }
+    set pins($cell) [dict create columns [lsort -real -index 0 $columns] gates [lsort -real -index 0 $gates] ring $bounds]
 }
 
 # A point of a cell placed at x y, turned clockwise by 90 or not
@@ -136,10 +123,8 @@ proc put {cell name x y {orientation 0}} {
         concat [turn $x $y $orientation $px $y1] [turn $x $y $orientation $px $y2]
     }]
     set gates [lmap g [dict get $pins($cell) gates] {turn $x $y $orientation {*}$g}]
-    lassign [dict get $pins($cell) ring] rx1 ry1 rx2 ry2
-    lassign [concat [turn $x $y $orientation $rx1 $ry1] [turn $x $y $orientation $rx2 $ry2]] ax ay bx by
-    set at($name) [dict create c $columns g $gates \
-        ring [list [expr {min($ax, $bx)}] [expr {min($ay, $by)}] [expr {max($ax, $bx)}] [expr {max($ay, $by)}]]]
+    lassign [concat {*}[lmap {px py} [dict get $pins($cell) ring] {turn $x $y $orientation $px $py}]] ax ay bx by
+    set at($name) [dict create c $columns g $gates ring [list [expr {min($ax, $bx)}] [expr {min($ay, $by)}] [expr {max($ax, $bx)}] [expr {max($ay, $by)}]]]
 }
 
 # A point on column i of a placed device, t from its lower end (0) to
@@ -189,10 +174,8 @@ proc net {name y args} {
         lappend xs $x
         if {$layer eq "end"} {
             continue
-        } elseif {$layer eq "m4"} {
-            via m3 m4 $x $py
         } elseif {$layer ne "m3"} {
-            via $layer m3 $x $py
+            via {*}[expr {$layer eq "m4" ? "m3 m4" : "$layer m3"}] $x $py
         }
         draw_path m3 0.3 [list $x $py $x $y]
         via m3 m4 $x $y

@@ -119,17 +119,19 @@ noise run.
 
 The drawn core passes `signoff run signoff/cds_core.toml` on its own: DRC
 with zero errors, LVS matched, and INL of the extracted core alone of
-0.047 to 0.084 % (core_inl, at most 0.1 %). It covers 42,965 um2 with
-2,551 fF of extracted wiring capacitance.
+0.047 to 0.089 % (core_inl, at most 0.1 %, worst at ss_hot). It covers
+59,412 um2 with 2,205 fF of extracted wiring capacitance.
 
 ![Drawn CDS core](doc/cds_core_layout.png)
 
 The core holds Cc (ten MIM units) and Co (one unit) in one common-centroid
-array with dummies at the left, the R0 units in common centroid inside a
-ring of dummies at the top centre, the tap switches in their isolated
-p-well with the decoder to the right, and the buffer OTA with its gate
-filters below. `make layout` draws it under `build/` and `make layout-png`
-renders the picture.
+array with dummies at the lower left, then the tap column with the decoder
+at its foot and the tap switches and Co reset switch in their isolated
+p-well, and the buffer OTA with its gate filters along the top. The R0
+units lie in lanes to the right of the tap switches, in common centroid
+inside a ring of dummies, and every tap runs straight across to its switch.
+`make layout` draws it under `build/` and `make layout-png` renders the
+picture.
 
 The model rows take the extracted core, and the phase generator's rows
 come from Icarus and from the stock OpenROAD flow, so they have no schematic
