@@ -454,20 +454,22 @@ the same way as a larger Co, so the extracted channel reads less gain at a
 given tap than the schematic. With the taps at 59 to 109 units and code 8
 on 79 units, the channel bench at tt reads a gain of 1.0875 on the
 schematic, 1.0144 with the previous drawing of the core extracted and
-1.0200 with the present one (``signoff sim signoff/alfis.toml channel
+1.0233 with the present one (``signoff sim signoff/alfis.toml channel
 --corner tt``, with ``--schematic`` for the first, the other blocks as
 schematics in every run).
 
 The present drawing lays the units along lanes of 2.1 um beside the tap
 column, every other lane level with a tap slice, so that each tap crosses
-straight to its switch on metal 3 in 18 to 23 um. The 59 units ahead of the
-first tap fill the outer two of the five columns of units, the 50 tapped
-units stand between them, and a ring of dummies surrounds them all. The centroid of the units up
-to any tap lies within 1.3 um of the array's centre along the lanes and
-within 5.1 um across them, in an array of 39 by 73 um. The previous drawing
-stood the units in rows of twelve, filled from the centre outwards, and took
-each tap along the gap beside its row to a jog column and then up or down
-to its slice.
+straight to its switch on metal 3 in 18 to 26 um. The 59 units ahead of the
+first tap fill the outer two of the four columns of units, the 50 tapped
+units stand in the two between them, and a ring of dummies surrounds them
+all. The centroid of the units up to any tap lies within 0.5 um of the
+array's centre along the lanes and within 5.2 um across them, in an array
+of 34 by 73 um. The previous drawing stood the units in rows of twelve,
+filled from the centre outwards, and took each tap along the gap beside its
+row to a jog column and then up or down to its slice. The unit sites with
+their dummies now take 2,256 um2 against 1,794 um2, because the lanes of the
+closely spaced taps leave spare sites, which hold dummies.
 
 The table sums the capacitors of each extraction (``signoff extract
 signoff/cds_core.toml cds_core``) by the nets at their two ends, with each
@@ -488,16 +490,16 @@ the code-8 tap, plus that of Y. The units past the tap count in full.
      - 88.2
    * - X to fixed nodes
      - 38.6
-     - 41.8
+     - 41.2
    * - 93 inner nodes of the string to fixed nodes
      - 67.4
-     - 76.3
+     - 66.9
    * - 16 tap lines to fixed nodes
      - 48.6
-     - 35.1
+     - 34.6
    * - Between tap lines
      - 40.7
-     - 7.5
+     - 7.3
    * - Tap lines to Y, in the tap switches
      - 24.0
      - 23.9
@@ -512,14 +514,13 @@ the code-8 tap, plus that of Y. The units past the tap count in full.
      - 21.4
    * - Weighted load at code 8
      - 122.5
-     - 108.0
+     - 102.0
 
-The shorter taps take 13.5 fF from the tap lines to fixed nodes, 33 fF from
-between them and 14.5 fF from the weighted load. The inner nodes gain
-8.9 fF, which the extraction does not split by cause, and X gains 3.2 fF,
+The shorter taps take 14.0 fF from the tap lines to fixed nodes and 33.4 fF
+from between them, and the weighted load falls by 20.5 fF. X gains 2.6 fF,
 its metal 5 now running down the array to the string's first unit. What is
 left does not depend on the tap lines or the spacing of the string: about
-0.8 fF in the heads of each inner node, 1.5 fF from each tap to Y inside its
+0.7 fF in the heads of each inner node, 1.5 fF from each tap to Y inside its
 switch, and the path of Y from Co along the tap column to the buffer's input
 pair.
 

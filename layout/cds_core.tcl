@@ -22,8 +22,8 @@ load cds_core -silent
 
 # Units lie turned along lanes of 2.1 um, so that every other lane is level
 # with a tap slice and each tap runs straight across to its switch on
-# metal 3. Columns 1 and 5 hold the 59 units ahead of the first tap, one
-# column either side of the tapped units in columns 2 to 4, with a ring of
+# metal 3. Columns 1 and 4 hold the 59 units ahead of the first tap, one
+# column either side of the tapped units in columns 2 and 3, with a ring of
 # dummies round the whole array. The sites below are in string order, as
 # {column lane}.
 proc draw_string {} {
@@ -32,7 +32,7 @@ proc draw_string {} {
     set x0 [expr {$x_sw + 10.6}]
     set sites {}
     for {set lane 1} {$lane <= 29} {incr lane} {
-        lappend sites [list 5 $lane]
+        lappend sites [list 4 $lane]
     }
     for {set lane 29} {$lane >= 0} {incr lane -1} {
         lappend sites [list 1 $lane]
@@ -42,24 +42,21 @@ proc draw_string {} {
     for {set lane 16} {$lane < 26} {incr lane 2} {
         lappend sites [list 2 $lane] [list 3 $lane] [list 3 [expr {$lane + 1}]] [list 2 [expr {$lane + 1}]]
     }
-    lappend sites {2 26} {3 26} {4 26} {4 27} {3 27} {3 28} {4 28} {4 29} {3 29} {2 29}
+    lappend sites {2 26} {3 26} {3 27} {2 27} {2 28} {3 28} {3 29} {2 29} {2 30} {3 30}
     if {[llength $sites] != $total_units} {
         error "the string has [llength $sites] sites for $total_units units"
     }
 
     # units and dummies
-    set used [dict create]
-    foreach site $sites {
-        dict set used $site 1
-    }
-    for {set column 0} {$column <= 6} {incr column} {
+    for {set column 0} {$column <= 5} {incr column} {
         for {set lane -1} {$lane <= 32} {incr lane} {
             place cds_core_unit r_${column}_[expr {$lane + 1}] [expr {$x0 + 5.32 * $column}] [expr {$y_tap + 2.1 * $lane}] 90
         }
     }
 
     # series joints: along a lane between facing heads, or across to the
-    # next lane at the side where the unit ends
+    # next lane at the side where the unit ends; the one jump back from
+    # column 4 to column 1 runs on metal 2 in the gap above its lane
     set side 1
     foreach this [lrange $sites 0 end-1] next [lrange $sites 1 end] {
         lassign $this c1 l1
@@ -86,13 +83,13 @@ proc draw_string {} {
 
     # dummies: heads shorted on metal 1 to the ring, the pairs inside the
     # array through metal 2
-    set ring [list [expr {$x0 - 3.6}] [expr {$y_tap - 4.05}] [expr {$x0 + 35.52}] [expr {$y_tap + 69.15}]]
-    foreach {c1 l1 c2 l2} {0 -1 0 32  6 -1 6 32  0 -1 6 -1  0 30 6 32  3 -1 6 0  3 -1 4 7  4 7 4 25
-            2 9 2 10  2 13 2 14  2 27 2 28} {
+    set ring [list [expr {$x0 - 3.6}] [expr {$y_tap - 4.05}] [expr {$x0 + 30.2}] [expr {$y_tap + 69.15}]]
+    foreach {c1 l1 c2 l2} {0 -1 0 32  5 -1 5 32  0 -1 5 -1  0 31 5 32  0 30 1 32  4 30 5 32  3 -1 5 0
+            3 -1 3 7  2 9 2 10  2 13 2 14} {
         rect m1 [expr {$x0 + 5.32 * $c1 - 2.33}] [expr {$y_tap + 2.1 * $l1 - 0.655}] \
             [expr {$x0 + 5.32 * $c2 + 2.33}] [expr {$y_tap + 2.1 * $l2 + 0.655}]
     }
-    foreach lane {9.5 13.5 27.5} {
+    foreach lane {9.5 13.5} {
         set y [expr {$y_tap + 2.1 * $lane}]
         via m1 m2 [expr {$x0 + 10.64}] $y
         via m1 m2 $x0 $y
@@ -103,20 +100,18 @@ proc draw_string {} {
     }
     tap_ring {*}$ring
 
-    # taps: straight across to the slice on metal 3; the last one steps up
-    # a lane beside the column
+    # taps: straight across to the slice on metal 3
     foreach units $tap_units code [lsearch -all $tap_units *] {
-        set y_slice [expr {$y_tap + $code * $pitch}]
         if {$units < $total_units} {
             lassign [dict get $entry [lindex $sites $units]] x y
         } else {
             lassign $last x y
         }
-        if {abs($y - $y_slice) > 2.2} {
-            error "the tap of code $code lands [expr {$y - $y_slice}] um off its slice"
+        if {abs($y - $y_tap - $code * $pitch) > 0.01} {
+            error "the tap of code $code lands off its slice"
         }
         via m1 m3 $x $y
-        draw_path m3 0.3 [list $x $y [expr {$x_sw + 4.0}] $y [expr {$x_sw + 4.0}] $y_slice [expr {$x_sw + 2.2}] $y_slice]
+        draw_path m3 0.3 [list $x $y [expr {$x_sw + 2.2}] $y]
     }
 
     lassign [lindex $sites 0] column lane

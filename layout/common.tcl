@@ -76,11 +76,7 @@ proc kit_device {cell generator parameters} {
 # Place a cell with its origin at x y (orientation as getcell takes it)
 proc place {cell name x y {orientation 0}} {
     box [um $x] [um $y] [um $x] [um $y]
-    if {$orientation eq "0"} {
-        getcell $cell child 0 0
-    } else {
-        getcell $cell $orientation child 0 0
-    }
+    getcell $cell {*}[expr {$orientation eq "0" ? "" : $orientation}] child 0 0
     identify $name
 }
 

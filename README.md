@@ -120,7 +120,7 @@ noise run.
 The drawn core passes `signoff run signoff/cds_core.toml` on its own: DRC
 with zero errors, LVS matched, and INL of the extracted core alone of
 0.047 to 0.089 % (core_inl, at most 0.1 %, worst at ss_hot). It covers
-59,412 um2 with 2,205 fF of extracted wiring capacitance.
+59,412 um2 with 2,199 fF of extracted wiring capacitance.
 
 ![Drawn CDS core](doc/cds_core_layout.png)
 
