@@ -412,13 +412,15 @@ Gain of the extracted core
    108 units raised the gain at 81 units by 1.4 % at tt and at 62 units by
    3.4 % at ss_cold (trim decks run outside signoff with its start-up file,
    extracted core). The units past the selected tap hang on Y, which is the
-   likely cause. The string now has 115 units, with ss on code 1 (59
-   units), tt on code 8 (79) and ff on code 14 (108).
+   likely cause. That string had 115 units, with ss on code 1 (59
+   units), tt on code 8 (79) and ff on code 14 (108). Core parasitics
+   (below) splits the capacitance of the present drawing.
 
 Tap tracks between rows
-   The script routes each tap along a track in the gap between two rows of
-   units, and a gap holds five tracks. One tap list put six taps in one gap
-   and the script stopped. The tap at code 2 moved from 61 to 62 units.
+   The earlier drawing routed each tap along a track in the gap between two
+   rows of units, and a gap held five tracks. One tap list put six taps in
+   one gap and the script stopped. The tap at code 2 moved from 61 to 62
+   units. The present drawing takes every tap straight across to its slice.
 
 Run time of the extracted core
    A channel deck with the extracted core takes two and a half times the
