@@ -2,8 +2,8 @@
 
 # Trim string: units from X to the tap of each code, code 0 first, and
 # the units in the whole string
-set tap_units {59 61 63 65 67 70 73 76 79 83 87 91 95 99 104 109}
-set total_units 109
+set tap_units {61 63 65 68 71 74 77 80 83 87 91 95 99 103 108 113}
+set total_units 113
 
 set root [pwd]
 source [file join $root layout common.tcl]
@@ -22,7 +22,7 @@ load cds_core -silent
 
 # Units lie turned along lanes of 2.1 um, so that every other lane is level
 # with a tap slice and each tap runs straight across to its switch on
-# metal 3. Columns 1 and 4 hold the 59 units ahead of the first tap, one
+# metal 3. Columns 1 and 4 hold the 61 units ahead of the first tap, one
 # column either side of the tapped units in columns 2 and 3, with a ring of
 # dummies round the whole array. The sites below are in string order, as
 # {column lane}.
@@ -31,18 +31,19 @@ proc draw_string {} {
     kit_device cds_core_unit sky130_fd_pr__res_high_po_1p41 {l 0.56 guard 0}
     set x0 [expr {$x_sw + 10.6}]
     set sites {}
-    for {set lane 1} {$lane <= 29} {incr lane} {
+    for {set lane 1} {$lane <= 30} {incr lane} {
         lappend sites [list 4 $lane]
     }
-    for {set lane 29} {$lane >= 0} {incr lane -1} {
+    for {set lane 30} {$lane >= 0} {incr lane -1} {
         lappend sites [list 1 $lane]
     }
-    lappend sites {2 0} {2 1} {2 2} {2 3} {2 4} {2 5} {2 6} {2 7} \
-        {2 8} {3 8} {3 9} {3 10} {3 11} {2 11} {2 12} {3 12} {3 13} {3 14} {3 15} {2 15}
-    for {set lane 16} {$lane < 26} {incr lane 2} {
+    lappend sites {2 0} {2 1} {2 2} {2 3} {2 4} {2 5} \
+        {2 6} {3 6} {3 7} {2 7} {2 8} {2 9} {2 10} {3 10} {3 11} {2 11} \
+        {2 12} {2 13} {2 14} {3 14} {3 15} {2 15}
+    for {set lane 16} {$lane < 30} {incr lane 2} {
         lappend sites [list 2 $lane] [list 3 $lane] [list 3 [expr {$lane + 1}]] [list 2 [expr {$lane + 1}]]
     }
-    lappend sites {2 26} {3 26} {3 27} {2 27} {2 28} {3 28} {3 29} {2 29} {2 30} {3 30}
+    lappend sites {2 30} {3 30}
     if {[llength $sites] != $total_units} {
         error "the string has [llength $sites] sites for $total_units units"
     }
@@ -84,16 +85,16 @@ proc draw_string {} {
     # dummies: heads shorted on metal 1 to the ring, the pairs inside the
     # array through metal 2
     set ring [list [expr {$x0 - 3.6}] [expr {$y_tap - 4.05}] [expr {$x0 + 30.2}] [expr {$y_tap + 69.15}]]
-    foreach {c1 l1 c2 l2} {0 -1 0 32  5 -1 5 32  0 -1 5 -1  0 31 5 32  0 30 1 32  4 30 5 32  3 -1 5 0
-            3 -1 3 7  2 9 2 10  2 13 2 14} {
+    foreach {c1 l1 c2 l2} {0 -1 0 32  5 -1 5 32  0 -1 5 -1  0 31 5 32  3 -1 5 0
+            3 -1 3 5  3 8 3 9  3 12 3 13} {
         rect m1 [expr {$x0 + 5.32 * $c1 - 2.33}] [expr {$y_tap + 2.1 * $l1 - 0.655}] \
             [expr {$x0 + 5.32 * $c2 + 2.33}] [expr {$y_tap + 2.1 * $l2 + 0.655}]
     }
-    foreach lane {9.5 13.5} {
+    foreach lane {8.5 12.5} {
         set y [expr {$y_tap + 2.1 * $lane}]
-        via m1 m2 [expr {$x0 + 10.64}] $y
-        via m1 m2 $x0 $y
-        draw_path m2 0.3 [list $x0 $y [expr {$x0 + 10.64}] $y]
+        via m1 m2 [expr {$x0 + 15.96}] $y
+        via m1 m2 [expr {$x0 + 26.6}] $y
+        draw_path m2 0.3 [list [expr {$x0 + 15.96}] $y [expr {$x0 + 26.6}] $y]
     }
     foreach y [list [expr {$y_tap - 2.1}] [expr {$y_tap + 67.2}]] {
         draw_path m1 0.3 [list [lindex $ring 0] $y [lindex $ring 2] $y]
