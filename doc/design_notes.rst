@@ -412,13 +412,15 @@ Gain of the extracted core
    108 units raised the gain at 81 units by 1.4 % at tt and at 62 units by
    3.4 % at ss_cold (trim decks run outside signoff with its start-up file,
    extracted core). The units past the selected tap hang on Y, which is the
-   likely cause. The string now has 115 units, with ss on code 1 (59
-   units), tt on code 8 (79) and ff on code 14 (108).
+   likely cause. That string had 115 units, with ss on code 1 (59
+   units), tt on code 8 (79) and ff on code 14 (108). Core parasitics
+   (below) splits the capacitance of the present drawing.
 
 Tap tracks between rows
-   The script routes each tap along a track in the gap between two rows of
-   units, and a gap holds five tracks. One tap list put six taps in one gap
-   and the script stopped. The tap at code 2 moved from 61 to 62 units.
+   The earlier drawing routed each tap along a track in the gap between two
+   rows of units, and a gap held five tracks. One tap list put six taps in
+   one gap and the script stopped. The tap at code 2 moved from 61 to 62
+   units. The present drawing takes every tap straight across to its slice.
 
 Run time of the extracted core
    A channel deck with the extracted core takes two and a half times the
@@ -426,6 +428,103 @@ Run time of the extracted core
    one thread), because of its 2,300 coupling capacitors. KLU made the deck
    slower (32.6 s against 23.1 s, run outside signoff with ngspice's own
    threads), so the default solver stays.
+
+Implant spacing at the clamp driver
+   KLayout reported four nsdm.1 errors (n+ implant closer than 0.38 um) at
+   the first inverter of the clamp driver, just above the Co reset switch.
+   The n+ implant of the inverter's well tap came too close to the n+
+   implant round the isolated p-well. The driver now stands 0.6 um higher.
+
+Dummy plates joined by narrow metal
+   With the string redrawn in lanes, Magic reported 12 met1.3a errors in the
+   outer lanes of dummies, where a metal 1 strip 1.3 um wide joined two
+   dummy plates wider than 3 um across the gap between unit heads. One plate
+   now covers each block of neighbouring dummies, and the check is clean.
+
+String units missing from the redrawn array
+   LVS counted 16 res_high_po in the layout against 32 in the schematic
+   (parallel ones as one), with X and every tap unmatched. The redrawn
+   string placed instances of its unit cell before the kit's generator had
+   drawn it, so every instance was empty. The string now draws its unit
+   first.
+
+Core parasitics
+---------------
+
+The wiring capacitance of the extracted core loads Y and the R0 string in
+the same way as a larger Co, so the extracted channel reads less gain at a
+given tap than the schematic. With the taps at 59 to 109 units and code 8
+on 79 units, the channel bench at tt reads a gain of 1.0875 on the
+schematic, 1.0144 with the previous drawing of the core extracted and
+1.0233 with the present one (``signoff sim signoff/alfis.toml channel
+--corner tt``, with ``--schematic`` for the first, the other blocks as
+schematics in every run).
+
+The present drawing lays the units along lanes of 2.1 um beside the tap
+column, every other lane level with a tap slice, so that each tap crosses
+straight to its switch on metal 3 in 18 to 26 um. The 59 units ahead of the
+first tap fill the outer two of the four columns of units, the 50 tapped
+units stand in the two between them, and a ring of dummies surrounds them
+all. The centroid of the units up to any tap lies within 0.5 um of the
+array's centre along the lanes and within 5.2 um across them, in an array
+of 34 by 73 um. The previous drawing stood the units in rows of twelve,
+filled from the centre outwards, and took each tap along the gap beside its
+row to a jog column and then up or down to its slice. The unit sites with
+their dummies now take 2,256 um2 against 1,794 um2, because the lanes of the
+closely spaced taps leave spare sites, which hold dummies.
+
+The table sums the capacitors of each extraction (``signoff extract
+signoff/cds_core.toml cds_core``) by the nets at their two ends, with each
+capacitor counted once. Fixed nodes are vss, vdd, vref and the decoder,
+which stay still while Y integrates. buf_out and the buffer's inner nodes
+follow Y, and in drives X through Cc. The weighted load is the capacitance
+of each string node to fixed nodes, times its share of the R0 between X and
+the code-8 tap, plus that of Y. The units past the tap count in full.
+
+.. list-table:: Wiring capacitance of the extracted core, fF
+   :header-rows: 1
+
+   * - Capacitance
+     - Previous drawing
+     - Present drawing
+   * - X to in (in parallel with Cc)
+     - 88.2
+     - 88.2
+   * - X to fixed nodes
+     - 38.6
+     - 41.2
+   * - 93 inner nodes of the string to fixed nodes
+     - 67.4
+     - 66.9
+   * - 16 tap lines to fixed nodes
+     - 48.6
+     - 34.6
+   * - Between tap lines
+     - 40.7
+     - 7.3
+   * - Tap lines to Y, in the tap switches
+     - 24.0
+     - 23.9
+   * - Tap lines to buf_out and the buffer
+     - 14.4
+     - 14.2
+   * - Y to fixed nodes
+     - 32.7
+     - 32.7
+   * - Y to buf_out and the buffer
+     - 21.4
+     - 21.4
+   * - Weighted load at code 8
+     - 122.5
+     - 102.0
+
+The shorter taps take 14.0 fF from the tap lines to fixed nodes and 33.4 fF
+from between them, and the weighted load falls by 20.5 fF. X gains 2.6 fF,
+its metal 5 now running down the array to the string's first unit. What is
+left does not depend on the tap lines or the spacing of the string: about
+0.7 fF in the heads of each inner node, 1.5 fF from each tap to Y inside its
+switch, and the path of Y from Co along the tap column to the buffer's input
+pair.
 
 Crossings
 ---------
@@ -942,13 +1041,6 @@ Supply current
    against the plan's budget of 3.0 mA and within the 6 mW limit. The
    preamplifier takes 1.50 mA of it, over its own 1.25 mA budget, for the
    input cascodes and boosters that its noise needed.
-
-Length of the layout script
-   layout/cds_core.tcl draws the core from the kit's generators and plain
-   boxes, but it has grown to 1,800 lines, and its buffer section places
-   rows from a device table and assigns channel tracks itself. That is more
-   than the one short script the project asks for. It is to be cut down to
-   placed cells with hand-drawn wires.
 
 Model gain at t0 = 1 clock
    The lambda sweep (``make records``, extracted core, code 8) holds the

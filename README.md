@@ -34,7 +34,7 @@ ngspice through d_cosim and Icarus in every channel bench.
 | Cell | Schematic | Contents |
 |------|-----------|----------|
 | `preamp` | `xschem/preamp.sch` | folded-cascode OTA with input cascodes and gain boosters, Cin, Cf, DC-restore switch |
-| `cds_core` | `xschem/cds_core.sch`, drawn in `layout/cds_core.tcl` | Cc and clamp switch, R0 string of 115 res_high_po units with a 4-to-16 tap decoder, MIM Co, NMOS Co reset switch, unity buffer on a two-stage Miller OTA |
+| `cds_core` | `xschem/cds_core.sch`, drawn in `layout/cds_core.tcl` | Cc and clamp switch, R0 string of 109 res_high_po units with a 4-to-16 tap decoder, MIM Co, NMOS Co reset switch, unity buffer on a two-stage Miller OTA |
 | `sample_hold` | `xschem/sample_hold.sch` | bottom-plate flip-around sample-and-hold on a Miller OTA, whose Cs is emptied as tracking starts and sampled against a local follower of vcm_sh |
 | `bias` | `xschem/bias.sch` | constant-gm core with start-up, vref follower, vcm taps |
 | `alfis_channel` | `spice/channel.spice` | the four cells, with each OTA loop closed |
@@ -119,17 +119,19 @@ noise run.
 
 The drawn core passes `signoff run signoff/cds_core.toml` on its own: DRC
 with zero errors, LVS matched, and INL of the extracted core alone of
-0.047 to 0.084 % (core_inl, at most 0.1 %). It covers 42,965 um2 with
-2,551 fF of extracted wiring capacitance.
+0.047 to 0.089 % (core_inl, at most 0.1 %, worst at ss_hot). It covers
+59,412 um2 with 2,199 fF of extracted wiring capacitance.
 
 ![Drawn CDS core](doc/cds_core_layout.png)
 
 The core holds Cc (ten MIM units) and Co (one unit) in one common-centroid
-array with dummies at the left, the R0 units in common centroid inside a
-ring of dummies at the top centre, the tap switches in their isolated
-p-well with the decoder to the right, and the buffer OTA with its gate
-filters below. `make layout` draws it under `build/` and `make layout-png`
-renders the picture.
+array with dummies at the lower left, then the tap column with the decoder
+at its foot and the tap switches and Co reset switch in their isolated
+p-well, and the buffer OTA with its gate filters along the top. The R0
+units lie in lanes to the right of the tap switches, in common centroid
+inside a ring of dummies, and every tap runs straight across to its switch.
+`make layout` draws it under `build/` and `make layout-png` renders the
+picture.
 
 The model rows take the extracted core, and the phase generator's rows
 come from Icarus and from the stock OpenROAD flow, so they have no schematic
