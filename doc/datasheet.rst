@@ -269,30 +269,40 @@ larger error.
 ============ ==================== ==========
 Code         Gain at code 8       Residual, %
 ============ ==================== ==========
-0            below 0.8326,        0.92
-1            0.8326 to 0.8539,    1.34
-2            0.8539 to 0.8759,    1.34
-3            0.8759 to 0.8969,    1.24
-4            0.8969 to 0.9214,    1.24
-5            0.9214 to 0.9450,    1.19
-6            0.9450 to 0.9676,    1.15
-7            0.9676 to 0.9894,    1.10
-8            0.9894 to 1.0136,    1.36
-9            1.0136 to 1.0430,    1.61
-10           1.0430 to 1.0709,    1.61
-11           1.0709 to 1.0971,    1.46
-12           1.0971 to 1.1246,    1.46
-13           1.1246 to 1.1529,    1.59
-14           1.1529 to 1.1884,    1.79
-15           1.1884 to inf,       1.79
+0            below 0.8401,        0.88
+1            0.8401 to 0.8572,    0.88
+2            0.8572 to 0.8779,    1.23
+3            0.8779 to 0.9020,    1.23
+4            0.9020 to 0.9252,    1.18
+5            0.9252 to 0.9475,    1.13
+6            0.9475 to 0.9691,    1.09
+7            0.9691 to 0.9898,    1.05
+8            0.9898 to 1.0130,    1.30
+9            1.0130 to 1.0384,    1.30
+10           1.0384 to 1.0626,    1.25
+11           1.0626 to 1.0856,    1.20
+12           1.0856 to 1.1075,    1.15
+13           1.1075 to 1.1310,    1.33
+14           1.1310 to 1.1557,    1.33
+15           1.1557 to inf,       1.28
 ============ ==================== ==========
 
-The code-8 gains at the corners, 0.8389 at ss, 0.9994 at tt and 1.1689 at
-ff, fall on codes 1, 8 and 14, and those land at -0.18, -0.06 and +0.12 %
-(trim). The steps between codes grow from 1.9 % at ss to 3.5 % at ff, so a
-die halfway between two codes keeps up to 1.8 % at the fast end of the
-table. The gain_trim row judges the three corners only, and a die between
-them can read more than 1 %.
+The code-8 gains at the corners, 0.8321 at ss, 0.9945 at tt and 1.1668 at
+ff, fall on codes 0, 8 and 15, where they read +0.06, -0.55 and -0.09 %
+(trim table runs, extracted core). Each code moves the gain by 1.8 to
+3.8 % at ss, 1.5 to 3.2 % at tt and 1.1 to 2.6 % at ff, so a die
+between the corners keeps up to 1.33 %. The gain_trim row judges the
+three corners only.
+
+The 16 codes of four pins must span a code-8 gain ratio of 1.40 over the
+kit's spread, which in 15 equal steps would be 2.3 % each and leave 1.1 %
+halfway. Each tap sits after a whole number of R0 units, and one unit
+moves the gain by 0.86 % at ss near code 0 and 0.49 % at ff near code 15,
+so the steps cannot be made equal at every corner. The taps were chosen
+from the trim table runs of the previous list to minimise the largest
+step that a die meets at its own code, within the lanes of the drawn
+string. A list that put tt nearer 1.0 needed a step of 7 units at the fast
+end or a metal 2 crossing in the string.
 
 Model
 -----

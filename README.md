@@ -34,7 +34,7 @@ ngspice through d_cosim and Icarus in every channel bench.
 | Cell | Schematic | Contents |
 |------|-----------|----------|
 | `preamp` | `xschem/preamp.sch` | folded-cascode OTA with input cascodes and gain boosters, Cin, Cf, DC-restore switch |
-| `cds_core` | `xschem/cds_core.sch`, drawn in `layout/cds_core.tcl` | Cc and clamp switch, R0 string of 109 res_high_po units with a 4-to-16 tap decoder, MIM Co, NMOS Co reset switch, unity buffer on a two-stage Miller OTA |
+| `cds_core` | `xschem/cds_core.sch`, drawn in `layout/cds_core.tcl` | Cc and clamp switch, R0 string of 113 res_high_po units with a 4-to-16 tap decoder, MIM Co, NMOS Co reset switch, unity buffer on a two-stage Miller OTA |
 | `sample_hold` | `xschem/sample_hold.sch` | bottom-plate flip-around sample-and-hold on a Miller OTA, whose Cs is emptied as tracking starts and sampled against a local follower of vcm_sh |
 | `bias` | `xschem/bias.sch` | constant-gm core with start-up, vref follower, vcm taps |
 | `alfis_channel` | `spice/channel.spice` | the four cells, with each OTA loop closed |
@@ -50,7 +50,7 @@ ngspice through d_cosim and Icarus in every channel bench.
 | `clk` | in | 40 MHz clock, eight clocks per pixel |
 | `rst_n` | in | active-low reset |
 | `t0_2` to `t0_0` | in | integration time in clocks (1 to 4, held to that range; 2 is lambda = 1) |
-| `trim[3]` to `trim[0]` | in | static tau0 trim code, 1.9 % (ss) to 3.5 % (ff) of gain per code, higher codes giving less, code 8 at mid-scale |
+| `trim[3]` to `trim[0]` | in | static tau0 trim code, 1.1 to 3.8 % of gain per code over the corners, higher codes giving less, code 8 at mid-scale |
 | `ccd_in` | in | CCD output |
 | `out` | out | held sample, for the ADC's 2 pF input |
 | `ccd_reset`, `transfer` | out | CCD reset and charge transfer clocks |
