@@ -448,6 +448,21 @@ String units missing from the redrawn array
    drawn it, so every instance was empty. The string now draws its unit
    first.
 
+Taps after the redraw
+   The redrawn string carries less wiring capacitance, so the tap list of
+   59 to 109 units read 1.0195 at ss on code 0, 1.0233 at tt on code 8 and
+   1.0216 at ff on code 15 (trim table runs at 27 C, extracted core), all
+   about 2 % high. The taps now sit at 61, 63, 65, 68, 71, 74, 77, 80, 83,
+   87, 91, 95, 99, 103, 108 and 113 units, chosen from those runs to
+   minimise the largest step that a die meets at its own code. The string's
+   lanes allow up to four units between two tap slices, or five where the
+   next interval gives up a site, so that 31 units from code 8 to code 15
+   could not follow 82 units at code 8 without a metal 2 crossing. Code 8
+   therefore moved to 83 units, and tt reads 0.9945 there. The runs of the
+   new list read 1.0006 at ss on code 0 and 0.9991 at ff on code 15, and
+   core_inl reads 0.0913 % at ss_hot (``signoff sim signoff/cds_core.toml
+   cds_core_inl --corner ss_hot``), against 0.0888 % before.
+
 Core parasitics
 ---------------
 
@@ -1072,9 +1087,10 @@ Model noise along tau0
    white-noise curve of Table I at a fixed t0 gets worse with lambda.
 
 Trim residual between the corners
-   The production table puts ss, tt and ff within a tenth of a code of a
-   tap, but the steps between codes grow from 1.9 % at ss to 3.5 % at ff.
-   A die halfway between two codes keeps up to 1.8 % of gain error at the
-   fast end of the table (trim table runs at ss, tt and ff, extracted
-   core), more than the 1 % that gain_trim holds at the corners.
+   A die between the corners keeps up to 1.33 % of gain error in the
+   production table (trim table runs at ss, tt and ff, extracted core),
+   more than the 1 % that gain_trim holds at the corners. Four pins give
+   16 codes over a code-8 gain ratio of 1.40, which would leave 1.1 %
+   halfway in equal steps, and whole units of R0 make the steps 1.1 to
+   3.8 % over the corners.
 
