@@ -337,4 +337,5 @@ their rows stand in ``signoff/pending`` under ``gain_x2_mode`` and
      - Every filter is referenced to the node that its signal is referred
        to. The vcm_f capacitors are now PMOS devices in accumulation, with
        their n-well on vss.
-     - ``supply_rejection`` at every corner (at least 40 dB)
+     - ``supply_rejection`` at every corner (at least 40 dB), open in
+       ``signoff/pending`` at 25 to 30 dB
