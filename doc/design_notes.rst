@@ -1044,12 +1044,11 @@ Open
 ----
 
 Hold settling at t0 = 4 clocks
-   The plan asks the S/H to settle a full-scale hold to 0.02 % by the strobe
-   at t0 = 4 clocks. A dark hold after a full-scale one read about 0.3 %
-   off at ss_hot (a study deck on the S/H before its sink was widened), and
-   no bench has measured it since, so that figure stays open. The
-   linearity row of that mode, which judges the held samples themselves,
-   reads at most 0.079 % (inl_n4 at ss_cold, extracted core).
+   The plan asks the S/H to settle a hold to 0.02 % by the strobe at
+   t0 = 4 clocks. t0_stream reads -0.126 % at ss_cold and -0.057 % at
+   ss_hot, with the dark holds after bright ones the worst, and meets it
+   at tt and ff (Sign-off budget above). The linearity row of that mode,
+   which judges the held samples themselves, is met.
 
 Supply current
    The channel draws 3.12 mA at tt (power, 5.61 mW, extracted core),
