@@ -1046,7 +1046,7 @@ Open
 Hold settling at t0 = 4 clocks
    The plan asks the S/H to settle a hold to 0.02 % by the strobe at
    t0 = 4 clocks. t0_stream reads -0.126 % at ss_cold and -0.057 % at
-   ss_hot, with the dark holds after bright ones the worst, and meets it
+   ss_hot, with the dark holds the worst, and meets it
    at tt and ff (Sign-off budget above). The linearity row of that mode,
    which judges the held samples themselves, is met.
 
