@@ -2,11 +2,6 @@ ALFIS reset-level steps of +10 mV and -10 mV between dark pixels
 .param trim_code=8 t0_code=2
 .include $ROOT/benches/harness.spice
 
-* The configuration's reltol of 1e-4 is relaxed to ngspice's default here,
-* because the reset rows keep a margin of 40 dB and the default leaves both
-* figures at the 80 dB that the 1 uV floor gives.
-.options reltol=1e-3
-
 * dark pixels
 vvideo video_level 0 dc 0
 

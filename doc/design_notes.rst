@@ -832,8 +832,8 @@ and at the row's worst corner:
 - Each stream drops the dark pixels it did not read: crosstalk runs
   1,140 ns (was 1,550), inl 3,920 ns (was 4,150) and reset_step 1,310 ns
   (was 1,750).
-- channel, crosstalk, reset_step and the noise bench's pixel streams run
-  at ngspice's default reltol of 1e-3. inl, t0_stream, cds_core_inl, the
+- channel, crosstalk and the noise bench's pixel streams run at
+  ngspice's default reltol of 1e-3. inl, t0_stream, cds_core_inl, the
   trim search and supply_rejection keep 1e-4, because their margins are
   too small (inl_n4's tenth is 8 uV) or, for supply_rejection, the row is
   not met.
@@ -854,7 +854,13 @@ and at the row's worst corner:
 - The noise bench takes its gains from the search's own stream where the
   corner runs at 27 C.
 
-Two cheaper decks failed the rule and were not kept. A three-pixel trim
+reset_step at reltol 1e-3 read 80 dB at tt and ss_hot, but the first
+clean run with it read 63.3 dB at ff_cold, where reltol 1e-4 reads the
+80 dB floor (``signoff sim signoff/alfis.toml reset_step --corner
+ff_cold``, both ways). That move is more than a tenth of the 40 dB
+margin, so reset_step keeps reltol 1e-4 (52 s at ff_cold).
+
+Two more cheaper decks failed the rule and were not kept. A three-pixel trim
 stream (dark, dark, full scale) read a gain error of -0.8649 % at ss_hot
 against -0.8467 % for the five-pixel stream, a move of 0.018 % against a
 tenth of 0.015 %, because the five-pixel stream's fit takes in the
