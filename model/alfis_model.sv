@@ -30,11 +30,12 @@ module alfis_model (
 
     // parameters
     localparam int KEYS = 20;
+    localparam int LEVELS = 16;
     string names [KEYS] = '{
-        "vref", "cin_cf", "preamp_error", "preamp_k2", "preamp_k3", "td_ns", "share",
-        "buffer_gain", "buffer_k2", "buffer_k3", "hold_gain", "out_offset", "noise_lambda",
-        "noise_restore", "noise_clamp", "noise_co_reset", "noise_integrate", "noise_sample",
-        "noise_hold", "noise_reference"
+        "vref", "cin_cf", "preamp_error", "td_ns", "edge_ns", "share", "window_gain",
+        "buffer_gain", "hold_gain", "out_offset", "inl_full_scale", "noise_lambda",
+        "noise_tau0_ns", "noise_restore", "noise_clamp", "noise_co_reset", "noise_integrate",
+        "noise_sample", "noise_hold", "noise_reference"
     };
     localparam int FLICKER = KEYS;
 
@@ -42,9 +43,11 @@ module alfis_model (
     bit  seen [KEYS + 1];
     real tau0_table [16];
     bit  tau0_seen [16];
+    real inl_table [LEVELS];
+    bit  inl_seen [LEVELS];
 
-    real vref, cin_cf, preamp_error, preamp_k2, preamp_k3, td_ns, share;
-    real buffer_gain, buffer_k2, buffer_k3, hold_gain, out_offset, noise_lambda;
+    real vref, cin_cf, preamp_error, td_ns, edge_ns, share, window_gain;
+    real buffer_gain, hold_gain, out_offset, inl_full_scale, noise_lambda, noise_tau0_ns;
     real noise_rms [8];
 
     int noise_on = 0;
@@ -58,15 +61,15 @@ module alfis_model (
         return -1;
     endfunction
 
-    // take the code of a tau0_ns_C key, or return -1
-    function automatic int tau0_code(input string name);
+    // take the index of a key PREFIX_N with N from 0 to 15, or return -1
+    function automatic int indexed_key(input string name, input string prefix);
         string suffix;
-        int code;
-        if (name.len() < 9 || name.substr(0, 7) != "tau0_ns_") return -1;
-        suffix = name.substr(8, name.len() - 1);
-        if ($sscanf(suffix, "%d", code) != 1) return -1;
-        if (code < 0 || code > 15 || suffix != $sformatf("%0d", code)) return -1;
-        return code;
+        int index;
+        if (name.len() <= prefix.len() || name.substr(0, prefix.len() - 1) != prefix) return -1;
+        suffix = name.substr(prefix.len(), name.len() - 1);
+        if ($sscanf(suffix, "%d", index) != 1) return -1;
+        if (index < 0 || index > 15 || suffix != $sformatf("%0d", index)) return -1;
+        return index;
     endfunction
 
     function automatic int tau0_count();
@@ -101,12 +104,21 @@ module alfis_model (
                 $fatal(1, "alfis_model: %s line %0d: value of %s is not a number", path,
                        line_number, name);
 
-            code = tau0_code(name);
+            code = indexed_key(name, "tau0_ns_");
             if (code >= 0) begin
                 if (tau0_seen[code])
                     $fatal(1, "alfis_model: %s line %0d: %s given twice", path, line_number, name);
                 tau0_seen[code] = 1'b1;
                 tau0_table[code] = number;
+                continue;
+            end
+
+            code = indexed_key(name, "inl_");
+            if (code >= 0) begin
+                if (inl_seen[code])
+                    $fatal(1, "alfis_model: %s line %0d: %s given twice", path, line_number, name);
+                inl_seen[code] = 1'b1;
+                inl_table[code] = number;
                 continue;
             end
 
@@ -125,25 +137,33 @@ module alfis_model (
             if (!seen[index]) $fatal(1, "alfis_model: %s has no %s", path, names[index]);
         if (!seen[FLICKER]) $fatal(1, "alfis_model: %s has no noise_flicker", path);
         if (!tau0_count()) $fatal(1, "alfis_model: %s has no tau0_ns_C entry", path);
+        for (int level = 0; level < LEVELS; level++)
+            if (!inl_seen[level]) $fatal(1, "alfis_model: %s has no inl_%0d", path, level);
 
-        vref         = value[0];
-        cin_cf       = value[1];
-        preamp_error = value[2];
-        preamp_k2    = value[3];
-        preamp_k3    = value[4];
-        td_ns        = value[5];
-        share        = value[6];
-        buffer_gain  = value[7];
-        buffer_k2    = value[8];
-        buffer_k3    = value[9];
-        hold_gain    = value[10];
-        out_offset   = value[11];
-        noise_lambda = value[12];
+        vref           = value[0];
+        cin_cf         = value[1];
+        preamp_error   = value[2];
+        td_ns          = value[3];
+        edge_ns        = value[4];
+        share          = value[5];
+        window_gain    = value[6];
+        buffer_gain    = value[7];
+        hold_gain      = value[8];
+        out_offset     = value[9];
+        inl_full_scale = value[10];
+        noise_lambda   = value[11];
+        noise_tau0_ns  = value[12];
         for (int term = 0; term < 7; term++)
             noise_rms[term] = value[13 + term];
         noise_rms[7] = value[FLICKER];
 
-        if (td_ns < 0.0) $fatal(1, "alfis_model: td_ns %g is negative", td_ns);
+        if (edge_ns < 0.0) $fatal(1, "alfis_model: edge_ns %g is negative", edge_ns);
+        if (td_ns < edge_ns / 2.0)
+            $fatal(1, "alfis_model: td_ns %g is shorter than half of edge_ns %g", td_ns, edge_ns);
+        if (inl_full_scale <= 0.0)
+            $fatal(1, "alfis_model: inl_full_scale %g is not positive", inl_full_scale);
+        if (noise_tau0_ns <= 0.0)
+            $fatal(1, "alfis_model: noise_tau0_ns %g is not positive", noise_tau0_ns);
     endtask
 
     // channel state, relative to vref
@@ -159,6 +179,7 @@ module alfis_model (
     bit released = 1'b0;
     real cs_sampled = 0.0;
     real noise = 0.0;
+    real noise_sigma = 0.0;
     real lambda_eff = 0.0;
     bit loaded = 1'b0;
 
@@ -174,9 +195,10 @@ module alfis_model (
         loaded = 1'b1;
     end
 
-    // delay the input, every change on its own
+    // Delay the input, every change on its own. td counts from the start
+    // of the CCD edge, so a linear edge of edge_ns is centred on it.
     always @(ccd_in)
-        if (loaded) ccd_delayed <= #(td_ns) ccd_in;
+        if (loaded) ccd_delayed <= #(td_ns - edge_ns / 2.0) ccd_in;
 
     // advance X - Y and Y to now
     task automatic advance();
@@ -185,15 +207,26 @@ module alfis_model (
         last_time = $realtime;
         if (clamp || !released || step <= 0.0) return;
         decay = $exp(-step / tau0);
-        y = y + share * d * (1.0 - decay);
+        y = y + share * window_gain * d * (1.0 - decay);
         d = d * decay;
     endtask
 
+    // Input-referred bow of the channel at a video step, from its 16 levels,
+    // taken on beyond them along the end segments
+    function automatic real bow(input real video);
+        real position, fraction;
+        int low;
+        position = video / inl_full_scale * (LEVELS - 1);
+        low = position <= 0.0 ? 0 : position >= LEVELS - 1 ? LEVELS - 2 : int'($floor(position));
+        fraction = position - low;
+        return inl_full_scale * (inl_table[low] + (inl_table[low + 1] - inl_table[low]) * fraction);
+    endfunction
+
     // preamplifier output and its step into X
     task automatic update_pre();
-        real v, next, delta;
-        v = ccd_delayed - ccd_restore;
-        next = restore ? 0.0 : -cin_cf * (1.0 - preamp_error) * (v + preamp_k2 * v ** 2 + preamp_k3 * v ** 3);
+        real video, next, delta;
+        video = ccd_restore - ccd_delayed;
+        next = restore ? 0.0 : cin_cf * (1.0 - preamp_error) * (video + bow(video));
         delta = next - pre;
         pre = next;
         advance();
@@ -238,12 +271,15 @@ module alfis_model (
         transfer_seen = 1'b1;
     end
 
-    // scale a noise term from noise_lambda to lambda
-    function automatic real noise_law(input int term, input real lambda);
+    // Scale of a noise term's rms at lambda and tau0. Restore and clamp
+    // steps pass like the signal, Co's reset decays towards its charge share,
+    // the integrate term's variance goes as (1 - exp(-2 lambda))/tau0, and
+    // the terms after the filter stay fixed at the output.
+    function automatic real noise_law(input int term, input real lambda, input real tau);
         case (term)
             0, 1: return 1.0 - $exp(-lambda);
             2: return $exp(-lambda) + (1.0 - share) * (1.0 - $exp(-lambda));
-            3: return $sqrt(1.0 - $exp(-2.0 * lambda));
+            3: return $sqrt((1.0 - $exp(-2.0 * lambda)) / tau);
             default: return 1.0;
         endcase
     endfunction
@@ -259,20 +295,23 @@ module alfis_model (
             real u;
             advance();
             u = y;
-            cs_sampled = buffer_gain * (u + buffer_k2 * u ** 2 + buffer_k3 * u ** 3);
+            cs_sampled = buffer_gain * u;
             lambda_eff = transfer_seen ? ($realtime - transfer_time - td_ns) / tau0 : 0.0;
             noise = 0.0;
-            if (noise_on == 1)
-                for (int term = 0; term < 8; term++) begin
-                    real reference_law, draw;
-                    reference_law = noise_law(term, noise_lambda);
-                    draw = normal();
-                    if (noise_rms[term] != 0.0) begin
-                        if (reference_law == 0.0)
-                            $fatal(1, "alfis_model: noise term %0d vanishes at noise_lambda %g", term, noise_lambda);
-                        noise += noise_rms[term] * noise_law(term, lambda_eff) / reference_law * draw;
-                    end
+            noise_sigma = 0.0;
+            for (int term = 0; term < 8; term++) begin
+                real reference_law, scaled, draw;
+                reference_law = noise_law(term, noise_lambda, noise_tau0_ns);
+                draw = noise_on == 1 ? normal() : 0.0;
+                if (noise_rms[term] != 0.0) begin
+                    if (reference_law == 0.0)
+                        $fatal(1, "alfis_model: noise term %0d vanishes at noise_lambda %g", term, noise_lambda);
+                    scaled = noise_rms[term] * noise_law(term, lambda_eff, tau0) / reference_law;
+                    noise_sigma += scaled ** 2;
+                    noise += scaled * draw;
                 end
+            end
+            noise_sigma = $sqrt(noise_sigma);
         end
     end
 

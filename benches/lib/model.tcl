@@ -30,73 +30,83 @@ proc model::normalized {times values from step to} {
     return [lmap value $values {expr {($value - $initial) / ($final - $initial)}}]
 }
 
-# Delay and time constant of a settling step: the fit of
-# 1 - n = exp(-(t - step - delay) / tau) to the normalized response n
-# where it lies between low and high. Returns {delay tau}.
-proc model::exponential_fit {times values from step to low high} {
+# Fit of A (1 - exp(-(t - delay) / tau)) to the normalized response n at
+# the given instants after the step, by least squares: for each tau the
+# fit is linear in A and A exp(delay / tau), and tau is searched on a log
+# scale. Returns {A delay tau}.
+proc model::window_fit {times values from step to instants} {
     set settled [normalized $times $values $from $step $to]
-    set xs {}
-    set ys {}
-    foreach time $times value $settled {
-        if {$time > $step && $time <= $to && $value >= $low && $value <= $high} {
-            lappend xs [expr {$time - $step}]
-            lappend ys [expr {log(1.0 - $value)}]
+    if {[llength $instants] < 3} {
+        error "the window fit needs three or more instants"
+    }
+    set points {}
+    foreach instant $instants {
+        if {$instant <= 0 || $step + $instant > $to} {
+            error "instant $instant lies outside the step"
+        }
+        lappend points [list $instant [figures::value_at $times $settled [expr {$step + $instant}]]]
+    }
+
+    # coarse scan, then golden section around the best tau
+    set last [tcl::mathfunc::max {*}$instants]
+    set low [expr {log($last / 100.0)}]
+    set high [expr {log($last * 100.0)}]
+    set best {}
+    for {set index 0} {$index <= 400} {incr index} {
+        set log_tau [expr {$low + ($high - $low) * $index / 400.0}]
+        set residual [lindex [window_solve $points [expr {exp($log_tau)}]] 0]
+        if {$best eq {} || $residual < [lindex $best 0]} {
+            set best [list $residual $log_tau]
         }
     }
-    if {[llength $xs] < 10} {
-        error "only [llength $xs] points of the step between $low and $high"
+    set spacing [expr {($high - $low) / 400.0}]
+    set left [expr {[lindex $best 1] - $spacing}]
+    set right [expr {[lindex $best 1] + $spacing}]
+    set ratio [expr {(sqrt(5.0) - 1.0) / 2.0}]
+    for {set index 0} {$index < 80} {incr index} {
+        set inner_left [expr {$right - $ratio * ($right - $left)}]
+        set inner_right [expr {$left + $ratio * ($right - $left)}]
+        if {[lindex [window_solve $points [expr {exp($inner_left)}]] 0] < [lindex [window_solve $points [expr {exp($inner_right)}]] 0]} {
+            set right $inner_right
+        } else {
+            set left $inner_left
+        }
     }
-    set xm [expr {[tcl::mathop::+ {*}$xs] / [llength $xs]}]
-    set ym [expr {[tcl::mathop::+ {*}$ys] / [llength $ys]}]
-    set sxy 0.0
-    set sxx 0.0
-    foreach x $xs y $ys {
-        set sxy [expr {$sxy + ($x - $xm) * ($y - $ym)}]
-        set sxx [expr {$sxx + ($x - $xm) ** 2}]
-    }
-    set slope [expr {$sxy / $sxx}]
-    if {$slope >= 0} {
+    set tau [expr {exp(0.5 * ($left + $right))}]
+    lassign [window_solve $points $tau] residual amplitude weight
+    if {$amplitude <= 0 || $weight <= 0} {
         error "the step does not settle"
     }
-    set tau [expr {-1.0 / $slope}]
-    return [list [expr {$xm + $ym * $tau}] $tau]
+    return [list $amplitude [expr {$tau * log($weight / $amplitude)}] $tau]
 }
 
-# least-squares fit of y = a1 x + a2 x^2 + a3 x^3, returns {a1 a2 a3}
-proc model::fit_cubic {xs ys} {
-    if {[llength $xs] != [llength $ys]} {
-        error "fit_cubic needs as many x as y"
+# least squares of n = A - B exp(-t / tau) at a fixed tau: {residual A B}
+proc model::window_solve {points tau} {
+    set count [llength $points]
+    set sx 0.0
+    set sy 0.0
+    set sxx 0.0
+    set sxy 0.0
+    foreach point $points {
+        lassign $point time value
+        set x [expr {exp(-$time / $tau)}]
+        set sx [expr {$sx + $x}]
+        set sy [expr {$sy + $value}]
+        set sxx [expr {$sxx + $x * $x}]
+        set sxy [expr {$sxy + $x * $value}]
     }
-    set nonzero 0
-    foreach x $xs {
-        if {$x != 0} {
-            incr nonzero
-        }
+    set determinant [expr {$count * $sxx - $sx * $sx}]
+    if {$determinant <= 0} {
+        return [list Inf 0 0]
     }
-    if {$nonzero < 3} {
-        error "fit_cubic needs three or more points off zero"
+    set slope [expr {($count * $sxy - $sx * $sy) / $determinant}]
+    set amplitude [expr {($sy - $slope * $sx) / $count}]
+    set residual 0.0
+    foreach point $points {
+        lassign $point time value
+        set residual [expr {$residual + ($value - $amplitude - $slope * exp(-$time / $tau)) ** 2}]
     }
-
-    # normal equations
-    set matrix {}
-    set vector {}
-    foreach i {1 2 3} {
-        set row {}
-        foreach j {1 2 3} {
-            set sum 0.0
-            foreach x $xs {
-                set sum [expr {$sum + double($x) ** ($i + $j)}]
-            }
-            lappend row $sum
-        }
-        set sum 0.0
-        foreach x $xs y $ys {
-            set sum [expr {$sum + double($x) ** $i * $y}]
-        }
-        lappend matrix $row
-        lappend vector $sum
-    }
-    return [solve $matrix $vector]
+    return [list $residual $amplitude [expr {-$slope}]]
 }
 
 # least-squares slope of y = a x through the origin
@@ -113,40 +123,88 @@ proc model::fit_line {xs ys} {
     return [expr {$sxy / $sxx}]
 }
 
-# solve a small linear system by Gaussian elimination with pivoting
-proc model::solve {matrix vector} {
-    set size [llength $vector]
-    for {set column 0} {$column < $size} {incr column} {
-        set pivot $column
-        for {set row [expr {$column + 1}]} {$row < $size} {incr row} {
-            if {abs([lindex $matrix $row $column]) > abs([lindex $matrix $pivot $column])} {
-                set pivot $row
-            }
-        }
-        set scale [lindex $matrix $pivot $column]
-        if {abs($scale) < 1e-300} {
-            error "singular fit"
-        }
-        set swap [lindex $matrix $column]
-        lset matrix $column [lindex $matrix $pivot]
-        lset matrix $pivot $swap
-        set swap [lindex $vector $column]
-        lset vector $column [lindex $vector $pivot]
-        lset vector $pivot $swap
-        for {set row 0} {$row < $size} {incr row} {
-            if {$row == $column} {
-                continue
-            }
-            set factor [expr {[lindex $matrix $row $column] / $scale}]
-            for {set k $column} {$k < $size} {incr k} {
-                lset matrix $row $k [expr {[lindex $matrix $row $k] - $factor * [lindex $matrix $column $k]}]
-            }
-            lset vector $row [expr {[lindex $vector $row] - $factor * [lindex $vector $column]}]
-        }
+# Mean delay from each falling edge of integrate to the next fall of the
+# S/H's sampling gate, where the S/H takes its sample
+proc model::sample_delay {times integrate gate level {longest 5e-9}} {
+    set falls [figures::crossings $times $integrate $level fall]
+    set gates [figures::crossings $times $gate $level fall]
+    if {[llength $falls] == 0} {
+        error "integrate never falls"
     }
-    set result {}
-    for {set row 0} {$row < $size} {incr row} {
-        lappend result [expr {[lindex $vector $row] / [lindex $matrix $row $row]}]
+    set delays {}
+    foreach fall $falls {
+        set next {}
+        foreach gate_fall $gates {
+            if {$gate_fall >= $fall} {
+                set next $gate_fall
+                break
+            }
+        }
+        if {$next eq {} || $next - $fall > $longest} {
+            error "the sampling gate does not fall within [expr {$longest * 1e9}] ns of integrate at $fall"
+        }
+        lappend delays [expr {$next - $fall}]
+    }
+    return [figures::mean $delays]
+}
+
+# Deviation of every level from the line through the end levels, as a
+# fraction of the span between them. The rows must hold exactly count
+# video levels, evenly spaced from 0 to full_scale.
+proc model::inl_table {rows full_scale count} {
+    set points [lsort -real -index 0 [lmap row $rows {list [dict get $row video] [dict get $row sample]}]]
+    if {[llength $points] != $count} {
+        error "[llength $points] levels, not $count"
+    }
+    set index 0
+    foreach point $points {
+        set expected [expr {$full_scale * $index / ($count - 1.0)}]
+        if {abs([lindex $point 0] - $expected) > 1e-6} {
+            error "level $index is [lindex $point 0] V, not $expected V"
+        }
+        incr index
+    }
+    set first [lindex $points 0 1]
+    set span [expr {[lindex $points end 1] - $first}]
+    if {abs($span) < 1e-9} {
+        error "the levels give no output span"
+    }
+    set table {}
+    set index 0
+    foreach point $points {
+        set line [expr {$first + $span * $index / ($count - 1.0)}]
+        lappend table [expr {([lindex $point 1] - $line) / $span}]
+        incr index
+    }
+    return $table
+}
+
+# Difference of the model's deviation from the end-point line at every
+# level from the transistors', in % of the output full scale
+proc model::level_errors {model_rows channel_rows full_scale count output_scale} {
+    set model [inl_table $model_rows $full_scale $count]
+    set channel [inl_table $channel_rows $full_scale $count]
+    set model_span [span $model_rows]
+    set channel_span [span $channel_rows]
+    return [lmap a $model b $channel {expr {100.0 * ($a * $model_span - $b * $channel_span) / $output_scale}}]
+}
+
+# output span from the lowest to the highest video level
+proc model::span {rows} {
+    set points [lsort -real -index 0 [lmap row $rows {list [dict get $row video] [dict get $row sample]}]]
+    return [expr {[lindex $points end 1] - [lindex $points 0 1]}]
+}
+
+# the value of largest magnitude in a list
+proc model::worst {values} {
+    if {[llength $values] == 0} {
+        error "no values to pick the worst from"
+    }
+    set result [lindex $values 0]
+    foreach value $values {
+        if {abs($value) > abs($result)} {
+            set result $value
+        }
     }
     return $result
 }
@@ -280,14 +338,16 @@ proc model::trim_table {corners} {
     return $rows
 }
 
-# rows of the model testbench's output: pixel, video, sample, reference, lambda
+# rows of the model testbench's output: pixel, video, sample, reference,
+# lambda and the rms of the model's noise at that sample
 proc model::read_samples {text} {
+    set keys {pixel video sample reference lambda noise}
     set rows {}
     set count {}
     foreach line [split $text \n] {
         if {[regexp {^pixel\s} $line]} {
             set fields [regexp -all -inline {\S+} $line]
-            if {[llength $fields] != 10 || [lmap {key value} $fields {set key}] ne {pixel video sample reference lambda}} {
+            if {[llength $fields] != 2 * [llength $keys] || [lmap {key value} $fields {set key}] ne $keys} {
                 error "garbled sample line '$line'"
             }
             set row [dict create]
@@ -310,30 +370,86 @@ proc model::read_samples {text} {
     return $rows
 }
 
+# Background runs
+
+namespace eval model {
+    # simulator command for background decks; the deck's path follows
+    variable simulator {ngspice -b}
+}
+
+# Start a deck in the background with the simulator as the pipe's own
+# process, so that its id can stop it. Returns {path pipe id}.
+proc model::start_deck {path} {
+    variable simulator
+    set log [file rootname $path].log
+    puts "running [file tail $path] in the background"
+    set pipe [open "|sh -c {cd '[decks::folder]' && exec $simulator '$path' > '$log' 2>&1}" r]
+    return [list $path $pipe [pid $pipe]]
+}
+
+# wait for a background deck and check its log
+proc model::finish_deck {run} {
+    lassign $run path pipe
+    return [decks::finish $path $pipe]
+}
+
+# stop a background deck by its process id and reap it
+proc model::stop_deck {run} {
+    lassign $run path pipe process
+    puts "stopping [file tail $path] (process $process)"
+    catch {exec kill $process}
+    catch {close $pipe}
+}
+
+# Run a script; if it fails, stop the background runs first and pass the
+# error on
+proc model::guarded {runs script} {
+    if {[catch {uplevel 1 $script} result options]} {
+        foreach run $runs {
+            stop_deck $run
+        }
+        return -options $options $result
+    }
+    return $result
+}
+
 # Block runs
 
 namespace eval model {
     # CCD staircase of the step run: video levels and the times they start
-    variable stair_levels {0.2 0.4 0.1 0.3}
+    variable stair_levels {0.2 0.4}
     variable stair_start 50e-9
     variable stair_length 600e-9
+    # the CCD edge of the step run and of the benches' CCD model
+    variable edge 1e-9
+    # the t0 codes whose instants the window fit takes, 25 ns apart
+    variable modes {1 2 3 4}
     # time after the falling edge of integrate where Cs holds its sample
     variable sampled_after 5e-9
+    # levels of the linearity run: count, and the full scale in V
+    variable levels 16
+    variable full_scale 0.4
+    # the output full scale that a level's difference is counted against
+    variable output_scale 0.4
+    # S/H sampling gate, and what the channel run writes for the parameters
+    variable gate {v(xdut.xchannel.xloops.xsh.top_g)}
+    variable channel_vectors {pre v(xdut.xchannel.pre_out) y v(xdut.xchannel.xloops.xcore.y) cs {v(xdut.xchannel.xloops.xsh.top) - v(xdut.xchannel.xloops.xsh.bot)} integrate v(xdut.integrate)}
 }
 
 # Step run: the channel with static phases (restore and clamp open, the
 # S/H tracking) and a staircase of video levels from the CCD source through
-# its 2 kOhm. The first step gives the delays, every level the transfers.
+# its 2 kOhm. The first step gives the delay and tau0, both levels the gains.
 proc model::step_run {code} {
     variable stair_levels
     variable stair_start
     variable stair_length
+    variable edge
     set points [list 0 1.0]
     set time $stair_start
     set level 0.0
     foreach video $stair_levels {
         lappend points [format %.4gn [expr {$time * 1e9}]] [expr {1.0 - $level}]
-        lappend points [format %.4gn [expr {$time * 1e9 + 1}]] [expr {1.0 - $video}]
+        lappend points [format %.4gn [expr {($time + $edge) * 1e9}]] [expr {1.0 - $video}]
         set level $video
         set time [expr {$time + $stair_length}]
     }
@@ -359,25 +475,35 @@ proc model::step_run {code} {
         "let cs = v(xloops.xsh.top) - v(xloops.xsh.bot)" \
         "let reference = v(vref)" \
         "set wr_singlescale" "set wr_vecnames" \
-        "wrdata model_step.txt [join $vectors]" \
+        "wrdata model_step_$code.txt [join $vectors]" \
         ".endc"] \n]
     set netlist [decks::netlist_with_keepers $decks::keepers]
-    decks::run [decks::write model_step "ALFIS model step run, code $code" $body $netlist]
-    return [figures::read_waves [file join [decks::folder] model_step.txt] $vectors]
+    decks::run [decks::write model_step_$code "ALFIS model step run, code $code" $body $netlist]
+    return [figures::read_waves [file join [decks::folder] model_step_$code.txt] $vectors]
 }
 
-# Preamplifier, core and tracking parameters from the step run
-proc model::step_parameters {waves code} {
+# Delay, tau0 and window gain of the sampled step. The fit takes the Cs
+# step where t0 of 1 to 4 clocks samples it, each instant counted from the
+# start of the CCD edge and moved on by the S/H's sampling delay. td is
+# then counted back to the integrate edge where the model samples.
+proc model::window_parameters {waves code delay} {
+    variable stair_start
+    variable stair_length
+    variable modes
+    set times [dict get $waves time]
+    set instants [lmap mode $modes {expr {25e-9 * $mode + $delay}}]
+    lassign [window_fit $times [dict get $waves cs] [expr {$stair_start - 40e-9}] $stair_start \
+        [expr {$stair_start + $stair_length - 10e-9}] $instants] amplitude td tau0
+    return [dict create td_ns [expr {1e9 * ($td - $delay)}] window_gain $amplitude tau0_ns_$code [expr {1e9 * $tau0}]]
+}
+
+# Preamplifier, core and tracking gains from the settled stairs
+proc model::step_parameters {waves} {
     variable stair_levels
     variable stair_start
     variable stair_length
+    variable edge
     set times [dict get $waves time]
-    set from [expr {$stair_start - 40e-9}]
-    set first_end [expr {$stair_start + $stair_length - 10e-9}]
-
-    # Delay and tau0 of Cs from the middle of the first step's 1 ns ramp,
-    # fitted where the sampled step lies at t0 of 1 to 4 clocks
-    lassign [exponential_fit $times [dict get $waves cs] $from [expr {$stair_start + 0.5e-9}] $first_end 0.2 0.92] delay tau0
 
     # settled level of every stair, the first one before the steps
     set settled {}
@@ -399,35 +525,18 @@ proc model::step_parameters {waves code} {
 
     # preamplifier: Cin/Cf from the charge at its summing node, then its gain
     set ratio [expr {([lindex $pre 0] - [lindex $sum 0]) / ([lindex $sum 0] - [lindex $in 0])}]
-    lassign [fit_cubic $in $pre] a1 a2 a3
-    set preamp_gain [expr {-$a1}]
-
-    # core share and the buffer's tracking transfer
-    set share [fit_line $pre $y]
-    lassign [fit_cubic $y $cs] b1 b2 b3
+    set preamp_gain [expr {-[fit_line $in $pre]}]
 
     return [dict create \
         vref [dict get $rest reference] \
         cin_cf $ratio \
         preamp_error [expr {1.0 - $preamp_gain / $ratio}] \
-        preamp_k2 [expr {$a2 / $a1}] \
-        preamp_k3 [expr {$a3 / $a1}] \
-        td_ns [expr {1e9 * $delay}] \
-        share $share \
-        tau0_ns_$code [expr {1e9 * $tau0}] \
-        buffer_gain $b1 \
-        buffer_k2 [expr {$b2 / $b1}] \
-        buffer_k3 [expr {$b3 / $b1}]]
+        edge_ns [expr {1e9 * $edge}] \
+        share [fit_line $pre $y] \
+        buffer_gain [fit_line $y $cs]]
 }
 
-# Short pixel stream with the preamplifier output, Y, Cs and integrate
-proc model::stream_run {code {t0_code 2}} {
-    set extra {pre v(xdut.xchannel.pre_out) y v(xdut.xchannel.xloops.xcore.y) cs {v(xdut.xchannel.xloops.xsh.top) - v(xdut.xchannel.xloops.xsh.bot)} integrate v(xdut.integrate)}
-    lassign [decks::short_stream model_stream_$t0_code "ALFIS model stream run, code $code, t0 code $t0_code" $code $extra {} $t0_code] path vectors
-    return [figures::read_waves $path $vectors]
-}
-
-# S/H hold transfer from the stream run: Cs just after the falling edge of
+# S/H hold transfer from a channel run: Cs just after the falling edge of
 # integrate against the held output at the next ADC strobe
 proc model::hold_parameters {waves parameters} {
     variable sampled_after
@@ -472,8 +581,7 @@ proc model::hold_parameters {waves parameters} {
     set offsets {}
     foreach row $rows {
         if {[dict get $row video] == 0} {
-            set u [expr {[dict get $row y] - [dict get $row reference]}]
-            set cs [expr {[dict get $parameters buffer_gain] * ($u + [dict get $parameters buffer_k2] * $u ** 2 + [dict get $parameters buffer_k3] * $u ** 3)}]
+            set cs [expr {[dict get $parameters buffer_gain] * ([dict get $row y] - [dict get $row reference])}]
             lappend offsets [expr {[dict get $row out] - [dict get $row reference] - $hold_gain * $cs}]
         }
     }
@@ -483,34 +591,77 @@ proc model::hold_parameters {waves parameters} {
     return [dict create hold_gain $hold_gain out_offset [figures::mean $offsets]]
 }
 
-# noise terms at the held output from the noise estimate, referred by the
-# gains of the stream run
-proc model::noise_parameters {code waves} {
-    set estimate [noise::estimate $code [noise::stream_gains $waves]]
-    set result [dict create noise_lambda $noise::lambda]
+# noise terms at the held output from the noise networks, referred by the
+# gains of a channel run
+proc model::noise_parameters {networks gains tau0_ns} {
+    set estimate [noise::combine $networks $gains]
+    set result [dict create noise_lambda $noise::lambda noise_tau0_ns $tau0_ns]
     dict for {term uv} [dict get $estimate terms] {
         dict set result noise_$term [expr {1e-6 * $uv * [dict get $estimate gain]}]
     }
     return $result
 }
 
-# Every parameter at one trim code from the block runs at this corner.
-# Returns the parameters and the stream run's waves.
-proc model::parameters {code} {
-    set parameters [step_parameters [step_run $code] $code]
-    set stream [stream_run $code]
-    set parameters [dict merge $parameters [hold_parameters $stream $parameters]]
-    set parameters [dict merge $parameters [noise_parameters $code $stream]]
+# Pixel pattern of the levels run: a dark pixel that carries the reset
+# state, then every level from 0 to full scale, with reset levels within
+# +/-10 mV drawn once from a fixed seed
+proc model::levels_pattern {seed} {
+    variable levels
+    variable full_scale
+    set videos {0}
+    for {set level 0} {$level < $levels} {incr level} {
+        lappend videos [format %.6f [expr {$full_scale * $level / ($levels - 1.0)}]]
+    }
+    return [pattern $videos $seed]
+}
+
+# Every parameter at one trim code from the block runs at this corner: the
+# static step run, the noise networks and a channel run of the 16 levels at
+# t0 = 2 clocks. Returns the parameters, the channel's rows and waves, the
+# noise networks and the S/H sampling delay.
+proc model::parameters {code pattern} {
+    variable levels
+    variable full_scale
+    variable gate
+    variable channel_vectors
+    set run [start_deck [channel_deck $pattern 2 $code model_levels {} [concat $channel_vectors [list gate $gate]]]]
+    guarded [list $run] {
+        set step_waves [step_run $code]
+        set parameters [step_parameters $step_waves]
+        set networks [noise::networks $code]
+    }
+    finish_deck $run
+    set waves [read_channel model_levels [concat $channel_vectors [list gate $gate]]]
+    set rows [figures::pixels $waves]
+
+    # S/H sampling delay and the sampled step
+    set times [dict get $waves time]
+    set high [tcl::mathfunc::max {*}[dict get $waves strobe]]
+    set delay [sample_delay $times [dict get $waves integrate] [dict get $waves gate] [expr {$high / 2.0}]]
+    puts [format "S/H sampling delay %.3f ns" [expr {1e9 * $delay}]]
+    set parameters [dict merge $parameters [window_parameters $step_waves $code $delay]]
+    set parameters [dict merge $parameters [hold_parameters $waves $parameters]]
+
+    # linearity from the channel's own levels, first pixel left out
+    dict set parameters inl_full_scale $full_scale
+    set index 0
+    foreach value [inl_table [lrange $rows 1 end] $full_scale $levels] {
+        dict set parameters inl_$index $value
+        incr index
+    }
+
+    set parameters [dict merge $parameters [noise_parameters $networks [noise::stream_gains $waves] \
+        [dict get $parameters tau0_ns_$code]]]
     dict for {key value} $parameters {
         puts [format "  %-16s %.6g" $key $value]
     }
-    return [list $parameters $stream]
+    return [list $parameters $rows $waves $networks $delay]
 }
 
 # write the parameter file that the model reads
 proc model::write_parameters {path parameters corner} {
     set handle [open $path w]
-    puts $handle "# ALFIS model parameters at corner $corner, written by benches/model.tcl from block runs"
+    puts $handle "# ALFIS model parameters at corner $corner, written by the model bench from block runs"
     dict for {key value} $parameters {
         puts $handle [format "%-16s %.9g" $key $value]
     }
@@ -542,7 +693,6 @@ proc model::run_model {parameters_path pattern t0_code trim_code {options {}}} {
             [file join $root benches rtl model_tb.sv] [file join $root model alfis_model.sv] \
             [file join $root rtl phase_gen.sv] 2>@1
     }
-    puts "running model_tb at t0 code $t0_code"
     set output [exec vvp -n $image +model_parameters=$parameters_path +pixels=$pixels \
         +t0_code=$t0_code +trim_code=$trim_code {*}$options 2>@1]
     if {[regexp -line {FATAL|ERROR} $output line]} {
@@ -551,13 +701,9 @@ proc model::run_model {parameters_path pattern t0_code trim_code {options {}}} {
     return [read_samples $output]
 }
 
-# held samples of the transistor channel on the same pattern
-proc model::run_channel {pattern t0_code trim_code {name model_channel} {temperature {}}} {
-    return [finish_channel [start_channel $pattern $t0_code $trim_code $name $temperature]]
-}
-
-# start the transistor channel on a pattern in the background
-proc model::start_channel {pattern t0_code trim_code {name model_channel} {temperature {}}} {
+# Deck of the transistor channel on a pixel pattern; extra holds more
+# vector names and expressions to write
+proc model::channel_deck {pattern t0_code trim_code name {temperature {}} {extra {}}} {
     set video_points [list 0 0]
     set reset_points [list 0 0]
     set level_video 0
@@ -586,18 +732,18 @@ proc model::start_channel {pattern t0_code trim_code {name model_channel} {tempe
         "let transfer = v(transfer)" \
         "let video = v(video_level)" \
         "let reset = v(reset_level)" \
-        "let reference = v(xdut.xchannel.vref)" \
-        "set wr_singlescale" "set wr_vecnames" \
-        "wrdata $name.txt out strobe transfer video reset reference" \
-        ".endc"
-    set path [decks::write $name "ALFIS channel on the model's pixels, t0 code $t0_code" [join $lines \n]]
-    return [list $path [decks::start $path] $name]
+        "let reference = v(xdut.xchannel.vref)"
+    set vectors {out strobe transfer video reset reference}
+    foreach {vector expression} $extra {
+        lappend lines "let $vector = $expression"
+        lappend vectors $vector
+    }
+    lappend lines "set wr_singlescale" "set wr_vecnames" "wrdata $name.txt [join $vectors]" ".endc"
+    return [decks::write $name "ALFIS channel on the model's pixels, t0 code $t0_code, trim code $trim_code" [join $lines \n]]
 }
 
-# wait for a channel run and return its held samples
-proc model::finish_channel {run} {
-    lassign $run path pipe name
-    decks::finish $path $pipe
-    set waves [figures::read_waves [file join [decks::folder] $name.txt] {out strobe transfer video reset reference}]
-    return [figures::pixels $waves]
+# waves of a finished channel run
+proc model::read_channel {name {extra {}}} {
+    set vectors [concat {out strobe transfer video reset reference} [lmap {vector expression} $extra {set vector}]]
+    return [figures::read_waves [file join [decks::folder] $name.txt] $vectors]
 }

@@ -60,37 +60,55 @@ proc noise::network {name code restore clamp integrate hold outputs netlist {ban
 # when given. Returns a dict: gain (transient), terms (each
 # term's input-referred rms in uV) and input_uv (their total).
 proc noise::estimate {code {gains {}}} {
-    variable lambda
-    variable co_share
-    variable clamp_alone
-    variable channel
-    variable reference
-    variable sampler
-    variable holder
-    variable low_band
     if {$gains eq {}} {
         set gains [transient_gains $code]
     }
-    lassign $gains gain preamp_gain
-    puts [format "transient gain %.4f, preamplifier gain %.4f" $gain $preamp_gain]
+    return [combine [networks $code] $gains]
+}
 
+# .noise listings of every switch-phase network at one trim code, and the
+# share of the restore step that the clamp leaves at its release
+proc noise::networks {code} {
+    variable clamp_alone
+    variable low_band
     set netlist [decks::netlist_with_keepers $decks::keepers]
-    set restore [network restore $code 1 1 0 1 {pre "v(pre_out)"} $netlist]
-    set clamp [network clamp $code 0 1 0 1 {cc "v(pre_out, xloops.xcore.x)" co "v(xloops.xcore.y, vref)"} $netlist]
-    set integrate [network integrate $code 0 0 1 0 {y "v(xloops.xcore.y)" cs "v(xloops.xsh.top, xloops.xsh.bot)"} $netlist]
-    set hold [network hold $code 0 1 0 1 {out "v(out)"} $netlist]
+    set result [dict create]
+    dict set result restore [network restore $code 1 1 0 1 {pre "v(pre_out)"} $netlist]
+    dict set result clamp [network clamp $code 0 1 0 1 {cc "v(pre_out, xloops.xcore.x)" co "v(xloops.xcore.y, vref)"} $netlist]
+    dict set result integrate [network integrate $code 0 0 1 0 {y "v(xloops.xcore.y)" cs "v(xloops.xsh.top, xloops.xsh.bot)"} $netlist]
+    dict set result hold [network hold $code 0 1 0 1 {out "v(out)"} $netlist]
 
     # The buffer and the S/H come after the clamp, so their noise below
     # 100 kHz is not cancelled; count it down to 1 Hz.
-    set track_low [network track_low $code 0 0 1 0 {cs_low "v(xloops.xsh.top, xloops.xsh.bot)"} $netlist $low_band]
-    set hold_low [network hold_low $code 0 1 0 1 {out_low "v(out)"} $netlist $low_band]
+    dict set result track_low [network track_low $code 0 0 1 0 {cs_low "v(xloops.xsh.top, xloops.xsh.bot)"} $netlist $low_band]
+    dict set result hold_low [network hold_low $code 0 1 0 1 {out_low "v(out)"} $netlist $low_band]
 
     # The restore switch's noise frozen on Cf when restore opens moves the
     # preamplifier output, and the clamp alone settles it with the clamp
     # loop's time constant; what is left at the clamp's release stays on X.
     lassign [decks::loop_probe preamp clamp $code] margin unity
-    set settled [expr {exp(-$clamp_alone * 2.0 * acos(-1) * $unity)}]
-    puts [format "clamp loop %.2f MHz, restore step left at release %.4f" [expr {$unity / 1e6}] $settled]
+    dict set result settled [expr {exp(-$clamp_alone * 2.0 * acos(-1) * $unity)}]
+    puts [format "clamp loop %.2f MHz, restore step left at release %.4f" [expr {$unity / 1e6}] [dict get $result settled]]
+    return $result
+}
+
+# Estimate from the networks of one code at lambda, referred by the
+# channel's and the preamplifier's transient gains
+proc noise::combine {networks gains} {
+    variable lambda
+    variable co_share
+    variable channel
+    variable reference
+    variable sampler
+    variable holder
+    lassign $gains gain preamp_gain
+    puts [format "transient gain %.4f, preamplifier gain %.4f, lambda %.4f" $gain $preamp_gain $lambda]
+    foreach name {restore clamp integrate hold track_low hold_low settled} {
+        if {![dict exists $networks $name]} {
+            error "no $name network in the noise listings"
+        }
+        set $name [dict get $networks $name]
+    }
 
     # carry each network's variance to the held sample
     set from_x [expr {$gain / $preamp_gain}]

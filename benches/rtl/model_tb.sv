@@ -81,15 +81,17 @@ module model_tb;
     always @(reset_level or video_held or ccd_reset)
         target = 1.0 + reset_level + (ccd_reset === 1'b1 ? 0.1 : 0.0) - video_held;
 
-    // Ramp ccd_in over 1 ns in ten steps. A new target restarts the ramp
-    // from the level reached, as the spice source's 1 ns edges would.
+    // Ramp ccd_in over 1 ns in ten steps, each in the middle of its tenth,
+    // so the ramp's mean falls at 0.5 ns as for the spice source's 1 ns
+    // edges. A new target restarts the ramp from the level reached.
     int ramp_id = 0;
 
     task automatic ramp(input real stop, input int id);
         real start;
         start = ccd_in;
         for (int step = 1; step <= 10; step++) begin
-            #0.1;
+            if (step == 1) #0.05;
+            else #0.1;
             if (id != ramp_id) return;
             ccd_in = start + (stop - start) * step / 10.0;
         end
@@ -123,8 +125,8 @@ module model_tb;
         int pixel;
         pixel = $rtoi(($realtime - FIRST_PIXEL) / PIXEL) - 1;
         if (pixel >= 0 && pixel < count)
-            $display("pixel %0d video %.9g sample %.9g reference %.9g lambda %.9g", pixel,
-                     video_levels[pixel], out, dut.vref, dut.lambda_eff);
+            $display("pixel %0d video %.9g sample %.9g reference %.9g lambda %.9g noise %.9g",
+                     pixel, video_levels[pixel], out, dut.vref, dut.lambda_eff, dut.noise_sigma);
         if (pixel == count - 1) begin
             $display("pixels = %0d", count);
             $finish;
