@@ -29,26 +29,27 @@ module alfis_model (
     );
 
     // parameters
-    localparam int KEYS = 20;
+    localparam int KEYS = 19;
+    localparam int TERMS = 9;
     localparam int LEVELS = 16;
     string names [KEYS] = '{
-        "vref", "cin_cf", "preamp_error", "td_ns", "edge_ns", "share", "window_gain",
-        "buffer_gain", "hold_gain", "out_offset", "inl_full_scale", "noise_lambda",
-        "noise_tau0_ns", "noise_restore", "noise_clamp", "noise_co_reset", "noise_integrate",
-        "noise_sample", "noise_hold", "noise_reference"
+        "vref", "cin_cf", "preamp_error", "edge_ns", "share", "buffer_gain", "hold_gain",
+        "out_offset", "inl_full_scale", "noise_lambda", "noise_tau0_ns", "noise_restore",
+        "noise_clamp", "noise_co_reset", "noise_integrate", "noise_filter", "noise_sample",
+        "noise_hold", "noise_reference"
     };
     localparam int FLICKER = KEYS;
 
     real value [KEYS + 1];
     bit  seen [KEYS + 1];
-    real tau0_table [16];
-    bit  tau0_seen [16];
+    real tau0_table [16], td_table [16], window_table [16];
+    bit  tau0_seen [16], td_seen [16], window_seen [16];
     real inl_table [LEVELS];
     bit  inl_seen [LEVELS];
 
-    real vref, cin_cf, preamp_error, td_ns, edge_ns, share, window_gain;
+    real vref, cin_cf, preamp_error, edge_ns, share;
     real buffer_gain, hold_gain, out_offset, inl_full_scale, noise_lambda, noise_tau0_ns;
-    real noise_rms [8];
+    real noise_rms [TERMS];
 
     int noise_on = 0;
     integer seed = 1;
@@ -113,6 +114,24 @@ module alfis_model (
                 continue;
             end
 
+            code = indexed_key(name, "td_ns_");
+            if (code >= 0) begin
+                if (td_seen[code])
+                    $fatal(1, "alfis_model: %s line %0d: %s given twice", path, line_number, name);
+                td_seen[code] = 1'b1;
+                td_table[code] = number;
+                continue;
+            end
+
+            code = indexed_key(name, "window_gain_");
+            if (code >= 0) begin
+                if (window_seen[code])
+                    $fatal(1, "alfis_model: %s line %0d: %s given twice", path, line_number, name);
+                window_seen[code] = 1'b1;
+                window_table[code] = number;
+                continue;
+            end
+
             code = indexed_key(name, "inl_");
             if (code >= 0) begin
                 if (inl_seen[code])
@@ -143,23 +162,28 @@ module alfis_model (
         vref           = value[0];
         cin_cf         = value[1];
         preamp_error   = value[2];
-        td_ns          = value[3];
-        edge_ns        = value[4];
-        share          = value[5];
-        window_gain    = value[6];
-        buffer_gain    = value[7];
-        hold_gain      = value[8];
-        out_offset     = value[9];
-        inl_full_scale = value[10];
-        noise_lambda   = value[11];
-        noise_tau0_ns  = value[12];
-        for (int term = 0; term < 7; term++)
-            noise_rms[term] = value[13 + term];
-        noise_rms[7] = value[FLICKER];
+        edge_ns        = value[3];
+        share          = value[4];
+        buffer_gain    = value[5];
+        hold_gain      = value[6];
+        out_offset     = value[7];
+        inl_full_scale = value[8];
+        noise_lambda   = value[9];
+        noise_tau0_ns  = value[10];
+        for (int term = 0; term < TERMS - 1; term++)
+            noise_rms[term] = value[11 + term];
+        noise_rms[TERMS - 1] = value[FLICKER];
 
+        // every code needs its tau0, td and window gain
         if (edge_ns < 0.0) $fatal(1, "alfis_model: edge_ns %g is negative", edge_ns);
-        if (td_ns < edge_ns / 2.0)
-            $fatal(1, "alfis_model: td_ns %g is shorter than half of edge_ns %g", td_ns, edge_ns);
+        for (int code = 0; code < 16; code++) begin
+            if (tau0_seen[code] != td_seen[code] || tau0_seen[code] != window_seen[code])
+                $fatal(1, "alfis_model: %s gives only some of tau0_ns_%0d, td_ns_%0d and window_gain_%0d",
+                       path, code, code, code);
+            if (td_seen[code] && td_table[code] < edge_ns / 2.0)
+                $fatal(1, "alfis_model: td_ns_%0d %g is shorter than half of edge_ns %g", code,
+                       td_table[code], edge_ns);
+        end
         if (inl_full_scale <= 0.0)
             $fatal(1, "alfis_model: inl_full_scale %g is not positive", inl_full_scale);
         if (noise_tau0_ns <= 0.0)
@@ -173,6 +197,8 @@ module alfis_model (
     real d = 0.0;
     real y = 0.0;
     real tau0 = 1.0;
+    real td_ns = 0.0;
+    real window_gain = 1.0;
     realtime last_time = 0.0;
     realtime transfer_time = 0.0;
     bit transfer_seen = 1'b0;
@@ -192,6 +218,10 @@ module alfis_model (
         if ($value$plusargs("model_seed=%d", seed) == 0) seed = 1;
         ccd_delayed = ccd_in;
         out = vref + out_offset;
+
+        // delay the input by the lowest code's td until a clamp release
+        for (int code = 15; code >= 0; code--)
+            if (td_seen[code]) td_ns = td_table[code];
         loaded = 1'b1;
     end
 
@@ -257,6 +287,8 @@ module alfis_model (
             if (!tau0_seen[trim])
                 $fatal(1, "alfis_model: no tau0_ns_%0d for trim code %0d", trim, trim);
             tau0 = tau0_table[trim];
+            td_ns = td_table[trim];
+            window_gain = window_table[trim];
             if (tau0 <= 0.0)
                 $fatal(1, "alfis_model: tau0_ns_%0d is %g, not positive", trim, tau0);
             d = 0.0;
@@ -272,14 +304,16 @@ module alfis_model (
     end
 
     // Scale of a noise term's rms at lambda and tau0. Restore and clamp
-    // steps pass like the signal, Co's reset decays towards its charge share,
-    // the integrate term's variance goes as (1 - exp(-2 lambda))/tau0, and
-    // the terms after the filter stay fixed at the output.
+    // steps pass like the signal, and Co's reset decays towards its charge
+    // share. The variance of white noise ahead of the filter goes as
+    // (1 - exp(-2 lambda))/tau0, while the filter's own resistor charges Co
+    // towards kT/C whatever tau0 is. Terms after the filter stay fixed.
     function automatic real noise_law(input int term, input real lambda, input real tau);
         case (term)
             0, 1: return 1.0 - $exp(-lambda);
             2: return $exp(-lambda) + (1.0 - share) * (1.0 - $exp(-lambda));
             3: return $sqrt((1.0 - $exp(-2.0 * lambda)) / tau);
+            4: return $sqrt(1.0 - $exp(-2.0 * lambda));
             default: return 1.0;
         endcase
     endfunction
@@ -299,7 +333,7 @@ module alfis_model (
             lambda_eff = transfer_seen ? ($realtime - transfer_time - td_ns) / tau0 : 0.0;
             noise = 0.0;
             noise_sigma = 0.0;
-            for (int term = 0; term < 8; term++) begin
+            for (int term = 0; term < TERMS; term++) begin
                 real reference_law, scaled, draw;
                 reference_law = noise_law(term, noise_lambda, noise_tau0_ns);
                 draw = noise_on == 1 ? normal() : 0.0;

@@ -4,6 +4,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches lib figures.tcl]
 source [file join $root benches lib decks.tcl]
+source [file join $root benches lib noise.tcl]
 source [file join $root benches lib model.tcl]
 set cases [file join $root tests cases]
 set scratch [file join $root build tests model]
@@ -134,6 +135,31 @@ check_error "gain file with a garbled line" {model::read_gains [file join $cases
 check_error "gain file short of codes" {model::read_gains [file join $cases gains_short.txt]} "*2 codes, not 16"
 check_error "no gain file" {model::read_gains [file join $cases none.txt]} "*no such file*"
 
+# noise terms from listings of known devices: 30 uV ahead of the filter
+# and 40 uV from its string at Y
+proc listing {args} {
+    set result [dict create onoise_total 0.0]
+    set total 0.0
+    foreach {name rms} $args {
+        dict set result onoise_total.$name $rms
+        set total [expr {$total + $rms ** 2}]
+    }
+    dict set result onoise_total [expr {sqrt($total)}]
+    return $result
+}
+set quiet [listing m.xloops.xsh.xm1 1e-6]
+set networks [dict create restore [dict create pre $quiet] clamp [dict create cc $quiet co $quiet] \
+    integrate [dict create y [listing m.xloops.xpre.xm1 3e-5 r.xloops.xcore.x1.rbody 4e-5] cs $quiet] \
+    hold [dict create out $quiet] track_low [dict create cs_low $quiet] hold_low [dict create out_low $quiet] settled 0.1]
+set weight [expr {sqrt(1.0 - exp(-2.0))}]
+set terms [model::noise_parameters $networks {0.5 1.0} 40.0]
+check "integrate term ahead of the filter" {dict get $terms noise_integrate} [expr {3e-5 * $weight}] 1e-12
+check "filter term" {dict get $terms noise_filter} [expr {4e-5 * $weight}] 1e-12
+check "tau0 of the noise terms" {dict get $terms noise_tau0_ns} 40.0
+set swapped [dict set networks integrate y [listing m.xloops.xpre.xm1 4e-5 r.xloops.xcore.x1.rbody 3e-5]]
+check "filter term with the devices swapped" {dict get [model::noise_parameters $swapped {0.5 1.0} 40.0] noise_filter} [expr {3e-5 * $weight}] 1e-12
+check_error "listings without the hold network" {model::noise_parameters [dict remove $networks hold] {0.5 1.0} 40.0} "no hold network*"
+
 set good "pixel 0 video 0.1 sample 1.02 reference 0.9 lambda 1.1 noise 1e-4\npixel 1 video 0.4 sample 1.38 reference 0.9 lambda 1.1 noise 1e-4\npixels = 2"
 check "samples read" {dict get [lindex [model::read_samples $good] 1] sample} 1.38
 check "noise read" {dict get [lindex [model::read_samples $good] 1] noise} 1e-4
@@ -166,10 +192,10 @@ exec iverilog -g2012 -Wall -o $image -s model_tb [file join $root benches rtl mo
     [file join $root model alfis_model.sv] [file join $root rtl phase_gen.sv] 2>@1
 
 # run the model on a parameter and a pixel file
-proc run {parameters pixels t0_code {options {}}} {
+proc run {parameters pixels t0_code {options {}} {trim_code 8}} {
     global image
     set output [exec vvp -n $image +model_parameters=$parameters +pixels=$pixels \
-        +t0_code=$t0_code +trim_code=8 {*}$options 2>@1]
+        +t0_code=$t0_code +trim_code=$trim_code {*}$options 2>@1]
     if {[regexp -line {FATAL.*|ERROR.*} $output line]} {
         error $line
     }
@@ -216,7 +242,7 @@ check "sample of 0.35 V at t0 4 clocks" {dict get [lindex $rows 1] sample} [idea
 check "lambda at t0 4 clocks" {dict get [lindex $rows 1] lambda} [expr {94.5 / 40.0}]
 set rows [run $parameters $pixels 1]
 check "sample of 0.35 V at t0 1 clock" {dict get [lindex $rows 1] sample} [ideal_sample 0.35 25.0]
-set rows [run [variant window.txt {{window_gain 1} {window_gain 1.02}}] $pixels 1]
+set rows [run [variant window.txt {{window_gain_8 1} {window_gain_8 1.02}}] $pixels 1]
 check "window gain at t0 1 clock" {dict get [lindex $rows 1] sample} [ideal_sample 0.35 25.0 40.0 1.02]
 set rows [run [variant edge.txt {{edge_ns 1} {edge_ns 0}}] $pixels 2]
 check "td with no edge" {dict get [lindex $rows 1] sample} [ideal_sample 0.35 49.5]
@@ -225,10 +251,18 @@ check_error "no parameter file" {run [file join $scratch none.txt] $pixels 2} "*
 check_error "missing key" {run [variant no_share.txt {{share 0.9} {}}] $pixels 2} "*has no share*"
 check_error "unknown key" {run [variant unknown.txt {{share 0.9} {shares 0.9}}] $pixels 2} "*unknown key shares*"
 check_error "garbled value" {run [variant garbled.txt {{share 0.9} {share 0.9x}}] $pixels 2} "*not a number*"
-check_error "no tau0 of the trim code" {run [variant other_code.txt {tau0_ns_8 tau0_ns_3}] $pixels 2} "*no tau0_ns_8*"
+check_error "no tau0 of the trim code" {run [variant other_code.txt {_ns_8 _ns_3 _gain_8 _gain_3}] $pixels 2} "*no tau0_ns_8*"
+check_error "code with no td" {run [variant no_td.txt {{td_ns_8 5.5} {}}] $pixels 2} "*only some of tau0_ns_8, td_ns_8*"
+check_error "code with no window gain" {run [variant no_window.txt {{window_gain_8 1} {}}] $pixels 2} "*only some of tau0_ns_8*"
+
+# a second code with its own tau0, td and window gain
+set second [variant second_code.txt {{window_gain_8 1} "window_gain_8 1\ntau0_ns_3 30\ntd_ns_3 7.5\nwindow_gain_3 1.01"}]
+check "sample at the second code" {dict get [lindex [run $second $pixels 2 {} 3] 1] sample} [ideal_sample 0.35 48.0 30.0 1.01]
+check "lambda at the second code" {dict get [lindex [run $second $pixels 2 {} 3] 1] lambda} [expr {42.5 / 30.0}]
+check "sample at the first code beside it" {dict get [lindex [run $second $pixels 2 {} 8] 1] sample} [ideal_sample 0.35 50.0]
 check_error "missing level" {run [variant no_level.txt {{inl_12 0} {}}] $pixels 2} "*has no inl_12*"
 check_error "level given twice" {run [variant twice.txt {{inl_12 0} {inl_3 0}}] $pixels 2} "*inl_3 given twice*"
-check_error "td inside the edge" {run [variant short_td.txt {{td_ns 5.5} {td_ns 0.4}}] $pixels 2} "*shorter than half*"
+check_error "td inside the edge" {run [variant short_td.txt {{td_ns_8 5.5} {td_ns_8 0.4}}] $pixels 2} "*shorter than half*"
 check_error "no pixel file" {run $parameters [file join $scratch none.txt] 2} "*cannot read pixel file*"
 
 # the channel's bow from a table of 16 levels, and between them
@@ -290,6 +324,8 @@ check "integrate rms at half the tau0" {dict get [lindex [noise_rows integrate 4
 check "hold rms at half the tau0" {dict get [lindex [noise_rows hold 4 {} {{tau0_ns_8 40} {tau0_ns_8 20}}] 0] noise} 1e-3 1e-9
 check "Co reset rms at t0 1 clock" {dict get [lindex [noise_rows co_reset 1 {}] 0] noise} \
     [expr {1e-3 * (exp(-19.5 / 40) + 0.1 * (1 - exp(-19.5 / 40))) / (exp(-1) + 0.1 * (1 - exp(-1)))}] 1e-9
+check "filter rms at half the tau0" {dict get [lindex [noise_rows filter 4 {} {{tau0_ns_8 40} {tau0_ns_8 20}}] 0] noise} \
+    [expr {1e-3 * sqrt((1 - exp(-2 * $short)) / (1 - exp(-2)))}] 1e-9
 check_error "noise tau0 of zero" {noise_rows integrate 4 {} {{noise_tau0_ns 40} {noise_tau0_ns 0}}} "*noise_tau0_ns 0 is not positive*"
 
 puts "model: $passed passed, $failed failed"

@@ -494,7 +494,7 @@ proc model::window_parameters {waves code delay} {
     set instants [lmap mode $modes {expr {25e-9 * $mode + $delay}}]
     lassign [window_fit $times [dict get $waves cs] [expr {$stair_start - 40e-9}] $stair_start \
         [expr {$stair_start + $stair_length - 10e-9}] $instants] amplitude td tau0
-    return [dict create td_ns [expr {1e9 * ($td - $delay)}] window_gain $amplitude tau0_ns_$code [expr {1e9 * $tau0}]]
+    return [dict create td_ns_$code [expr {1e9 * ($td - $delay)}] window_gain_$code $amplitude tau0_ns_$code [expr {1e9 * $tau0}]]
 }
 
 # Preamplifier, core and tracking gains from the settled stairs
@@ -591,12 +591,21 @@ proc model::hold_parameters {waves parameters} {
     return [dict create hold_gain $hold_gain out_offset [figures::mean $offsets]]
 }
 
-# noise terms at the held output from the noise networks, referred by the
-# gains of a channel run
+# Noise terms at the held output from the noise networks, referred by the
+# gains of a channel run. The integrate term is split into the filter's own
+# string and what comes ahead of it, because the two follow tau0 apart.
 proc model::noise_parameters {networks gains tau0_ns} {
     set estimate [noise::combine $networks $gains]
+    set terms [dict get $estimate terms]
+    set filter [dict get $estimate filter_uv]
+    set ahead [expr {[dict get $terms integrate] ** 2 - $filter ** 2}]
+    if {$ahead < 0} {
+        error "the filter's share of the integrate term exceeds the term"
+    }
+    dict set terms integrate [expr {sqrt($ahead)}]
+    dict set terms filter $filter
     set result [dict create noise_lambda $noise::lambda noise_tau0_ns $tau0_ns]
-    dict for {term uv} [dict get $estimate terms] {
+    dict for {term uv} $terms {
         dict set result noise_$term [expr {1e-6 * $uv * [dict get $estimate gain]}]
     }
     return $result

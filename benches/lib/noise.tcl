@@ -13,6 +13,7 @@ namespace eval noise {
     variable co_share [expr {1.0 / 11.0}]
     variable clamp_alone 25e-9
     variable channel {.xloops.}
+    variable core {.xloops.xcore.}
     variable reference {.xloops.xbias.}
     variable sampler {.xloops.xcore.xbuf. .xloops.xsh.}
     variable holder {.xloops.xsh.}
@@ -57,8 +58,9 @@ proc noise::network {name code restore clamp integrate hold outputs netlist {ban
 }
 
 # Estimate at one trim code, from the transient gains of a short stream
-# when given. Returns a dict: gain (transient), terms (each
-# term's input-referred rms in uV) and input_uv (their total).
+# when given. Returns a dict: gain (transient), terms (each term's
+# input-referred rms in uV), input_uv (their total) and filter_uv (the
+# share of the integrate term from the core's own devices).
 proc noise::estimate {code {gains {}}} {
     if {$gains eq {}} {
         set gains [transient_gains $code]
@@ -98,6 +100,7 @@ proc noise::combine {networks gains} {
     variable lambda
     variable co_share
     variable channel
+    variable core
     variable reference
     variable sampler
     variable holder
@@ -159,5 +162,9 @@ proc noise::combine {networks gains} {
         lappend all {*}$pair
     }
     dict set result input_uv [figures::input_noise_uv $all $gain]
+
+    # the filter's own resistor string and tap switches in the integrate term
+    set filter [figures::noise_variance [dict get $integrate y] $core $reference]
+    dict set result filter_uv [figures::input_noise_uv [list $filter [expr {1.0 - exp(-2.0 * $lambda)}]] $gain]
     return $result
 }
