@@ -184,6 +184,29 @@ set run [model::start_deck $deck]
 check_equal "guarded script gives its result" {model::guarded [list $run] {expr {6 * 7}}} 42
 check_equal "background run left running" {expr {![catch {exec kill -0 [lindex $run 2]}]}} 1
 model::stop_deck $run
+
+# fail the step run of the model bench while its channel run is going
+set header [file join $scratch header.spice]
+close [open $header w]
+set env(SIGNOFF_HEADER) $header
+set env(SIGNOFF_NETLIST) $header
+rename model::start_deck model::start_deck_alone
+proc model::start_deck {path} {
+    set ::started [model::start_deck_alone $path]
+    return $::started
+}
+rename model::step_run model::step_run_alone
+proc model::step_run {code} {
+    error "model_step_$code.sp: timestep too small"
+}
+check_error "model bench passes the step run's error on" {model::parameters 8 [model::levels_pattern 11]} "*timestep too small"
+check_equal "channel run of the model bench started" {llength $::started} 3
+check_equal "channel run of the model bench stopped" {expr {![catch {exec kill -0 [lindex $::started 2]}]}} 0
+rename model::step_run {}
+rename model::step_run_alone model::step_run
+rename model::start_deck {}
+rename model::start_deck_alone model::start_deck
+unset env(SIGNOFF_HEADER) env(SIGNOFF_NETLIST)
 set model::simulator {ngspice -b}
 
 # Compile the model testbench once
