@@ -3,9 +3,9 @@
 if (!exists("records")) records = "build/records/tt/spec/lambda_sweep/tt"
 set datafile commentschars "#"
 set datafile missing "NaN"
-set terminal pngcairo size 640,420 font ",10"
+set terminal pngcairo size 560,400 font ",9"
 set grid
-set key top left
+set key bottom right
 
 # transfer and deviation from the end-point line
 set output "doc/transfer.png"
@@ -17,38 +17,39 @@ set y2tics
 set ytics nomirror
 plot records."/transfer.txt" using ($1*1000):2 with lines lw 2 title "model output, 256 levels", \
      "" using ($1*1000):3 axes x1y2 with lines lw 1 title "model deviation", \
-     records."/levels.txt" using ($1*1000):4 axes x1y2 with points pt 7 ps 1.2 title "transistor deviation, 16 levels"
+     records."/levels.txt" using ($1*1000):4 axes x1y2 with points pt 7 ps 1.2 title "transistor deviation, 16 levels, extracted core"
 unset y2label
 unset y2tics
 set ytics mirror
 
 # gain and noise against lambda
 set output "doc/lambda.png"
-set terminal pngcairo size 640,640 font ",10"
+set terminal pngcairo size 560,560 font ",9"
 set multiplot layout 2,1
 set title "Gain against lambda at tt, code 8 (lambda sweep record)"
 set xlabel "lambda_{eff}"
 set ylabel "gain"
 set key bottom right
 plot records."/lambda_snr.txt" using 1:2 with lines lw 2 title "model, tau0 swept at t0 = 4 clocks", \
-     records."/lambda_modes.txt" using 2:4 with points pt 7 ps 1.2 title "transistors, t0 = 1 to 4 clocks", \
+     records."/lambda_modes.txt" using 2:4 with points pt 7 ps 1.2 title "transistors, extracted core, t0 = 1 to 4 clocks", \
      "" using 2:3 with points pt 6 ps 1.6 title "model, t0 = 1 to 4 clocks"
 set title "Input-referred noise against lambda at tt (model and .noise estimate)"
 set ylabel "noise (uV rms)"
 set key top right
-set yrange [0:*]
-plot records."/lambda_snr.txt" using 1:3 with lines lw 2 title "model, tau0 swept at t0 = 4 clocks", \
-     "" using 1:5 with lines lw 2 title "model, integrate term alone", \
-     "" using 1:6 with lines dt 2 lw 2 title "Table I, white noise", \
-     "" using 1:7 with lines dt 3 lw 2 title "Table I, 1/f noise (lambda < 0.3)", \
-     records."/lambda_modes.txt" using 2:6 with points pt 7 ps 1.2 title "noise bench, t0 = 1 to 4 clocks", \
+set logscale y
+set yrange [10:1000]
+plot records."/lambda_snr.txt" using 1:3 with lines lw 2 title "model, every term, tau0 swept at t0 = 4 clocks", \
+     "" using 1:5 with lines lw 2 title "model, the term ahead of the filter alone", \
+     "" using 1:6 with lines dt 2 lw 2 title "Table I white-noise law, scaled at lambda = 1", \
+     records."/lambda_modes.txt" using 2:6 with points pt 7 ps 1.2 title "noise bench (.noise estimate), t0 = 1 to 4 clocks", \
      "" using 2:7 with points pt 6 ps 1.6 title "model, t0 = 1 to 4 clocks"
 unset multiplot
+unset logscale y
 set autoscale y
 
 # noise terms in every mode
 set output "doc/noise_terms.png"
-set terminal pngcairo size 640,420 font ",10"
+set terminal pngcairo size 560,400 font ",9"
 set title "Input-referred noise terms at tt (noise bench .noise estimate)"
 set xlabel ""
 set ylabel "noise (uV rms)"
