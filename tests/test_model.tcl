@@ -152,13 +152,26 @@ set networks [dict create restore [dict create pre $quiet] clamp [dict create cc
     integrate [dict create y [listing m.xloops.xpre.xm1 3e-5 r.xloops.xcore.x1.rbody 4e-5] cs $quiet] \
     hold [dict create out $quiet] track_low [dict create cs_low $quiet] hold_low [dict create out_low $quiet] settled 0.1]
 set weight [expr {sqrt(1.0 - exp(-2.0))}]
-set terms [model::noise_parameters $networks {0.5 1.0} 40.0]
+set terms [model::noise_parameters $networks {0.5 1.0} 40.0 1.0]
 check "integrate term ahead of the filter" {dict get $terms noise_integrate} [expr {3e-5 * $weight}] 1e-12
 check "filter term" {dict get $terms noise_filter} [expr {4e-5 * $weight}] 1e-12
 check "tau0 of the noise terms" {dict get $terms noise_tau0_ns} 40.0
-set swapped [dict set networks integrate y [listing m.xloops.xpre.xm1 4e-5 r.xloops.xcore.x1.rbody 3e-5]]
-check "filter term with the devices swapped" {dict get [model::noise_parameters $swapped {0.5 1.0} 40.0] noise_filter} [expr {3e-5 * $weight}] 1e-12
-check_error "listings without the hold network" {model::noise_parameters [dict remove $networks hold] {0.5 1.0} 40.0} "no hold network*"
+check "lambda of the noise terms" {dict get $terms noise_lambda} 1.0
+set swapped $networks
+dict set swapped integrate y [listing m.xloops.xpre.xm1 4e-5 r.xloops.xcore.x1.rbody 3e-5]
+check "filter term with the devices swapped" {dict get [model::noise_parameters $swapped {0.5 1.0} 40.0 1.0] noise_filter} [expr {3e-5 * $weight}] 1e-12
+check_error "listings without the hold network" {model::noise_parameters [dict remove $networks hold] {0.5 1.0} 40.0 1.0} "no hold network*"
+
+# terms weighted at the run's own lambda, and the estimate's lambda kept
+set terms [model::noise_parameters $networks {0.5 1.0} 40.0 0.5]
+check "integrate term at lambda 0.5" {dict get $terms noise_integrate} [expr {3e-5 * sqrt(1.0 - exp(-1.0))}] 1e-12
+check "Co reset term at lambda 0.5" {dict get $terms noise_co_reset} [expr {1e-6 * (exp(-0.5) + (1.0 - exp(-0.5)) / 11.0)}] 1e-12
+check "lambda of the terms at 0.5" {dict get $terms noise_lambda} 0.5
+check "estimate's lambda left at 1" {set noise::lambda} 1.0
+check_error "no lambda for the noise terms" {model::noise_parameters $networks {0.5 1.0} 40.0 {}} "lambda of the noise terms*"
+check_error "lambda of zero" {model::noise_parameters $networks {0.5 1.0} 40.0 0} "lambda of the noise terms*"
+check_error "estimate fails at lambda 0.5" {model::noise_parameters [dict remove $networks hold] {0.5 1.0} 40.0 0.5} "no hold network*"
+check "estimate's lambda left at 1 after a failure" {set noise::lambda} 1.0
 
 set good "pixel 0 video 0.1 sample 1.02 reference 0.9 lambda 1.1 noise 1e-4\npixel 1 video 0.4 sample 1.38 reference 0.9 lambda 1.1 noise 1e-4\npixels = 2"
 check "samples read" {dict get [lindex [model::read_samples $good] 1] sample} 1.38

@@ -594,8 +594,19 @@ proc model::hold_parameters {waves parameters} {
 # Noise terms at the held output from the noise networks, referred by the
 # gains of a channel run. The integrate term is split into the filter's own
 # string and what comes ahead of it, because the two follow tau0 apart.
-proc model::noise_parameters {networks gains tau0_ns} {
-    set estimate [noise::combine $networks $gains]
+# The restore and clamp terms are carried by the run's own gain, so every
+# term is weighted at that run's lambda_eff, and the terms are given there.
+proc model::noise_parameters {networks gains tau0_ns lambda} {
+    if {![string is double -strict $lambda] || $lambda <= 0} {
+        error "lambda of the noise terms must be positive, not '$lambda'"
+    }
+    set saved $noise::lambda
+    set noise::lambda $lambda
+    set status [catch {noise::combine $networks $gains} estimate options]
+    set noise::lambda $saved
+    if {$status} {
+        return -options $options $estimate
+    }
     set terms [dict get $estimate terms]
     set filter [dict get $estimate filter_uv]
     set ahead [expr {[dict get $terms integrate] ** 2 - $filter ** 2}]
@@ -604,7 +615,7 @@ proc model::noise_parameters {networks gains tau0_ns} {
     }
     dict set terms integrate [expr {sqrt($ahead)}]
     dict set terms filter $filter
-    set result [dict create noise_lambda $noise::lambda noise_tau0_ns $tau0_ns]
+    set result [dict create noise_lambda $lambda noise_tau0_ns $tau0_ns]
     dict for {term uv} $terms {
         dict set result noise_$term [expr {1e-6 * $uv * [dict get $estimate gain]}]
     }
@@ -633,7 +644,8 @@ proc model::parameters {code pattern} {
     variable full_scale
     variable gate
     variable channel_vectors
-    set run [start_deck [channel_deck $pattern 2 $code model_levels {} [concat $channel_vectors [list gate $gate]]]]
+    set t0_code 2
+    set run [start_deck [channel_deck $pattern $t0_code $code model_levels {} [concat $channel_vectors [list gate $gate]]]]
     guarded [list $run] {
         set step_waves [step_run $code]
         set parameters [step_parameters $step_waves]
@@ -659,8 +671,10 @@ proc model::parameters {code pattern} {
         incr index
     }
 
-    set parameters [dict merge $parameters [noise_parameters $networks [noise::stream_gains $waves] \
-        [dict get $parameters tau0_ns_$code]]]
+    # weight the noise terms at the levels run's own lambda_eff
+    set tau0_ns [dict get $parameters tau0_ns_$code]
+    set lambda [expr {(25.0 * $t0_code - [dict get $parameters td_ns_$code]) / $tau0_ns}]
+    set parameters [dict merge $parameters [noise_parameters $networks [noise::stream_gains $waves] $tau0_ns $lambda]]
     dict for {key value} $parameters {
         puts [format "  %-16s %.6g" $key $value]
     }
