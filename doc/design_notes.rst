@@ -500,13 +500,116 @@ Elmore delays as td and tau0
    where t0 of 1 to 4 clocks samples it (td 10.70 ns, tau0 41.19 ns). The
    error went to -0.30 %.
 
+Settled level as the amplitude of the sampled step
+   With td 10.70 ns and tau0 41.19 ns from that fit, the model read -4.05 %
+   at t0 = 1 clock at tt and -9.08 % at ss_hot, and within 1 % in the
+   other modes (lambda sweep, extracted core). A clocked run at t0 = 4
+   clocks and the static step run were compared node by node (source,
+   preamplifier output, X, Y, buffer and Cs, the difference of a
+   full-scale and a dark pixel against the static step): they agree within
+   0.001 of the step at every node, so the block run sees the channel's own
+   step. The fit was at fault. It normalized the step to its settled level
+   and fitted a line to log(1 - n), but the step has a slow tail (the
+   distributed R0 string), and over the 25 to 100 ns that t0 samples it
+   follows an exponential whose amplitude is 1.2 % above the settled level.
+   Forced to the settled level, the fit bent td and tau0 and read 2.5 % low
+   at 25 ns. The bench now fits the amplitude, td and tau0 together at the
+   four instants where t0 of 1 to 4 clocks samples the step, and the model
+   carries the amplitude as window_gain. With the re-placed taps the fit
+   gives td 10.05 ns, tau0 43.57 ns and a window gain of 1.0118 at code 8
+   at tt, where the four mode gains of the transistor channel fit td
+   10.10 ns and tau0 43.78 ns, and the model reads +0.14 % in mode 1
+   (lambda sweep record at tt, extracted core).
+
+S/H sampling delay
+   The S/H takes its sample when its top-plate switch opens, 0.21 ns after
+   the falling edge of integrate at tt (the gate top_g against integrate,
+   both through half supply, in the model bench's channel run). Leaving it
+   out reads about 0.9 % low at t0 = 1 clock and 0.3 % at 2 clocks, where
+   the step still rises 1.5 %/ns and 1 %/ns. The fit instants are moved on
+   by the measured delay, and td is counted back to the integrate edge
+   where the model samples.
+
+One td and window gain for every trim code
+   With td and the window gain of code 8 and tau0 of each code, the model
+   read -0.9 % at code 0 and +2.6 % at code 15 (lambda sweep at tt). The
+   tail of the step changes with R0, so td runs from 8.9 ns at code 0 to
+   12.1 ns at code 15 and the window gain from 1.005 to 1.025 (re-placed
+   taps, tt). Each code now has its own td, window gain and tau0 from its
+   step run. With them the model's gain ratio of code 15 to code 8 is
+   0.8266 against 0.8261 for the transistors, and 1.1545 against 1.1546 at
+   code 0 (lambda sweep record at tt).
+
+One noise law for the whole integrate network
+   Scaled as (1 - exp(-2 lambda))/tau0 as a whole, the integrate term put
+   the model's noise 5.5 % above the noise bench at code 0 and 6.0 % below
+   it at code 15 (lambda sweep at tt). That law holds for white noise
+   ahead of the filter (the preamplifier), but 69 of the term's 79 uV come
+   from R0's own string and its tap switches, which charge Co towards kT/C
+   whatever tau0 is. The noise estimate now gives the core's share of the
+   integrate network apart, and the model scales it by
+   (1 - exp(-2 lambda)) alone. From the same listings and gains the model
+   then read -0.5, +0.3 and -0.1 % against the noise bench at codes 8, 0
+   and 15, against -0.5, +4.7 and -3.8 % with one law. With the re-placed
+   taps it reads -0.49, +0.37 and -0.04 % (lambda sweep record at tt).
+
+Noise held at the trim code's tau0
+   The model scaled each noise term by its law in lambda from the estimate
+   at the trim code's tau0. Along t0 that held, but along tau0 it left out
+   the bandwidth that a white noise density brings, and its SNR at a fixed
+   t0 rose with lambda to 73.5 dB at lambda = 4 (model at tt), while Table
+   I's white-noise curve gets worse with lambda. The parameter file now
+   gives the tau0 of the estimate (noise_tau0_ns), and the term ahead of
+   the filter scales as the root of (1 - exp(-2 lambda))/tau0.
+
+Noise terms at the levels run's lambda
+   The model bench weighted the noise networks at lambda = 1 and wrote
+   noise_lambda 1, but the restore and clamp terms are carried by the
+   transient gain of its levels run, whose lambda_eff is (50 ns - td)/tau0
+   (0.917 at tt and 0.673 at ss_hot). The model scaled those two terms from
+   lambda = 1, so they read 5 % low at tt and 22 % low at ss_hot, and the
+   whole model fell 1.0 % and 3.8 % below the noise bench at t0 = 4 clocks,
+   where the clamp term weighs most (lambda sweep records at tt and ss_hot).
+   The bench now weights every term at the levels run's own lambda_eff and
+   writes that lambda as noise_lambda.
+
+Linearity from static steps
+   The model's preamplifier cubic came from four static steps and alone gave
+   0.079 % of INL at tt. The model read 0.065 to 0.087 % over 256 levels at
+   the five corners (lambda sweep), while the transistor channel read 0.011
+   to 0.061 % over 16 levels (inl, extracted core), because the core's own
+   bend (0.047 to 0.084 %, core_inl) partly cancels the preamplifier's and
+   the model carried none for the core. The model bench now runs the
+   channel at the 16 levels from 0 to 400 mV, and the model carries their
+   deviation from the end-point line as an input-referred table,
+   interpolated between the levels. The same run gives the S/H transfer and
+   the transient gain of the noise estimate, in place of the stream and the
+   separate comparison run.
+
+Channel run left running after a failed block run
+   The transistor channel runs in the background beside the block runs, and
+   when a block run failed first the bench stopped with ngspice still
+   running. The deck was started through a shell, so the pipe's process
+   id was the shell's. The bench now starts ngspice as the pipe's own
+   process (exec in the shell) and stops it by that id before it passes a
+   block run's error on.
+
+Default reltol for the channel run
+   The levels run takes about three quarters of the bench's time. A copy of
+   it at reltol=1e-3 read a gain 1.9 % below the run at 1e-4 and levels up
+   to 4.9 mV apart (model bench deck at tt, run outside signoff), so the
+   bench keeps the configuration's reltol.
+
 Model bench time
    Run one step after another, the block runs, the noise estimate and the
-   transistor channel took 4.7 minutes at tt, and the bench runs again for
-   the circuit fault. The noise estimate now takes its transient gain from
-   the S/H transfer run instead of a stream of its own, and the transistor
-   channel runs in the background beside the block runs. The bench takes
-   2.1 minutes with the same figures.
+   transistor channel took 4.7 minutes at tt. With a stream run and a
+   separate comparison run of ten pixels, the bench took 477 s of CPU time
+   at tt (user time of ``signoff sim``, on a shared machine). It now runs
+   one channel run of 17 pixels in the background beside a 1.25 us step run
+   and the noise networks. In the lambda sweep, which starts with exactly
+   those runs, the channel run took 4 min 54 s of wall time at tt, and the
+   step run and the noise networks finished inside it. The model bench
+   itself has not been timed since.
 
 Preamplifier gain of the noise estimate at t0 = 1 clock
    The noise estimate reads the preamplifier output 45 ns after transfer.
@@ -643,35 +746,6 @@ Length of the layout script
    rows from a device table and assigns channel tracks itself. That is more
    than the one short script the project asks for. It is to be cut down to
    placed cells with hand-drawn wires.
-
-Model gain at t0 = 1 clock
-   The lambda sweep (``make records``, extracted core, code 8) holds the
-   model within 1 % of the transistor gain in modes 2 to 4 at every corner
-   (-0.17 to -0.71 %), but in mode 1 it reads -4.05 % at tt, -7.9 and
-   -9.1 % at ss_cold and ss_hot and -1.9 and -2.1 % at ff. The static core
-   step that sets td and tau0 matches the transistors' sampled level 25 ns
-   after the step at tt, so the shortfall comes from the clocked channel in
-   its shortest mode, and it grows where the buffer and the S/H are slow.
-   It would take about 1 ns more of integration at ss to explain it in mode
-   1, and the same time would put mode 2 off by 2 %, which it is not. The
-   cause is not isolated yet.
-
-Model linearity from static steps
-   The model's preamplifier cubic comes from four static steps, and alone
-   it gives 0.079 % of INL at tt. The model reads 0.065 to 0.087 % over
-   256 levels at the five corners (lambda sweep), while the transistor
-   channel reads 0.011 to 0.061 % over 16 levels (inl, extracted core), where
-   the core's own bend, 0.047 to 0.084 % (core_inl), partly cancels the
-   preamplifier's. The model carries no cubic for the core, so it overstates
-   the channel's INL.
-
-Model noise along tau0
-   The model scales each noise term by its law in lambda from the estimate
-   at the trim code's tau0. That holds along t0, where it agrees with the
-   noise bench within 3.5 % in modes 2 to 4. Along tau0 it leaves out the
-   bandwidth that a white input noise density brings, so its SNR curve
-   rises with lambda to 73.5 dB at lambda = 4 (model at tt), while the
-   white-noise curve of Table I at a fixed t0 gets worse with lambda.
 
 Trim residual between the corners
    The production table puts ss, tt and ff within a tenth of a code of a

@@ -149,7 +149,8 @@ signoff sim signoff/alfis.toml model --corner tt
 ```
 
 The bench leaves `model_parameters.txt` in its run folder, beside the model's
-and the transistors' held samples of the same ten pixels. Pass the file to
+and the transistors' held samples of the same 17 pixels (a dark pixel, then
+16 levels from 0 to 400 mV). Pass the file to
 your simulator as `+model_parameters=PATH`, and add `+model_noise=1
 +model_seed=N` for the noise terms. `benches/rtl/model_tb.sv` shows the
 pins in use.
