@@ -71,63 +71,103 @@ slow and fast Liberty corners with a 5 % derate (phase_flow).
 Operation in each t0 mode
 -------------------------
 
-The step reaches the filter td after the edge of ``transfer``, so the
-effective lambda is lambda_eff = (t0 - td)/tau0. Mode 2 gives a gain of 1.0
-at the mid trim code and is the mode the trim and the noise limit are
-written for. The other modes trade gain against noise as the table shows.
-The figures are from ``make records`` (the lambda sweep, extracted core
-for the transistor runs).
+The step reaches the filter td after the rising edge of ``transfer``, so
+the effective lambda is lambda_eff = (t0 - td)/tau0, and one law gives the
+gain in every mode, A (1 - exp(-lambda_eff)). Mode 2 gives a gain of 1.0
+at the trim code and is the mode the trim and the noise limit are written
+for. The other modes trade gain against noise as the table shows. The
+figures are from the lambda sweep record (``make records``) at code 8, with
+the CDS core simulated from its extracted layout in every transistor run.
 
 ========== ====== ===== ======= ====== ======= ====== ========== ===============
 t0, clocks t0, ns tt    ss_cold ss_hot ff_cold ff_hot Gain at tt Noise at tt, uV
 ========== ====== ===== ======= ====== ======= ====== ========== ===============
-1          25     0.347 0.237   0.219  0.519   0.483  0.484      245
-2          50     0.954 0.733   0.704  1.291   1.230  1.000      128
-3          75     1.561 1.229   1.190  2.064   1.977  1.291      103
-4          100    2.168 1.725   1.676  2.836   2.724  1.453      94
+1          25     0.343 0.242   0.225  0.504   0.470  0.480      247
+2          50     0.917 0.702   0.673  1.246   1.187  0.995      128
+3          75     1.490 1.162   1.122  1.988   1.905  1.287      103
+4          100    2.064 1.622   1.570  2.730   2.622  1.451      94
 ========== ====== ===== ======= ====== ======= ====== ========== ===============
 
-The five corner columns give lambda_eff. Its values are the model's, from
-td and tau0 of the block runs at each corner and code 8 (td 10.7 ns and tau0 41.2 ns at tt, 13.0 to 13.7 ns
-and 50.4 to 51.5 ns at ss, 8.2 to 8.9 ns and 32.4 to 33.5 ns at ff). The
-gains are the transistor channel's, and the noise is the noise bench's
-estimate at each mode's lambda_eff and transient gain. The trim brings the
-gain at ss and ff back to 1.0 in mode 2 (trim).
+The five corner columns give lambda_eff, from td and tau0 of the model's
+block runs (below). The gains are the transistor channel's. The noise is
+the noise bench's .noise estimate at each mode's lambda_eff, referred by
+that mode's transient gain. The trim brings the gain at ss and ff back to
+1.0 in mode 2 (trim).
 
-The model follows the transistors within 1 % in modes 2 to 4 at every
-corner, and reads low in mode 1. The table gives the model's gain error
-against the transistors in percent.
+The model bench fits td, tau0 and the window gain of the step run at the
+four instants where t0 of 1 to 4 clocks samples the step, each moved on by
+the S/H's sampling delay from the model bench's channel run. At tt the
+four transistor gains above fit A (1 - exp(-(t0 - td)/tau0)) within
+0.055 % with A 1.665, td 10.10 ns and tau0 43.78 ns, and the block runs
+give td 10.05 ns and tau0 43.57 ns.
+
+====================== ====== ======= ====== ======= ======
+Block runs, code 8     tt     ss_cold ss_hot ff_cold ff_hot
+====================== ====== ======= ====== ======= ======
+td, ns                 10.05  11.87   12.47  8.00    8.64
+tau0, ns               43.57  54.35   55.73  33.71   34.84
+window gain            1.0118 1.0192  1.0210 1.0070  1.0071
+S/H sampling delay, ns 0.21   0.26    0.26   0.18    0.18
+====================== ====== ======= ====== ======= ======
+
+The model follows the transistors within 1 % in every mode at every
+corner. The table gives the model's gain error against the transistor
+channel on the same 16 levels, in percent.
 
 ========== ===== ======= ====== ======= ======
 t0, clocks tt    ss_cold ss_hot ff_cold ff_hot
 ========== ===== ======= ====== ======= ======
-1          -4.05 -7.91   -9.08  -1.85   -2.11
-2          -0.30 -0.57   -0.62  -0.34   -0.43
-3          -0.33 -0.18   -0.17  -0.58   -0.62
-4          -0.53 -0.35   -0.33  -0.70   -0.71
+1          +0.14 +0.32   +0.36  -0.07   -0.10
+2          -0.10 +0.01   +0.08  -0.27   -0.34
+3          -0.33 -0.27   -0.27  -0.46   -0.51
+4          -0.33 -0.26   -0.22  -0.40   -0.46
 ========== ===== ======= ====== ======= ======
 
-Use mode 1 with the transistor figures above, not the model's.
-
 The ideal ratios of the gain in modes 1, 3 and 4 to mode 2 (0.623, 1.229
-and 1.368 for t0/tau0 = 0.5, 1, 1.5 and 2) do not hold, because td takes a
-fixed 10.7 ns out of every t0.
+and 1.368 for t0/tau0 = 0.5, 1, 1.5 and 2) do not hold, because td takes
+about 10 ns out of every t0 at tt.
 
 .. image:: lambda.png
 
-The lambda plot also holds the model's gain and noise as tau0 is swept at
-t0 = 4 clocks, beside the shapes of Table I of Wey and Guggenbuehl for
-white and 1/f noise at a fixed t0, scaled to the model at lambda = 1. Table
-I puts the least white noise per unit of signal at small lambda and the
-design centre near 1, because its noise enters ahead of the filter. In
-this channel the hold, sample and clamp terms come after the filter or
-scale with the signal, so the model's input noise falls as lambda grows,
-from 124 uV at lambda = 1 to 85 uV at lambda = 4 (SNR 70.2 to 73.5 dB for a
-400 mV step, model at tt). The model's noise terms were estimated at the
-trim code's tau0 and follow lambda by their laws alone, so the swept curve
-leaves out the bandwidth that a white input density would bring. Along t0,
-in the four modes, the model's noise is within 3.5 % of the noise bench in
-modes 2 to 4 and 4 to 12 % above it in mode 1, where its gain reads low.
+The model carries each noise term with its own law in lambda and tau0
+(Model, below). The lambda plot holds the model's noise as tau0 is swept at
+t0 = 4 clocks, with every term on and with only the term ahead of the
+filter, beside the white-noise law of Table I of Wey and Guggenbuehl at a
+fixed t0 (equivalent input noise as the root of lambda (1 + exp(-lambda))
+/ (1 - exp(-lambda))), scaled at lambda = 1. The term ahead of the filter
+is the preamplifier's white noise, whose variance on Co goes as
+(1 - exp(-2 lambda))/tau0. Alone, it follows Table I within 0.001 % from
+lambda = 0.5 to 2 at every corner. With every term on, the model's input
+noise falls as lambda grows, from 180 uV at lambda = 0.5 through 119 uV
+at 1 to 94 uV at 2 (SNR 66.9, 70.5 and 72.6 dB for a 400 mV step,
+model at tt). Table I puts the least white noise per unit of signal at
+small lambda, but in this channel the hold, sample and clamp terms come
+after the filter or scale with the signal, and R0's own noise charges Co
+towards kT/C whatever tau0 is.
+
+In the four modes and at the production table's end codes, the whole model
+is within 1.2 % of the noise bench's estimate at ss_cold, ff_cold and
+ff_hot, and within 3.8 % at the corners marked *. The noise of the clocked
+channel is an estimate from .noise of its switch-phase networks, not a
+transient noise run, and so is every noise figure of the model, whose terms
+are taken from that estimate.
+
+========================================================= ======= ======= ======= ======= =======
+Noise, model against noise bench, %                       tt*     ss_cold ss_hot* ff_cold ff_hot
+========================================================= ======= ======= ======= ======= =======
+t0 = 1 clock, code 8                                      -0.52   -0.36   -1.19   -0.04   -0.13
+t0 = 2 clocks, code 8                                     -0.49   -0.01   -1.84   +0.27   +0.34
+t0 = 3 clocks, code 8                                     -0.72   +0.06   -2.77   +0.27   +0.38
+t0 = 4 clocks, code 8                                     -1.04   -0.12   -3.79   +0.11   +0.26
+t0 = 2 clocks, code 0                                     +0.37   +1.12   -1.24   +1.13   +1.22
+t0 = 2 clocks, code 15                                    -0.04   +0.43   -0.94   +0.35   +0.32
+term ahead of the filter against Table I, lambda 0.5 to 2 -0.0002 -0.0002 -0.0001 -0.0001 -0.0002
+========================================================= ======= ======= ======= ======= =======
+
+The columns marked * are from the record run before the model bench weighted
+its noise terms at the levels run's lambda_eff (Design notes, Model
+section). That change moves no transistor run and no gain or level figure,
+and the marked noise figures were not run again.
 
 Results
 -------
@@ -194,10 +234,11 @@ covers 42,965 um2.
 
 .. image:: transfer.png
 
-The transfer plot is the model's, over 256 levels at tt. The model reads
-0.065 to 0.087 % of INL over the five corners against 0.011 to 0.061 % for
-the transistors over 16 levels, because its preamplifier cubic comes from
-static steps (below).
+The transfer plot is the model's, over 256 levels at tt, with the 16 levels
+of the transistor channel that its bow is taken from (lambda sweep
+record). Over the five corners the model reads 0.011 to 0.065 % of INL over
+256 levels, against 0.011 to 0.066 % for the transistors on 16 levels in the
+same record (Model, below).
 
 Error budget
 ------------
@@ -242,11 +283,11 @@ opposite directions, so the channel reads less than either block alone.
 =============================================== ================ ===================================
 INL term, endpoint line, % of full scale        Size             Source
 =============================================== ================ ===================================
-Preamplifier, static cubic over 0 to 400 mV     0.079 % at tt    model parameters, schematic
-Buffer and S/H tracking, static cubic           0.002 % at tt    model parameters, extracted core
+Preamplifier, static cubic over 0 to 400 mV     0.079 % at tt    static steps of the first model bench, schematic
+Buffer and S/H tracking, static cubic           0.002 % at tt    static steps of the first model bench, extracted core
 CDS core alone                                  0.047 to 0.084 % core_inl, extracted core
 Channel, 16 levels                              0.011 to 0.061 % inl, extracted core
-Model, 256 levels                               0.065 to 0.087 %        lambda sweep, model
+Model, 256 levels                               0.011 to 0.065 % lambda sweep, model
 =============================================== ================ ===================================
 
 
@@ -301,26 +342,82 @@ Model
 sensor chip's simulations. It instantiates ``phase_gen`` and has the pins of
 the cell, with ``ccd_in`` and ``out`` as reals. It reads its parameters from
 the file given by ``+model_parameters=PATH``, which the model bench writes at
-each corner from block runs of the preamplifier step, the core step at the
-trim code, the S/H transfer and the noise estimate. ``+model_noise=1`` adds
+each corner from block runs: the static step run (the preamplifier, the core
+at the trim code and the S/H tracking), a channel run of the 16 levels from
+0 to 400 mV at t0 = 2 clocks (the S/H transfer, the S/H's sampling delay and
+the channel's own linearity) and the noise estimate. ``+model_noise=1`` adds
 each noise term as a Gaussian draw for each pixel, seeded by
 ``+model_seed=N``.
 
-============================================= ========================================================
+The model delays the CCD input by td, takes the preamplifier step through
+Cin/Cf and the channel's bow, and charges Co with tau0 from the release of
+the clamp. The S/H samples Y at the falling edge of ``integrate`` and holds
+it for the ADC.
+
+============================================= ==============================================================
 Parameter                                     Meaning
-============================================= ========================================================
+============================================= ==============================================================
 ``vref``                                      reference level of X, Y and the output, V
 ``cin_cf``                                    preamplifier capacitor ratio
 ``preamp_error``                              loss of gain from the preamplifier's finite loop gain
-``preamp_k2``, ``preamp_k3``                  preamplifier's square and cube terms, 1/V and 1/V2
-``td_ns``                                     delay of the step before the filter, ns
+``edge_ns``                                   length of the CCD edge in the block runs, ns
+``td_ns_C``                                   delay from the start of the CCD edge to the sampled step at code C, ns
+``tau0_ns_C``                                 filter time constant at code C where t0 samples the step, ns
+``window_gain_C``                             amplitude of that exponential over the settled step at code C
 ``share``                                     charge share of Co, about Cc/(Cc+Co) with the parasitics
-``tau0_ns_C``                                 filter time constant at trim code C, ns
-``buffer_gain``, ``buffer_k2``, ``buffer_k3`` buffer and S/H tracking transfer
+``buffer_gain``                               buffer and S/H tracking gain
 ``hold_gain``, ``out_offset``                 S/H hold transfer and output offset, V
-``noise_lambda``                              lambda at which the noise terms are given
+``inl_full_scale``, ``inl_0`` to ``inl_15``   input span of the 16 levels, V, and each level's deviation from the end-point line over the span
+``noise_lambda``, ``noise_tau0_ns``           lambda and tau0 at which the noise terms are given
 ``noise_TERM``                                output rms of each noise term, V
-============================================= ========================================================
+============================================= ==============================================================
 
-At tt the model bench reads a model gain of 0.9967 against 0.9996 for the
-transistors on the same ten pixels, an error of -0.30 % (model, at most 1 %).
+td, tau0 and the window gain are fitted together at the four instants where
+t0 of 1 to 4 clocks samples the step, moved on by the S/H's sampling delay,
+so that one law holds in every mode. The model delays ``ccd_in`` by
+td - edge_ns/2, so that a linear CCD edge of that length is centred on the
+block runs' own. Between the 16 levels the bow is interpolated, and beyond
+them it follows the end segments. The model carries the channel's bow at
+t0 = 2 clocks in every mode.
+
+Each noise term keeps its own law in lambda and tau0. The terms are given
+at the levels run's own lambda_eff (``noise_lambda``) and at the trim
+code's tau0 (``noise_tau0_ns``), and the model scales each one from there.
+
+=============== =============================================== =====================================
+Term            Source                                          Output rms scales as
+=============== =============================================== =====================================
+``restore``     restore switch noise left on Cf                 1 - exp(-lambda)
+``clamp``       preamplifier and clamp switch, sampled on Cc    1 - exp(-lambda)
+``co_reset``    Co reset switch and vref, sampled on Co         exp(-lambda) + (1 - share)(1 - exp(-lambda))
+``integrate``   white noise ahead of the filter (preamplifier)  root of (1 - exp(-2 lambda))/tau0
+``filter``      R0's own string and tap switches                root of 1 - exp(-2 lambda)
+``sample``      buffer and S/H input network, on Cs             fixed
+``hold``        S/H amplifier into the ADC                      fixed
+``reference``   the bias cell's share of every network          fixed
+``flicker``     buffer and S/H noise below 100 kHz              fixed
+=============== =============================================== =====================================
+
+The model's linearity is the channel's own. The table compares the model
+with the transistors on the same 16 levels from 0 to 400 mV at t0 = 2
+clocks, and gives the model's INL over 256 levels (lambda sweep record,
+model against the extracted core). The level difference is the model's
+deviation from the end-point line less the transistors', in % of the
+0.4 V output full scale. R0's own nonlinearity is in none of these
+figures, because the kit's poly resistor model carries no voltage
+coefficient.
+
+======================================= ======= ======= ======= ======= =======
+INL at t0 = 2 clocks, %                 tt      ss_cold ss_hot  ff_cold ff_hot
+======================================= ======= ======= ======= ======= =======
+Transistors, 16 levels                  0.0379  0.0295  0.0657  0.0110  0.0212
+Model, the same 16 levels               0.0376  0.0293  0.0651  0.0111  0.0213
+Worst level difference, % of full scale -0.0004 -0.0003 -0.0005 -0.0002 -0.0003
+Model, 256 levels                       0.0375  0.0293  0.0650  0.0111  0.0213
+======================================= ======= ======= ======= ======= =======
+
+The model bench runs the same block runs and levels at tt for the model_gain
+and model_function rows. It was not run after the noise terms were moved to
+the levels run's lambda_eff. The lambda sweep record at tt reads the same
+comparison as 0.9940 against 0.9950 for the transistors, an error of -0.10 %
+(model against the extracted core, at most 1 %).
