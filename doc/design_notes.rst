@@ -519,7 +519,9 @@ Settled level as the amplitude of the sampled step
    gives td 10.05 ns, tau0 43.57 ns and a window gain of 1.0118 at code 8
    at tt, where the four mode gains of the transistor channel fit td
    10.10 ns and tau0 43.78 ns, and the model reads +0.14 % in mode 1
-   (lambda sweep record at tt, extracted core).
+   (lambda sweep record at tt, extracted core). At the five corners it
+   reads -0.10 to +0.36 % in mode 1 and -0.51 to +0.08 % in modes 2 to 4
+   (lambda sweep records).
 
 S/H sampling delay
    The S/H takes its sample when its top-plate switch opens, 0.21 ns after
@@ -584,7 +586,9 @@ Linearity from static steps
    deviation from the end-point line as an input-referred table,
    interpolated between the levels. The same run gives the S/H transfer and
    the transient gain of the noise estimate, in place of the stream and the
-   separate comparison run.
+   separate comparison run. The model's 16 levels then lie within 0.0005 %
+   of full scale of the transistors' at every corner, and its INL over 256
+   levels reads 0.011 to 0.065 % (lambda sweep records).
 
 Channel run left running after a failed block run
    The transistor channel runs in the background beside the block runs, and
