@@ -138,29 +138,29 @@ fixed t0 (equivalent input noise as the root of lambda (1 + exp(-lambda))
 is the preamplifier's white noise, whose variance on Co goes as
 (1 - exp(-2 lambda))/tau0. Alone, it follows Table I within 0.001 % from
 lambda = 0.5 to 2 at every corner. With every term on, the model's input
-noise falls as lambda grows, from 180 uV at lambda = 0.5 through 119 uV
-at 1 to 94 uV at 2 (SNR 66.9, 70.5 and 72.6 dB for a 400 mV step,
+noise falls as lambda grows, from 181 uV at lambda = 0.5 through 120 uV
+at 1 to 95 uV at 2 (SNR 66.9, 70.5 and 72.5 dB for a 400 mV step,
 model at tt). Table I puts the least white noise per unit of signal at
 small lambda, but in this channel the hold, sample and clamp terms come
 after the filter or scale with the signal, and R0's own noise charges Co
 towards kT/C whatever tau0 is.
 
 In the four modes and at the production table's end codes, the whole model
-is within 1.2 % of the noise bench's estimate at ss_cold, ff_cold and
+is within 1.2 % of the noise bench's estimate at tt, ss_cold, ff_cold and
 ff_hot, and within 3.8 % at the corners marked *. The noise of the clocked
 channel is an estimate from .noise of its switch-phase networks, not a
 transient noise run, and so is every noise figure of the model, whose terms
 are taken from that estimate.
 
 ========================================================= ======= ======= ======= ======= =======
-Noise, model against noise bench, %                       tt*     ss_cold ss_hot* ff_cold ff_hot
+Noise, model against noise bench, %                       tt      ss_cold ss_hot* ff_cold ff_hot
 ========================================================= ======= ======= ======= ======= =======
-t0 = 1 clock, code 8                                      -0.52   -0.36   -1.19   -0.04   -0.13
-t0 = 2 clocks, code 8                                     -0.49   -0.01   -1.84   +0.27   +0.34
-t0 = 3 clocks, code 8                                     -0.72   +0.06   -2.77   +0.27   +0.38
-t0 = 4 clocks, code 8                                     -1.04   -0.12   -3.79   +0.11   +0.26
-t0 = 2 clocks, code 0                                     +0.37   +1.12   -1.24   +1.13   +1.22
-t0 = 2 clocks, code 15                                    -0.04   +0.43   -0.94   +0.35   +0.32
+t0 = 1 clock, code 8                                      -0.27   -0.36   -1.19   -0.04   -0.13
+t0 = 2 clocks, code 8                                     +0.10   -0.01   -1.84   +0.27   +0.34
+t0 = 3 clocks, code 8                                     +0.15   +0.06   -2.77   +0.27   +0.38
+t0 = 4 clocks, code 8                                     +0.01   -0.12   -3.79   +0.11   +0.26
+t0 = 2 clocks, code 0                                     +1.10   +1.12   -1.24   +1.13   +1.22
+t0 = 2 clocks, code 15                                    +0.42   +0.43   -0.94   +0.35   +0.32
 term ahead of the filter against Table I, lambda 0.5 to 2 -0.0002 -0.0002 -0.0001 -0.0001 -0.0002
 ========================================================= ======= ======= ======= ======= =======
 

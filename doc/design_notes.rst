@@ -553,7 +553,8 @@ One noise law for the whole integrate network
    (1 - exp(-2 lambda)) alone. From the same listings and gains the model
    then read -0.5, +0.3 and -0.1 % against the noise bench at codes 8, 0
    and 15, against -0.5, +4.7 and -3.8 % with one law. With the re-placed
-   taps it reads -0.49, +0.37 and -0.04 % (lambda sweep record at tt).
+   taps and the terms weighted at the levels run's lambda_eff (below) it
+   reads +0.10, +1.10 and +0.42 % (lambda sweep record at tt).
 
 Noise held at the trim code's tau0
    The model scaled each noise term by its law in lambda from the estimate
