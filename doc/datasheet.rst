@@ -146,28 +146,22 @@ after the filter or scale with the signal, and R0's own noise charges Co
 towards kT/C whatever tau0 is.
 
 In the four modes and at the production table's end codes, the whole model
-is within 1.2 % of the noise bench's estimate at tt, ss_cold, ff_cold and
-ff_hot, and within 3.8 % at the corners marked *. The noise of the clocked
-channel is an estimate from .noise of its switch-phase networks, not a
-transient noise run, and so is every noise figure of the model, whose terms
-are taken from that estimate.
+is within 1.2 % of the noise bench's estimate at every corner. The
+noise of the clocked channel is an estimate from .noise of its switch-phase
+networks, not a transient noise run, and so is every noise figure of the
+model, whose terms are taken from that estimate.
 
 ========================================================= ======= ======= ======= ======= =======
-Noise, model against noise bench, %                       tt      ss_cold ss_hot* ff_cold ff_hot
+Noise, model against noise bench, %                       tt      ss_cold ss_hot  ff_cold ff_hot
 ========================================================= ======= ======= ======= ======= =======
-t0 = 1 clock, code 8                                      -0.27   -0.36   -1.19   -0.04   -0.13
-t0 = 2 clocks, code 8                                     +0.10   -0.01   -1.84   +0.27   +0.34
-t0 = 3 clocks, code 8                                     +0.15   +0.06   -2.77   +0.27   +0.38
-t0 = 4 clocks, code 8                                     +0.01   -0.12   -3.79   +0.11   +0.26
-t0 = 2 clocks, code 0                                     +1.10   +1.12   -1.24   +1.13   +1.22
-t0 = 2 clocks, code 15                                    +0.42   +0.43   -0.94   +0.35   +0.32
+t0 = 1 clock, code 8                                      -0.27   -0.36   -0.45   -0.04   -0.13
+t0 = 2 clocks, code 8                                     +0.10   -0.01   -0.08   +0.27   +0.34
+t0 = 3 clocks, code 8                                     +0.15   +0.06   +0.09   +0.27   +0.38
+t0 = 4 clocks, code 8                                     +0.01   -0.12   -0.10   +0.11   +0.26
+t0 = 2 clocks, code 0                                     +1.10   +1.12   +1.05   +1.13   +1.22
+t0 = 2 clocks, code 15                                    +0.42   +0.43   +0.32   +0.35   +0.32
 term ahead of the filter against Table I, lambda 0.5 to 2 -0.0002 -0.0002 -0.0001 -0.0001 -0.0002
 ========================================================= ======= ======= ======= ======= =======
-
-The columns marked * are from the record run before the model bench weighted
-its noise terms at the levels run's lambda_eff (Design notes, Model
-section). That change moves no transistor run and no gain or level figure,
-and the marked noise figures were not run again.
 
 Results
 -------

@@ -574,9 +574,9 @@ Noise terms at the levels run's lambda
    whole model fell 1.0 % and 3.8 % below the noise bench at t0 = 4 clocks,
    where the clamp term weighs most (lambda sweep records at tt and ss_hot).
    The bench now weights every term at the levels run's own lambda_eff and
-   writes that lambda as noise_lambda. The model then reads -0.36 to
+   writes that lambda as noise_lambda. The model then reads -0.45 to
    +1.22 % against the noise bench in the four modes and at codes 0 and 15
-   at tt, ss_cold, ff_cold and ff_hot (lambda sweep records).
+   at every corner (lambda sweep records).
 
 Linearity from static steps
    The model's preamplifier cubic came from four static steps and alone gave
