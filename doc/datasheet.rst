@@ -411,7 +411,8 @@ Model, 256 levels                       0.0375  0.0293  0.0650  0.0111  0.0213
 ======================================= ======= ======= ======= ======= =======
 
 The model bench runs the same block runs and levels at tt for the model_gain
-and model_function rows. It was not run after the noise terms were moved to
-the levels run's lambda_eff. The lambda sweep record at tt reads the same
-comparison as 0.9940 against 0.9950 for the transistors, an error of -0.10 %
-(model against the extracted core, at most 1 %).
+and model_function rows. Run alone at tt (``signoff sim signoff/alfis.toml
+model --corner tt``), it reads a model gain of 0.99399 against 0.99501 for
+the transistors, an error of -0.10 % (model against the extracted core, at
+most 1 %), and every level within 0.0004 % of full scale of the
+transistors'.

@@ -615,8 +615,9 @@ Model bench time
    one channel run of 17 pixels in the background beside a 1.25 us step run
    and the noise networks. In the lambda sweep, which starts with exactly
    those runs, the channel run took 4 min 54 s of wall time at tt, and the
-   step run and the noise networks finished inside it. The model bench
-   itself has not been timed since.
+   step run and the noise networks finished inside it. Run alone at tt
+   (``signoff sim``, on a machine shared with other runs), the model bench
+   took 3 min 27 s of wall time and 4 min 14 s of user time.
 
 Preamplifier gain of the noise estimate at t0 = 1 clock
    The noise estimate reads the preamplifier output 45 ns after transfer.
