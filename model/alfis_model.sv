@@ -29,23 +29,27 @@ module alfis_model (
     );
 
     // parameters
-    localparam int KEYS = 20;
+    localparam int KEYS = 19;
+    localparam int TERMS = 9;
+    localparam int LEVELS = 16;
     string names [KEYS] = '{
-        "vref", "cin_cf", "preamp_error", "preamp_k2", "preamp_k3", "td_ns", "share",
-        "buffer_gain", "buffer_k2", "buffer_k3", "hold_gain", "out_offset", "noise_lambda",
-        "noise_restore", "noise_clamp", "noise_co_reset", "noise_integrate", "noise_sample",
+        "vref", "cin_cf", "preamp_error", "edge_ns", "share", "buffer_gain", "hold_gain",
+        "out_offset", "inl_full_scale", "noise_lambda", "noise_tau0_ns", "noise_restore",
+        "noise_clamp", "noise_co_reset", "noise_integrate", "noise_filter", "noise_sample",
         "noise_hold", "noise_reference"
     };
     localparam int FLICKER = KEYS;
 
     real value [KEYS + 1];
     bit  seen [KEYS + 1];
-    real tau0_table [16];
-    bit  tau0_seen [16];
+    real tau0_table [16], td_table [16], window_table [16];
+    bit  tau0_seen [16], td_seen [16], window_seen [16];
+    real inl_table [LEVELS];
+    bit  inl_seen [LEVELS];
 
-    real vref, cin_cf, preamp_error, preamp_k2, preamp_k3, td_ns, share;
-    real buffer_gain, buffer_k2, buffer_k3, hold_gain, out_offset, noise_lambda;
-    real noise_rms [8];
+    real vref, cin_cf, preamp_error, edge_ns, share;
+    real buffer_gain, hold_gain, out_offset, inl_full_scale, noise_lambda, noise_tau0_ns;
+    real noise_rms [TERMS];
 
     int noise_on = 0;
     integer seed = 1;
@@ -58,15 +62,15 @@ module alfis_model (
         return -1;
     endfunction
 
-    // take the code of a tau0_ns_C key, or return -1
-    function automatic int tau0_code(input string name);
+    // take the index of a key PREFIX_N with N from 0 to 15, or return -1
+    function automatic int indexed_key(input string name, input string prefix);
         string suffix;
-        int code;
-        if (name.len() < 9 || name.substr(0, 7) != "tau0_ns_") return -1;
-        suffix = name.substr(8, name.len() - 1);
-        if ($sscanf(suffix, "%d", code) != 1) return -1;
-        if (code < 0 || code > 15 || suffix != $sformatf("%0d", code)) return -1;
-        return code;
+        int index;
+        if (name.len() <= prefix.len() || name.substr(0, prefix.len() - 1) != prefix) return -1;
+        suffix = name.substr(prefix.len(), name.len() - 1);
+        if ($sscanf(suffix, "%d", index) != 1) return -1;
+        if (index < 0 || index > 15 || suffix != $sformatf("%0d", index)) return -1;
+        return index;
     endfunction
 
     function automatic int tau0_count();
@@ -101,12 +105,39 @@ module alfis_model (
                 $fatal(1, "alfis_model: %s line %0d: value of %s is not a number", path,
                        line_number, name);
 
-            code = tau0_code(name);
+            code = indexed_key(name, "tau0_ns_");
             if (code >= 0) begin
                 if (tau0_seen[code])
                     $fatal(1, "alfis_model: %s line %0d: %s given twice", path, line_number, name);
                 tau0_seen[code] = 1'b1;
                 tau0_table[code] = number;
+                continue;
+            end
+
+            code = indexed_key(name, "td_ns_");
+            if (code >= 0) begin
+                if (td_seen[code])
+                    $fatal(1, "alfis_model: %s line %0d: %s given twice", path, line_number, name);
+                td_seen[code] = 1'b1;
+                td_table[code] = number;
+                continue;
+            end
+
+            code = indexed_key(name, "window_gain_");
+            if (code >= 0) begin
+                if (window_seen[code])
+                    $fatal(1, "alfis_model: %s line %0d: %s given twice", path, line_number, name);
+                window_seen[code] = 1'b1;
+                window_table[code] = number;
+                continue;
+            end
+
+            code = indexed_key(name, "inl_");
+            if (code >= 0) begin
+                if (inl_seen[code])
+                    $fatal(1, "alfis_model: %s line %0d: %s given twice", path, line_number, name);
+                inl_seen[code] = 1'b1;
+                inl_table[code] = number;
                 continue;
             end
 
@@ -125,25 +156,38 @@ module alfis_model (
             if (!seen[index]) $fatal(1, "alfis_model: %s has no %s", path, names[index]);
         if (!seen[FLICKER]) $fatal(1, "alfis_model: %s has no noise_flicker", path);
         if (!tau0_count()) $fatal(1, "alfis_model: %s has no tau0_ns_C entry", path);
+        for (int level = 0; level < LEVELS; level++)
+            if (!inl_seen[level]) $fatal(1, "alfis_model: %s has no inl_%0d", path, level);
 
-        vref         = value[0];
-        cin_cf       = value[1];
-        preamp_error = value[2];
-        preamp_k2    = value[3];
-        preamp_k3    = value[4];
-        td_ns        = value[5];
-        share        = value[6];
-        buffer_gain  = value[7];
-        buffer_k2    = value[8];
-        buffer_k3    = value[9];
-        hold_gain    = value[10];
-        out_offset   = value[11];
-        noise_lambda = value[12];
-        for (int term = 0; term < 7; term++)
-            noise_rms[term] = value[13 + term];
-        noise_rms[7] = value[FLICKER];
+        vref           = value[0];
+        cin_cf         = value[1];
+        preamp_error   = value[2];
+        edge_ns        = value[3];
+        share          = value[4];
+        buffer_gain    = value[5];
+        hold_gain      = value[6];
+        out_offset     = value[7];
+        inl_full_scale = value[8];
+        noise_lambda   = value[9];
+        noise_tau0_ns  = value[10];
+        for (int term = 0; term < TERMS - 1; term++)
+            noise_rms[term] = value[11 + term];
+        noise_rms[TERMS - 1] = value[FLICKER];
 
-        if (td_ns < 0.0) $fatal(1, "alfis_model: td_ns %g is negative", td_ns);
+        // every code needs its tau0, td and window gain
+        if (edge_ns < 0.0) $fatal(1, "alfis_model: edge_ns %g is negative", edge_ns);
+        for (int code = 0; code < 16; code++) begin
+            if (tau0_seen[code] != td_seen[code] || tau0_seen[code] != window_seen[code])
+                $fatal(1, "alfis_model: %s gives only some of tau0_ns_%0d, td_ns_%0d and window_gain_%0d",
+                       path, code, code, code);
+            if (td_seen[code] && td_table[code] < edge_ns / 2.0)
+                $fatal(1, "alfis_model: td_ns_%0d %g is shorter than half of edge_ns %g", code,
+                       td_table[code], edge_ns);
+        end
+        if (inl_full_scale <= 0.0)
+            $fatal(1, "alfis_model: inl_full_scale %g is not positive", inl_full_scale);
+        if (noise_tau0_ns <= 0.0)
+            $fatal(1, "alfis_model: noise_tau0_ns %g is not positive", noise_tau0_ns);
     endtask
 
     // channel state, relative to vref
@@ -153,12 +197,15 @@ module alfis_model (
     real d = 0.0;
     real y = 0.0;
     real tau0 = 1.0;
+    real td_ns = 0.0;
+    real window_gain = 1.0;
     realtime last_time = 0.0;
     realtime transfer_time = 0.0;
     bit transfer_seen = 1'b0;
     bit released = 1'b0;
     real cs_sampled = 0.0;
     real noise = 0.0;
+    real noise_sigma = 0.0;
     real lambda_eff = 0.0;
     bit loaded = 1'b0;
 
@@ -171,12 +218,17 @@ module alfis_model (
         if ($value$plusargs("model_seed=%d", seed) == 0) seed = 1;
         ccd_delayed = ccd_in;
         out = vref + out_offset;
+
+        // delay the input by the lowest code's td until a clamp release
+        for (int code = 15; code >= 0; code--)
+            if (td_seen[code]) td_ns = td_table[code];
         loaded = 1'b1;
     end
 
-    // delay the input, every change on its own
+    // Delay the input, every change on its own. td counts from the start
+    // of the CCD edge, so a linear edge of edge_ns is centred on it.
     always @(ccd_in)
-        if (loaded) ccd_delayed <= #(td_ns) ccd_in;
+        if (loaded) ccd_delayed <= #(td_ns - edge_ns / 2.0) ccd_in;
 
     // advance X - Y and Y to now
     task automatic advance();
@@ -185,15 +237,26 @@ module alfis_model (
         last_time = $realtime;
         if (clamp || !released || step <= 0.0) return;
         decay = $exp(-step / tau0);
-        y = y + share * d * (1.0 - decay);
+        y = y + share * window_gain * d * (1.0 - decay);
         d = d * decay;
     endtask
 
+    // Input-referred bow of the channel at a video step, from its 16 levels,
+    // taken on beyond them along the end segments
+    function automatic real bow(input real video);
+        real position, fraction;
+        int low;
+        position = video / inl_full_scale * (LEVELS - 1);
+        low = position <= 0.0 ? 0 : position >= LEVELS - 1 ? LEVELS - 2 : int'($floor(position));
+        fraction = position - low;
+        return inl_full_scale * (inl_table[low] + (inl_table[low + 1] - inl_table[low]) * fraction);
+    endfunction
+
     // preamplifier output and its step into X
     task automatic update_pre();
-        real v, next, delta;
-        v = ccd_delayed - ccd_restore;
-        next = restore ? 0.0 : -cin_cf * (1.0 - preamp_error) * (v + preamp_k2 * v ** 2 + preamp_k3 * v ** 3);
+        real video, next, delta;
+        video = ccd_restore - ccd_delayed;
+        next = restore ? 0.0 : cin_cf * (1.0 - preamp_error) * (video + bow(video));
         delta = next - pre;
         pre = next;
         advance();
@@ -224,6 +287,8 @@ module alfis_model (
             if (!tau0_seen[trim])
                 $fatal(1, "alfis_model: no tau0_ns_%0d for trim code %0d", trim, trim);
             tau0 = tau0_table[trim];
+            td_ns = td_table[trim];
+            window_gain = window_table[trim];
             if (tau0 <= 0.0)
                 $fatal(1, "alfis_model: tau0_ns_%0d is %g, not positive", trim, tau0);
             d = 0.0;
@@ -238,12 +303,17 @@ module alfis_model (
         transfer_seen = 1'b1;
     end
 
-    // scale a noise term from noise_lambda to lambda
-    function automatic real noise_law(input int term, input real lambda);
+    // Scale of a noise term's rms at lambda and tau0. Restore and clamp
+    // steps pass like the signal, and Co's reset decays towards its charge
+    // share. The variance of white noise ahead of the filter goes as
+    // (1 - exp(-2 lambda))/tau0, while the filter's own resistor charges Co
+    // towards kT/C whatever tau0 is. Terms after the filter stay fixed.
+    function automatic real noise_law(input int term, input real lambda, input real tau);
         case (term)
             0, 1: return 1.0 - $exp(-lambda);
             2: return $exp(-lambda) + (1.0 - share) * (1.0 - $exp(-lambda));
-            3: return $sqrt(1.0 - $exp(-2.0 * lambda));
+            3: return $sqrt((1.0 - $exp(-2.0 * lambda)) / tau);
+            4: return $sqrt(1.0 - $exp(-2.0 * lambda));
             default: return 1.0;
         endcase
     endfunction
@@ -259,20 +329,23 @@ module alfis_model (
             real u;
             advance();
             u = y;
-            cs_sampled = buffer_gain * (u + buffer_k2 * u ** 2 + buffer_k3 * u ** 3);
+            cs_sampled = buffer_gain * u;
             lambda_eff = transfer_seen ? ($realtime - transfer_time - td_ns) / tau0 : 0.0;
             noise = 0.0;
-            if (noise_on == 1)
-                for (int term = 0; term < 8; term++) begin
-                    real reference_law, draw;
-                    reference_law = noise_law(term, noise_lambda);
-                    draw = normal();
-                    if (noise_rms[term] != 0.0) begin
-                        if (reference_law == 0.0)
-                            $fatal(1, "alfis_model: noise term %0d vanishes at noise_lambda %g", term, noise_lambda);
-                        noise += noise_rms[term] * noise_law(term, lambda_eff) / reference_law * draw;
-                    end
+            noise_sigma = 0.0;
+            for (int term = 0; term < TERMS; term++) begin
+                real reference_law, scaled, draw;
+                reference_law = noise_law(term, noise_lambda, noise_tau0_ns);
+                draw = noise_on == 1 ? normal() : 0.0;
+                if (noise_rms[term] != 0.0) begin
+                    if (reference_law == 0.0)
+                        $fatal(1, "alfis_model: noise term %0d vanishes at noise_lambda %g", term, noise_lambda);
+                    scaled = noise_rms[term] * noise_law(term, lambda_eff, tau0) / reference_law;
+                    noise_sigma += scaled ** 2;
+                    noise += scaled * draw;
                 end
+            end
+            noise_sigma = $sqrt(noise_sigma);
         end
     end
 
