@@ -41,13 +41,15 @@ module phase_gen_tb;
         if (handle == 0)
             $fatal(1, "phase_gen_tb: cannot write %s", path);
         $fwrite(handle, "# Ideal channel\n");
-        $fwrite(handle, "vref %g\ncin_cf %g\nshare %g\ntd_ns %g\ntau0_ns_%0d %g\n", VREF, CIN_CF,
-                SHARE, TD_NS, TRIM_CODE, TAU0_NS);
-        $fwrite(handle, "preamp_error 0\npreamp_k2 0\npreamp_k3 0\n");
-        $fwrite(handle, "buffer_gain 1\nbuffer_k2 0\nbuffer_k3 0\nhold_gain 1\nout_offset 0\n");
-        $fwrite(handle, "noise_lambda 1\nnoise_restore 0\nnoise_clamp 0\nnoise_co_reset 0\n");
-        $fwrite(handle, "noise_integrate 0\nnoise_sample 0\nnoise_hold 0\nnoise_reference 0\n");
-        $fwrite(handle, "noise_flicker 0\n");
+        $fwrite(handle, "vref %g\ncin_cf %g\nshare %g\npreamp_error 0\nedge_ns 0\n", VREF, CIN_CF, SHARE);
+        $fwrite(handle, "tau0_ns_%0d %g\ntd_ns_%0d %g\nwindow_gain_%0d 1\n", TRIM_CODE, TAU0_NS,
+                TRIM_CODE, TD_NS, TRIM_CODE);
+        $fwrite(handle, "buffer_gain 1\nhold_gain 1\nout_offset 0\ninl_full_scale 0.4\n");
+        for (int level = 0; level < 16; level++)
+            $fwrite(handle, "inl_%0d 0\n", level);
+        $fwrite(handle, "noise_lambda 1\nnoise_tau0_ns %g\nnoise_restore 0\nnoise_clamp 0\n", TAU0_NS);
+        $fwrite(handle, "noise_co_reset 0\nnoise_integrate 0\nnoise_filter 0\nnoise_sample 0\n");
+        $fwrite(handle, "noise_hold 0\nnoise_reference 0\nnoise_flicker 0\n");
         $fclose(handle);
     end
 
