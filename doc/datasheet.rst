@@ -167,47 +167,49 @@ Results
 -------
 
 The figures below are from ``signoff run signoff/alfis.toml`` at the five
-corners of the specification, with the CDS core simulated from its
-extracted layout and the other blocks from their schematics. The model's
-rows compare the model with the same extracted channel, and the phase
-generator's rows come from Icarus and from the stock flow. The gain at the
-corner temperature at ss_hot and ss_cold is from ``signoff sim
-signoff/alfis.toml trim`` at those corners, because the whole run's trim
-bench at ss timed out on a loaded machine. Noise is an estimate from .noise
-of the clocked channel's switch-phase networks, referred by the transient
-gain, and not a transient noise run.
+corners of the specification, in the last clean-clone run of ``.ci/run``
+(commit 339ec32), with the CDS core simulated from its extracted layout
+and the other blocks from their schematics. The model's rows compare the
+model with the same extracted channel, and the phase generator's rows come
+from Icarus and from the stock flow. Noise is an estimate from .noise of
+the clocked channel's switch-phase networks, referred by the transient
+gain, and not a transient noise run. Supply rejection misses its 40 dB and
+stands in ``signoff/pending``. Hold settling is the plan's figure (0.02 %),
+not a row, and ss misses it.
 
 ==================================================== ============ ========== ========== ========== ========== ========== ================
 Row                                                  Limit        tt         ss_cold    ss_hot     ff_cold    ff_hot     Bench
 ==================================================== ============ ========== ========== ========== ========== ========== ================
-Supply, V, and temperature, C                                     1.8, 27    1.71, 0    1.71, 70   1.89, 0    1.89, 70
-Gain at code 8, untrimmed                            0.75 to 1.25 0.999      0.847      0.824      1.179      1.149      channel
-Offset before trim, mV                               reported     -20.5      -13.8      -16.6      -24.6      -37.6      channel
-Trim code picked at 27 C                                          8          1          1          14         14         trim
-Gain error after trim at 27 C, %                     +/-1         -0.06      -0.18      -0.18      +0.12      +0.12      trim
-Gain error at the corner temperature, %              +/-3         -0.06      +0.63      -1.73      +1.11      -1.92      trim
-Input-referred noise at lambda = 1, uV rms           200          127.6      113.2      132.2      126.8      153.0      noise
-Reset-step rejection, dB                             40           80         80         80         80         80         reset_step
-Crosstalk at t0 = 1 clock, %                         +/-0.2       -0.020     -0.031     -0.011     -0.021     -0.016     crosstalk_n1
-Crosstalk at t0 = 2 clocks, %                        +/-0.2       -0.007     -0.012     -0.005     -0.010     -0.009     crosstalk
-Crosstalk at t0 = 4 clocks, %                        +/-0.2       +0.025     +0.017     +0.028     +0.007     +0.028     crosstalk_n4
-INL, 16 levels over 0 to 400 mV, %                   0.1          0.038      0.030      0.061      0.011      0.021      inl
-INL at t0 = 4 clocks, 0 to 292 mV, %                 0.1          0.026      0.079      0.042      0.010      0.027      inl_n4
-Preamplifier phase margin, degrees                   55           66.8       68.5       70.9       62.9       67.8       preamp_loop
-Buffer phase margin, degrees                         55           64.8       66.8       67.9       61.5       63.7       buffer_loop
+Supply, V, and temperature, C                                     1.8, 27    1.71, 0    1.71, 70   1.89, 0    1.89, 70   
+Gain at code 8, untrimmed                            0.75 to 1.25 0.995      0.840      0.817      1.177      1.147      channel
+Offset before trim, mV                               reported     -20.1      -13.1      -16.0      -24.4      -37.4      channel
+Trim code picked at 27 C                                          8          0          0          15         15         trim
+Gain error after trim at 27 C, %                     +/-1         -0.55      +0.06      +0.06      -0.09      -0.09      trim
+Gain error at the corner temperature, %              +/-3         -0.55      +0.88      -1.51      +0.92      -2.13      trim
+Input-referred noise at lambda = 1, uV rms           200          128.9      113.1      132.1      127.5      153.8      noise
+Reset-step rejection, dB                             40           80         76.3       80         80         80         reset_step
+Crosstalk at t0 = 1 clock, %                         +/-0.2       -0.018     -0.023     -0.005     -0.022     -0.017     t0_stream
+Crosstalk at t0 = 2 clocks, %                        +/-0.2       -0.006     -0.007     -0.002     -0.012     -0.011     crosstalk
+Crosstalk at t0 = 4 clocks, %                        +/-0.2       +0.026     +0.030     +0.047     +0.005     +0.026     t0_stream
+INL, 16 levels over 0 to 400 mV, %                   0.1          0.034      0.025      0.061      0.013      0.023      inl
+INL at t0 = 4 clocks, 0 to 292 mV, %                 0.1          0.026      0.076      0.047      0.012      0.026      t0_stream
+Hold settling at t0 = 4 clocks, %                    (0.02)       +0.009     -0.125     -0.057     -0.001     -0.002     t0_stream
+Supply rejection, 10 mV at 1.37 MHz, dB              40           27.1       25.5       25.3       29.6       27.3       supply_rejection
+Preamplifier phase margin, degrees                   55           66.8       68.5       70.9       62.8       67.8       preamp_loop
+Buffer phase margin, degrees                         55           62.4       64.1       65.4       59.3       61.7       buffer_loop
 S/H phase margin, degrees                            55           66.9       67.8       68.2       65.2       70.4       sample_hold_loop
-Margin of the local loops, degrees                   55           67.9       61.9       70.3       67.5       75.3       local_loops
-Bias start-up, current ratio                         0.95 to 1.05 0.997      0.985      0.985      1.000      1.000      bias_startup
+Margin of the local loops, degrees                   55           67.9       61.8       70.3       67.5       75.3       local_loops
+Bias start-up, current ratio                         0.95 to 1.05 0.997      0.984      0.987      1.000      1.000      bias_startup
 ==================================================== ============ ========== ========== ========== ========== ========== ================
 
 ============================================================ ============== ================ ============
 Row, at tt only                                              Limit          Figure           Bench
 ============================================================ ============== ================ ============
-Gain at code 8, untrimmed                                    0.95 to 1.05   0.999            channel
-Gain error after trim, six mismatch samples, %               +/-1           -0.30 to +0.50   trim
+Gain at code 8, untrimmed                                    0.95 to 1.05   0.995            channel
+Gain error after trim, six mismatch samples, %               +/-1           -0.89 to -0.12   trim
 Supply power, mW                                             6              5.61             power
-Model gain against the transistors, %                        +/-1           -0.30            model
-Model gain                                                   0.95 to 1.05   0.997            model
+Model gain against the transistors, %                        +/-1           -0.11            model
+Model gain                                                   0.95 to 1.05   0.994            model
 Phase bench failures, around the model                       0              0                phase_bench
 Unknown outputs after reset                                  0              0                phase_reset
 Routed phase generator, setup slack at slow and fast, ns     0              1.697            phase_flow
@@ -216,8 +218,8 @@ Routed phase generator, DRC and antenna violations           0              0   
 ============================================================ ============== ================ ============
 
 ``signoff run signoff/cds_core.toml`` judges the drawn core on its own: DRC
-with zero errors, LVS matched, and an INL of the extracted core of 0.047 to
-0.089 % (at most 0.1 %).
+with zero errors, LVS matched, and an INL of the extracted core of 0.049 to
+0.091 % (at most 0.1 %).
 
 .. image:: cds_core_layout.png
 
@@ -244,29 +246,30 @@ stages.
 =========================================== ====================== ===================================
 Gain term                                   Size                   Source
 =========================================== ====================== ===================================
-Quantisation at the process corners         -0.18 to +0.12 %       trim, extracted core
-Quantisation, a die between two codes       up to 1.1 to 1.8 %     production trim table below
-Temperature, 0 to 70 C with the 27 C code   -1.92 to +1.11 %       trim, extracted core
-Mismatch, six samples at tt                 -0.30 to +0.50 %       trim, extracted core
+Quantisation at the process corners         -0.55 to +0.06 %       trim, extracted core
+Quantisation, a die between two codes       up to 0.88 to 1.33 %   production trim table below
+Temperature, 0 to 70 C with the 27 C code   -2.13 to +0.92 %       trim, extracted core
+Mismatch, six samples at tt                 -0.34 to +0.43 %       trim, extracted core
 Tracking lag of the buffer and the S/H      -0.29 to -0.41 %       model parameters, extracted core
-Crosstalk from the previous pixel           -0.031 to +0.028 %     crosstalk benches, extracted core
+Crosstalk from the previous pixel           -0.023 to +0.047 %     crosstalk benches, extracted core
 =========================================== ====================== ===================================
 
 The noise terms are input-referred and referred by the transient gain
-(noise bench, .noise estimate, extracted core). They add as squares.
+(noise bench in the last clean-clone CI run, .noise estimate, extracted
+core). They add as squares.
 
 =============== ===== ====== ===============================================
 Noise term      tt    ff_hot What it is
 =============== ===== ====== ===============================================
 restore         3.3   3.5    restore switch noise left on Cf at the clamp's release
-clamp           43.2  56.1   preamplifier and clamp switch, sampled on Cc as the clamp opens
-co_reset        32.2  36.0   Co reset switch and vref, sampled on Co
-integrate       79.4  92.8   R0, the preamplifier and the buffer while Co integrates
-sample          43.5  50.7   buffer and S/H input network, sampled on Cs
-hold            67.6  79.9   S/H amplifier into the ADC
-reference       18.3  25.2   the bias cell's share of every network
-flicker         17.3  27.4   buffer and S/H noise below 100 kHz, which the CDS does not cancel
-total           127.6 153.0  limit 200 uV rms
+clamp           43.2  56.3   preamplifier and clamp switch, sampled on Cc as the clamp opens
+co_reset        32.5  35.9   Co reset switch and vref, sampled on Co
+integrate       80.7  93.8   R0, the preamplifier and the buffer while Co integrates
+sample          43.6  50.7   buffer and S/H input network, sampled on Cs
+hold            67.9  80.1   S/H amplifier into the ADC
+reference       18.7  25.7   the bias cell's share of every network
+flicker         17.4  27.5   buffer and S/H noise below 100 kHz, which the CDS does not cancel
+total           128.9 153.8  limit 200 uV rms
 =============== ===== ====== ===============================================
 
 .. image:: noise_terms.png
@@ -279,7 +282,7 @@ INL term, endpoint line, % of full scale        Size             Source
 =============================================== ================ ===================================
 Preamplifier, static cubic over 0 to 400 mV     0.079 % at tt    static steps of the first model bench, schematic
 Buffer and S/H tracking, static cubic           0.002 % at tt    static steps of the first model bench, extracted core
-CDS core alone                                  0.047 to 0.091 % core_inl, extracted core
+CDS core alone                                  0.049 to 0.091 % core_inl, extracted core
 Channel, 16 levels                              0.011 to 0.061 % inl, extracted core
 Model, 256 levels                               0.011 to 0.065 % lambda sweep, model
 =============================================== ================ ===================================

@@ -1157,6 +1157,18 @@ CI estimate
    mismatch samples ran at every corner, the after column would sum to
    166 CPU-minutes.
 
+Measured sign-off time
+   Three clean-clone runs of ``.ci/run`` on 8 cores with an empty HOME took
+   102.0 CPU-minutes in 19 min 43 s (a model run shared the machine),
+   100.9 in 18 min 14 s, and 111.3 in 19 min 6 s (commit 339ec32, the last,
+   after reset_step went back to reltol 1e-4), all as ``time`` reports user
+   plus system. The mismatch samples run at tt only. The wall time meets
+   the 20 minutes, and the CPU time misses the 100 CPU-minutes by 1 to 11 %,
+   about the spread between runs of the same decks. Halving the AC points
+   of the loop benches saved nothing (preamp_loop 25.4 s against 25.8 s,
+   local_loops 47.7 s against 47.8 s at tt), because the operating points
+   take their time, so those benches were left as they were.
+
 Open
 ----
 

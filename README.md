@@ -78,48 +78,46 @@ settles while Y is still held. Phases that must not overlap are at least
 
 The figures below are the worst over the five corners of the specification
 (tt, ss and ff at 0 and 70 C, 1.71 to 1.89 V), from `signoff run
-signoff/alfis.toml`. The extracted column simulates the preamplifier, the S/H
-and the bias block from their schematics and the CDS core from its extracted
-layout, which is how the channel is signed off. The schematic column is a
-run of a copy of that configuration with the core's layout key taken out.
-The steps per trim code are from the same trim runs. The trim taps are placed for
-the extracted core, so the schematic reads high gains and ff falls past the
-table. Noise of the clocked channel is an estimate from .noise of its
-switch-phase networks, referred by the transient gain, not a transient
-noise run.
+signoff/alfis.toml` in the last clean-clone `.ci/run` (commit 339ec32). The
+run simulates the preamplifier, the S/H and the bias block from their
+schematics and the CDS core from its extracted layout, which is how the
+channel is signed off. Noise of the clocked channel is an estimate from
+.noise of its switch-phase networks, referred by the transient gain, not a
+transient noise run. The datasheet gives every corner.
 
-| Row | Limit | Extracted core | Schematic | Bench |
-|-----|-------|----------------|-----------|-------|
-| Untrimmed gain at tt | 0.95 to 1.05 | 0.999 | 1.086 (missed) | channel |
-| Untrimmed gain | 0.75 to 1.25 | 0.824 to 1.179 | 0.899 to 1.273 (missed) | channel |
-| Offset before trim | reported | -37.6 to -13.8 mV | -37.3 to -13.9 mV | channel |
-| Gain error after trim, 27 C | +/-1 % | -0.18 to +0.12 % | up to +5.68 % (missed) | trim |
-| Gain error after trim, mismatch samples at tt | +/-1 % | -0.30 to +0.50 % | -0.22 to +0.12 % | trim |
-| Gain over temperature with the 27 C code | +/-3 % | -1.92 to +1.11 % | up to +6.69 % (missed) | trim |
-| Input-referred noise at lambda = 1 | 200 uV rms | 113.2 to 153.0 uV | 135.5 to 176.0 uV | noise |
-| Reset-step rejection | 40 dB | 80 dB, the bench's 1 uV floor | 74.4 dB | reset_step |
-| Crosstalk at t0 = 1 clock | +/-0.2 % | -0.031 % | -0.034 % | crosstalk_n1 |
-| Crosstalk at t0 = 2 clocks | +/-0.2 % | -0.012 % | -0.016 % | crosstalk |
-| Crosstalk at t0 = 4 clocks | +/-0.2 % | +0.028 % | +0.039 % | crosstalk_n4 |
-| INL, 16 levels over 0 to 400 mV | 0.1 % | 0.061 % | 0.064 % | inl |
-| INL at t0 = 4 clocks, 0 to 292 mV | 0.1 % | 0.079 % | 0.075 % | inl_n4 |
-| Supply power at tt | 6 mW | 5.61 mW | 5.61 mW | power |
-| Preamplifier phase margin | 55 degrees | 62.9 degrees | 61.4 degrees | preamp_loop |
-| Buffer phase margin | 55 degrees | 61.5 degrees | 67.3 degrees | buffer_loop |
-| S/H phase margin | 55 degrees | 65.2 degrees | 65.2 degrees | sample_hold_loop |
-| Margin of the local loops | 55 degrees | 61.9 degrees | 62.0 degrees | local_loops |
-| Bias start-up, current ratio | 0.95 to 1.05 | 0.985 | 0.985 | bias_startup |
-| Model gain against transistors at tt | +/-1 % | -0.30 % | | model |
-| Model gain at tt | 0.95 to 1.05 | 0.997 | | model |
-| Phase bench failures, around the model | 0 | 0 | 0 | phase_bench |
-| Unknown outputs after reset | 0 | 0 | 0 | phase_reset |
-| Routed phase generator, setup slack | 0 ns | 1.697 ns | | phase_flow |
-| Routed phase generator, hold slack | 0 ns | 0.247 ns | | phase_flow |
-| Routed phase generator, DRC and antenna violations | 0 | 0 | | phase_flow |
+| Row | Limit | Worst, extracted core | Bench |
+|-----|-------|-----------------------|-------|
+| Untrimmed gain at tt | 0.95 to 1.05 | 0.995 | channel |
+| Untrimmed gain | 0.75 to 1.25 | 0.817 to 1.177 | channel |
+| Offset before trim | reported | -37.4 to -13.1 mV | channel |
+| Gain error after trim, 27 C | +/-1 % | -0.55 to +0.06 % | trim |
+| Gain error after trim, mismatch samples at tt | +/-1 % | -0.89 to -0.12 % | trim |
+| Gain over temperature with the 27 C code | +/-3 % | -2.13 to +0.92 % | trim |
+| Input-referred noise at lambda = 1 | 200 uV rms | 113.1 to 153.8 uV | noise |
+| Reset-step rejection | 40 dB | 76.3 dB | reset_step |
+| Crosstalk at t0 = 1 clock | +/-0.2 % | -0.023 % | t0_stream (crosstalk_n1) |
+| Crosstalk at t0 = 2 clocks | +/-0.2 % | -0.012 % | crosstalk |
+| Crosstalk at t0 = 4 clocks | +/-0.2 % | +0.047 % | t0_stream (crosstalk_n4) |
+| INL, 16 levels over 0 to 400 mV | 0.1 % | 0.061 % | inl |
+| INL at t0 = 4 clocks, 0 to 292 mV | 0.1 % | 0.076 % | t0_stream (inl_n4) |
+| Supply rejection, 10 mV at 1.37 MHz | 40 dB | 25.3 dB (not met, in `signoff/pending`) | supply_rejection |
+| Supply power at tt | 6 mW | 5.61 mW | power |
+| Preamplifier phase margin | 55 degrees | 62.8 degrees | preamp_loop |
+| Buffer phase margin | 55 degrees | 59.3 degrees | buffer_loop |
+| S/H phase margin | 55 degrees | 65.2 degrees | sample_hold_loop |
+| Margin of the local loops | 55 degrees | 61.8 degrees | local_loops |
+| Bias start-up, current ratio | 0.95 to 1.05 | 0.984 | bias_startup |
+| Model gain against transistors at tt | +/-1 % | -0.11 % | model |
+| Model gain at tt | 0.95 to 1.05 | 0.994 | model |
+| Phase bench failures, around the model | 0 | 0 | phase_bench |
+| Unknown outputs after reset | 0 | 0 | phase_reset |
+| Routed phase generator, setup slack | 0 ns | 1.697 ns | phase_flow |
+| Routed phase generator, hold slack | 0 ns | 0.247 ns | phase_flow |
+| Routed phase generator, DRC and antenna violations | 0 | 0 | phase_flow |
 
 The drawn core passes `signoff run signoff/cds_core.toml` on its own: DRC
 with zero errors, LVS matched, and INL of the extracted core alone of
-0.047 to 0.089 % (core_inl, at most 0.1 %, worst at ss_hot). It covers
+0.049 to 0.091 % (core_inl, at most 0.1 %, worst at ss_hot). It covers
 59,412 um2 with 2,199 fF of extracted wiring capacitance.
 
 ![Drawn CDS core](doc/cds_core_layout.png)
@@ -180,9 +178,12 @@ make test
 ```
 
 `.ci/run` does both on a fresh machine and then runs `signoff run` on every
-configuration in `signoff/`. The whole of it took 32 minutes on 8 cores in
-its last clean run, most of it in the channel's decks with the extracted
-core, which is over the 30-minute budget and is listed in `signoff/pending`.
+configuration in `signoff/`. Its last clean-clone run (commit 339ec32,
+8 cores, empty HOME) took 19 min 6 s and 111.3 CPU-minutes (user 109.4,
+system 1.9, as `time` reports). The budget is 20 minutes and 100
+CPU-minutes, so the CPU time stays in `signoff/pending` (ci_time). Two
+runs of earlier commits with the same decks took 100.9 and 102.0
+CPU-minutes.
 
 | Target | Action |
 |--------|--------|
