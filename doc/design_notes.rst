@@ -1174,10 +1174,14 @@ Open
 
 Hold settling at t0 = 4 clocks
    The plan asks the S/H to settle a hold to 0.02 % by the strobe at
-   t0 = 4 clocks. t0_stream reads -0.126 % at ss_cold and -0.057 % at
-   ss_hot, with the dark holds the worst, and meets it
-   at tt and ff (Sign-off budget above). The linearity row of that mode,
-   which judges the held samples themselves, is met.
+   t0 = 4 clocks. t0_stream reads -0.125 % at ss_cold and -0.057 % at
+   ss_hot in the last clean-clone run, with the dark holds the worst, and
+   meets it at tt and ff. The linearity row of that mode, which judges the
+   held samples themselves, is met.
+
+Sign-off CPU time
+   The last clean-clone run took 111.3 CPU-minutes against the budget of
+   100, and the best of three took 100.9 (Measured sign-off time above).
 
 Supply current
    The channel draws 3.12 mA at tt (power, 5.61 mW, extracted core),
