@@ -78,6 +78,10 @@ at the trim code and is the mode the trim and the noise limit are written
 for. The other modes trade gain against noise as the table shows. The
 figures are from the lambda sweep record (``make records``) at code 8, with
 the CDS core simulated from its extracted layout in every transistor run.
+That record ran on the previous drawing of the core, with code 8 on 80
+units of R0. It was not run again after the redraw and the move of code 8
+to 83 units, which read 0.995 in mode 2 at tt (channel, last clean-clone
+run).
 
 ========== ====== ===== ======= ====== ======= ====== ========== ===============
 t0, clocks t0, ns tt    ss_cold ss_hot ff_cold ff_hot Gain at tt Noise at tt, uV

@@ -692,6 +692,15 @@ Noise terms at the levels run's lambda
    +1.22 % against the noise bench in the four modes and at codes 0 and 15
    at every corner (lambda sweep records).
 
+Phase bench on the old parameter keys
+   The first clean-clone run after the model took a td, tau0 and window
+   gain for each trim code failed logic_bench, and with it the
+   hold_into_integrate fault. The phase bench writes its own ideal
+   parameter file, and it still wrote the single td_ns and no edge_ns,
+   window gain or bow table, so the model stopped on an unknown key. The
+   bench now writes the present keys, with a window gain of 1, no edge and
+   a flat bow, and its expected samples are unchanged.
+
 Linearity from static steps
    The model's preamplifier cubic came from four static steps and alone gave
    0.079 % of INL at tt. The model read 0.065 to 0.087 % over 256 levels at
@@ -828,7 +837,11 @@ Supply ripple through the S/H amplifier
    (the Miller capacitor returned to the cascode node f1) took the hold's
    supply gain to 0.0097 but left the loop at -49 degrees of phase margin
    (sample_hold_loop at tt, schematic), so it was not kept. The row stays
-   in ``signoff/pending`` with this figure.
+   in ``signoff/pending`` with this figure. The eight dark pixels that the
+   row reads sample the ripple at phases up to 0.18 of its period apart,
+   so their spread can read up to about 15 % (1.4 dB) under the ripple's
+   true peak-to-peak on out. The row's figure is therefore an upper bound
+   on the rejection, and it misses 40 dB by more than that.
 
 Gain lost in the S/H
    A fit to the trim runs put the gain that the S/H loses at about 9 %, the
@@ -954,10 +967,17 @@ and at the row's worst corner:
   t0 at slot 0, so pixel 5 is the first at the new timing and is left out.
   crosstalk_n4 is now read against the staircase's first dark pixel,
   because the pixel before the full-scale one is the 14/15 level.
+  inl and inl_n4, as before, take the dark pixel after full scale as a
+  17th point, so their figure includes that pixel's crosstalk. At tt,
+  ss_hot and ff_hot that pixel sets inl_n4, which then equals
+  crosstalk_n4.
 - The trim search starts on the tap of the process corner (code 0 at ss,
   15 at ff, 8 otherwise) and takes a code as nearest 1.0 when it lies on
-  the far side of 1.0 at a table end or within 0.4 of a 2.25 % step, so
-  most searches take one run. A mismatch sample prints its 27 C gain error
+  the far side of 1.0 at a table end or within 0.35 of a 2.25 % step
+  (0.79 %), so most searches take one run. The share was 0.4 (0.9 %) until
+  the taps moved. The new taps give a 1.75 % step from code 0 at ss, where
+  0.9 % could take a code as nearest with its neighbour 0.85 % off, so the
+  share came down to stay under half of that step. A mismatch sample prints its 27 C gain error
   alone, since the step and the corner temperature enter rows only at the
   nominal run. A check with two samples at ss_hot (``--samples 2``) was
   judged without complaint, and read -0.5608 % and -1.3047 % for them, both

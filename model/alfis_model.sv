@@ -42,10 +42,11 @@ module alfis_model (
 
     real value [KEYS + 1];
     bit  seen [KEYS + 1];
-    real tau0_table [16], td_table [16], window_table [16];
-    bit  tau0_seen [16], td_seen [16], window_seen [16];
-    real inl_table [LEVELS];
-    bit  inl_seen [LEVELS];
+    // tables of one value a trim code, and the input-referred bow a level
+    localparam int TAU0 = 0, TD = 1, WINDOW = 2, INL = 3;
+    string prefixes [4] = '{"tau0_ns_", "td_ns_", "window_gain_", "inl_"};
+    real tables [4][16];
+    bit  table_seen [4][16];
 
     real vref, cin_cf, preamp_error, edge_ns, share;
     real buffer_gain, hold_gain, out_offset, inl_full_scale, noise_lambda, noise_tau0_ns;
@@ -75,7 +76,7 @@ module alfis_model (
 
     function automatic int tau0_count();
         int count = 0;
-        foreach (tau0_seen[code]) count += tau0_seen[code];
+        for (int code = 0; code < 16; code++) count += table_seen[TAU0][code];
         return count;
     endfunction
 
@@ -105,41 +106,17 @@ module alfis_model (
                 $fatal(1, "alfis_model: %s line %0d: value of %s is not a number", path,
                        line_number, name);
 
-            code = indexed_key(name, "tau0_ns_");
-            if (code >= 0) begin
-                if (tau0_seen[code])
-                    $fatal(1, "alfis_model: %s line %0d: %s given twice", path, line_number, name);
-                tau0_seen[code] = 1'b1;
-                tau0_table[code] = number;
-                continue;
+            code = -1;
+            for (int kind = 0; kind < 4 && code < 0; kind++) begin
+                code = indexed_key(name, prefixes[kind]);
+                if (code >= 0) begin
+                    if (table_seen[kind][code])
+                        $fatal(1, "alfis_model: %s line %0d: %s given twice", path, line_number, name);
+                    table_seen[kind][code] = 1'b1;
+                    tables[kind][code] = number;
+                end
             end
-
-            code = indexed_key(name, "td_ns_");
-            if (code >= 0) begin
-                if (td_seen[code])
-                    $fatal(1, "alfis_model: %s line %0d: %s given twice", path, line_number, name);
-                td_seen[code] = 1'b1;
-                td_table[code] = number;
-                continue;
-            end
-
-            code = indexed_key(name, "window_gain_");
-            if (code >= 0) begin
-                if (window_seen[code])
-                    $fatal(1, "alfis_model: %s line %0d: %s given twice", path, line_number, name);
-                window_seen[code] = 1'b1;
-                window_table[code] = number;
-                continue;
-            end
-
-            code = indexed_key(name, "inl_");
-            if (code >= 0) begin
-                if (inl_seen[code])
-                    $fatal(1, "alfis_model: %s line %0d: %s given twice", path, line_number, name);
-                inl_seen[code] = 1'b1;
-                inl_table[code] = number;
-                continue;
-            end
+            if (code >= 0) continue;
 
             index = key_index(name);
             if (index < 0)
@@ -157,7 +134,7 @@ module alfis_model (
         if (!seen[FLICKER]) $fatal(1, "alfis_model: %s has no noise_flicker", path);
         if (!tau0_count()) $fatal(1, "alfis_model: %s has no tau0_ns_C entry", path);
         for (int level = 0; level < LEVELS; level++)
-            if (!inl_seen[level]) $fatal(1, "alfis_model: %s has no inl_%0d", path, level);
+            if (!table_seen[INL][level]) $fatal(1, "alfis_model: %s has no inl_%0d", path, level);
 
         vref           = value[0];
         cin_cf         = value[1];
@@ -177,12 +154,12 @@ module alfis_model (
         // every code needs its tau0, td and window gain
         if (edge_ns < 0.0) $fatal(1, "alfis_model: edge_ns %g is negative", edge_ns);
         for (int code = 0; code < 16; code++) begin
-            if (tau0_seen[code] != td_seen[code] || tau0_seen[code] != window_seen[code])
+            if (table_seen[TAU0][code] != table_seen[TD][code] || table_seen[TAU0][code] != table_seen[WINDOW][code])
                 $fatal(1, "alfis_model: %s gives only some of tau0_ns_%0d, td_ns_%0d and window_gain_%0d",
                        path, code, code, code);
-            if (td_seen[code] && td_table[code] < edge_ns / 2.0)
+            if (table_seen[TD][code] && tables[TD][code] < edge_ns / 2.0)
                 $fatal(1, "alfis_model: td_ns_%0d %g is shorter than half of edge_ns %g", code,
-                       td_table[code], edge_ns);
+                       tables[TD][code], edge_ns);
         end
         if (inl_full_scale <= 0.0)
             $fatal(1, "alfis_model: inl_full_scale %g is not positive", inl_full_scale);
@@ -221,7 +198,7 @@ module alfis_model (
 
         // delay the input by the lowest code's td until a clamp release
         for (int code = 15; code >= 0; code--)
-            if (td_seen[code]) td_ns = td_table[code];
+            if (table_seen[TD][code]) td_ns = tables[TD][code];
         loaded = 1'b1;
     end
 
@@ -249,7 +226,7 @@ module alfis_model (
         position = video / inl_full_scale * (LEVELS - 1);
         low = position <= 0.0 ? 0 : position >= LEVELS - 1 ? LEVELS - 2 : int'($floor(position));
         fraction = position - low;
-        return inl_full_scale * (inl_table[low] + (inl_table[low + 1] - inl_table[low]) * fraction);
+        return inl_full_scale * (tables[INL][low] + (tables[INL][low + 1] - tables[INL][low]) * fraction);
     endfunction
 
     // preamplifier output and its step into X
@@ -284,11 +261,11 @@ module alfis_model (
         if (loaded) begin
             if ($isunknown(trim))
                 $fatal(1, "alfis_model: trim code is unknown as the clamp opens");
-            if (!tau0_seen[trim])
+            if (!table_seen[TAU0][trim])
                 $fatal(1, "alfis_model: no tau0_ns_%0d for trim code %0d", trim, trim);
-            tau0 = tau0_table[trim];
-            td_ns = td_table[trim];
-            window_gain = window_table[trim];
+            tau0 = tables[TAU0][trim];
+            td_ns = tables[TD][trim];
+            window_gain = tables[WINDOW][trim];
             if (tau0 <= 0.0)
                 $fatal(1, "alfis_model: tau0_ns_%0d is %g, not positive", trim, tau0);
             d = 0.0;

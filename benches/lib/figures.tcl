@@ -152,9 +152,8 @@ proc figures::value_at {times values time} {
     return [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
 }
 
-# one row per pixel: the CCD levels at its transfer and the channel output
-# at the ADC strobe of the next pixel, which reads the held sample
-proc figures::pixels {waves} {
+# rising transfer edges, and rising and falling strobe edges
+proc figures::phase_edges {waves} {
     set times [dict get $waves time]
     set high [tcl::mathfunc::max {*}[dict get $waves strobe]]
     if {$high <= 0} {
@@ -162,10 +161,18 @@ proc figures::pixels {waves} {
     }
     set level [expr {$high / 2.0}]
     set transfers [crossings $times [dict get $waves transfer] $level rise]
-    set strobes [crossings $times [dict get $waves strobe] $level rise]
-    if {[llength $transfers] == 0 || [llength $strobes] == 0} {
+    set rises [crossings $times [dict get $waves strobe] $level rise]
+    if {[llength $transfers] == 0 || [llength $rises] == 0} {
         error "the phases never toggle: no rising transfer or strobe"
     }
+    return [list $transfers $rises [crossings $times [dict get $waves strobe] $level fall]]
+}
+
+# one row per pixel: the CCD levels at its transfer and the channel output
+# at the ADC strobe of the next pixel, which reads the held sample
+proc figures::pixels {waves} {
+    set times [dict get $waves time]
+    lassign [phase_edges $waves] transfers strobes
     set rows {}
     foreach transfer $transfers {
         # the strobe that follows the next transfer belongs to the next pixel
@@ -440,14 +447,7 @@ proc figures::settled_level {first second third {floor_v 20e-6}} {
 # per pixel from first on, read by the strobe that reads its held sample.
 proc figures::hold_settling {waves first {full_scale 0.4}} {
     set times [dict get $waves time]
-    set high [tcl::mathfunc::max {*}[dict get $waves strobe]]
-    if {$high <= 0} {
-        error "the phases never toggle: the ADC strobe stays low"
-    }
-    set level [expr {$high / 2.0}]
-    set transfers [crossings $times [dict get $waves transfer] $level rise]
-    set rises [crossings $times [dict get $waves strobe] $level rise]
-    set falls [crossings $times [dict get $waves strobe] $level fall]
+    lassign [phase_edges $waves] transfers rises falls
     set out [dict get $waves out]
     set result {}
     foreach transfer [lrange $transfers $first end] {

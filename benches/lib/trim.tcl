@@ -7,9 +7,10 @@ namespace eval trim {
     # gain step a code that a prediction takes
     variable predicted_step 0.0225
     # A code is taken as nearest 1.0 without running its neighbour when its
-    # gain error is within this share of the step, which leaves room for
-    # local steps a fifth smaller.
-    variable sure_share 0.4
+    # gain error is within this share of the step. Against the predicted
+    # step that is 0.79 %, under half of the 1.75 % step from code 0 at ss,
+    # the smallest step next to a code where a process corner lands.
+    variable sure_share 0.35
     # The taps put the slow corner on code 0 and the fast one on code 15,
     # so the search starts there.
     variable start_codes {ss 0 ff 15}
