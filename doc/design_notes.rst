@@ -1180,11 +1180,16 @@ CI estimate
 Measured sign-off time
    Three clean-clone runs of ``.ci/run`` on 8 cores with an empty HOME took
    102.0 CPU-minutes in 19 min 43 s (a model run shared the machine),
-   100.9 in 18 min 14 s, and 111.3 in 19 min 6 s (commit 339ec32, the last,
-   after reset_step went back to reltol 1e-4), all as ``time`` reports user
-   plus system. The mismatch samples run at tt only. The wall time meets
-   the 20 minutes, and the CPU time misses the 100 CPU-minutes by 1 to 11 %,
-   about the spread between runs of the same decks. Halving the AC points
+   100.9 in 18 min 14 s, and 111.3 in 19 min 6 s (commit 339ec32, after
+   reset_step went back to reltol 1e-4), all as ``time`` reports user plus
+   system. A fourth, of commit 005157b, whose decks differ only in the trim
+   search's sure share, took 87.5 CPU-minutes (user 85.7, system 1.8) in
+   14 min 27 s on an idle machine, with every row's figure as in the run
+   before it. The mismatch samples run at tt only. The wall time meets the
+   20 minutes in all four, and the CPU time meets the 100 CPU-minutes in
+   one of four: it moves by a fifth between runs of the same decks. The
+   channel deck alone at tt took 48 s of CPU on the idle machine, against
+   85 s in the table above under a load of 8. Halving the AC points
    of the loop benches saved nothing (preamp_loop 25.4 s against 25.8 s,
    local_loops 47.7 s against 47.8 s at tt), because the operating points
    take their time, so those benches were left as they were.
@@ -1200,8 +1205,10 @@ Hold settling at t0 = 4 clocks
    held samples themselves, is met.
 
 Sign-off CPU time
-   The last clean-clone run took 111.3 CPU-minutes against the budget of
-   100, and the best of three took 100.9 (Measured sign-off time above).
+   The last clean-clone run took 87.5 CPU-minutes, within the budget of
+   100, but three earlier runs of nearly the same decks took 100.9 to 111.3
+   (Measured sign-off time above), so the budget does not yet hold run
+   after run.
 
 Supply current
    The channel draws 3.12 mA at tt (power, 5.61 mW, extracted core),

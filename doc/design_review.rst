@@ -312,7 +312,7 @@ their rows stand in ``signoff/pending`` under ``gain_x2_mode`` and
        then a short pixel stream started from its node voltages. The
        budget is 100 CPU-minutes for the present rows.
      - wake_gain, with the pd mode; the README's CPU time of the last clean
-       run; ``ci_time`` in ``signoff/pending`` while over budget
+       run; ``ci_time`` in ``signoff/pending`` until the budget holds
    * - 29
      - With the idle Cf half on the summing node the feedback factor halves
        exactly, so td grows by about 1.8 ns, the x2 gain at the x1 code
