@@ -65,20 +65,15 @@ if {[catch {
 
     # Two decks at a time: each other mode in the background beside a
     # block run at an end code
-    set run [start_mode 1]
-    model::guarded [list $run] {
-        set step [model::step_run 0]
-        set parameters [dict merge $parameters [model::window_parameters $step 0 $delay]]
-        dict set code_networks 0 [noise::networks 0]
+    foreach mode {1 3} code $end_codes {
+        set run [start_mode $mode]
+        model::guarded [list $run] {
+            set step [model::step_run $code]
+            set parameters [dict merge $parameters [model::window_parameters $step $code $delay]]
+            dict set code_networks $code [noise::networks $code]
+        }
+        dict set channel $mode [finish_mode $mode $run]
     }
-    dict set channel 1 [finish_mode 1 $run]
-    set run [start_mode 3]
-    model::guarded [list $run] {
-        set step [model::step_run 15]
-        set parameters [dict merge $parameters [model::window_parameters $step 15 $delay]]
-        dict set code_networks 15 [noise::networks 15]
-    }
-    dict set channel 3 [finish_mode 3 $run]
     set run [start_mode 4]
     model::guarded [list $run] {
         foreach code $end_codes {

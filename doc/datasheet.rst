@@ -140,8 +140,10 @@ filter, beside the white-noise law of Table I of Wey and Guggenbuehl at a
 fixed t0 (equivalent input noise as the root of lambda (1 + exp(-lambda))
 / (1 - exp(-lambda))), scaled at lambda = 1. The term ahead of the filter
 is the preamplifier's white noise, whose variance on Co goes as
-(1 - exp(-2 lambda))/tau0. Alone, it follows Table I within 0.001 % from
-lambda = 0.5 to 2 at every corner. With every term on, the model's input
+(1 - exp(-2 lambda))/tau0. At a fixed t0 that law is Table I's, so the
+record's check of the term alone against Table I (within 0.001 % from
+lambda = 0.5 to 2 at every corner) tests the model's arithmetic, not the
+channel. With every term on, the model's input
 noise falls as lambda grows, from 181 uV at lambda = 0.5 through 120 uV
 at 1 to 95 uV at 2 (SNR 66.9, 70.5 and 72.5 dB for a 400 mV step,
 model at tt). Table I puts the least white noise per unit of signal at
@@ -245,7 +247,10 @@ Error budget
 
 The gain is trimmed at 27 C, so what is left is the trim's quantisation,
 the drift to the corner temperature, mismatch and the lag of the tracking
-stages.
+stages. The quantisation at the corners, temperature, mismatch and
+crosstalk terms are from the last clean-clone run. The tracking lag is the
+model's buffer_gain from the block runs of the first datasheet, on an
+earlier drawing of the core, and was not taken again.
 
 =========================================== ====================== ===================================
 Gain term                                   Size                   Source
@@ -254,7 +259,7 @@ Quantisation at the process corners         -0.55 to +0.06 %       trim, extract
 Quantisation, a die between two codes       up to 0.88 to 1.33 %   production trim table below
 Temperature, 0 to 70 C with the 27 C code   -2.13 to +0.92 %       trim, extracted core
 Mismatch, six samples at tt                 -0.34 to +0.43 %       trim, extracted core
-Tracking lag of the buffer and the S/H      -0.29 to -0.41 %       model parameters, extracted core
+Tracking lag of the buffer and the S/H      -0.29 to -0.41 %       buffer_gain of an earlier drawing
 Crosstalk from the previous pixel           -0.023 to +0.047 %     crosstalk benches, extracted core
 =========================================== ====================== ===================================
 
@@ -414,9 +419,8 @@ with the transistors on the same 16 levels from 0 to 400 mV at t0 = 2
 clocks, and gives the model's INL over 256 levels (lambda sweep record,
 model against the extracted core). The level difference is the model's
 deviation from the end-point line less the transistors', in % of the
-0.4 V output full scale. R0's own nonlinearity is in none of these
-figures, because the kit's poly resistor model carries no voltage
-coefficient.
+0.4 V output full scale. The kit's res_high_po model gives each unit of R0
+a voltage coefficient, so the transistor figures include R0's own bend.
 
 ======================================= ======= ======= ======= ======= =======
 INL at t0 = 2 clocks, %                 tt      ss_cold ss_hot  ff_cold ff_hot

@@ -414,7 +414,7 @@ Gain of the extracted core
    extracted core). The units past the selected tap hang on Y, which is the
    likely cause. That string had 115 units, with ss on code 1 (59
    units), tt on code 8 (79) and ff on code 14 (108). Core parasitics
-   (below) splits the capacitance of the present drawing.
+   (below) splits the capacitance of the lane drawing.
 
 Tap tracks between rows
    The earlier drawing routed each tap along a track in the gap between two
@@ -471,18 +471,23 @@ the same way as a larger Co, so the extracted channel reads less gain at a
 given tap than the schematic. With the taps at 59 to 109 units and code 8
 on 79 units, the channel bench at tt reads a gain of 1.0875 on the
 schematic, 1.0144 with the previous drawing of the core extracted and
-1.0233 with the present one (``signoff sim signoff/alfis.toml channel
+1.0233 with the lane drawing (``signoff sim signoff/alfis.toml channel
 --corner tt``, with ``--schematic`` for the first, the other blocks as
 schematics in every run).
 
-The present drawing lays the units along lanes of 2.1 um beside the tap
+The lane drawing lays the units along lanes of 2.1 um beside the tap
 column, every other lane level with a tap slice, so that each tap crosses
-straight to its switch on metal 3 in 18 to 26 um. The 59 units ahead of the
-first tap fill the outer two of the four columns of units, the 50 tapped
-units stand in the two between them, and a ring of dummies surrounds them
-all. The centroid of the units up to any tap lies within 0.5 um of the
-array's centre along the lanes and within 5.2 um across them, in an array
-of 34 by 73 um. The previous drawing stood the units in rows of twelve,
+straight to its switch on metal 3 in 18 to 26 um. With the taps at 59 to
+109 units, the 59 units ahead of the first tap filled the outer two of the
+four columns of units, the 50 tapped units stood in the two between them,
+and a ring of dummies surrounded them all. The centroid of the units up to
+any tap lay within 0.5 um of the array's centre along the lanes and within
+5.2 um across them, in an array of 34 by 73 um. With the present taps at
+61 to 113 units, the outer columns hold 61 units and the inner ones 52, and
+the centroid lies within 0.5 um along the lanes and 3.4 um across them (the
+script's site list, worked out in tclsh). The table below was taken on the
+drawing with the taps at 59 to 109 units and was not taken again after the
+taps moved. The previous drawing stood the units in rows of twelve,
 filled from the centre outwards, and took each tap along the gap beside its
 row to a jog column and then up or down to its slice. The unit sites with
 their dummies now take 2,256 um2 against 1,794 um2, because the lanes of the
@@ -501,7 +506,7 @@ the code-8 tap, plus that of Y. The units past the tap count in full.
 
    * - Capacitance
      - Previous drawing
-     - Present drawing
+     - Lane drawing, taps at 59 to 109 units
    * - X to in (in parallel with Cc)
      - 88.2
      - 88.2
@@ -1120,9 +1125,16 @@ The largest move is crosstalk_n4 at ss_hot, +0.0123 % against a tenth of
 pixel after a lone full-scale one. The old inl_n4 stream, read the same
 way, gives +0.0257 % at tt and +0.0265 % at ss_cold. reset_step reads
 80 dB at ss_hot with the cheaper deck, the floor that a move under 1 uV
-gives. The present deck was not run there, and the last clean run read
-80 dB at every corner. The worst corners were taken from the last clean
-run, and core_inl was not run at its worst corner.
+gives. The clean-clone runs with the cheaper deck then read 76.3 dB at
+ss_cold for the +10 mV step, and the present deck, run at ss_cold on the
+same design (``signoff sim signoff/alfis.toml reset_step --corner
+ss_cold`` with the earlier stream and edge markers), reads the 80 dB
+floor for both steps. The move of 3.7 dB is within a tenth of the 40 dB
+margin. The worst corners were taken from the last clean
+run. core_inl at its worst corner, ss_hot, reads 0.0910 % with the
+earlier pulse markers (``signoff sim signoff/cds_core.toml cds_core_inl
+--corner ss_hot``) against 0.0913 % with the triangles in the last
+clean-clone run, within a tenth of its 0.009 % margin.
 
 Hold settling at t0 = 4 clocks
    t0_stream also prints the S/H's settling at the strobe
@@ -1133,7 +1145,7 @@ Hold settling at t0 = 4 clocks
    the last of them where the last step is under 20 uV. The dark holds are
    the worst at every corner.
 
-   .. list-table:: t0_stream, extracted core
+   .. list-table:: t0_stream in the last clean-clone run (commit 005157b), extracted core
       :header-rows: 1
 
       * - Corner
@@ -1144,14 +1156,15 @@ Hold settling at t0 = 4 clocks
         - ff_hot
       * - Settling at the strobe, %
         - +0.0092
-        - -0.1261
-        - -0.0572
+        - -0.1251
+        - -0.0568
         - -0.0006
-        - -0.0020
+        - -0.0021
 
    The hold meets 0.02 % at tt and ff and misses it at ss, by six times at
-   ss_cold. The old inl_n4 stream, read the same way, gives the same
-   figures (+0.0092 % at tt, -0.1263 % at ss_cold).
+   ss_cold. An earlier run of t0_stream read -0.1261 % at ss_cold, and the
+   old inl_n4 stream, read the same way, +0.0092 % at tt and -0.1263 % at
+   ss_cold.
 
 CI estimate
    The before column, summed the same way over corners, samples and

@@ -286,17 +286,24 @@ proc figures::offset_mv {rows first} {
     return [expr {1000.0 * [mean $offsets]}]
 }
 
-# crosstalk: dark pixel after the brightest one, against the step
-proc figures::crosstalk_pct {rows first} {
-    set videos [column $rows video]
+# index of the first brightest video level from first on, or -1 where
+# every level is dark
+proc figures::brightest {videos first} {
     set bright -1
     set brightest 0.0
-    for {set index $first} {$index < [llength $rows]} {incr index} {
+    for {set index $first} {$index < [llength $videos]} {incr index} {
         if {[lindex $videos $index] > $brightest} {
             set brightest [lindex $videos $index]
             set bright $index
         }
     }
+    return $bright
+}
+
+# crosstalk: dark pixel after the brightest one, against the step
+proc figures::crosstalk_pct {rows first} {
+    set videos [column $rows video]
+    set bright [brightest $videos $first]
     if {$bright < 1 || $bright + 1 >= [llength $rows] || $bright - 1 < $first} {
         error "crosstalk needs a dark pixel on each side of a bright one"
     }
@@ -327,14 +334,7 @@ proc figures::stream_crosstalk_pct {rows first} {
     if {$dark < 0} {
         error "crosstalk needs a dark pixel ahead of the bright one"
     }
-    set bright -1
-    set brightest 0.0
-    for {set index $dark} {$index < [llength $rows]} {incr index} {
-        if {[lindex $videos $index] > $brightest} {
-            set brightest [lindex $videos $index]
-            set bright $index
-        }
-    }
+    set bright [brightest $videos $dark]
     if {$bright < 0 || $bright + 1 >= [llength $rows] || [lindex $videos $bright+1] != 0} {
         error "crosstalk needs a dark pixel after the bright one"
     }

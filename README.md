@@ -118,7 +118,8 @@ transient noise run. The datasheet gives every corner.
 The drawn core passes `signoff run signoff/cds_core.toml` on its own: DRC
 with zero errors, LVS matched, and INL of the extracted core alone of
 0.049 to 0.091 % (core_inl, at most 0.1 %, worst at ss_hot). It covers
-59,412 um2 with 2,199 fF of extracted wiring capacitance.
+59,412 um2 with 2,204 fF of extracted wiring capacitance (the sum of the
+capacitors in the core's extraction in the last clean-clone run).
 
 ![Drawn CDS core](doc/cds_core_layout.png)
 
