@@ -174,7 +174,7 @@ Results
 
 The figures below are from ``signoff run signoff/alfis.toml`` at the five
 corners of the specification, in the last clean-clone run of ``.ci/run``
-(commit 005157b), with the CDS core simulated from its extracted layout
+(commit 069bc32), with the CDS core simulated from its extracted layout
 and the other blocks from their schematics. The model's rows compare the
 model with the same extracted channel, and the phase generator's rows come
 from Icarus and from the stock flow. Noise is an estimate from .noise of

@@ -1145,7 +1145,7 @@ Hold settling at t0 = 4 clocks
    the last of them where the last step is under 20 uV. The dark holds are
    the worst at every corner.
 
-   .. list-table:: t0_stream in the last clean-clone run (commit 005157b), extracted core
+   .. list-table:: t0_stream in the last two clean-clone runs (commits 005157b and 069bc32), extracted core
       :header-rows: 1
 
       * - Corner
@@ -1197,12 +1197,14 @@ Measured sign-off time
    reset_step went back to reltol 1e-4), all as ``time`` reports user plus
    system. A fourth, of commit 005157b, whose decks differ only in the trim
    search's sure share, took 87.5 CPU-minutes (user 85.7, system 1.8) in
-   14 min 27 s on an idle machine, with every row's figure as in the run
-   before it. The mismatch samples run at tt only. The wall time meets the
-   20 minutes in all four, and the CPU time meets the 100 CPU-minutes in
-   one of four: it moves by a fifth between runs of the same decks. The
-   channel deck alone at tt took 48 s of CPU on the idle machine, against
-   85 s in the table above under a load of 8. Halving the AC points
+   14 min 27 s, and a fifth, of commit 069bc32 with the same decks, took
+   103.1 (user 101.1, system 1.9) in 16 min 57 s. Both read every row's
+   figure alike, and nothing else ran on the machine in either. The
+   mismatch samples run at tt only. The wall time meets the 20 minutes in
+   all five, and the CPU time meets the 100 CPU-minutes in one of five: it
+   moves by up to a fifth between runs of the same decks. The channel deck
+   alone at tt took 48 s of CPU on an otherwise idle machine, against 85 s
+   in the table above under a load of 8. Halving the AC points
    of the loop benches saved nothing (preamp_loop 25.4 s against 25.8 s,
    local_loops 47.7 s against 47.8 s at tt), because the operating points
    take their time, so those benches were left as they were.
@@ -1218,10 +1220,10 @@ Hold settling at t0 = 4 clocks
    held samples themselves, is met.
 
 Sign-off CPU time
-   The last clean-clone run took 87.5 CPU-minutes, within the budget of
-   100, but three earlier runs of nearly the same decks took 100.9 to 111.3
-   (Measured sign-off time above), so the budget does not yet hold run
-   after run.
+   The last clean-clone run took 103.1 CPU-minutes against the budget of
+   100. The run before it, with the same decks, took 87.5, and three
+   earlier runs 100.9 to 111.3 (Measured sign-off time above), so the
+   budget does not yet hold run after run.
 
 Supply current
    The channel draws 3.12 mA at tt (power, 5.61 mW, extracted core),

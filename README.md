@@ -78,7 +78,7 @@ settles while Y is still held. Phases that must not overlap are at least
 
 The figures below are the worst over the five corners of the specification
 (tt, ss and ff at 0 and 70 C, 1.71 to 1.89 V), from `signoff run
-signoff/alfis.toml` in the last clean-clone `.ci/run` (commit 005157b). The
+signoff/alfis.toml` in the last clean-clone `.ci/run` (commit 069bc32). The
 run simulates the preamplifier, the S/H and the bias block from their
 schematics and the CDS core from its extracted layout, which is how the
 channel is signed off. Noise of the clocked channel is an estimate from
@@ -179,12 +179,13 @@ make test
 ```
 
 `.ci/run` does both on a fresh machine and then runs `signoff run` on every
-configuration in `signoff/`. Its last clean-clone run (commit 005157b,
-8 cores, empty HOME) took 14 min 27 s and 87.5 CPU-minutes (user 85.7,
-system 1.8, as `time` reports), within the budget of 20 minutes and 100
-CPU-minutes. Three earlier clean runs of nearly the same decks took 100.9
-to 111.3 CPU-minutes and up to 19 min 43 s, so the CPU time stays in
-`signoff/pending` (ci_time) until it holds run after run.
+configuration in `signoff/`. Its last clean-clone run (commit 069bc32,
+8 cores, empty HOME) took 16 min 57 s and 103.1 CPU-minutes (user 101.1,
+system 1.9, as `time` reports), within the 20 minutes and over the 100
+CPU-minutes of the budget. The run before it, with the same decks and the
+same figures, took 87.5 CPU-minutes in 14 min 27 s, and three earlier
+runs took 100.9 to 111.3, so the CPU time stays in `signoff/pending`
+(ci_time) until it holds run after run.
 
 | Target | Action |
 |--------|--------|
