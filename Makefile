@@ -44,10 +44,15 @@ signoff: all
 # run each block's shortest bench at the crossings of the ranges
 CROSSINGS := ss_cold_high_supply ff_hot_low_supply ss_passives_low ff_passives_high
 CROSSING_BENCHES := channel t0_stream preamp_loop buffer_loop sample_hold_loop bias_startup
+# trim at 27 C and its code at 0 and 70 C where the passives cross the FETs
+TRIM_CROSSINGS := ss_passives_low_cold ss_passives_low_hot ff_passives_high_cold ff_passives_high_hot
 crossings: all
 	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 	  signoff sim benches/crossings.toml $$bench --corner $$corner | grep -v '^Not a sign-off'; \
 	done; done
+	@for corner in $(TRIM_CROSSINGS); do \
+	  signoff sim benches/crossings.toml trim --corner $$corner --samples 0 | grep -v '^Not a sign-off'; \
+	done
 
 layout: build/layout/cds_core.gds
 

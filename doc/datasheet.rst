@@ -339,7 +339,11 @@ ff, fall on codes 0, 8 and 15, where they read +0.06, -0.55 and -0.09 %
 (trim table runs, extracted core). Each code moves the gain by 1.8 to
 3.8 % at ss, 1.5 to 3.2 % at tt and 1.1 to 2.6 % at ff, so a die
 between the corners keeps up to 1.33 %. The gain_trim row judges the
-three corners only.
+three corners only. A die whose resistors and capacitors lie at the
+opposite end of their range from its FETs falls beyond the end rows: it
+keeps +2.07 % on code 15 (ss FETs, res and cap low) or -1.97 % on code 0
+(ff FETs, res and cap high), and -4.06 % at 70 C (trim at the crossings,
+extracted core, 1.8 V). These misses are open.
 
 The 16 codes of four pins must span a code-8 gain ratio of 1.40 over the
 kit's spread, which in 15 equal steps would be 2.3 % each and leave 1.1 %

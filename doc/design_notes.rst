@@ -593,6 +593,32 @@ figures from the run before it.
      - -0.024 %
      - 0.984
 
+Trim where the passives cross the FETs
+   The trim bench ran at the two crossings of the passives against the
+   FETs, 1.8 V, with the 27 C code held at 0 and 70 C (``make crossings``,
+   extracted core, nominal runs without mismatch samples).
+
+   ============================== ===== ============ ============ ============
+   Crossing                       Code  27 C, %      0 C, %       70 C, %
+   ============================== ===== ============ ============ ============
+   ss FETs, res and cap low       15    +2.07        +2.90        +0.45
+   ff FETs, res and cap high      0     -1.97        -0.90        -4.06
+   ============================== ===== ============ ============ ============
+
+   Both miss gain_trim, and the ff crossing misses gain_temp at 70 C. The
+   taps at 61 to 113 units span code-8 gains of 0.84 to 1.16, which covers
+   the five corners of the configuration, where res and cap move with the
+   FETs, but not the crossings (1.191 and 0.821 at code 8). One unit moves
+   the gain by 0.89 % near code 0 at the ff crossing and 0.50 % near code 15
+   at the ss crossing, so code 0 must sit at 58 units and code 15 at 117 to
+   land within half a percent, with the tt, ss and ff corners still on a
+   tap (82 or 83, 61 and 113 units). That is 59 units over 15 steps with
+   steps of 3 at the slow end, so some steps need 5 units. The tapped part
+   of the drawn string has two columns, which hold at most 4 units between
+   two tap slices, so the string needs a third tapped column or the dummy
+   lanes at its ends. Until the string is redrawn the misses stay on the
+   open list.
+
 Buffer margin with res and cap low
    At ss FETs with res and cap low the buffer's tracking loop read 53.7
    degrees (buffer_loop), below the 55 degrees of its row, because the

@@ -195,7 +195,7 @@ runs took 100.9 to 111.3, so the CPU time stays in `signoff/pending`
 | `make test` | run the measurement scripts' own tests |
 | `make channel` | simulate ten pixels at typical |
 | `make signoff` | run every bench at every corner |
-| `make crossings` | run each block's shortest bench at the crossings of the ranges (outside the sign-off) |
+| `make crossings` | run each block's shortest bench, and the trim at 0, 27 and 70 C where the passives cross the FETs, at the crossings of the ranges (outside the sign-off) |
 | `make flow` | route and time the phase generator in the stock OpenROAD flow |
 | `make -j5 records` | run the lambda sweep at every corner and the trim table runs (outside the sign-off, about an hour) |
 | `make plots` | draw the datasheet's plots from the records at tt |
