@@ -1246,10 +1246,12 @@ Hold settling at t0 = 4 clocks
    held samples themselves, is met.
 
 Sign-off CPU time
-   The last clean-clone run took 103.1 CPU-minutes against the budget of
-   100. The run before it, with the same decks, took 87.5, and three
-   earlier runs 100.9 to 111.3 (Measured sign-off time above), so the
-   budget does not yet hold run after run.
+   The last clean-clone run (commit dd707dd) took 306.9 CPU-minutes in
+   48 min 41 s against the budget of 100 and 20 min, with the same decks
+   and figures as the two runs before it, which took 103.1 and 87.5. Each
+   t0_stream deck took about 10 CPU-minutes in it against about 5 before.
+   Three earlier runs took 100.9 to 111.3 (Measured sign-off time above),
+   so the budget does not yet hold run after run.
 
 Supply current
    The channel draws 3.12 mA at tt (power, 5.61 mW, extracted core),

@@ -179,13 +179,15 @@ make test
 ```
 
 `.ci/run` does both on a fresh machine and then runs `signoff run` on every
-configuration in `signoff/`. Its last clean-clone run (commit 069bc32,
-8 cores, empty HOME) took 16 min 57 s and 103.1 CPU-minutes (user 101.1,
-system 1.9, as `time` reports), within the 20 minutes and over the 100
-CPU-minutes of the budget. The run before it, with the same decks and the
-same figures, took 87.5 CPU-minutes in 14 min 27 s, and three earlier
-runs took 100.9 to 111.3, so the CPU time stays in `signoff/pending`
-(ci_time) until it holds run after run.
+configuration in `signoff/`. Its last clean-clone run (commit dd707dd,
+8 cores, empty HOME) took 48 min 41 s and 306.9 CPU-minutes (user 303.7,
+system 3.2, as `time` reports), over both the 20 minutes and the 100
+CPU-minutes of the budget. It ran the same decks as the two runs before it
+and read the same figures, but each t0_stream deck took about 10 CPU-minutes
+against about 5 before. Those two runs took 16 min 57 s with 103.1
+CPU-minutes and 14 min 27 s with 87.5, and three earlier runs took 100.9 to
+111.3 CPU-minutes, so the CPU time stays in `signoff/pending` (ci_time)
+until it holds run after run.
 
 | Target | Action |
 |--------|--------|
