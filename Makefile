@@ -47,12 +47,15 @@ CROSSING_BENCHES := channel t0_stream preamp_loop buffer_loop sample_hold_loop b
 # trim at 27 C and its code at 0 and 70 C where the passives cross the FETs
 TRIM_CROSSINGS := ss_passives_low_cold ss_passives_low_hot ff_passives_high_cold ff_passives_high_hot
 crossings: all
-	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
-	  signoff sim benches/crossings.toml $$bench --corner $$corner | grep -v '^Not a sign-off'; \
-	done; done
-	@for corner in $(TRIM_CROSSINGS); do \
-	  signoff sim benches/crossings.toml trim --corner $$corner --samples 0 | grep -v '^Not a sign-off'; \
-	done
+	@mkdir -p build/crossings; status=0; \
+	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	  signoff sim benches/crossings.toml $$bench --corner $$corner > build/crossings/$$bench.$$corner.log 2>&1 || status=1; \
+	  grep -v '^Not a sign-off' build/crossings/$$bench.$$corner.log; \
+	done; done; \
+	for corner in $(TRIM_CROSSINGS); do \
+	  signoff sim benches/crossings.toml trim --corner $$corner --samples 0 > build/crossings/trim.$$corner.log 2>&1 || status=1; \
+	  grep -v '^Not a sign-off' build/crossings/trim.$$corner.log; \
+	done; exit $$status
 
 layout: build/layout/cds_core.gds
 

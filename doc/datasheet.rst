@@ -342,7 +342,7 @@ between the corners keeps up to 1.33 %. The gain_trim row judges the
 three corners only. A die whose resistors and capacitors lie at the
 opposite end of their range from its FETs falls beyond the end rows: it
 keeps +2.07 % on code 15 (ss FETs, res and cap low) or -1.97 % on code 0
-(ff FETs, res and cap high), and -4.06 % at 70 C (trim at the crossings,
+(ff FETs, res and cap high), and -4.06 % at 70 C on code 0 (trim at the crossings,
 extracted core, 1.8 V). These misses are open.
 
 The 16 codes of four pins must span a code-8 gain ratio of 1.40 over the

@@ -595,8 +595,11 @@ figures from the run before it.
 
 Trim where the passives cross the FETs
    The trim bench ran at the two crossings of the passives against the
-   FETs, 1.8 V, with the 27 C code held at 0 and 70 C (``make crossings``,
-   extracted core, nominal runs without mismatch samples).
+   FETs, 1.8 V, with the 27 C code held at 0 and 70 C (``signoff sim
+   benches/crossings.toml trim``, extracted core). The table gives the
+   nominal runs. The 70 C runs also ran six mismatch samples, which read
+   -2.23 to -1.49 % (ff crossing) and +1.82 to +2.42 % (ss crossing) at
+   27 C.
 
    ============================== ===== ============ ============ ============
    Crossing                       Code  27 C, %      0 C, %       70 C, %
@@ -610,10 +613,12 @@ Trim where the passives cross the FETs
    the five corners of the configuration, where res and cap move with the
    FETs, but not the crossings (1.191 and 0.821 at code 8). One unit moves
    the gain by 0.89 % near code 0 at the ff crossing and 0.50 % near code 15
-   at the ss crossing, so code 0 must sit at 58 units and code 15 at 117 to
-   land within half a percent, with the tt, ss and ff corners still on a
-   tap (82 or 83, 61 and 113 units). That is 59 units over 15 steps with
-   steps of 3 at the slow end, so some steps need 5 units. The tapped part
+   at the ss crossing, so code 0 must sit at 58 or 59 units (about +0.7 or
+   -0.2 % by those steps) and code 15 at 117 (about +0.1 %), with the tt,
+   ss and ff corners still on a tap (82 or 83, 61 and 113 units). These
+   landings are estimates from the unit steps and were not simulated. That
+   is 58 or 59 units over 15 steps with steps of 3 at the slow end, so some
+   steps need 5 units. The tapped part
    of the drawn string has two columns, which hold at most 4 units between
    two tap slices, so the string needs a third tapped column or the dummy
    lanes at its ends. Until the string is redrawn the misses stay on the
