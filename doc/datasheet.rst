@@ -79,9 +79,9 @@ for. The other modes trade gain against noise as the table shows. The
 figures are from the lambda sweep record (``make records``) at code 8, with
 the CDS core simulated from its extracted layout in every transistor run.
 That record ran on the previous drawing of the core, with code 8 on 80
-units of R0. It was not run again after the redraw and the move of code 8
-to 83 units, which read 0.995 in mode 2 at tt (channel, last clean-clone
-run).
+units of R0. It was not run again after the redraw and the moves of code
+8 to 83 and then 82 units, where tt reads 0.995 in mode 2 (channel, last
+clean-clone run).
 
 ========== ====== ===== ======= ====== ======= ====== ========== ===============
 t0, clocks t0, ns tt    ss_cold ss_hot ff_cold ff_hot Gain at tt Noise at tt, uV
@@ -151,9 +151,9 @@ small lambda, but in this channel the hold, sample and clamp terms come
 after the filter or scale with the signal, and R0's own noise charges Co
 towards kT/C whatever tau0 is.
 
-In the four modes and at the production table's end codes, the whole model
-is within 1.2 % of the noise bench's estimate at every corner. The
-noise of the clocked channel is an estimate from .noise of its switch-phase
+In the four modes and at codes 0 and 15 of the record's drawing, the
+whole model is within 1.2 % of the noise bench's estimate at every
+corner. The noise of the clocked channel is an estimate from .noise of its switch-phase
 networks, not a transient noise run, and so is every noise figure of the
 model, whose terms are taken from that estimate.
 
@@ -187,22 +187,22 @@ not a row, and ss misses it.
 Row                                                  Limit        tt         ss_cold    ss_hot     ff_cold    ff_hot     Bench
 ==================================================== ============ ========== ========== ========== ========== ========== ================
 Supply, V, and temperature, C                                     1.8, 27    1.71, 0    1.71, 70   1.89, 0    1.89, 70   
-Gain at code 8, untrimmed                            0.75 to 1.25 0.995      0.840      0.817      1.177      1.147      channel
-Offset before trim, mV                               reported     -20.1      -13.1      -16.0      -24.4      -37.4      channel
-Trim code picked at 27 C                                          8          0          0          15         15         trim
-Gain error after trim at 27 C, %                     +/-1         -0.55      +0.06      +0.06      -0.09      -0.09      trim
-Gain error at the corner temperature, %              +/-3         -0.55      +0.88      -1.51      +0.92      -2.13      trim
-Input-referred noise at lambda = 1, uV rms           200          128.9      113.1      132.1      127.5      153.8      noise
-Reset-step rejection, dB                             40           80         76.3       80         80         80         reset_step
-Crosstalk at t0 = 1 clock, %                         +/-0.2       -0.018     -0.023     -0.005     -0.022     -0.017     t0_stream
-Crosstalk at t0 = 2 clocks, %                        +/-0.2       -0.006     -0.007     -0.002     -0.012     -0.011     crosstalk
-Crosstalk at t0 = 4 clocks, %                        +/-0.2       +0.026     +0.030     +0.047     +0.005     +0.026     t0_stream
-INL, 16 levels over 0 to 400 mV, %                   0.1          0.034      0.025      0.061      0.013      0.023      inl
-INL at t0 = 4 clocks, 0 to 292 mV, %                 0.1          0.026      0.076      0.047      0.012      0.026      t0_stream
+Gain at code 8, untrimmed                            0.75 to 1.25 0.995      0.841      0.818      1.177      1.147      channel
+Offset before trim, mV                               reported     -20.1      -13.2      -16.1      -24.4      -37.4      channel
+Trim code picked at 27 C                                          8          1          1          14         14         trim
+Gain error after trim at 27 C, %                     +/-1         -0.49      -0.51      -0.51      -0.26      -0.26      trim
+Gain error at the corner temperature, %              +/-3         -0.49      +0.31      -2.07      +0.75      -2.30      trim
+Input-referred noise at lambda = 1, uV rms           200          128.6      113.7      132.8      127.7      154.1      noise
+Reset-step rejection, dB                             40           80         76.5       80         80         80         reset_step
+Crosstalk at t0 = 1 clock, %                         +/-0.2       -0.018     -0.025     -0.008     -0.022     -0.017     t0_stream
+Crosstalk at t0 = 2 clocks, %                        +/-0.2       -0.006     -0.009     -0.004     -0.012     -0.011     crosstalk
+Crosstalk at t0 = 4 clocks, %                        +/-0.2       +0.026     +0.028     +0.046     +0.006     +0.026     t0_stream
+INL, 16 levels over 0 to 400 mV, %                   0.1          0.034      0.026      0.062      0.013      0.022      inl
+INL at t0 = 4 clocks, 0 to 292 mV, %                 0.1          0.026      0.077      0.046      0.012      0.026      t0_stream
 Hold settling at t0 = 4 clocks, %                    (0.02)       +0.009     -0.125     -0.057     -0.001     -0.002     t0_stream
-Supply rejection, 10 mV at 1.37 MHz, dB              40           27.1       25.5       25.3       29.6       27.3       supply_rejection
-Preamplifier phase margin, degrees                   55           66.8       68.5       70.9       62.8       67.8       preamp_loop
-Buffer phase margin, degrees                         55           62.4       64.1       65.4       59.3       61.7       buffer_loop
+Supply rejection, 10 mV at 1.37 MHz, dB              40           27.1       25.5       25.3       29.6       27.4       supply_rejection
+Preamplifier phase margin, degrees                   55           66.8       68.5       70.9       62.9       67.8       preamp_loop
+Buffer phase margin, degrees                         55           62.6       64.3       65.6       59.5       61.9       buffer_loop
 S/H phase margin, degrees                            55           66.9       67.8       68.2       65.2       70.4       sample_hold_loop
 Margin of the local loops, degrees                   55           67.9       61.8       70.3       67.5       75.3       local_loops
 Bias start-up, current ratio                         0.95 to 1.05 0.997      0.984      0.987      1.000      1.000      bias_startup
@@ -212,7 +212,7 @@ Bias start-up, current ratio                         0.95 to 1.05 0.997      0.9
 Row, at tt only                                              Limit          Figure           Bench
 ============================================================ ============== ================ ============
 Gain at code 8, untrimmed                                    0.95 to 1.05   0.995            channel
-Gain error after trim, six mismatch samples, %               +/-1           -0.89 to -0.12   trim
+Gain error after trim, six mismatch samples, %               +/-1           -0.74 to -0.22   trim
 Supply power, mW                                             6              5.61             power
 Model gain against the transistors, %                        +/-1           -0.11            model
 Model gain                                                   0.95 to 1.05   0.994            model
@@ -255,12 +255,12 @@ earlier drawing of the core, and was not taken again.
 =========================================== ====================== ===================================
 Gain term                                   Size                   Source
 =========================================== ====================== ===================================
-Quantisation at the process corners         -0.55 to +0.06 %       trim, extracted core
-Quantisation, a die between two codes       up to 0.88 to 1.33 %   production trim table below
-Temperature, 0 to 70 C with the 27 C code   -2.13 to +0.92 %       trim, extracted core
-Mismatch, six samples at tt                 -0.34 to +0.43 %       trim, extracted core
+Quantisation at the process corners         -0.51 to -0.26 %       trim, extracted core
+Quantisation, a die between two codes       up to 1.00 to 1.64 %   production trim table below
+Temperature, 0 to 70 C with the 27 C code   -2.30 to +0.75 %       trim, extracted core
+Mismatch, six samples at tt                 -0.25 to +0.28 %       trim, extracted core
 Tracking lag of the buffer and the S/H      -0.29 to -0.41 %       buffer_gain of an earlier drawing
-Crosstalk from the previous pixel           -0.023 to +0.047 %     crosstalk benches, extracted core
+Crosstalk from the previous pixel           -0.025 to +0.046 %     crosstalk benches, extracted core
 =========================================== ====================== ===================================
 
 The noise terms are input-referred and referred by the transient gain
@@ -272,13 +272,13 @@ Noise term      tt    ff_hot What it is
 =============== ===== ====== ===============================================
 restore         3.3   3.5    restore switch noise left on Cf at the clamp's release
 clamp           43.2  56.3   preamplifier and clamp switch, sampled on Cc as the clamp opens
-co_reset        32.5  35.9   Co reset switch and vref, sampled on Co
-integrate       80.7  93.8   R0, the preamplifier and the buffer while Co integrates
-sample          43.6  50.7   buffer and S/H input network, sampled on Cs
-hold            67.9  80.1   S/H amplifier into the ADC
-reference       18.7  25.7   the bias cell's share of every network
+co_reset        32.3  36.2   Co reset switch and vref, sampled on Co
+integrate       80.3  93.9   R0, the preamplifier and the buffer while Co integrates
+sample          43.6  50.8   buffer and S/H input network, sampled on Cs
+hold            67.9  80.2   S/H amplifier into the ADC
+reference       18.6  25.7   the bias cell's share of every network
 flicker         17.4  27.5   buffer and S/H noise below 100 kHz, which the CDS does not cancel
-total           128.9 153.8  limit 200 uV rms
+total           128.6 154.1  limit 200 uV rms
 =============== ===== ====== ===============================================
 
 .. image:: noise_terms.png
@@ -292,7 +292,7 @@ INL term, endpoint line, % of full scale        Size             Source
 Preamplifier, static cubic over 0 to 400 mV     0.079 % at tt    static steps of the first model bench, schematic
 Buffer and S/H tracking, static cubic           0.002 % at tt    static steps of the first model bench, extracted core
 CDS core alone                                  0.049 to 0.091 % core_inl, extracted core
-Channel, 16 levels                              0.011 to 0.061 % inl, extracted core
+Channel, 16 levels                              0.013 to 0.062 % inl, extracted core
 Model, 256 levels                               0.011 to 0.065 % lambda sweep, model
 =============================================== ================ ===================================
 
@@ -316,44 +316,44 @@ larger error.
 ============ ==================== ==========
 Code         Gain at code 8       Residual, %
 ============ ==================== ==========
-0            below 0.8401,        0.88
-1            0.8401 to 0.8572,    0.88
-2            0.8572 to 0.8779,    1.23
-3            0.8779 to 0.9020,    1.23
-4            0.9020 to 0.9252,    1.18
-5            0.9252 to 0.9475,    1.13
-6            0.9475 to 0.9691,    1.09
-7            0.9691 to 0.9898,    1.05
-8            0.9898 to 1.0130,    1.30
-9            1.0130 to 1.0384,    1.30
-10           1.0384 to 1.0626,    1.25
-11           1.0626 to 1.0856,    1.20
-12           1.0856 to 1.1075,    1.15
-13           1.1075 to 1.1310,    1.33
-14           1.1310 to 1.1557,    1.33
-15           1.1557 to inf,       1.28
+0            below 0.8260,        1.35
+1            0.8260 to 0.8509,    1.35
+2            0.8509 to 0.8763,    1.30
+3            0.8763 to 0.9007,    1.25
+4            0.9007 to 0.9243,    1.20
+5            0.9243 to 0.9469,    1.15
+6            0.9469 to 0.9687,    1.11
+7            0.9687 to 0.9897,    1.07
+8            0.9897 to 1.0164,    1.64
+9            1.0164 to 1.0480,    1.64
+10           1.0480 to 1.0778,    1.55
+11           1.0778 to 1.1058,    1.48
+12           1.1058 to 1.1322,    1.40
+13           1.1322 to 1.1571,    1.34
+14           1.1571 to 1.1814,    1.28
+15           1.1814 to inf,       1.00
 ============ ==================== ==========
 
-The code-8 gains at the corners, 0.8321 at ss, 0.9945 at tt and 1.1668 at
-ff, fall on codes 0, 8 and 15, where they read +0.06, -0.55 and -0.09 %
-(trim table runs, extracted core). Each code moves the gain by 1.8 to
-3.8 % at ss, 1.5 to 3.2 % at tt and 1.1 to 2.6 % at ff, so a die
-between the corners keeps up to 1.33 %. The gain_trim row judges the
-three corners only. A die whose resistors and capacitors lie at the
-opposite end of their range from its FETs falls beyond the end rows: it
-keeps +2.07 % on code 15 (ss FETs, res and cap low) or -1.97 % on code 0
-(ff FETs, res and cap high), and -4.06 % at 70 C on code 0 (trim at the crossings,
-extracted core, 1.8 V). These misses are open.
+The code-8 gains at the corners, 0.8330 at ss, 0.9951 at tt and 1.1667 at
+ff, fall on codes 1, 8 and 14, where they read -0.51, -0.49 and -0.26 %
+(trim table runs, extracted core). Each code moves the gain by 2.5 to
+4.1 % at ss, 2.1 to 3.4 % at tt and 1.6 to 2.7 % at ff, so a die
+between the corners keeps up to 1.64 %. The gain_trim row judges the
+three corners only. The end codes hold a die whose resistors and
+capacitors lie at the opposite end of their range from its FETs: it reads
+-0.12 % on code 15 (ss FETs, res and cap low) and +0.20 % on code 0 (ff
+FETs, res and cap high), and -1.90 to +1.27 % at 0 and 70 C with that code
+(trim at the crossings, extracted core, 1.8 V).
 
-The 16 codes of four pins must span a code-8 gain ratio of 1.40 over the
-kit's spread, which in 15 equal steps would be 2.3 % each and leave 1.1 %
-halfway. Each tap sits after a whole number of R0 units, and one unit
-moves the gain by 0.86 % at ss near code 0 and 0.49 % at ff near code 15,
-so the steps cannot be made equal at every corner. The taps were chosen
-from the trim table runs of the previous list to minimise the largest
-step that a die meets at its own code, within the lanes of the drawn
-string. A list that put tt nearer 1.0 needed a step of 7 units at the fast
-end or a metal 2 crossing in the string.
+The 16 codes of four pins must span a code-8 gain ratio of 1.45 from one
+crossing to the other (1.191 and 0.821 in the crossing runs before the
+string was redrawn), which in 15 equal steps would be 2.5 % each and
+leave 1.25 % halfway. Each tap sits after a whole number of R0 units, and
+one unit moves the gain by 0.91 % at ss near code 1 and 0.51 % at ff near
+code 14, so the steps cannot be made equal at every corner. With ss, tt
+and ff each on a tap, the 21 units from code 1 to code 8 fall in steps of
+3 and the 30 units from code 8 to code 14 in steps of 5, which the three
+tapped columns of the drawn string hold.
 
 Model
 -----

@@ -452,16 +452,17 @@ Taps after the redraw
    The redrawn string carries less wiring capacitance, so the tap list of
    59 to 109 units read 1.0195 at ss on code 0, 1.0233 at tt on code 8 and
    1.0216 at ff on code 15 (trim table runs at 27 C, extracted core), all
-   about 2 % high. The taps now sit at 61, 63, 65, 68, 71, 74, 77, 80, 83,
+   about 2 % high. The taps then moved to 61, 63, 65, 68, 71, 74, 77, 80, 83,
    87, 91, 95, 99, 103, 108 and 113 units, chosen from those runs to
    minimise the largest step that a die meets at its own code. The string's
-   lanes allow up to four units between two tap slices, or five where the
-   next interval gives up a site, so that 31 units from code 8 to code 15
-   could not follow 82 units at code 8 without a metal 2 crossing. Code 8
-   therefore moved to 83 units, and tt reads 0.9945 there. The runs of the
-   new list read 1.0006 at ss on code 0 and 0.9991 at ff on code 15, and
-   core_inl reads 0.0913 % at ss_hot (``signoff sim signoff/cds_core.toml
-   cds_core_inl --corner ss_hot``), against 0.0888 % before.
+   two tapped columns then allowed up to four units between two tap slices,
+   or five where the next interval gives up a site, so that 31 units from
+   code 8 to code 15 could not follow 82 units at code 8 without a metal 2
+   crossing. Code 8 therefore moved to 83 units, and tt read 0.9945 there.
+   The runs of that list read 1.0006 at ss on code 0 and 0.9991 at ff on
+   code 15, and core_inl read 0.0913 % at ss_hot (``signoff sim
+   signoff/cds_core.toml cds_core_inl --corner ss_hot``), against 0.0888 %
+   before.
 
 Core parasitics
 ---------------
@@ -483,11 +484,13 @@ four columns of units, the 50 tapped units stood in the two between them,
 and a ring of dummies surrounded them all. The centroid of the units up to
 any tap lay within 0.5 um of the array's centre along the lanes and within
 5.2 um across them, in an array of 34 by 73 um. With the present taps at
-61 to 113 units, the outer columns hold 61 units and the inner ones 52, and
-the centroid lies within 0.5 um along the lanes and 3.4 um across them (the
-script's site list, worked out in tclsh). The table below was taken on the
-drawing with the taps at 59 to 109 units and was not taken again after the
-taps moved. The previous drawing stood the units in rows of twelve,
+58 to 116 units in seven columns, the outer columns of units hold the 58
+units ahead of the first tap and one tapped unit, the three between them
+the other 57, and the centroid of the units up to any tap lies within 1.5 um of
+the centre of the units' sites along the lanes and 3.1 um across them (the
+script's site list, worked out in tclsh), in an array of 39 by 73 um. The
+table below was taken on the drawing with the taps at 59 to 109 units and
+was not taken again after the taps moved. The previous drawing stood the units in rows of twelve,
 filled from the centre outwards, and took each tap along the gap beside its
 row to a jog column and then up or down to its slice. The unit sites with
 their dummies now take 2,256 um2 against 1,794 um2, because the lanes of the
@@ -594,35 +597,40 @@ figures from the run before it.
      - 0.984
 
 Trim where the passives cross the FETs
-   The trim bench ran at the two crossings of the passives against the
+   The trim bench runs at the two crossings of the passives against the
    FETs, 1.8 V, with the 27 C code held at 0 and 70 C (``signoff sim
-   benches/crossings.toml trim``, extracted core). The table gives the
-   nominal runs. The 70 C runs also ran six mismatch samples, which read
-   -2.23 to -1.49 % (ff crossing) and +1.82 to +2.42 % (ss crossing) at
-   27 C.
+   benches/crossings.toml trim``, extracted core). With the taps at 61 to
+   113 units both crossings missed gain_trim, +2.07 % on code 15 (ss FETs,
+   res and cap low) and -1.97 % on code 0 (ff FETs, res and cap high), and
+   the ff crossing read -4.06 % at 70 C. Those taps spanned code-8 gains of
+   0.84 to 1.16, which covers the five corners of the configuration, where
+   res and cap move with the FETs, but not the crossings (1.191 and 0.821
+   at code 8). The two tapped columns of the string held at most four
+   units between two tap slices, too few to reach both ends in 15 steps.
+
+   The string now has three tapped columns, which hold up to five units
+   between two slices. A first list at 59 to 117 units, with tt still on 83
+   units, read every corner about 0.5 % below the estimate from the unit
+   steps, and tt 0.9890 on code 8 against 0.9945 on the same 83 units
+   before the redraw, so tt landed on code 7 at +0.93 %; the cause of the
+   shift was not isolated. The taps now sit at 58, 61, 64, 67, 70, 73, 76,
+   79, 82, 87, 92, 97, 102, 107, 112 and 116 units, with ss on code 1, tt on
+   code 8 and ff on code 14. The nominal runs (``--samples 0``) read:
 
    ============================== ===== ============ ============ ============
    Crossing                       Code  27 C, %      0 C, %       70 C, %
    ============================== ===== ============ ============ ============
-   ss FETs, res and cap low       15    +2.07        +2.90        +0.45
-   ff FETs, res and cap high      0     -1.97        -0.90        -4.06
+   ss FETs, res and cap low       15    -0.12        +0.71        -1.74
+   ff FETs, res and cap high      0     +0.20        +1.27        -1.90
    ============================== ===== ============ ============ ============
 
-   Both miss gain_trim, and the ff crossing misses gain_temp at 70 C. The
-   taps at 61 to 113 units span code-8 gains of 0.84 to 1.16, which covers
-   the five corners of the configuration, where res and cap move with the
-   FETs, but not the crossings (1.191 and 0.821 at code 8). One unit moves
-   the gain by 0.89 % near code 0 at the ff crossing and 0.50 % near code 15
-   at the ss crossing, so code 0 must sit at 58 or 59 units (about +0.7 or
-   -0.2 % by those steps) and code 15 at 117 (about +0.1 %), with the tt,
-   ss and ff corners still on a tap (82 or 83, 61 and 113 units). These
-   landings are estimates from the unit steps and were not simulated. That
-   is 58 or 59 units over 15 steps with steps of 3 at the slow end, so some
-   steps need 5 units. The tapped part
-   of the drawn string has two columns, which hold at most 4 units between
-   two tap slices, so the string needs a third tapped column or the dummy
-   lanes at its ends. Until the string is redrawn the misses stay on the
-   open list.
+Hold settling at ff FETs with res and cap high
+   In the crossing runs of the redrawn string, t0_stream at ff FETs with
+   res and cap high (1.8 V, 27 C, code 8) stopped in its post: the
+   hold-settling measurement met a hold whose steps grow, -33 and then
+   -39 uV, so crosstalk_n1, crosstalk_n4 and inl_n4 gave no value there.
+   The same run on the drawing with two tapped columns stopped the same
+   way. The cause is not found, and the miss is on the open list.
 
 Buffer margin with res and cap low
    At ss FETs with res and cap low the buffer's tracking loop read 53.7

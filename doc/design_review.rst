@@ -339,3 +339,9 @@ their rows stand in ``signoff/pending`` under ``gain_x2_mode`` and
        their n-well on vss.
      - ``supply_rejection`` at every corner (at least 40 dB), open in
        ``signoff/pending`` at 25 to 30 dB
+   * - 32
+     - Res and cap opposite the FETs put the code-8 gain at 1.191 and 0.821,
+       beyond the taps.
+     - major
+     - Three tapped columns; taps at 58 to 116 units.
+     - ``trim`` at the crossing corners (``make crossings``)

@@ -2,8 +2,8 @@
 
 # Trim string: units from X to the tap of each code, code 0 first, and
 # the units in the whole string
-set tap_units {61 63 65 68 71 74 77 80 83 87 91 95 99 103 108 113}
-set total_units 113
+set tap_units {58 61 64 67 70 73 76 79 82 87 92 97 102 107 112 116}
+set total_units 116
 
 set root [pwd]
 source [file join $root layout common.tcl]
@@ -22,34 +22,34 @@ load cds_core -silent
 
 # Units lie turned along lanes of 2.1 um, so that every other lane is level
 # with a tap slice and each tap runs straight across to its switch on
-# metal 3. Columns 1 and 4 hold the 61 units ahead of the first tap, one
-# column either side of the tapped units in columns 2 and 3, with a ring of
-# dummies round the whole array. The sites below are in string order, as
-# {column lane}.
+# metal 3. Columns 1 and 5 hold the 58 units ahead of the first tap, one
+# column either side of the tapped units in columns 2 to 4, which take up
+# to five units between two slices, with a ring of dummies round the whole
+# array. The sites below are in string order, as {column lane}.
 proc draw_string {} {
     global tap_units total_units x_sw y_tap pitch string
     kit_device cds_core_unit sky130_fd_pr__res_high_po_1p41 {l 0.56 guard 0}
     set x0 [expr {$x_sw + 10.6}]
     set sites {}
-    for {set lane 1} {$lane <= 30} {incr lane} {
-        lappend sites [list 4 $lane]
+    for {set lane 3} {$lane <= 30} {incr lane} {
+        lappend sites [list 5 $lane]
     }
-    for {set lane 30} {$lane >= 0} {incr lane -1} {
+    for {set lane 30} {$lane >= 1} {incr lane -1} {
         lappend sites [list 1 $lane]
     }
-    lappend sites {2 0} {2 1} {2 2} {2 3} {2 4} {2 5} \
-        {2 6} {3 6} {3 7} {2 7} {2 8} {2 9} {2 10} {3 10} {3 11} {2 11} \
-        {2 12} {2 13} {2 14} {3 14} {3 15} {2 15}
-    for {set lane 16} {$lane < 30} {incr lane 2} {
-        lappend sites [list 2 $lane] [list 3 $lane] [list 3 [expr {$lane + 1}]] [list 2 [expr {$lane + 1}]]
+    lappend sites {1 0} {2 0} {2 1} {2 2} {2 3} {2 4} {3 4} {3 5} {2 5} {2 6} {2 7} {2 8} \
+        {3 8} {3 9} {2 9} {2 10} {2 11} {2 12} {3 12} {3 13} {2 13} {2 14} {2 15} {2 16}
+    for {set lane 16} {$lane < 28} {incr lane 4} {
+        lappend sites [list 3 $lane] [list 4 $lane] [list 4 [expr {$lane + 1}]] [list 3 [expr {$lane + 1}]] [list 2 [expr {$lane + 1}]] \
+            [list 2 [expr {$lane + 2}]] [list 3 [expr {$lane + 2}]] [list 4 [expr {$lane + 2}]] [list 4 [expr {$lane + 3}]] [list 3 [expr {$lane + 3}]]
     }
-    lappend sites {2 30} {3 30}
+    lappend sites {3 28} {4 28} {4 29} {4 30}
     if {[llength $sites] != $total_units} {
         error "the string has [llength $sites] sites for $total_units units"
     }
 
     # units and dummies
-    for {set column 0} {$column <= 5} {incr column} {
+    for {set column 0} {$column <= 6} {incr column} {
         for {set lane -1} {$lane <= 32} {incr lane} {
             place cds_core_unit r_${column}_[expr {$lane + 1}] [expr {$x0 + 5.32 * $column}] [expr {$y_tap + 2.1 * $lane}] 90
         }
@@ -57,7 +57,7 @@ proc draw_string {} {
 
     # series joints: along a lane between facing heads, or across to the
     # next lane at the side where the unit ends; the one jump back from
-    # column 4 to column 1 runs on metal 2 in the gap above its lane
+    # column 5 to column 1 runs on metal 2 in the gap above its lane
     set side 1
     foreach this [lrange $sites 0 end-1] next [lrange $sites 1 end] {
         lassign $this c1 l1
@@ -84,18 +84,19 @@ proc draw_string {} {
 
     # dummies: heads shorted on metal 1 to the ring, the pairs inside the
     # array through metal 2
-    set ring [list [expr {$x0 - 3.6}] [expr {$y_tap - 4.05}] [expr {$x0 + 30.2}] [expr {$y_tap + 69.15}]]
-    foreach {c1 l1 c2 l2} {0 -1 0 32  5 -1 5 32  0 -1 5 -1  0 31 5 32  3 -1 5 0
-            3 -1 3 5  3 8 3 9  3 12 3 13} {
+    set ring [list [expr {$x0 - 3.6}] [expr {$y_tap - 4.05}] [expr {$x0 + 35.52}] [expr {$y_tap + 69.15}]]
+    foreach {c1 l1 c2 l2} {0 -1 0 32  6 -1 6 32  0 -1 6 -1  0 31 6 32  3 -1 6 2  3 -1 4 3
+            4 -1 4 15  3 6 4 7  3 10 4 11  3 14 4 15  2 19 2 20  2 23 2 24  2 27 2 32
+            2 29 3 32} {
         rect m1 [expr {$x0 + 5.32 * $c1 - 2.33}] [expr {$y_tap + 2.1 * $l1 - 0.655}] \
             [expr {$x0 + 5.32 * $c2 + 2.33}] [expr {$y_tap + 2.1 * $l2 + 0.655}]
     }
-    foreach lane {8.5 12.5} {
-        set y [expr {$y_tap + 2.1 * $lane}]
-        via m1 m2 [expr {$x0 + 15.96}] $y
-        via m1 m2 [expr {$x0 + 26.6}] $y
-        draw_path m2 0.3 [list [expr {$x0 + 15.96}] $y [expr {$x0 + 26.6}] $y]
+    # the dummy pairs in column 2 reach the block above on metal 2
+    set x [expr {$x0 + 10.64}]
+    foreach lane {19.5 23.5 27.5} {
+        via m1 m2 $x [expr {$y_tap + 2.1 * $lane}]
     }
+    draw_path m2 0.3 [list $x [expr {$y_tap + 40.95}] $x [expr {$y_tap + 57.75}]]
     foreach y [list [expr {$y_tap - 2.1}] [expr {$y_tap + 67.2}]] {
         draw_path m1 0.3 [list [lindex $ring 0] $y [lindex $ring 2] $y]
     }

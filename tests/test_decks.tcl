@@ -122,13 +122,14 @@ foreach {name mid step process} {
     check_equal "each code run once, $name" {expr {$distinct == $runs}} 1
 }
 check_equal "typical sure at code 8 in one run" {lrange [search_table [table_gains 0.9994 0.0225] tt] 0 2} {8 1 1}
-check_equal "slow sure at code 0 in one run" {lrange [search_table [table_gains 0.839 0.022] ss] 0 2} {0 1 1}
-check_equal "fast sure at code 15 in one run" {lrange [search_table [table_gains 1.169 0.023] ff] 0 2} {15 1 1}
+check_equal "slow sure at code 1 in one run" {lrange [search_table [table_gains 0.859 0.022] ss] 0 2} {1 1 1}
+check_equal "fast sure at code 14 in one run" {lrange [search_table [table_gains 1.146 0.023] ff] 0 2} {14 1 1}
+check_equal "slow below code 1 in two runs" {lrange [search_table [table_gains 0.839 0.022] ss] 0 2} {0 2 2}
 check_equal "slow from code 8 in two runs" {lrange [search_table [table_gains 0.839 0.022] tt] 0 2} {0 2 2}
 check_equal "a prediction that lands near midway runs the neighbour too" {lrange [search_table [table_gains 0.87 0.019] tt] 0 2} {1 4 4}
 check_equal "past the slow end stays on code 0" {lindex [search_table [table_gains 0.7 0.022] ss] 0} 0
 check_equal "past the fast end stays on code 15" {lindex [search_table [table_gains 1.4 0.022] ff] 0} 15
-check_equal "start codes" {lmap process {ss tt ff} {trim::start_code $process}} {0 8 15}
+check_equal "start codes" {lmap process {ss tt ff} {trim::start_code $process}} {1 8 14}
 check "mean step from code 8" {trim::mean_step [table_gains 0.839 0.022] 0} 0.022 1e-9
 check "mean step from above code 8" {trim::mean_step [table_gains 1.169 0.023] 15} 0.023 1e-9
 check_equal "code 8 sure within 0.35 of the predicted step" {trim::sure [dict create 8 1.0078] 8} 1

@@ -42,20 +42,20 @@ C {devices/lab_pin.sym} 120 -120 0 0 {name=l14 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 120 -80 0 0 {name=l15 sig_type=std_logic lab=clamp}
 C {devices/lab_pin.sym} 280 -80 0 1 {name=l16 sig_type=std_logic lab=clamp_on}
 T {one driver for both switches, so X and Y are released together} 120 -30 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} -300 150 0 0 {name=R[1:113] L=0.56 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} -300 120 0 0 {name=l17 sig_type=std_logic lab=x,s[1:112]}
-C {devices/lab_pin.sym} -300 180 0 0 {name=l18 sig_type=std_logic lab=s[1:113]}
+C {sky130_fd_pr/res_high_po_1p41.sym} -300 150 0 0 {name=R[1:116] L=0.56 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -300 120 0 0 {name=l17 sig_type=std_logic lab=x,s[1:115]}
+C {devices/lab_pin.sym} -300 180 0 0 {name=l18 sig_type=std_logic lab=s[1:116]}
 C {devices/lab_pin.sym} -320 150 0 0 {name=l19 sig_type=std_logic lab=vss}
-T {R0: 113 identical units of 1.41 x 0.56 um, 407 Ohm each at tt;} -280 110 0 0 0.2 0.2 {}
+T {R0: 116 identical units of 1.41 x 0.56 um, 407 Ohm each at tt;} -280 110 0 0 0.2 0.2 {}
 T {one unit moves the gain 0.6 to 0.9 %; narrower widths need longer units for their heads, wider ones add poly capacitance} -280 130 0 0 0.2 0.2 {}
 T {each tap is the node after a whole number of units (XTAP list below, code 15 first);} -300 220 0 0 0.2 0.2 {}
-T {the counts put ss on code 0, tt on code 8 (83 units, 33.8 kOhm) and ff on code 15} -300 240 0 0 0.2 0.2 {}
+T {the counts put ss on code 1, tt on code 8 (82 units, 33.4 kOhm) and ff on code 14} -300 240 0 0 0.2 0.2 {}
 C {cds_core_tap.sym} 200 450 0 0 {name=XTAP[15:0]}
 C {devices/lab_pin.sym} 120 390 0 0 {name=l65 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 120 410 0 0 {name=l66 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 120 450 0 0 {name=l67 sig_type=std_logic lab=a_n[3:0],a_n[3:0],a_n[3:0],a_n[3:0]}
 C {devices/lab_pin.sym} 120 470 0 0 {name=l68 sig_type=std_logic lab=b_n[3],b_n[3],b_n[3],b_n[3],b_n[2],b_n[2],b_n[2],b_n[2],b_n[1],b_n[1],b_n[1],b_n[1],b_n[0],b_n[0],b_n[0],b_n[0]}
-C {devices/lab_pin.sym} 280 430 0 1 {name=l69 sig_type=std_logic lab=s[113],s[108],s[103],s[99],s[95],s[91],s[87],s[83],s[80],s[77],s[74],s[71],s[68],s[65],s[63],s[61]}
+C {devices/lab_pin.sym} 280 430 0 1 {name=l69 sig_type=std_logic lab=s[116],s[112],s[107],s[102],s[97],s[92],s[87],s[82],s[79],s[76],s[73],s[70],s[67],s[64],s[61],s[58]}
 C {devices/lab_pin.sym} 280 450 0 1 {name=l70 sig_type=std_logic lab=y}
 C {devices/lab_pin.sym} 280 470 0 1 {name=l71 sig_type=std_logic lab=buf_out}
 T {one switch per tap, closed by its decoded code} 120 540 0 0 0.2 0.2 {}

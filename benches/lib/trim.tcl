@@ -8,12 +8,13 @@ namespace eval trim {
     variable predicted_step 0.0225
     # A code is taken as nearest 1.0 without running its neighbour when its
     # gain error is within this share of the step. Against the predicted
-    # step that is 0.79 %, under half of the 1.75 % step from code 0 at ss,
-    # the smallest step next to a code where a process corner lands.
+    # step that is 0.79 %, under half of the 2.0 % steps from code 8 at tt
+    # and from code 15 where ss FETs meet low res and cap, the smallest
+    # steps next to a code where a corner lands.
     variable sure_share 0.35
-    # The taps put the slow corner on code 0 and the fast one on code 15,
+    # The taps put the slow corner on code 1 and the fast one on code 14,
     # so the search starts there.
-    variable start_codes {ss 0 ff 15}
+    variable start_codes {ss 1 ff 14}
     # waves file and vectors of every run, by code and temperature
     variable streams [dict create]
 }

@@ -34,7 +34,7 @@ ngspice through d_cosim and Icarus in every channel bench.
 | Cell | Schematic | Contents |
 |------|-----------|----------|
 | `preamp` | `xschem/preamp.sch` | folded-cascode OTA with input cascodes and gain boosters, Cin, Cf, DC-restore switch |
-| `cds_core` | `xschem/cds_core.sch`, drawn in `layout/cds_core.tcl` | Cc and clamp switch, R0 string of 113 res_high_po units with a 4-to-16 tap decoder, MIM Co, NMOS Co reset switch, unity buffer on a two-stage Miller OTA |
+| `cds_core` | `xschem/cds_core.sch`, drawn in `layout/cds_core.tcl` | Cc and clamp switch, R0 string of 116 res_high_po units with a 4-to-16 tap decoder, MIM Co, NMOS Co reset switch, unity buffer on a two-stage Miller OTA |
 | `sample_hold` | `xschem/sample_hold.sch` | bottom-plate flip-around sample-and-hold on a Miller OTA, whose Cs is emptied as tracking starts and sampled against a local follower of vcm_sh |
 | `bias` | `xschem/bias.sch` | constant-gm core with start-up, vref follower, vcm taps |
 | `alfis_channel` | `spice/channel.spice` | the four cells, with each OTA loop closed |
@@ -50,7 +50,7 @@ ngspice through d_cosim and Icarus in every channel bench.
 | `clk` | in | 40 MHz clock, eight clocks per pixel |
 | `rst_n` | in | active-low reset |
 | `t0_2` to `t0_0` | in | integration time in clocks (1 to 4, held to that range; 2 is lambda = 1) |
-| `trim[3]` to `trim[0]` | in | static tau0 trim code, 1.1 to 3.8 % of gain per code over the corners, higher codes giving less, code 8 at mid-scale |
+| `trim[3]` to `trim[0]` | in | static tau0 trim code, 1.6 to 4.1 % of gain per code over the corners, higher codes giving less, code 8 at mid-scale |
 | `ccd_in` | in | CCD output |
 | `out` | out | held sample, for the ADC's 2 pF input |
 | `ccd_reset`, `transfer` | out | CCD reset and charge transfer clocks |
@@ -88,22 +88,22 @@ transient noise run. The datasheet gives every corner.
 | Row | Limit | Worst, extracted core | Bench |
 |-----|-------|-----------------------|-------|
 | Untrimmed gain at tt | 0.95 to 1.05 | 0.995 | channel |
-| Untrimmed gain | 0.75 to 1.25 | 0.817 to 1.177 | channel |
-| Offset before trim | reported | -37.4 to -13.1 mV | channel |
-| Gain error after trim, 27 C | +/-1 % | -0.55 to +0.06 % | trim |
-| Gain error after trim, mismatch samples at tt | +/-1 % | -0.89 to -0.12 % | trim |
-| Gain over temperature with the 27 C code | +/-3 % | -2.13 to +0.92 % | trim |
-| Input-referred noise at lambda = 1 | 200 uV rms | 113.1 to 153.8 uV | noise |
-| Reset-step rejection | 40 dB | 76.3 dB | reset_step |
-| Crosstalk at t0 = 1 clock | +/-0.2 % | -0.023 % | t0_stream (crosstalk_n1) |
+| Untrimmed gain | 0.75 to 1.25 | 0.818 to 1.177 | channel |
+| Offset before trim | reported | -37.4 to -13.2 mV | channel |
+| Gain error after trim, 27 C | +/-1 % | -0.51 to -0.26 % | trim |
+| Gain error after trim, mismatch samples at tt | +/-1 % | -0.74 to -0.22 % | trim |
+| Gain over temperature with the 27 C code | +/-3 % | -2.30 to +0.75 % | trim |
+| Input-referred noise at lambda = 1 | 200 uV rms | 113.7 to 154.1 uV | noise |
+| Reset-step rejection | 40 dB | 76.5 dB | reset_step |
+| Crosstalk at t0 = 1 clock | +/-0.2 % | -0.025 % | t0_stream (crosstalk_n1) |
 | Crosstalk at t0 = 2 clocks | +/-0.2 % | -0.012 % | crosstalk |
-| Crosstalk at t0 = 4 clocks | +/-0.2 % | +0.047 % | t0_stream (crosstalk_n4) |
-| INL, 16 levels over 0 to 400 mV | 0.1 % | 0.061 % | inl |
-| INL at t0 = 4 clocks, 0 to 292 mV | 0.1 % | 0.076 % | t0_stream (inl_n4) |
+| Crosstalk at t0 = 4 clocks | +/-0.2 % | +0.046 % | t0_stream (crosstalk_n4) |
+| INL, 16 levels over 0 to 400 mV | 0.1 % | 0.062 % | inl |
+| INL at t0 = 4 clocks, 0 to 292 mV | 0.1 % | 0.077 % | t0_stream (inl_n4) |
 | Supply rejection, 10 mV at 1.37 MHz | 40 dB | 25.3 dB (not met, in `signoff/pending`) | supply_rejection |
 | Supply power at tt | 6 mW | 5.61 mW | power |
-| Preamplifier phase margin | 55 degrees | 62.8 degrees | preamp_loop |
-| Buffer phase margin | 55 degrees | 59.3 degrees | buffer_loop |
+| Preamplifier phase margin | 55 degrees | 62.9 degrees | preamp_loop |
+| Buffer phase margin | 55 degrees | 59.5 degrees | buffer_loop |
 | S/H phase margin | 55 degrees | 65.2 degrees | sample_hold_loop |
 | Margin of the local loops | 55 degrees | 61.8 degrees | local_loops |
 | Bias start-up, current ratio | 0.95 to 1.05 | 0.984 | bias_startup |
@@ -118,7 +118,7 @@ transient noise run. The datasheet gives every corner.
 The drawn core passes `signoff run signoff/cds_core.toml` on its own: DRC
 with zero errors, LVS matched, and INL of the extracted core alone of
 0.049 to 0.091 % (core_inl, at most 0.1 %, worst at ss_hot). It covers
-59,412 um2 with 2,204 fF of extracted wiring capacitance (the sum of the
+59,412 um2 with 2,215 fF of extracted wiring capacitance (the sum of the
 capacitors in the core's extraction in the last clean-clone run).
 
 ![Drawn CDS core](doc/cds_core_layout.png)
