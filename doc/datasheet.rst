@@ -153,9 +153,9 @@ towards kT/C whatever tau0 is.
 
 In the four modes and at codes 0 and 15 of the record's drawing, the
 whole model is within 1.2 % of the noise bench's estimate at every
-corner. The noise of the clocked channel is an estimate from .noise of its switch-phase
-networks, not a transient noise run, and so is every noise figure of the
-model, whose terms are taken from that estimate.
+corner. The noise of the clocked channel is an estimate from .noise of
+its switch-phase networks, not a transient noise run, and so is every
+noise figure of the model, whose terms are taken from that estimate.
 
 ========================================================= ======= ======= ======= ======= =======
 Noise, model against noise bench, %                       tt      ss_cold ss_hot  ff_cold ff_hot
@@ -174,7 +174,7 @@ Results
 
 The figures below are from ``signoff run signoff/alfis.toml`` at the five
 corners of the specification, in the last clean-clone run of ``.ci/run``
-(commit 069bc32), with the CDS core simulated from its extracted layout
+(commit 82e92c7), with the CDS core simulated from its extracted layout
 and the other blocks from their schematics. The model's rows compare the
 model with the same extracted channel, and the phase generator's rows come
 from Icarus and from the stock flow. Noise is an estimate from .noise of
@@ -225,7 +225,7 @@ Routed phase generator, DRC and antenna violations           0              0   
 
 ``signoff run signoff/cds_core.toml`` judges the drawn core on its own: DRC
 with zero errors, LVS matched, and an INL of the extracted core of 0.049 to
-0.091 % (at most 0.1 %).
+0.090 % (at most 0.1 %).
 
 .. image:: cds_core_layout.png
 
@@ -291,7 +291,7 @@ INL term, endpoint line, % of full scale        Size             Source
 =============================================== ================ ===================================
 Preamplifier, static cubic over 0 to 400 mV     0.079 % at tt    static steps of the first model bench, schematic
 Buffer and S/H tracking, static cubic           0.002 % at tt    static steps of the first model bench, extracted core
-CDS core alone                                  0.049 to 0.091 % core_inl, extracted core
+CDS core alone                                  0.049 to 0.090 % core_inl, extracted core
 Channel, 16 levels                              0.013 to 0.062 % inl, extracted core
 Model, 256 levels                               0.011 to 0.065 % lambda sweep, model
 =============================================== ================ ===================================

@@ -478,23 +478,25 @@ schematics in every run).
 
 The lane drawing lays the units along lanes of 2.1 um beside the tap
 column, every other lane level with a tap slice, so that each tap crosses
-straight to its switch on metal 3 in 18 to 26 um. With the taps at 59 to
-109 units, the 59 units ahead of the first tap filled the outer two of the
-four columns of units, the 50 tapped units stood in the two between them,
-and a ring of dummies surrounded them all. The centroid of the units up to
-any tap lay within 0.5 um of the array's centre along the lanes and within
-5.2 um across them, in an array of 34 by 73 um. With the present taps at
-58 to 116 units in seven columns, the outer columns of units hold the 58
-units ahead of the first tap and one tapped unit, the three between them
-the other 57, and the centroid of the units up to any tap lies within 1.5 um of
-the centre of the units' sites along the lanes and 3.1 um across them (the
-script's site list, worked out in tclsh), in an array of 39 by 73 um. The
-table below was taken on the drawing with the taps at 59 to 109 units and
-was not taken again after the taps moved. The previous drawing stood the units in rows of twelve,
-filled from the centre outwards, and took each tap along the gap beside its
-row to a jog column and then up or down to its slice. The unit sites with
-their dummies now take 2,256 um2 against 1,794 um2, because the lanes of the
-closely spaced taps leave spare sites, which hold dummies.
+straight to its switch on metal 3 (in 12 to 31 um in the present drawing).
+With the taps at 59 to 109 units, the 59 units ahead of the first tap
+filled the outer two of the four columns of units, the 50 tapped units
+stood in the two between them, and a ring of dummies surrounded them all.
+The centroid of the units up to any tap lay within 0.5 um of the array's
+centre along the lanes and within 5.2 um across them, in an array of 34 by
+73 um. With the present taps at 58 to 116 units in seven columns, the outer
+columns of units hold the 58 units ahead of the first tap and one tapped
+unit, the three between them the other 57, and the centroid of the units up
+to any tap lies within 1.5 um of the centre of the units' sites along the
+lanes and 3.1 um across them (the script's site list, worked out in tclsh),
+in an array of 39 by 73 um. The table below was taken on the drawing with
+the taps at 59 to 109 units and was not taken again after the taps moved.
+The previous drawing stood the units in rows of twelve, filled from the
+centre outwards, and took each tap along the gap beside its row to a jog
+column and then up or down to its slice. The unit sites with their dummies
+now take 2,632 um2 in seven columns (2,256 um2 in six) against 1,794 um2,
+because the lanes of the closely spaced taps leave spare sites, which hold
+dummies.
 
 The table sums the capacitors of each extraction (``signoff extract
 signoff/cds_core.toml cds_core``) by the nets at their two ends, with each
