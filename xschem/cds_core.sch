@@ -47,7 +47,7 @@ C {devices/lab_pin.sym} -300 120 0 0 {name=l17 sig_type=std_logic lab=x,s[1:115]
 C {devices/lab_pin.sym} -300 180 0 0 {name=l18 sig_type=std_logic lab=s[1:116]}
 C {devices/lab_pin.sym} -320 150 0 0 {name=l19 sig_type=std_logic lab=vss}
 T {R0: 116 identical units of 1.41 x 0.56 um, 407 Ohm each at tt;} -280 110 0 0 0.2 0.2 {}
-T {one unit moves the gain 0.6 to 0.9 %; narrower widths need longer units for their heads, wider ones add poly capacitance} -280 130 0 0 0.2 0.2 {}
+T {one unit moves the gain 0.5 to 0.9 %; narrower widths need longer units for their heads, wider ones add poly capacitance} -280 130 0 0 0.2 0.2 {}
 T {each tap is the node after a whole number of units (XTAP list below, code 15 first);} -300 220 0 0 0.2 0.2 {}
 T {the counts put ss on code 1, tt on code 8 (82 units, 33.4 kOhm) and ff on code 14} -300 240 0 0 0.2 0.2 {}
 C {cds_core_tap.sym} 200 450 0 0 {name=XTAP[15:0]}
