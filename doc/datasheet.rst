@@ -173,8 +173,8 @@ Results
 -------
 
 The figures below are from ``signoff run signoff/alfis.toml`` at the five
-corners of the specification, in the last clean-clone run of ``.ci/run``
-(commit 82e92c7), with the CDS core simulated from its extracted layout
+corners of the specification, in the clean-clone run of ``.ci/run`` of
+commit 82e92c7, with the CDS core simulated from its extracted layout
 and the other blocks from their schematics. The model's rows compare the
 model with the same extracted channel, and the phase generator's rows come
 from Icarus and from the stock flow. Noise is an estimate from .noise of
@@ -248,7 +248,7 @@ Error budget
 The gain is trimmed at 27 C, so what is left is the trim's quantisation,
 the drift to the corner temperature, mismatch and the lag of the tracking
 stages. The quantisation at the corners, temperature, mismatch and
-crosstalk terms are from the last clean-clone run. The tracking lag is the
+crosstalk terms are from the clean-clone run of 82e92c7. The tracking lag is the
 model's buffer_gain from the block runs of the first datasheet, on an
 earlier drawing of the core, and was not taken again.
 
@@ -264,7 +264,7 @@ Crosstalk from the previous pixel           -0.025 to +0.046 %     crosstalk ben
 =========================================== ====================== ===================================
 
 The noise terms are input-referred and referred by the transient gain
-(noise bench in the last clean-clone CI run, .noise estimate, extracted
+(noise bench in the clean-clone run of 82e92c7, .noise estimate, extracted
 core). They add as squares.
 
 =============== ===== ====== ===============================================

@@ -78,7 +78,7 @@ settles while Y is still held. Phases that must not overlap are at least
 
 The figures below are the worst over the five corners of the specification
 (tt, ss and ff at 0 and 70 C, 1.71 to 1.89 V), from `signoff run
-signoff/alfis.toml` in the last clean-clone `.ci/run` (commit 82e92c7). The
+signoff/alfis.toml` in the clean-clone `.ci/run` of commit 82e92c7. The
 run simulates the preamplifier, the S/H and the bias block from their
 schematics and the CDS core from its extracted layout, which is how the
 channel is signed off. Noise of the clocked channel is an estimate from
@@ -119,7 +119,7 @@ The drawn core passes `signoff run signoff/cds_core.toml` on its own: DRC
 with zero errors, LVS matched, and INL of the extracted core alone of
 0.049 to 0.090 % (core_inl, at most 0.1 %, worst at ss_hot). It covers
 59,412 um2 with 2,215 fF of extracted wiring capacitance (the sum of the
-capacitors in the core's extraction in the last clean-clone run).
+capacitors in the core's extraction in that run).
 
 ![Drawn CDS core](doc/cds_core_layout.png)
 
@@ -179,14 +179,15 @@ make test
 ```
 
 `.ci/run` does both on a fresh machine and then runs `signoff run` on every
-configuration in `signoff/`. Its last clean-clone run (commit 82e92c7,
-8 cores, empty HOME) took 17 min 6 s and 99.7 CPU-minutes (user 97.6,
-system 2.1, as `time` reports), within the 20 minutes and the 100
-CPU-minutes of the budget. The run before it (commit dd707dd) took 48 min
-41 s and 306.9 CPU-minutes with each t0_stream deck at about 10 CPU-minutes
-against about 5, and five earlier runs took 87.5 to 111.3 CPU-minutes, so
-the CPU time stays in `signoff/pending` (ci_time) until it holds run after
-run.
+configuration in `signoff/`. Its clean-clone runs of commits 82e92c7 and
+0af1c9f (8 cores, empty HOME, the same decks and figures) took 17 min 6 s
+with 99.7 CPU-minutes (user 97.6, system 2.1, as `time` reports) and
+18 min 31 s with 107.4 (user 105.3, system 2.0): both within the 20
+minutes, the first within the 100 CPU-minutes of the budget and the second
+over them. The run before them (commit dd707dd) took 48 min 41 s and 306.9
+CPU-minutes, with each t0_stream deck at about 10 CPU-minutes against
+about 5, and five earlier runs took 87.5 to 111.3 CPU-minutes, so the CPU
+time stays in `signoff/pending` (ci_time) until it holds run after run.
 
 | Target | Action |
 |--------|--------|
