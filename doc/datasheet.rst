@@ -248,9 +248,9 @@ Error budget
 The gain is trimmed at 27 C, so what is left is the trim's quantisation,
 the drift to the corner temperature, mismatch and the lag of the tracking
 stages. The quantisation at the corners, temperature, mismatch and
-crosstalk terms are from the clean-clone run of 82e92c7. The tracking lag is the
-model's buffer_gain from the block runs of the first datasheet, on an
-earlier drawing of the core, and was not taken again.
+crosstalk terms are from the clean-clone run of 82e92c7. The tracking lag
+is the model's buffer_gain from the block runs of the first datasheet, on
+an earlier drawing of the core, and was not taken again.
 
 =========================================== ====================== ===================================
 Gain term                                   Size                   Source

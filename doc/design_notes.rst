@@ -448,6 +448,20 @@ String units missing from the redrawn array
    drawn it, so every instance was empty. The string now draws its unit
    first.
 
+Notch between dummy plates at the seventh column
+   With the string in seven columns, Magic reported 2 met1.3a errors at the
+   bottom of the array, where the plate over the spare sites of columns 3
+   to 5 stopped one gap short of the dummy column 6 and left a notch in the
+   metal 1 above the bottom row. The plate now reaches column 6, and the
+   check is clean.
+
+Floating dummy pairs in the third tapped column
+   LVS counted 36 res_high_po in the layout against 32 in the schematic
+   (parallel ones as one), with eight nets of one resistor end each: the
+   spare pairs in column 2 at lanes 19 and 20 and 23 and 24 had their metal
+   2 tie but no metal 1 plate across their heads. Each pair now has its
+   plate, and LVS matches.
+
 Taps after the redraw
    The redrawn string carries less wiring capacitance, so the tap list of
    59 to 109 units read 1.0195 at ss on code 0, 1.0233 at tt on code 8 and
