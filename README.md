@@ -179,15 +179,15 @@ make test
 ```
 
 `.ci/run` does both on a fresh machine and then runs `signoff run` on every
-configuration in `signoff/`. Its clean-clone runs of commits 82e92c7 and
-0af1c9f (8 cores, empty HOME, the same decks and figures) took 17 min 6 s
-with 99.7 CPU-minutes (user 97.6, system 2.1, as `time` reports) and
-18 min 31 s with 107.4 (user 105.3, system 2.0): both within the 20
-minutes, the first within the 100 CPU-minutes of the budget and the second
-over them. The run before them (commit dd707dd) took 48 min 41 s and 306.9
-CPU-minutes, with each t0_stream deck at about 10 CPU-minutes against
-about 5, and five earlier runs took 87.5 to 111.3 CPU-minutes, so the CPU
-time stays in `signoff/pending` (ci_time) until it holds run after run.
+configuration in `signoff/`. Its last clean-clone run (commit c6bc966,
+8 cores, empty HOME) took 20 min 51 s and 120.8 CPU-minutes (user 118.5,
+system 2.3, as `time` reports), over both the 20 minutes and the 100
+CPU-minutes of the budget. Three runs before it on this drawing (commits
+82e92c7, 0af1c9f and 13d0b10, the same decks and figures) took 17 min 6 s
+with 99.7 CPU-minutes, 18 min 31 s with 107.4 and 19 min 46 s with 118.5.
+Runs of earlier drawings took 87.5 to 111.3 CPU-minutes, and one 306.9
+(commit dd707dd), so the CPU time stays in `signoff/pending` (ci_time)
+until it holds run after run.
 
 | Target | Action |
 |--------|--------|
