@@ -44,7 +44,8 @@ signoff: all
 # run each block's shortest bench at the crossings of the ranges
 CROSSINGS := ss_cold_high_supply ff_hot_low_supply ss_passives_low ff_passives_high
 CROSSING_BENCHES := channel t0_stream preamp_loop buffer_loop sample_hold_loop bias_startup
-# trim at 27 C and its code at 0 and 70 C where the passives cross the FETs
+# trim at 27 C and its code at 0 and 70 C where the passives cross the FETs,
+# and the code picked at 1.8 V held at fast, 1.71 V and 70 C
 TRIM_CROSSINGS := ss_passives_low_cold ss_passives_low_hot ff_passives_high_cold ff_passives_high_hot
 crossings: all
 	@mkdir -p build/crossings; status=0; \
@@ -55,7 +56,9 @@ crossings: all
 	for corner in $(TRIM_CROSSINGS); do \
 	  signoff sim benches/crossings.toml trim --corner $$corner --samples 0 > build/crossings/trim.$$corner.log 2>&1 || status=1; \
 	  grep -v '^Not a sign-off' build/crossings/trim.$$corner.log; \
-	done; exit $$status
+	done; \
+	signoff sim benches/crossings.toml trim_nominal --corner ff_hot_low_supply --samples 0 > build/crossings/trim_nominal.log 2>&1 || status=1; \
+	grep -v '^Not a sign-off' build/crossings/trim_nominal.log; exit $$status
 
 layout: build/layout/cds_core.gds
 

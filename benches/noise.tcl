@@ -19,7 +19,7 @@ if {[catch {
 
     # take the transient gains from the search's own run where it ran at
     # this corner's temperature, or else from a stream at it
-    set key [list $code $trim::temperature]
+    set key [list $code $trim::temperature $trim::supply]
     if {$env(SIGNOFF_TEMP) == $trim::temperature && [dict exists $trim::streams $key]} {
         lassign [dict get $trim::streams $key] path vectors
         set gains [noise::stream_gains [figures::read_waves $path $vectors]]

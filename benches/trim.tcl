@@ -1,12 +1,21 @@
 #!/usr/bin/env tclsh
 # Production trim: pick the code at 27 C, then hold it at the corner temperature
 
+# Usage: trim.tcl ?supply?
+# A supply in volts picks the code at 27 C and that supply, as a tester at
+# nominal supply does; the corner's run then holds it at the corner's own
+# supply and temperature.
+
 set here [file dirname [file normalize [info script]]]
 source [file join $here lib figures.tcl]
 source [file join $here lib decks.tcl]
 source [file join $here lib trim.tcl]
 
 if {[catch {
+    if {[llength $argv] > 1} {
+        error "usage: trim.tcl ?supply?"
+    }
+    set trim::supply [lindex $argv 0]
     lassign [trim::search] code gains
     set gain [dict get $gains $code]
     puts [format "trim_code = %d" $code]
@@ -25,7 +34,7 @@ if {[catch {
         set neighbour [expr {2 * $code - $neighbour}]
     }
     if {![dict exists $gains $neighbour]} {
-        dict set gains $neighbour [trim::channel_gain $neighbour $trim::temperature]
+        dict set gains $neighbour [trim::channel_gain $neighbour $trim::temperature $trim::supply]
     }
     set step [expr {abs([dict get $gains $neighbour] - $gain)}]
     if {$step == 0} {
@@ -33,7 +42,7 @@ if {[catch {
     }
     puts [format "step_pct = %.4f" [expr {100.0 * $step}]]
     puts [format "landing_codes = %.3f" [expr {($gain - 1.0) / $step}]]
-    if {$env(SIGNOFF_TEMP) == $trim::temperature} {
+    if {$env(SIGNOFF_TEMP) == $trim::temperature && $trim::supply eq {}} {
         set hot_or_cold $gain
     } else {
         set hot_or_cold [trim::channel_gain $code $env(SIGNOFF_TEMP)]

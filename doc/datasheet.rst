@@ -343,7 +343,10 @@ three corners only. The end codes hold a die whose resistors and
 capacitors lie at the opposite end of their range from its FETs: it reads
 -0.12 % on code 15 (ss FETs, res and cap low) and +0.20 % on code 0 (ff
 FETs, res and cap high), and -1.90 to +1.27 % at 0 and 70 C with that code
-(trim at the crossings, extracted core, 1.8 V).
+(trim at the crossings, extracted core, 1.8 V). A die of ff FETs with res
+and cap low picks code 14 at 1.8 V (-0.62 %) and reads -3.50 % at 1.71 V
+and 70 C, outside the +/-3 % of gain_temp (trim_nominal in ``make
+crossings``, extracted core); it stands in ``signoff/pending``.
 
 The 16 codes of four pins must span a code-8 gain ratio of 1.45 from one
 crossing to the other (1.191 and 0.821 in the crossing runs before the

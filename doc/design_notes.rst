@@ -648,6 +648,42 @@ Hold settling at ff FETs with res and cap high
    The same run on the drawing with two tapped columns stopped the same
    way. The cause is not found, and the miss is on the open list.
 
+Gain at 70 C and 1.71 V with the 1.8 V code
+   The production trim picks the code at 27 C and nominal supply. At fast
+   FETs with res and cap low that code is 14, at -0.62 % (trim_nominal in
+   benches/crossings.toml, extracted core), and the same die reads -3.50 %
+   at 1.71 V and 70 C, outside the +/-3 % of gain_temp. The drop of 2.9 %
+   has no single cause. Study decks, whole-channel copies of that run at
+   code 14 with probes on every stage, run outside signoff, read the gain
+   of a full-scale against a dark pixel at 1.71 V: it falls 2.43 % from
+   27 to 70 C. The
+   filter's step ratio Y/X falls 1.7 %, from tau0 (each R0 unit rises
+   1.07 % from 27 to 70 C, and no resistor of the kit falls with
+   temperature in ngspice) and from the preamplifier's slower step into
+   Cc; the S/H's ratio of out to buf_out falls 0.7 %, from the
+   reference follower, the input path and the hold. The lower supply takes
+   another 0.5 to 0.7 %. Three attempts, each a study deck with one
+   change, against the 2.43 % drop:
+
+   1. The bias cell's constant-gm resistor in xhigh_po, whose body the kit
+      gives a negative coefficient: 2.48 % (all of RS) and 2.35 % (half).
+      A deck of the resistor alone read 8.179 kOhm at 0 C and 8.175 kOhm
+      at 70 C, so ngspice applies no coefficient to that body.
+   2. The S/H's reference follower at two and four times its tail, and its
+      input path with an eighth of RIN and switches three times as wide:
+      2.52, 2.48 and 2.36 %. The faster follower takes less of the step,
+      but its share of the drop falls only from 0.37 to 0.13 %.
+   3. The preamplifier's current from 0.6 to 1.5 times, and its vcn diode
+      two and 3.3 times as wide to lift M2C out of triode at 70 C: 2.02 to
+      3.52 %. The lower vcn put M3B into triode at 70 C (the decks'
+      operating points), and more current slowed the step there further;
+      0.6 times drops least, but its slower step gives 1.5 % less gain at
+      27 C.
+
+   None reaches the limit, so the row stands in the open list with its
+   figure. The gain_trim row at that crossing, with the code picked at
+   1.71 V, reads -1.08 % (trim at ff_hot_low_supply), also listed.
+
 Buffer margin with res and cap low
    At ss FETs with res and cap low the buffer's tracking loop read 53.7
    degrees (buffer_loop), below the 55 degrees of its row, because the

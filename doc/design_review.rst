@@ -345,3 +345,10 @@ their rows stand in ``signoff/pending`` under ``gain_x2_mode`` and
      - major
      - Three tapped columns; taps at 58 to 116 units.
      - ``trim`` at the crossing corners (``make crossings``)
+   * - 33
+     - Fast FETs with res and cap low, trimmed at 1.8 V, read -3.50 % at
+       1.71 V and 70 C.
+     - major
+     - Drop spread over R0, preamplifier and S/H; three attempts failed.
+     - ``gain_temp_low_supply`` (``make crossings``), open in
+       ``signoff/pending``

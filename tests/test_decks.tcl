@@ -71,6 +71,11 @@ check_equal "stream at a temperature, then its options" {lrange [split $text \n]
 set decks::stream_options {}
 lassign [decks::short_stream_text plain_run 8] text vectors
 check_equal "stream without options" {llength [lsearch -all -glob [split $text \n] {.options*}]} 0
+check_equal "stream at the corner's supply" {llength [lsearch -all -glob [split $text \n] {.param vdd=*}]} 0
+lassign [decks::short_stream_text nominal_run 8 {} 27 2 1.8] text vectors
+check_equal "stream at a supply given, after its temperature" {lrange [split $text \n] 0 1} {{.temp 27} {.param vdd=1.8}}
+check_error "supply that is not a voltage" {decks::short_stream_text bad_run 8 {} 27 2 1.8V} "supply 1.8V is not a voltage"
+check_error "supply of zero" {decks::short_stream_text bad_run 8 {} 27 2 0} "supply 0 is not a voltage"
 
 # Trim search on gain tables in place of channel runs: the gain at each code
 # falls by a fixed step a code from the gain at code 8.
@@ -94,10 +99,11 @@ proc nearest {gains} {
 proc search_table {gains {process tt}} {
     set ::table $gains
     set trim::runs 0
-    proc trim::channel_gain {code temperature} {
+    proc trim::channel_gain {code temperature {supply {}}} {
         if {[incr trim::runs] > $trim::run_limit} {
             error "trim search needed more than $trim::run_limit runs"
         }
+        lappend ::supplies $supply
         return [dict get $::table $code]
     }
     lassign [trim::search $process] code measured
@@ -130,6 +136,14 @@ check_equal "a prediction that lands near midway runs the neighbour too" {lrange
 check_equal "past the slow end stays on code 0" {lindex [search_table [table_gains 0.7 0.022] ss] 0} 0
 check_equal "past the fast end stays on code 15" {lindex [search_table [table_gains 1.4 0.022] ff] 0} 15
 check_equal "start codes" {lmap process {ss tt ff} {trim::start_code $process}} {1 8 14}
+set ::supplies {}
+search_table [table_gains 0.839 0.022] ss
+check_equal "search at the corner's supply" {lsort -unique $::supplies} {{}}
+set trim::supply 1.8
+set ::supplies {}
+search_table [table_gains 0.839 0.022] ss
+check_equal "search at the trim supply" {lsort -unique $::supplies} 1.8
+set trim::supply {}
 check "mean step from code 8" {trim::mean_step [table_gains 0.839 0.022] 0} 0.022 1e-9
 check "mean step from above code 8" {trim::mean_step [table_gains 1.169 0.023] 15} 0.023 1e-9
 check_equal "code 8 sure within 0.35 of the predicted step" {trim::sure [dict create 8 1.0078] 8} 1

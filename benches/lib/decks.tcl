@@ -58,14 +58,20 @@ proc decks::folder {} {
 
 # text of a short pixel stream around the channel (dark, full scale, half
 # scale, dark) and the vectors it writes; extra holds more vector names and
-# expressions to write
-proc decks::short_stream_text {name code {extra {}} {temperature {}} {t0_code 2}} {
+# expressions to write, and a supply given replaces the corner's
+proc decks::short_stream_text {name code {extra {}} {temperature {}} {t0_code 2} {supply {}}} {
     variable root
     variable stream_options
     set vectors {out strobe transfer video reset reference}
     set lines {}
     if {$temperature ne {}} {
         lappend lines ".temp $temperature"
+    }
+    if {$supply ne {}} {
+        if {![string is double -strict $supply] || $supply <= 0} {
+            error "supply $supply is not a voltage"
+        }
+        lappend lines ".param vdd=$supply"
     }
     lappend lines {*}$stream_options
     lappend lines ".param trim_code=$code t0_code=$t0_code" \
@@ -88,8 +94,8 @@ proc decks::short_stream_text {name code {extra {}} {temperature {}} {t0_code 2}
 }
 
 # run a short pixel stream and return its waves file and vectors
-proc decks::short_stream {name title code {extra {}} {temperature {}} {t0_code 2}} {
-    lassign [short_stream_text $name $code $extra $temperature $t0_code] text vectors
+proc decks::short_stream {name title code {extra {}} {temperature {}} {t0_code 2} {supply {}}} {
+    lassign [short_stream_text $name $code $extra $temperature $t0_code $supply] text vectors
     run [write $name $title $text]
     return [list [file join [folder] $name.txt] $vectors]
 }

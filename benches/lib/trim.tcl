@@ -2,6 +2,8 @@
 
 namespace eval trim {
     variable temperature 27
+    # supply of the runs at the trim temperature, empty for the corner's
+    variable supply {}
     variable run_limit 8
     variable runs 0
     # gain step a code that a prediction takes
@@ -19,9 +21,10 @@ namespace eval trim {
     variable streams [dict create]
 }
 
-# Gain of a short pixel stream at one code and temperature. The stream
-# writes the preamplifier output too, for the noise estimate's gains.
-proc trim::channel_gain {code temperature} {
+# Gain of a short pixel stream at one code and temperature, at a supply
+# given or else the corner's. The stream writes the preamplifier output
+# too, for the noise estimate's gains.
+proc trim::channel_gain {code temperature {supply {}}} {
     variable runs
     variable run_limit
     variable streams
@@ -29,10 +32,15 @@ proc trim::channel_gain {code temperature} {
         error "trim search needed more than $run_limit runs"
     }
     set name trim_code${code}_[string map {. p - m} $temperature]c
-    lassign [decks::short_stream $name "ALFIS trim run, code $code at $temperature C" $code {pre v(xdut.xchannel.pre_out)} $temperature] path vectors
+    set title "ALFIS trim run, code $code at $temperature C"
+    if {$supply ne {}} {
+        append name _[string map {. p} $supply]v
+        append title ", $supply V"
+    }
+    lassign [decks::short_stream $name $title $code {pre v(xdut.xchannel.pre_out)} $temperature 2 $supply] path vectors
     set gain [figures::gain [figures::pixels [figures::read_waves $path $vectors]] 1]
-    dict set streams [list $code $temperature] [list $path $vectors]
-    puts [format "code %2d at %s C: gain %.5f" $code $temperature $gain]
+    dict set streams [list $code $temperature $supply] [list $path $vectors]
+    puts [format "code %2d at %s C%s: gain %.5f" $code $temperature [expr {$supply eq {} ? {} : ", $supply V"}] $gain]
     return $gain
 }
 
@@ -85,6 +93,7 @@ proc trim::start_code {process} {
 # gains measured.
 proc trim::search {{process {}}} {
     variable temperature
+    variable supply
     global env
     if {$process eq {}} {
         if {![info exists env(SIGNOFF_PROCESS)]} {
@@ -96,7 +105,7 @@ proc trim::search {{process {}}} {
     set code [start_code $process]
     while {1} {
         if {![dict exists $gains $code]} {
-            dict set gains $code [channel_gain $code $temperature]
+            dict set gains $code [channel_gain $code $temperature $supply]
         }
         if {[sure $gains $code]} {
             return [list $code $gains]
@@ -112,7 +121,7 @@ proc trim::search {{process {}}} {
             return [list $code $gains]
         }
         if {![dict exists $gains $next]} {
-            dict set gains $next [channel_gain $next $temperature]
+            dict set gains $next [channel_gain $next $temperature $supply]
         }
         set other [dict get $gains $next]
         if {($gain - 1.0) * ($other - 1.0) <= 0} {
