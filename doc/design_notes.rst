@@ -655,15 +655,14 @@ Gain at 70 C and 1.71 V with the 1.8 V code
    at 1.71 V and 70 C, outside the +/-3 % of gain_temp. The drop of 2.9 %
    has no single cause. Study decks, whole-channel copies of that run at
    code 14 with probes on every stage, run outside signoff, read the gain
-   of a full-scale against a dark pixel at 1.71 V: it falls 2.43 % from
-   27 to 70 C. The
-   filter's step ratio Y/X falls 1.7 %, from tau0 (each R0 unit rises
-   1.07 % from 27 to 70 C, and no resistor of the kit falls with
-   temperature in ngspice) and from the preamplifier's slower step into
-   Cc; the S/H's ratio of out to buf_out falls 0.7 %, from the
-   reference follower, the input path and the hold. The lower supply takes
-   another 0.5 to 0.7 %. Three attempts, each a study deck with one
-   change, against the 2.43 % drop:
+   of a full-scale against a dark pixel at 1.71 V: it falls 2.43 % from 27
+   to 70 C. The filter's step ratio Y/X falls 1.7 %, from tau0 (each R0
+   unit rises 1.07 % from 27 to 70 C, and no resistor of the kit falls with
+   temperature in ngspice) and from the preamplifier's slower step into Cc;
+   the S/H's ratio of out to buf_out falls 0.7 %, from the reference
+   follower, the input path and the hold. The lower supply takes another
+   0.5 to 0.7 %. Three attempts, each a study deck with one change, against
+   the 2.43 % drop:
 
    1. The bias cell's constant-gm resistor in xhigh_po, whose body the kit
       gives a negative coefficient: 2.48 % (all of RS) and 2.35 % (half).

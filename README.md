@@ -132,16 +132,16 @@ inside a ring of dummies, and every tap runs straight across to its switch.
 `make layout` draws it under `build/` and `make layout-png` renders the
 picture.
 
-The model rows take the extracted core, and the phase generator's rows
-come from Icarus and from the stock OpenROAD flow, so they have no schematic
+The model rows take the extracted core, and the phase generator's rows come
+from Icarus and from the stock OpenROAD flow, so they have no schematic
 column. The rows not met stand in `signoff/pending` with their reason. Of
 the crossings run outside the sign-off, a die of fast FETs with res and cap
 low trimmed at 27 C and 1.8 V reads -3.50 % at 1.71 V and 70 C, outside the
 +/-3 % of gain over temperature (`make crossings`, extracted core), and is
-on that list. The
-datasheet, with the error budget, the t0 modes and the production trim
-table, is `doc/datasheet.rst`. The design's failures and their fixes are in
-`doc/design_notes.rst`, and the review of the plan in `doc/design_review.rst`.
+on that list. The datasheet, with the error budget, the t0 modes and the
+production trim table, is `doc/datasheet.rst`. The design's failures and
+their fixes are in `doc/design_notes.rst`, and the review of the plan in
+`doc/design_review.rst`.
 
 ## Model
 
