@@ -345,8 +345,9 @@ capacitors lie at the opposite end of their range from its FETs: it reads
 FETs, res and cap high), and -1.90 to +1.27 % at 0 and 70 C with that code
 (trim at the crossings, extracted core, 1.8 V). A die of ff FETs with res
 and cap low picks code 14 at 1.8 V (-0.62 %) and reads -3.50 % at 1.71 V
-and 70 C, outside the +/-3 % of gain_temp (trim_nominal in ``make
-crossings``, extracted core); it stands in ``signoff/pending``.
+and 70 C, outside the +/-3 % of gain_temp (``signoff sim
+benches/crossings.toml trim_nominal --corner ff_hot_low_supply``, extracted
+core); it stands in ``signoff/pending``.
 
 The 16 codes of four pins must span a code-8 gain ratio of 1.45 from one
 crossing to the other (1.191 and 0.821 in the crossing runs before the

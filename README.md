@@ -137,11 +137,12 @@ from Icarus and from the stock OpenROAD flow, so they have no schematic
 column. The rows not met stand in `signoff/pending` with their reason. Of
 the crossings run outside the sign-off, a die of fast FETs with res and cap
 low trimmed at 27 C and 1.8 V reads -3.50 % at 1.71 V and 70 C, outside the
-+/-3 % of gain over temperature (`make crossings`, extracted core), and is
-on that list. The datasheet, with the error budget, the t0 modes and the
-production trim table, is `doc/datasheet.rst`. The design's failures and
-their fixes are in `doc/design_notes.rst`, and the review of the plan in
-`doc/design_review.rst`.
++/-3 % of gain over temperature (`signoff sim benches/crossings.toml
+trim_nominal --corner ff_hot_low_supply`, the command that `make crossings`
+runs, extracted core), and is on that list. The datasheet, with the error
+budget, the t0 modes and the production trim table, is `doc/datasheet.rst`.
+The design's failures and their fixes are in `doc/design_notes.rst`, and the
+review of the plan in `doc/design_review.rst`.
 
 ## Model
 
