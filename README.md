@@ -184,13 +184,13 @@ make test
 ```
 
 `.ci/run` does both on a fresh machine and then runs `signoff run` on every
-configuration in `signoff/`. Its last clean-clone run (commit eb5a16e,
-8 cores, empty HOME) took 24 min 10 s and 144.2 CPU-minutes (user 141.7,
+configuration in `signoff/`. Its last clean-clone run (commit 355209f,
+8 cores, empty HOME) took 25 min 8 s and 155.4 CPU-minutes (user 152.9,
 system 2.5, as `time` reports), over both the 20 minutes and the 100
-CPU-minutes of the budget. Four runs before it on this drawing (commits
-82e92c7, 0af1c9f, 13d0b10 and c6bc966, the same decks and figures) took
-17 min 6 s with 99.7 CPU-minutes, 18 min 31 s with 107.4, 19 min 46 s with
-118.5 and 20 min 51 s with 120.8.
+CPU-minutes of the budget. Five runs before it on this drawing (commits
+82e92c7, 0af1c9f, 13d0b10, c6bc966 and eb5a16e, the same decks and figures)
+took 17 min 6 s with 99.7 CPU-minutes, 18 min 31 s with 107.4, 19 min 46 s
+with 118.5, 20 min 51 s with 120.8 and 24 min 10 s with 144.2.
 Runs of earlier drawings took 87.5 to 111.3 CPU-minutes, and one 306.9
 (commit dd707dd), so the CPU time stays in `signoff/pending` (ci_time)
 until it holds run after run.
