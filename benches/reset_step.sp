@@ -1,4 +1,5 @@
 ALFIS reset-level steps of +10 mV and -10 mV between dark pixels
+* trim_code is replaced by the process corner's code in benches/pixel.tcl
 .param trim_code=8 t0_code=2
 .include $ROOT/benches/harness.spice
 

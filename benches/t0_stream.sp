@@ -1,5 +1,6 @@
 ALFIS pixel stream at t0 = 1 clock, then at t0 = 4 clocks
 * the input full scale at lambda = 2 is 0.4 V x 0.632 / 0.865
+* trim_code is replaced by the process corner's code in benches/pixel.tcl
 .param trim_code=8 full_scale_n1=0.4 full_scale_n4=0.292
 .include $ROOT/benches/stream_harness.spice
 

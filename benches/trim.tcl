@@ -19,6 +19,7 @@ if {[catch {
     lassign [trim::search] code gains
     set gain [dict get $gains $code]
     puts [format "trim_code = %d" $code]
+    puts [format "code_from_process = %d" [expr {$code - [trim::process_code $env(SIGNOFF_PROCESS)]}]]
     puts [format "gain_error_pct = %.4f" [expr {100.0 * ($gain - 1.0)}]]
 
     # A mismatch sample gives its gain error alone, because gain_temp and

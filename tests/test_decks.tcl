@@ -37,6 +37,15 @@ check_error "missing device" {decks::netlist_with_break {} amp m9 2 x} "no devic
 check_error "device of another cell" {decks::netlist_with_break {} amp m2 2 x} "no device m2 in subcircuit amp"
 check_error "pin past the model name" {decks::netlist_with_break {} amp m1 5 x} "device m1 has no pin 5"
 
+# pixel deck body at a process corner's code
+set body [split [decks::body_at_code [file join $cases pixel_deck.sp] 14] \n]
+check_equal "code set on the .param line" {lindex $body 1} {.param trim_code=14 t0_code=2}
+check_equal "title and .end left out" {list [lindex $body 0] [llength $body]} {{* trim_code=8 in a comment stays} 3}
+check_error "code set twice" {decks::body_at_code [file join $cases pixel_deck_twice.sp] 1} "pixel_deck_twice.sp sets trim_code 2 times, not once"
+check_error "code never set" {decks::body_at_code [file join $cases pixel_deck_no_code.sp] 1} "pixel_deck_no_code.sp sets trim_code 0 times, not once"
+check_error "deck with no .end" {decks::body_at_code [file join $cases pixel_deck_no_end.sp] 1} "pixel_deck_no_end.sp does not end with .end"
+check_error "missing deck" {decks::body_at_code [file join $cases no_such_deck.sp] 1} "*no such file*"
+
 # wrong names and a missing netlist fail
 check_error "missing cell" {decks::netlist_with_keepers {nocell sum in}} "no subcircuit nocell*"
 check_error "missing net" {decks::netlist_with_keepers {switch sum in}} "no net sum in subcircuit switch"
@@ -135,7 +144,8 @@ check_equal "slow from code 8 in two runs" {lrange [search_table [table_gains 0.
 check_equal "a prediction that lands near midway runs the neighbour too" {lrange [search_table [table_gains 0.87 0.019] tt] 0 2} {1 4 4}
 check_equal "past the slow end stays on code 0" {lindex [search_table [table_gains 0.7 0.022] ss] 0} 0
 check_equal "past the fast end stays on code 15" {lindex [search_table [table_gains 1.4 0.022] ff] 0} 15
-check_equal "start codes" {lmap process {ss tt ff} {trim::start_code $process}} {1 8 14}
+check_equal "process codes" {lmap process {ss tt ff} {trim::process_code $process}} {1 8 14}
+check_error "process with no code" {trim::process_code sf} "no trim code for process corner 'sf'"
 set ::supplies {}
 search_table [table_gains 0.839 0.022] ss
 check_equal "search at the corner's supply" {lsort -unique $::supplies} {{}}

@@ -150,7 +150,8 @@ proc listing {args} {
 set quiet [listing m.xloops.xsh.xm1 1e-6]
 set networks [dict create restore [dict create pre $quiet] clamp [dict create cc $quiet co $quiet] \
     integrate [dict create y [listing m.xloops.xpre.xm1 3e-5 r.xloops.xcore.x1.rbody 4e-5] cs $quiet] \
-    hold [dict create out $quiet] track_low [dict create cs_low $quiet] hold_low [dict create out_low $quiet] settled 0.1]
+    hold [dict create out $quiet] track_low [dict create cs_low $quiet] hold_low [dict create out_low $quiet] settled 0.1 \
+    sampler {.xloops.xsh.}]
 set weight [expr {sqrt(1.0 - exp(-2.0))}]
 set terms [model::noise_parameters $networks {0.5 1.0} 40.0 1.0]
 check "integrate term ahead of the filter" {dict get $terms noise_integrate} [expr {3e-5 * $weight}] 1e-12
@@ -161,6 +162,43 @@ set swapped $networks
 dict set swapped integrate y [listing m.xloops.xpre.xm1 4e-5 r.xloops.xcore.x1.rbody 3e-5]
 check "filter term with the devices swapped" {dict get [model::noise_parameters $swapped {0.5 1.0} 40.0 1.0] noise_filter} [expr {3e-5 * $weight}] 1e-12
 check_error "listings without the hold network" {model::noise_parameters [dict remove $networks hold] {0.5 1.0} 40.0 1.0} "no hold network*"
+
+# sample term's blocks found in a schematic and in an extraction
+set extracted [file join $cases extracted_core.spice]
+set buffer_devices {.xloops.xcore.x0. .xloops.xcore.x2. .xloops.xcore.x4.}
+check_equal "buffer devices by their nets in an extraction" {noise::block_paths $extracted cds_core buf .xloops.xcore.} $buffer_devices
+check_equal "buffer instance in a schematic" {noise::block_paths [file join $cases schematic_core.spice] cds_core buf .xloops.xcore.} {.xloops.xcore.xbuf.}
+check_equal "a whole cell" {noise::block_paths $extracted sample_hold {} .xloops.xsh.} {.xloops.xsh.}
+check_equal "both blocks of the sample term" {noise::sampler_paths $extracted} [list $buffer_devices .xloops.xsh.]
+check_error "a cell that is not in the netlist" {noise::block_paths $extracted preamp buf .xloops.xpre.} "no subcircuit preamp*"
+check_error "no netlist" {noise::block_paths [file join $cases none.spice] cds_core buf .xloops.xcore.} "no netlist*"
+
+# an extraction that lost the buffer's devices fails
+set handle [open $extracted r]
+set text [read $handle]
+close $handle
+set stripped [file join $scratch core_without_buffer.spice]
+set handle [open $stripped w]
+puts $handle [join [lsearch -all -inline -not [split $text \n] *xbuf_*] \n]
+close $handle
+check_error "an extraction without the buffer's devices" {noise::sampler_paths $stripped} "no device of block buf*"
+
+# the buffer's devices across Cs join the S/H's in the sample term
+set sampled $networks
+dict set sampled sampler [list $buffer_devices .xloops.xsh.]
+dict set sampled integrate cs [listing m.xloops.xsh.xm1 4e-5 m.xloops.xcore.x2.msky130_fd_pr__nfet_01v8 3e-5 m.xloops.xpre.xm1 7e-5]
+check "sample term from the buffer and the S/H" {dict get [model::noise_parameters $sampled {0.5 1.0} 40.0 1.0] noise_sample} 5e-5 1e-12
+dict set sampled integrate cs [listing m.xloops.xsh.xm1 4e-5 m.xloops.xpre.xm1 7e-5]
+check_error "a listing across Cs without the buffer's devices" {model::noise_parameters $sampled {0.5 1.0} 40.0 1.0} "no device of .xloops.xcore.x0. in the listing across Cs"
+check_error "listings without the sample term's blocks" {model::noise_parameters [dict remove $networks sampler] {0.5 1.0} 40.0 1.0} "no sampler network*"
+
+# the bias cell below 100 kHz, apart from the total
+set low $networks
+dict set low track_low cs_low [listing m.xloops.xsh.xm1 1e-6 m.xloops.xbias.xm1 3e-5]
+dict set low hold_low out_low [listing m.xloops.xsh.xm1 1e-6 m.xloops.xbias.xm2 4e-5]
+set estimate [noise::combine $low {0.5 1.0}]
+check "bias cell below 100 kHz" {dict get $estimate reference_low_uv} 100.0 1e-9
+check "bias cell below 100 kHz left out of the total" {dict get $estimate input_uv} [dict get [noise::combine $networks {0.5 1.0}] input_uv] 1e-9
 
 # terms weighted at the run's own lambda, and the estimate's lambda kept
 set terms [model::noise_parameters $networks {0.5 1.0} 40.0 0.5]

@@ -93,6 +93,29 @@ proc decks::short_stream_text {name code {extra {}} {temperature {}} {t0_code 2}
     return [list [join $lines \n] $vectors]
 }
 
+# deck body at a trim code: the deck without its title and .end, its
+# includes inlined, and the one trim_code on its .param line set
+proc decks::body_at_code {path code} {
+    set lines [split [string trimright [decks::flatten $path]] \n]
+    if {![regexp -nocase {^\s*\.end\s*$} [lindex $lines end]]} {
+        error "[file tail $path] does not end with .end"
+    }
+    set lines [lrange $lines 1 end-1]
+    set found 0
+    set index 0
+    foreach line $lines {
+        if {[regexp -nocase {^\s*\.param\s} $line]} {
+            incr found [regsub -all {\mtrim_code=\d+\M} $line "trim_code=$code" line]
+            lset lines $index $line
+        }
+        incr index
+    }
+    if {$found != 1} {
+        error "[file tail $path] sets trim_code $found times, not once"
+    }
+    return [join $lines \n]
+}
+
 # run a short pixel stream and return its waves file and vectors
 proc decks::short_stream {name title code {extra {}} {temperature {}} {t0_code 2} {supply {}}} {
     lassign [short_stream_text $name $code $extra $temperature $t0_code $supply] text vectors

@@ -15,7 +15,8 @@ namespace eval noise {
     variable channel {.xloops.}
     variable core {.xloops.xcore.}
     variable reference {.xloops.xbias.}
-    variable sampler {.xloops.xcore.xbuf. .xloops.xsh.}
+    # blocks across Cs in the sample term: cell, block instance, cell's path
+    variable sampler {cds_core buf .xloops.xcore. sample_hold {} .xloops.xsh.}
     variable holder {.xloops.xsh.}
     variable band "dec 20 100k 10g 1"
     variable low_band "dec 20 1 100k 1"
@@ -32,6 +33,70 @@ proc noise::stream_gains {waves} {
     set rows [lrange [figures::pixels $waves] 1 end]
     return [list [figures::slope [figures::column $rows video] [figures::column $rows sample]] \
                  [figures::slope [figures::column $rows video] [figures::column $rows pre]]]
+}
+
+# Paths of one block's devices inside a cell: the block's instance in a
+# schematic netlist, or else every device on the block's own nets, which
+# extraction names after the instance (xbuf_ts). An empty block is the
+# whole cell.
+proc noise::block_paths {netlist cell block path} {
+    if {$block eq {}} {
+        return [list $path]
+    }
+    if {![file readable $netlist]} {
+        error "no netlist $netlist"
+    }
+    set handle [open $netlist r]
+    set lines [split [read $handle] \n]
+    close $handle
+    set start [lsearch -regexp $lines "(?i)^\\.subckt\\s+$cell\\s"]
+    if {$start < 0} {
+        error "no subcircuit $cell in $netlist"
+    }
+    set end [lsearch -start $start -regexp $lines {(?i)^\.ends}]
+    if {$end < 0} {
+        error "subcircuit $cell in $netlist has no .ends"
+    }
+
+    # instance of the block
+    foreach line [lrange $lines $start+1 $end-1] {
+        if {[regexp -nocase "^x${block}\\s" $line]} {
+            return [list "${path}x[string tolower $block]."]
+        }
+    }
+
+    # devices on the block's nets
+    set paths {}
+    foreach line [lrange $lines $start+1 $end-1] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {![regexp -nocase {^[a-z]} [lindex $fields 0]]} {
+            continue
+        }
+        set named [lsearch -glob $fields *=*]
+        if {$named < 0} {
+            set named [llength $fields]
+        }
+        foreach net [lrange $fields 1 $named-2] {
+            if {[string match -nocase "x${block}_*" $net]} {
+                lappend paths "$path[string tolower [lindex $fields 0]]."
+                break
+            }
+        }
+    }
+    if {![llength $paths]} {
+        error "no device of block $block in subcircuit $cell of $netlist"
+    }
+    return $paths
+}
+
+# paths of each of the sample term's blocks in a netlist, a list a block
+proc noise::sampler_paths {netlist} {
+    variable sampler
+    set blocks {}
+    foreach {cell block path} $sampler {
+        lappend blocks [block_paths $netlist $cell $block $path]
+    }
+    return $blocks
 }
 
 # one static network and its .noise listings, one per output
@@ -59,8 +124,9 @@ proc noise::network {name code restore clamp integrate hold outputs netlist {ban
 
 # Estimate at one trim code, from the transient gains of a short stream
 # when given. Returns a dict: gain (transient), terms (each term's
-# input-referred rms in uV), input_uv (their total) and filter_uv (the
-# share of the integrate term from the core's own devices).
+# input-referred rms in uV), input_uv (their total), filter_uv (the
+# share of the integrate term from the core's own devices) and
+# reference_low_uv (the bias cell below 100 kHz, not in the total).
 proc noise::estimate {code {gains {}}} {
     if {$gains eq {}} {
         set gains [transient_gains $code]
@@ -73,8 +139,9 @@ proc noise::estimate {code {gains {}}} {
 proc noise::networks {code} {
     variable clamp_alone
     variable low_band
+    global env
     set netlist [decks::netlist_with_keepers $decks::keepers]
-    set result [dict create]
+    set result [dict create sampler [sampler_paths $env(SIGNOFF_NETLIST)]]
     dict set result restore [network restore $code 1 1 0 1 {pre "v(pre_out)"} $netlist]
     dict set result clamp [network clamp $code 0 1 0 1 {cc "v(pre_out, xloops.xcore.x)" co "v(xloops.xcore.y, vref)"} $netlist]
     dict set result integrate [network integrate $code 0 0 1 0 {y "v(xloops.xcore.y)" cs "v(xloops.xsh.top, xloops.xsh.bot)"} $netlist]
@@ -102,15 +169,25 @@ proc noise::combine {networks gains} {
     variable channel
     variable core
     variable reference
-    variable sampler
     variable holder
     lassign $gains gain preamp_gain
     puts [format "transient gain %.4f, preamplifier gain %.4f, lambda %.4f" $gain $preamp_gain $lambda]
-    foreach name {restore clamp integrate hold track_low hold_low settled} {
+    foreach name {restore clamp integrate hold track_low hold_low settled sampler} {
         if {![dict exists $networks $name]} {
             error "no $name network in the noise listings"
         }
         set $name [dict get $networks $name]
+    }
+
+    # Every block of the sample term must have devices in the listing, or
+    # its noise would be left out unseen.
+    set blocks $sampler
+    set sampler {}
+    foreach paths $blocks {
+        if {![llength [figures::noise_leaders [dict get $integrate cs] $paths 1]]} {
+            error "no device of [lindex $paths 0] in the listing across Cs"
+        }
+        lappend sampler {*}$paths
     }
 
     # carry each network's variance to the held sample
@@ -166,5 +243,11 @@ proc noise::combine {networks gains} {
     # the filter's own resistor string and tap switches in the integrate term
     set filter [figures::noise_variance [dict get $integrate y] $core $reference]
     dict set result filter_uv [figures::input_noise_uv [list $filter [expr {1.0 - exp(-2.0 * $lambda)}]] $gain]
+
+    # The bias cell's noise below 100 kHz is left out of the total: X and Y
+    # leave the clamp at vref, and nothing after them subtracts it.
+    set low [list [figures::noise_variance [dict get $track_low cs_low] $reference] 1.0 \
+                  [figures::noise_variance [dict get $hold_low out_low] $reference] 1.0]
+    dict set result reference_low_uv [figures::input_noise_uv $low $gain]
     return $result
 }

@@ -14,9 +14,9 @@ namespace eval trim {
     # and from code 15 where ss FETs meet low res and cap, the smallest
     # steps next to a code where a corner lands.
     variable sure_share 0.35
-    # The taps put the slow corner on code 1 and the fast one on code 14,
-    # so the search starts there.
-    variable start_codes {ss 1 ff 14}
+    # The taps put each process corner on a code, where the search starts
+    # and the pixel benches run.
+    variable process_codes {ss 1 tt 8 ff 14}
     # waves file and vectors of every run, by code and temperature
     variable streams [dict create]
 }
@@ -78,13 +78,13 @@ proc trim::sure {gains code} {
     return [expr {abs($gain - 1.0) <= $sure_share * $step}]
 }
 
-# code that the search starts from at a process corner
-proc trim::start_code {process} {
-    variable start_codes
-    if {[dict exists $start_codes $process]} {
-        return [dict get $start_codes $process]
+# code of a process corner
+proc trim::process_code {process} {
+    variable process_codes
+    if {![dict exists $process_codes $process]} {
+        error "no trim code for process corner '$process'"
     }
-    return 8
+    return [dict get $process_codes $process]
 }
 
 # Search from the process corner's code at the trim temperature: jump to
@@ -102,7 +102,7 @@ proc trim::search {{process {}}} {
         set process $env(SIGNOFF_PROCESS)
     }
     set gains [dict create]
-    set code [start_code $process]
+    set code [process_code $process]
     while {1} {
         if {![dict exists $gains $code]} {
             dict set gains $code [channel_gain $code $temperature $supply]
