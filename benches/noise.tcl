@@ -32,7 +32,6 @@ if {[catch {
         puts [format "noise_%s_uv = %.2f" $term $uv]
     }
     puts [format "input_uv = %.2f" [dict get $estimate input_uv]]
-    puts [format "reference_low_uv = %.2f" [dict get $estimate reference_low_uv]]
 } message]} {
     puts stderr "noise: $message"
     exit 1

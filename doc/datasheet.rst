@@ -78,18 +78,19 @@ at the trim code and is the mode the trim and the noise limit are written
 for. The other modes trade gain against noise as the table shows. The
 figures are from the lambda sweep record (``make records``) at code 8, with
 the CDS core simulated from its extracted layout in every transistor run.
-That record ran on the previous drawing of the core, with code 8 on 80
-units of R0. It was not run again after the redraw and the moves of code
-8 to 83 and then 82 units, where tt reads 0.995 in mode 2 (channel, last
-clean-clone run).
+The tt columns of this section's tables are from the record at tt run on
+commit 623eb9f (``signoff sim benches/records.toml lambda_sweep --corner
+tt``). The other corners' columns are from the record on the previous
+drawing of the core, with code 8 on 80 units of R0, and were not run
+again.
 
 ========== ====== ===== ======= ====== ======= ====== ========== ===============
 t0, clocks t0, ns tt    ss_cold ss_hot ff_cold ff_hot Gain at tt Noise at tt, uV
 ========== ====== ===== ======= ====== ======= ====== ========== ===============
-1          25     0.343 0.242   0.225  0.504   0.470  0.480      247
-2          50     0.917 0.702   0.673  1.246   1.187  0.995      128
-3          75     1.490 1.162   1.122  1.988   1.905  1.287      103
-4          100    2.064 1.622   1.570  2.730   2.622  1.451      94
+1          25     0.342 0.242   0.225  0.504   0.470  0.480      304
+2          50     0.914 0.702   0.673  1.246   1.187  0.995      154
+3          75     1.486 1.162   1.122  1.988   1.905  1.289      123
+4          100    2.059 1.622   1.570  2.730   2.622  1.453      111
 ========== ====== ===== ======= ====== ======= ====== ========== ===============
 
 The five corner columns give lambda_eff, from td and tau0 of the model's
@@ -102,15 +103,16 @@ The model bench fits td, tau0 and the window gain of the step run at the
 four instants where t0 of 1 to 4 clocks samples the step, each moved on by
 the S/H's sampling delay from the model bench's channel run. At tt the
 four transistor gains above fit A (1 - exp(-(t0 - td)/tau0)) within
-0.055 % with A 1.665, td 10.10 ns and tau0 43.78 ns, and the block runs
-give td 10.05 ns and tau0 43.57 ns.
+0.055 % with A 1.668, td 10.13 ns and tau0 43.88 ns (a fit in Python to
+the record's four gains), and the block runs give td 10.07 ns and tau0
+43.68 ns.
 
 ====================== ====== ======= ====== ======= ======
 Block runs, code 8     tt     ss_cold ss_hot ff_cold ff_hot
 ====================== ====== ======= ====== ======= ======
-td, ns                 10.05  11.87   12.47  8.00    8.64
-tau0, ns               43.57  54.35   55.73  33.71   34.84
-window gain            1.0118 1.0192  1.0210 1.0070  1.0071
+td, ns                 10.07  11.87   12.47  8.00    8.64
+tau0, ns               43.68  54.35   55.73  33.71   34.84
+window gain            1.0119 1.0192  1.0210 1.0070  1.0071
 S/H sampling delay, ns 0.21   0.26    0.26   0.18    0.18
 ====================== ====== ======= ====== ======= ======
 
@@ -121,10 +123,10 @@ channel on the same 16 levels, in percent.
 ========== ===== ======= ====== ======= ======
 t0, clocks tt    ss_cold ss_hot ff_cold ff_hot
 ========== ===== ======= ====== ======= ======
-1          +0.14 +0.32   +0.36  -0.07   -0.10
-2          -0.10 +0.01   +0.08  -0.27   -0.34
-3          -0.33 -0.27   -0.27  -0.46   -0.51
-4          -0.33 -0.26   -0.22  -0.40   -0.46
+1          +0.12 +0.32   +0.36  -0.07   -0.10
+2          -0.11 +0.01   +0.08  -0.27   -0.34
+3          -0.34 -0.27   -0.27  -0.46   -0.51
+4          -0.34 -0.26   -0.22  -0.40   -0.46
 ========== ===== ======= ====== ======= ======
 
 The ideal ratios of the gain in modes 1, 3 and 4 to mode 2 (0.623, 1.229
@@ -144,29 +146,28 @@ is the preamplifier's white noise, whose variance on Co goes as
 record's check of the term alone against Table I (within 0.001 % from
 lambda = 0.5 to 2 at every corner) tests the model's arithmetic, not the
 channel. With every term on, the model's input
-noise falls as lambda grows, from 181 uV at lambda = 0.5 through 120 uV
-at 1 to 95 uV at 2 (SNR 66.9, 70.5 and 72.5 dB for a 400 mV step,
+noise falls as lambda grows, from 223 uV at lambda = 0.5 through 145 uV
+at 1 to 112 uV at 2 (SNR 65.1, 68.8 and 71.1 dB for a 400 mV step,
 model at tt). Table I puts the least white noise per unit of signal at
 small lambda, but in this channel the hold, sample and clamp terms come
 after the filter or scale with the signal, and R0's own noise charges Co
 towards kT/C whatever tau0 is.
 
-In the four modes and at codes 0 and 15 of the record's drawing, the
-whole model is within 1.2 % of the noise bench's estimate at every
-corner. The noise of the clocked channel is an estimate from .noise of
+In the four modes and at codes 0 and 15, the whole model is within 1.3 %
+of the noise bench's estimate at every corner. The noise of the clocked channel is an estimate from .noise of
 its switch-phase networks, not a transient noise run, and so is every
 noise figure of the model, whose terms are taken from that estimate.
 
 ========================================================= ======= ======= ======= ======= =======
 Noise, model against noise bench, %                       tt      ss_cold ss_hot  ff_cold ff_hot
 ========================================================= ======= ======= ======= ======= =======
-t0 = 1 clock, code 8                                      -0.27   -0.36   -0.45   -0.04   -0.13
-t0 = 2 clocks, code 8                                     +0.10   -0.01   -0.08   +0.27   +0.34
-t0 = 3 clocks, code 8                                     +0.15   +0.06   +0.09   +0.27   +0.38
-t0 = 4 clocks, code 8                                     +0.01   -0.12   -0.10   +0.11   +0.26
-t0 = 2 clocks, code 0                                     +1.10   +1.12   +1.05   +1.13   +1.22
-t0 = 2 clocks, code 15                                    +0.42   +0.43   +0.32   +0.35   +0.32
-term ahead of the filter against Table I, lambda 0.5 to 2 -0.0002 -0.0002 -0.0001 -0.0001 -0.0002
+t0 = 1 clock, code 8                                      -0.17   -0.36   -0.45   -0.04   -0.13
+t0 = 2 clocks, code 8                                     +0.11   -0.01   -0.08   +0.27   +0.34
+t0 = 3 clocks, code 8                                     +0.20   +0.06   +0.09   +0.27   +0.38
+t0 = 4 clocks, code 8                                     +0.10   -0.12   -0.10   +0.11   +0.26
+t0 = 2 clocks, code 0                                     +1.29   +1.12   +1.05   +1.13   +1.22
+t0 = 2 clocks, code 15                                    +0.61   +0.43   +0.32   +0.35   +0.32
+term ahead of the filter against Table I, lambda 0.5 to 2 -0.0001 -0.0002 -0.0001 -0.0001 -0.0002
 ========================================================= ======= ======= ======= ======= =======
 
 Results
@@ -174,12 +175,15 @@ Results
 
 The figures below are from ``signoff run signoff/alfis.toml`` at the five
 corners of the specification, in the clean-clone run of ``.ci/run`` of
-commit 82e92c7, with the CDS core simulated from its extracted layout
+commit 623eb9f, with the CDS core simulated from its extracted layout
 and the other blocks from their schematics. The model's rows compare the
 model with the same extracted channel, and the phase generator's rows come
-from Icarus and from the stock flow. Noise is an estimate from .noise of
-the clocked channel's switch-phase networks, referred by the transient
-gain, and not a transient noise run. Supply rejection misses its 40 dB and
+from Icarus and from the stock flow. The pixel rows (reset step,
+crosstalk, INL, hold settling, supply rejection and power) run at the
+process corner's trim code, 1 at ss, 8 at tt and 14 at ff, which is the
+code that the trim search picks at every corner. Noise is an estimate
+from .noise of the clocked channel's switch-phase networks, referred by
+the transient gain, and not a transient noise run. Supply rejection misses its 40 dB and
 stands in ``signoff/pending``. Hold settling is the plan's figure (0.02 %),
 not a row, and ss misses it.
 
@@ -190,17 +194,18 @@ Supply, V, and temperature, C                                     1.8, 27    1.7
 Gain at code 8, untrimmed                            0.75 to 1.25 0.995      0.841      0.818      1.177      1.147      channel
 Offset before trim, mV                               reported     -20.1      -13.2      -16.1      -24.4      -37.4      channel
 Trim code picked at 27 C                                          8          1          1          14         14         trim
+Trim code less the process corner's code             0            0          0          0          0          0          trim
 Gain error after trim at 27 C, %                     +/-1         -0.49      -0.51      -0.51      -0.26      -0.26      trim
 Gain error at the corner temperature, %              +/-3         -0.49      +0.31      -2.07      +0.75      -2.30      trim
-Input-referred noise at lambda = 1, uV rms           200          128.6      113.7      132.8      127.7      154.1      noise
-Reset-step rejection, dB                             40           80         76.5       80         80         80         reset_step
-Crosstalk at t0 = 1 clock, %                         +/-0.2       -0.018     -0.025     -0.008     -0.022     -0.017     t0_stream
-Crosstalk at t0 = 2 clocks, %                        +/-0.2       -0.006     -0.009     -0.004     -0.012     -0.011     crosstalk
-Crosstalk at t0 = 4 clocks, %                        +/-0.2       +0.026     +0.028     +0.046     +0.006     +0.026     t0_stream
-INL, 16 levels over 0 to 400 mV, %                   0.1          0.034      0.026      0.062      0.013      0.022      inl
-INL at t0 = 4 clocks, 0 to 292 mV, %                 0.1          0.026      0.077      0.046      0.012      0.026      t0_stream
-Hold settling at t0 = 4 clocks, %                    (0.02)       +0.009     -0.125     -0.057     -0.001     -0.002     t0_stream
-Supply rejection, 10 mV at 1.37 MHz, dB              40           27.1       25.5       25.3       29.6       27.4       supply_rejection
+Input-referred noise at lambda = 1, uV rms           200          154.3      135.4      157.5      154.8      184.1      noise
+Reset-step rejection, dB                             40           80         75.1       80         80         80         reset_step
+Crosstalk at t0 = 1 clock, %                         +/-0.2       -0.018     -0.038     -0.018     -0.021     -0.016     t0_stream
+Crosstalk at t0 = 2 clocks, %                        +/-0.2       -0.006     -0.021     -0.014     -0.009     -0.009     crosstalk
+Crosstalk at t0 = 4 clocks, %                        +/-0.2       +0.026     +0.032     +0.058     +0.007     +0.030     t0_stream
+INL, 16 levels over 0 to 400 mV, %                   0.1          0.034      0.055      0.091      0.020      0.036      inl
+INL at t0 = 4 clocks, 0 to 292 mV, %                 0.1          0.026      0.073      0.058      0.017      0.030      t0_stream
+Hold settling at t0 = 4 clocks, %                    (0.02)       +0.009     -0.128     -0.058     -0.001     -0.001     t0_stream
+Supply rejection, 10 mV at 1.37 MHz, dB              40           27.1       25.5       25.3       29.3       27.2       supply_rejection
 Preamplifier phase margin, degrees                   55           66.8       68.5       70.9       62.9       67.8       preamp_loop
 Buffer phase margin, degrees                         55           62.6       64.3       65.6       59.5       61.9       buffer_loop
 S/H phase margin, degrees                            55           66.9       67.8       68.2       65.2       70.4       sample_hold_loop
@@ -248,7 +253,7 @@ Error budget
 The gain is trimmed at 27 C, so what is left is the trim's quantisation,
 the drift to the corner temperature, mismatch and the lag of the tracking
 stages. The quantisation at the corners, temperature, mismatch and
-crosstalk terms are from the clean-clone run of 82e92c7. The tracking lag
+crosstalk terms are from the clean-clone run of 623eb9f. The tracking lag
 is the model's buffer_gain from the block runs of the first datasheet, on
 an earlier drawing of the core, and was not taken again.
 
@@ -260,11 +265,11 @@ Quantisation, a die between two codes       up to 1.00 to 1.64 %   production tr
 Temperature, 0 to 70 C with the 27 C code   -2.30 to +0.75 %       trim, extracted core
 Mismatch, six samples at tt                 -0.25 to +0.28 %       trim, extracted core
 Tracking lag of the buffer and the S/H      -0.29 to -0.41 %       buffer_gain of an earlier drawing
-Crosstalk from the previous pixel           -0.025 to +0.046 %     crosstalk benches, extracted core
+Crosstalk from the previous pixel           -0.038 to +0.058 %     crosstalk benches, extracted core
 =========================================== ====================== ===================================
 
 The noise terms are input-referred and referred by the transient gain
-(noise bench in the clean-clone run of 82e92c7, .noise estimate, extracted
+(noise bench in the clean-clone run of 623eb9f, .noise estimate, extracted
 core). They add as squares.
 
 =============== ===== ====== ===============================================
@@ -274,14 +279,29 @@ restore         3.3   3.5    restore switch noise left on Cf at the clamp's rele
 clamp           43.2  56.3   preamplifier and clamp switch, sampled on Cc as the clamp opens
 co_reset        32.3  36.2   Co reset switch and vref, sampled on Co
 integrate       80.3  93.9   R0, the preamplifier and the buffer while Co integrates
-sample          43.6  50.8   buffer and S/H input network, sampled on Cs
+sample          95.4  112.3  buffer and S/H input network, sampled on Cs
 hold            67.9  80.2   S/H amplifier into the ADC
-reference       18.6  25.7   the bias cell's share of every network
-flicker         17.4  27.5   buffer and S/H noise below 100 kHz, which the CDS does not cancel
-total           128.6 154.1  limit 200 uV rms
+reference       18.6  25.7   the bias cell's share of every network above 100 kHz
+flicker         19.8  29.7   buffer and S/H noise below 100 kHz, which the CDS does not cancel
+total           154.3 184.1  limit 200 uV rms
 =============== ===== ====== ===============================================
 
+The sample term is led by the buffer's own devices, its zero resistor RZ
+and the source resistors R9 and R10 of its input stage, which give 35.0,
+24.0 and 17.4 uV at tt of its 95.4 uV.
+
+vref's noise below 100 kHz is not counted. X and Y both leave the clamp at
+vref, and nothing after them subtracts it, so it moves the held samples of
+many pixels together. From 1 Hz to 100 kHz it reads 48.8 to 51.3 uV rms
+at the vref pin over the five corners, led by the bias cell's core devices
+MN1, MNF and MN2 (study decks run outside signoff: copies of the noise
+bench's hold_low network from the clean-clone run of 623eb9f with the
+output moved to vref, extracted core). Taken to the input at a gain of 1
+and added as a square to the total, it would give 191.1 uV at ff_hot.
+
 .. image:: noise_terms.png
+
+The plot is from the lambda sweep record at tt.
 
 The linearity terms do not add. The preamplifier and the core bend in
 opposite directions, so the channel reads less than either block alone.
@@ -292,7 +312,7 @@ INL term, endpoint line, % of full scale        Size             Source
 Preamplifier, static cubic over 0 to 400 mV     0.079 % at tt    static steps of the first model bench, schematic
 Buffer and S/H tracking, static cubic           0.002 % at tt    static steps of the first model bench, extracted core
 CDS core alone                                  0.049 to 0.090 % core_inl, extracted core
-Channel, 16 levels                              0.013 to 0.062 % inl, extracted core
+Channel, 16 levels                              0.020 to 0.091 % inl, extracted core
 Model, 256 levels                               0.011 to 0.065 % lambda sweep, model
 =============================================== ================ ===================================
 
@@ -433,10 +453,10 @@ a voltage coefficient, so the transistor figures include R0's own bend.
 ======================================= ======= ======= ======= ======= =======
 INL at t0 = 2 clocks, %                 tt      ss_cold ss_hot  ff_cold ff_hot
 ======================================= ======= ======= ======= ======= =======
-Transistors, 16 levels                  0.0379  0.0295  0.0657  0.0110  0.0212
-Model, the same 16 levels               0.0376  0.0293  0.0651  0.0111  0.0213
+Transistors, 16 levels                  0.0344  0.0295  0.0657  0.0110  0.0212
+Model, the same 16 levels               0.0340  0.0293  0.0651  0.0111  0.0213
 Worst level difference, % of full scale -0.0004 -0.0003 -0.0005 -0.0002 -0.0003
-Model, 256 levels                       0.0375  0.0293  0.0650  0.0111  0.0213
+Model, 256 levels                       0.0340  0.0293  0.0650  0.0111  0.0213
 ======================================= ======= ======= ======= ======= =======
 
 The model bench runs the same block runs and levels at tt for the model_gain

@@ -1299,12 +1299,52 @@ Measured sign-off time
    local_loops 47.7 s against 47.8 s at tt), because the operating points
    take their time, so those benches were left as they were.
 
+Bench conditions
+----------------
+
+Buffer noise on the extracted core
+   The noise bench kept the devices of its sample and flicker terms by
+   instance path, the buffer's under ``xcore.xbuf`` and the S/H's under
+   ``xsh``. Extraction names the core's devices X0 to X564 with no
+   hierarchy, so no device of the drawn buffer matched, and every sign-off
+   run on the extracted core left the buffer's noise across Cs out. The
+   sample term read 43.6 uV at tt, the S/H's alone. The bench now takes
+   the buffer's devices from the netlist that it simulates: the XBUF
+   instance of a schematic, or else every device on a net that extraction
+   names after the buffer (``xbuf_ts``), 129 devices. A block with no
+   device in the netlist, or none in the listing across Cs, stops the
+   bench. The sample term reads 95.4 uV at tt and the total 154.3 uV,
+   against 128.6 uV, and the five corners read 135.4 to 184.1 uV against
+   113.7 to 154.1 uV (noise, clean-clone run of 623eb9f, extracted core).
+   The buffer's zero resistor RZ and the source resistors R9 and R10 lead
+   the sample term with 35.0, 24.0 and 17.4 uV at tt.
+
+   vref's noise below 100 kHz is still left out, because the estimate
+   starts at 100 kHz and its low band counts the buffer and the S/H
+   only. From 1 Hz to 100 kHz it reads 48.8 to 51.3 uV at the vref pin
+   (study decks, copies of the hold_low network with the output at vref),
+   which would take ff_hot to 191.1 uV.
+
+Pixel rows at the mid code
+   The reset_step, crosstalk, inl, power, t0_stream and supply_rejection
+   decks set trim code 8 at every corner, so ss and ff were judged at
+   gains of 0.82 and 1.16, which no trimmed die runs at. The benches now
+   run their decks through ``benches/pixel.tcl``, which sets the code that
+   the taps put each process corner on (1 at ss, 8 at tt, 14 at ff), and
+   the trim_on_process_code row holds the trim search to that code at every
+   corner. At the process codes INL reads 0.091 % at ss_hot against 0.062 %
+   at code 8, crosstalk_n4 0.058 % against 0.046 % and the reset step
+   75.1 dB at ss_cold against 76.5 dB, all within their limits
+   (clean-clone run of 623eb9f, extracted core). The crossing runs in
+   these notes ran the pixel decks at code 8. ``make crossings`` now runs
+   them at the process code too, and was not run again.
+
 Open
 ----
 
 Hold settling at t0 = 4 clocks
    The plan asks the S/H to settle a hold to 0.02 % by the strobe at
-   t0 = 4 clocks. t0_stream reads -0.125 % at ss_cold and -0.057 % at
+   t0 = 4 clocks. t0_stream reads -0.128 % at ss_cold and -0.058 % at
    ss_hot in the last clean-clone run, with the dark holds the worst, and
    meets it at tt and ff. The linearity row of that mode, which judges the
    held samples themselves, is met.

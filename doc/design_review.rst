@@ -352,3 +352,10 @@ their rows stand in ``signoff/pending`` under ``gain_x2_mode`` and
      - Drop spread over R0, preamplifier and S/H; three attempts failed.
      - ``gain_temp_low_supply`` (``make crossings``), open in
        ``signoff/pending``
+   * - 34
+     - On the extracted core, noise missed the buffer's devices and pixel
+       decks ran code 8 everywhere.
+     - major
+     - Buffer devices found by their nets; pixel decks run at the process
+       corner's code.
+     - ``noise``; ``trim_on_process_code`` and the pixel rows

@@ -192,14 +192,6 @@ dict set sampled integrate cs [listing m.xloops.xsh.xm1 4e-5 m.xloops.xpre.xm1 7
 check_error "a listing across Cs without the buffer's devices" {model::noise_parameters $sampled {0.5 1.0} 40.0 1.0} "no device of .xloops.xcore.x0. in the listing across Cs"
 check_error "listings without the sample term's blocks" {model::noise_parameters [dict remove $networks sampler] {0.5 1.0} 40.0 1.0} "no sampler network*"
 
-# the bias cell below 100 kHz, apart from the total
-set low $networks
-dict set low track_low cs_low [listing m.xloops.xsh.xm1 1e-6 m.xloops.xbias.xm1 3e-5]
-dict set low hold_low out_low [listing m.xloops.xsh.xm1 1e-6 m.xloops.xbias.xm2 4e-5]
-set estimate [noise::combine $low {0.5 1.0}]
-check "bias cell below 100 kHz" {dict get $estimate reference_low_uv} 100.0 1e-9
-check "bias cell below 100 kHz left out of the total" {dict get $estimate input_uv} [dict get [noise::combine $networks {0.5 1.0}] input_uv] 1e-9
-
 # terms weighted at the run's own lambda, and the estimate's lambda kept
 set terms [model::noise_parameters $networks {0.5 1.0} 40.0 0.5]
 check "integrate term at lambda 0.5" {dict get $terms noise_integrate} [expr {3e-5 * sqrt(1.0 - exp(-1.0))}] 1e-12

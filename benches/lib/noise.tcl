@@ -124,9 +124,8 @@ proc noise::network {name code restore clamp integrate hold outputs netlist {ban
 
 # Estimate at one trim code, from the transient gains of a short stream
 # when given. Returns a dict: gain (transient), terms (each term's
-# input-referred rms in uV), input_uv (their total), filter_uv (the
-# share of the integrate term from the core's own devices) and
-# reference_low_uv (the bias cell below 100 kHz, not in the total).
+# input-referred rms in uV), input_uv (their total) and filter_uv (the
+# share of the integrate term from the core's own devices).
 proc noise::estimate {code {gains {}}} {
     if {$gains eq {}} {
         set gains [transient_gains $code]
@@ -243,11 +242,5 @@ proc noise::combine {networks gains} {
     # the filter's own resistor string and tap switches in the integrate term
     set filter [figures::noise_variance [dict get $integrate y] $core $reference]
     dict set result filter_uv [figures::input_noise_uv [list $filter [expr {1.0 - exp(-2.0 * $lambda)}]] $gain]
-
-    # The bias cell's noise below 100 kHz is left out of the total: X and Y
-    # leave the clamp at vref, and nothing after them subtracts it.
-    set low [list [figures::noise_variance [dict get $track_low cs_low] $reference] 1.0 \
-                  [figures::noise_variance [dict get $hold_low out_low] $reference] 1.0]
-    dict set result reference_low_uv [figures::input_noise_uv $low $gain]
     return $result
 }

@@ -78,12 +78,15 @@ settles while Y is still held. Phases that must not overlap are at least
 
 The figures below are the worst over the five corners of the specification
 (tt, ss and ff at 0 and 70 C, 1.71 to 1.89 V), from `signoff run
-signoff/alfis.toml` in the clean-clone `.ci/run` of commit 82e92c7. The
+signoff/alfis.toml` in the clean-clone `.ci/run` of commit 623eb9f. The
 run simulates the preamplifier, the S/H and the bias block from their
 schematics and the CDS core from its extracted layout, which is how the
-channel is signed off. Noise of the clocked channel is an estimate from
-.noise of its switch-phase networks, referred by the transient gain, not a
-transient noise run. The datasheet gives every corner.
+channel is signed off. The pixel rows run at the trim code of the process
+corner, 1 at ss, 8 at tt and 14 at ff, which is the code that the trim
+search picks at every corner. Noise of the clocked channel is an estimate
+from .noise of its switch-phase networks, referred by the transient gain,
+not a transient noise run, and leaves out vref's noise below 100 kHz,
+which the datasheet's noise budget gives. The datasheet gives every corner.
 
 | Row | Limit | Worst, extracted core | Bench |
 |-----|-------|-----------------------|-------|
@@ -93,13 +96,14 @@ transient noise run. The datasheet gives every corner.
 | Gain error after trim, 27 C | +/-1 % | -0.51 to -0.26 % | trim |
 | Gain error after trim, mismatch samples at tt | +/-1 % | -0.74 to -0.22 % | trim |
 | Gain over temperature with the 27 C code | +/-3 % | -2.30 to +0.75 % | trim |
-| Input-referred noise at lambda = 1 | 200 uV rms | 113.7 to 154.1 uV | noise |
-| Reset-step rejection | 40 dB | 76.5 dB | reset_step |
-| Crosstalk at t0 = 1 clock | +/-0.2 % | -0.025 % | t0_stream (crosstalk_n1) |
-| Crosstalk at t0 = 2 clocks | +/-0.2 % | -0.012 % | crosstalk |
-| Crosstalk at t0 = 4 clocks | +/-0.2 % | +0.046 % | t0_stream (crosstalk_n4) |
-| INL, 16 levels over 0 to 400 mV | 0.1 % | 0.062 % | inl |
-| INL at t0 = 4 clocks, 0 to 292 mV | 0.1 % | 0.077 % | t0_stream (inl_n4) |
+| Trim code less the process corner's code | 0 | 0 | trim (trim_on_process_code) |
+| Input-referred noise at lambda = 1 | 200 uV rms | 135.4 to 184.1 uV | noise |
+| Reset-step rejection | 40 dB | 75.1 dB | reset_step |
+| Crosstalk at t0 = 1 clock | +/-0.2 % | -0.038 % | t0_stream (crosstalk_n1) |
+| Crosstalk at t0 = 2 clocks | +/-0.2 % | -0.021 % | crosstalk |
+| Crosstalk at t0 = 4 clocks | +/-0.2 % | +0.058 % | t0_stream (crosstalk_n4) |
+| INL, 16 levels over 0 to 400 mV | 0.1 % | 0.091 % | inl |
+| INL at t0 = 4 clocks, 0 to 292 mV | 0.1 % | 0.073 % | t0_stream (inl_n4) |
 | Supply rejection, 10 mV at 1.37 MHz | 40 dB | 25.3 dB (not met, in `signoff/pending`) | supply_rejection |
 | Supply power at tt | 6 mW | 5.61 mW | power |
 | Preamplifier phase margin | 55 degrees | 62.9 degrees | preamp_loop |
