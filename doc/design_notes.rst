@@ -1323,7 +1323,11 @@ Buffer noise on the extracted core
    starts at 100 kHz and its low band counts the buffer and the S/H
    only. From 1 Hz to 100 kHz it reads 48.8 to 51.3 uV at the vref pin
    (study decks, copies of the hold_low network with the output at vref),
-   which would take ff_hot to 191.1 uV.
+   which would take ff_hot to 191.1 uV. The bias cell's share of the two
+   low-band listings was printed first (commit 623eb9f, 49.2 to 93.9 uV)
+   and dropped, because in those static networks Y follows vref only
+   through its 1 GOhm keeper, so that share does not follow vref's path
+   to the output.
 
 Pixel rows at the mid code
    The reset_step, crosstalk, inl, power, t0_stream and supply_rejection
@@ -1350,12 +1354,12 @@ Hold settling at t0 = 4 clocks
    held samples themselves, is met.
 
 Sign-off CPU time
-   The last clean-clone run (commit dd707dd) took 306.9 CPU-minutes in
-   48 min 41 s against the budget of 100 and 20 min, with the same decks
-   and figures as the two runs before it, which took 103.1 and 87.5. Each
-   t0_stream deck took about 10 CPU-minutes in it against about 5 before.
-   Three earlier runs took 100.9 to 111.3 (Measured sign-off time above),
-   so the budget does not yet hold run after run.
+   The last clean-clone run (commit c5b798e) took 119.7 CPU-minutes in
+   19 min 56 s against the budget of 100 and 20 min. The runs on this
+   drawing took 99.7 to 155.4 CPU-minutes and 17 to 25 minutes, and one
+   run of an earlier drawing (commit dd707dd) took 306.9 CPU-minutes in
+   48 min 41 s with the same decks as runs of 103.1 and 87.5, so the
+   budget does not yet hold run after run.
 
 Supply current
    The channel draws 3.12 mA at tt (power, 5.61 mW, extracted core),
