@@ -1,11 +1,6 @@
 #!/usr/bin/env tclsh
 # Pixel deck at the process corner's trim code
 
-# Usage: pixel.tcl DECK KIND FIRST ?MORE ...?
-# Runs benches/DECK.sp with trim_code set to the code that the production
-# trim gives this process corner, then prints figures.tcl's figures of KIND
-# from the waves that the deck writes.
-
 set here [file dirname [file normalize [info script]]]
 source [file join $here lib figures.tcl]
 source [file join $here lib decks.tcl]
@@ -26,7 +21,7 @@ if {[catch {
     set code [trim::process_code $env(SIGNOFF_PROCESS)]
     puts "trim code $code at process $env(SIGNOFF_PROCESS)"
 
-    # run the deck, then read its waves
+    # run the deck, then figures.tcl KIND waves.txt FIRST ...
     set handle [open $path r]
     set title [gets $handle]
     close $handle

@@ -1,11 +1,6 @@
 #!/usr/bin/env tclsh
 # Production trim: pick the code at 27 C, then hold it at the corner temperature
 
-# Usage: trim.tcl ?supply?
-# A supply in volts picks the code at 27 C and that supply, as a tester at
-# nominal supply does; the corner's run then holds it at the corner's own
-# supply and temperature.
-
 set here [file dirname [file normalize [info script]]]
 source [file join $here lib figures.tcl]
 source [file join $here lib decks.tcl]
@@ -15,6 +10,8 @@ if {[catch {
     if {[llength $argv] > 1} {
         error "usage: trim.tcl ?supply?"
     }
+    # A supply given picks the code at 27 C and that supply, as a tester
+    # does; the corner's run then holds it at the corner's own supply.
     set trim::supply [lindex $argv 0]
     lassign [trim::search] code gains
     set gain [dict get $gains $code]

@@ -78,11 +78,12 @@ at the trim code and is the mode the trim and the noise limit are written
 for. The other modes trade gain against noise as the table shows. The
 figures are from the lambda sweep record (``make records``) at code 8, with
 the CDS core simulated from its extracted layout in every transistor run.
-The tt columns of this section's tables are from the record at tt run on
-commit 623eb9f (``signoff sim benches/records.toml lambda_sweep --corner
-tt``). The other corners' columns are from the record on the previous
-drawing of the core, with code 8 on 80 units of R0, and were not run
-again.
+The tt columns of this section's tables are from the record at tt
+(``signoff sim benches/records.toml lambda_sweep --corner tt``), run on
+the noise and model benches of commit 623eb9f before it was committed.
+The other corners' columns are from the record on the previous drawing of
+the core, with code 8 on 80 units of R0, which left the buffer out of the
+noise, and were not run again.
 
 ========== ====== ===== ======= ====== ======= ====== ========== ===============
 t0, clocks t0, ns tt    ss_cold ss_hot ff_cold ff_hot Gain at tt Noise at tt, uV
@@ -154,9 +155,10 @@ after the filter or scale with the signal, and R0's own noise charges Co
 towards kT/C whatever tau0 is.
 
 In the four modes and at codes 0 and 15, the whole model is within 1.3 %
-of the noise bench's estimate at every corner. The noise of the clocked channel is an estimate from .noise of
-its switch-phase networks, not a transient noise run, and so is every
-noise figure of the model, whose terms are taken from that estimate.
+of the noise bench's estimate at every corner. The noise of the clocked
+channel is an estimate from .noise of its switch-phase networks, not a
+transient noise run, and so is every noise figure of the model, whose
+terms are taken from that estimate.
 
 ========================================================= ======= ======= ======= ======= =======
 Noise, model against noise bench, %                       tt      ss_cold ss_hot  ff_cold ff_hot
@@ -183,9 +185,9 @@ crosstalk, INL, hold settling, supply rejection and power) run at the
 process corner's trim code, 1 at ss, 8 at tt and 14 at ff, which is the
 code that the trim search picks at every corner. Noise is an estimate
 from .noise of the clocked channel's switch-phase networks, referred by
-the transient gain, and not a transient noise run. Supply rejection misses its 40 dB and
-stands in ``signoff/pending``. Hold settling is the plan's figure (0.02 %),
-not a row, and ss misses it.
+the transient gain, and not a transient noise run. Supply rejection misses
+its 40 dB and stands in ``signoff/pending``. Hold settling is the plan's
+figure (0.02 %), not a row, and ss misses it.
 
 ==================================================== ============ ========== ========== ========== ========== ========== ================
 Row                                                  Limit        tt         ss_cold    ss_hot     ff_cold    ff_hot     Bench

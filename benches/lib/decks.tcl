@@ -123,6 +123,19 @@ proc decks::short_stream {name title code {extra {}} {temperature {}} {t0_code 2
     return [list [file join [folder] $name.txt] $vectors]
 }
 
+# first and last line of a subcircuit in a netlist's lines
+proc decks::subckt_span {lines cell} {
+    set start [lsearch -regexp $lines "(?i)^\\.subckt\\s+$cell\\s"]
+    if {$start < 0} {
+        error "no subcircuit $cell in the netlist"
+    }
+    set end [lsearch -start $start -regexp $lines {(?i)^\.ends}]
+    if {$end < 0} {
+        error "subcircuit $cell has no .ends"
+    }
+    return [list $start $end]
+}
+
 # the cells netlist with 1 GOhm noiseless resistors added inside its
 # subcircuits, each from a floating node to the node that sets its level
 proc decks::netlist_with_keepers {keepers} {
@@ -134,11 +147,7 @@ proc decks::netlist_with_keepers {keepers} {
     set lines [split [read $handle] \n]
     close $handle
     foreach {cell node level} $keepers {
-        set start [lsearch -regexp $lines "(?i)^\\.subckt\\s+$cell\\s"]
-        if {$start < 0} {
-            error "no subcircuit $cell in the netlist"
-        }
-        set end [lsearch -start $start -regexp $lines {(?i)^\.ends}]
+        lassign [subckt_span $lines $cell] start end
         set body [join [lrange $lines $start $end] \n]
         foreach name [list $node $level] {
             if {![regexp "\\s${name}(\\s|\$)" $body]} {
@@ -164,11 +173,7 @@ proc decks::netlist_with_break {keepers cell device pin prefix} {
     set handle [open $path r]
     set lines [split [read $handle] \n]
     close $handle
-    set start [lsearch -regexp $lines "(?i)^\\.subckt\\s+$cell\\s"]
-    if {$start < 0} {
-        error "no subcircuit $cell in the netlist"
-    }
-    set end [lsearch -start $start -regexp $lines {(?i)^\.ends}]
+    lassign [subckt_span $lines $cell] start end
     set index [lsearch -start $start -regexp $lines "(?i)^x?${device}\\s"]
     if {$index < 0 || $index > $end} {
         error "no device $device in subcircuit $cell"

@@ -49,14 +49,7 @@ proc noise::block_paths {netlist cell block path} {
     set handle [open $netlist r]
     set lines [split [read $handle] \n]
     close $handle
-    set start [lsearch -regexp $lines "(?i)^\\.subckt\\s+$cell\\s"]
-    if {$start < 0} {
-        error "no subcircuit $cell in $netlist"
-    }
-    set end [lsearch -start $start -regexp $lines {(?i)^\.ends}]
-    if {$end < 0} {
-        error "subcircuit $cell in $netlist has no .ends"
-    }
+    lassign [decks::subckt_span $lines $cell] start end
 
     # instance of the block
     foreach line [lrange $lines $start+1 $end-1] {
