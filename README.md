@@ -198,7 +198,8 @@ c6bc966, eb5a16e and 355209f) took 17 min 6 s with 99.7 CPU-minutes,
 18 min 31 s with 107.4, 19 min 46 s with 118.5, 20 min 51 s with 120.8,
 24 min 10 s with 144.2 and 25 min 8 s with 155.4. Runs of earlier
 drawings took 87.5 to 111.3 CPU-minutes, and one 306.9 (commit dd707dd),
-so the CPU time stays in `signoff/pending` (ci_time) until it holds run after run.
+so the CPU time stays in `signoff/pending` (ci_time) until it holds run
+after run.
 
 | Target | Action |
 |--------|--------|
