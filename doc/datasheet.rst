@@ -33,14 +33,26 @@ Pin                        Direction Function
 ``t0_2`` to ``t0_0``       in        integration time t0 in clocks, 1 to 4 (0 reads as 1, above 4 as 4)
 ``trim[3]`` to ``trim[0]`` in        static tau0 trim code, higher codes give less gain
 ``ccd_in``                 in        CCD output, through the CCD's own source resistance
-``out``                    out       held sample, for the ADC's 2 pF input
+``out``                    out       held sample, specified into a 2 pF capacitor that stays
+                                     connected; an ADC that switches onto ``out`` a sampling
+                                     capacitor holding its previous sample fails the crosstalk
+                                     limit
 ``ccd_reset``              out       CCD reset gate clock
 ``transfer``               out       CCD charge transfer clock
-``adc_strobe``             out       ADC sampling strobe, in the middle of the hold
+``adc_strobe``             out       ADC sampling strobe, the last half-step of the hold: the
+                                     ADC samples ``out`` at its rising edge, since it falls
+                                     with hold
 ========================== ========= ==================================================================
 
 The t0 code is registered at the start of a pixel and takes effect in the
-next pixel. The trim code is static, so you set it once after power-up.
+next pixel. The trim code is static, so you set it once after power-up. The
+output is valid only once the bias cell's filters on vcm_pre, vcm_sh and
+the vref follower's input have settled. Each is a res_high_po of 0.35 by
+998.5 um, about 1 MOhm, with eleven 30 by 30 um MIM units, about 20 pF: a
+time constant of 19.5 us at typical and up to 25 us with resistors and
+capacitors high at 70 C (worked from the kit's model parameters, not
+simulated). Wait 250 us after the supply is up, about ten of the longest
+time constants, before you use ``out`` or measure the gain for the trim.
 
 Phase timing
 ------------
@@ -58,7 +70,8 @@ Phase           Half-steps       Action
 ``transfer``    16 - 2N          moves the charge onto the sense node (the video step)
 ``integrate``   14 - 2N to 15    the S/H tracks the buffer while R0 charges Co
 ``hold``        1 to 12 - 2N     the S/H holds ``out`` for the ADC
-``adc_strobe``  12 - 2N          the ADC samples ``out``
+``adc_strobe``  12 - 2N          the last half-step of the hold: the ADC samples ``out`` at
+                                 its rising edge, since it falls with hold
 =============== ================ ====================================================================
 
 Restore overlaps the clamp, and tracking starts in the clamp's last
@@ -329,11 +342,12 @@ Trim one die at 27 C and nominal supply:
 3. Look the gain up in the table below and set that code.
 
 The table is computed from the channel's gain at every code at ss, tt and
-ff at 27 C (``make records``, extracted core). A die between two process
-corners takes the ratio between codes from the corners on either side. The
-residual is the largest gain error that a die can keep inside its row of
-the table. The two end rows are open outward, so a die beyond them keeps a
-larger error.
+ff at 27 C, each at its corner's own supply, 1.71 V at ss, 1.8 V at tt and
+1.89 V at ff, not at the 1.8 V that you trim at (``make records``,
+extracted core). A die between two process corners takes the ratio between
+codes from the corners on either side. The residual is the largest gain
+error that a die can keep inside its row of the table. The two end rows are
+open outward, so a die beyond them keeps a larger error.
 
 ============ ==================== ==========
 Code         Gain at code 8       Residual, %
@@ -357,19 +371,19 @@ Code         Gain at code 8       Residual, %
 ============ ==================== ==========
 
 The code-8 gains at the corners, 0.8330 at ss, 0.9951 at tt and 1.1667 at
-ff, fall on codes 1, 8 and 14, where they read -0.51, -0.49 and -0.26 %
-(trim table runs, extracted core). Each code moves the gain by 2.5 to
-4.1 % at ss, 2.1 to 3.4 % at tt and 1.6 to 2.7 % at ff, so a die
-between the corners keeps up to 1.64 %. The gain_trim row judges the
-three corners only. The end codes hold a die whose resistors and
-capacitors lie at the opposite end of their range from its FETs: it reads
--0.12 % on code 15 (ss FETs, res and cap low) and +0.20 % on code 0 (ff
-FETs, res and cap high), and -1.90 to +1.27 % at 0 and 70 C with that code
-(trim at the crossings, extracted core, 1.8 V). A die of ff FETs with res
-and cap low picks code 14 at 1.8 V (-0.62 %) and reads -3.50 % at 1.71 V
-and 70 C, outside the +/-3 % of gain_temp (``signoff sim
-benches/crossings.toml trim_nominal --corner ff_hot_low_supply``, extracted
-core); it stands in ``signoff/pending``.
+ff, fall on codes 1, 8 and 14, where they read -0.51, -0.49 and -0.26 % at
+those supplies (trim table runs, extracted core). Each code moves the gain
+by 2.5 to 4.1 % at ss, 2.1 to 3.4 % at tt and 1.6 to 2.7 % at ff, so a die
+between the corners keeps up to 1.64 %. The gain_trim row judges the three
+corners only. The end codes hold a die whose resistors and capacitors lie
+at the opposite end of their range from its FETs: it reads -0.12 % on code
+15 (ss FETs, res and cap low) and +0.20 % on code 0 (ff FETs, res and cap
+high), and -1.90 to +1.27 % at 0 and 70 C with that code (trim at the
+crossings, extracted core, 1.8 V). A die of ff FETs with res and cap low
+picks code 14 at 1.8 V (-0.62 %) and reads -3.50 % at 1.71 V and 70 C,
+outside the +/-3 % of gain_temp (``signoff sim benches/crossings.toml
+trim_nominal --corner ff_hot_low_supply``, extracted core); it stands in
+``signoff/pending``.
 
 The 16 codes of four pins must span a code-8 gain ratio of 1.45 from one
 crossing to the other (1.191 and 0.821 in the crossing runs before the

@@ -184,8 +184,8 @@ vref and common-mode filters
    capacitance, so its loop gain fell from 16 to 8 and CD rose from 120 to
    180 pF. The reference term reads 22.7 uV at tt and 27.2 uV at ss_hot
    (noise), crosstalk at t0 = 4 reads 0.067 % at ss_hot (crosstalk_n4), and
-   INL 0.060 % at tt (inl). The filters take about 100 us to settle after
-   power-up.
+   INL 0.060 % at tt (inl). The datasheet gives the wait for them to
+   settle after power-up.
 
 Held sample into Y through the bootstrapped wells
    When tracking starts, the charge that the last held sample leaves on Cs

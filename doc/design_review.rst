@@ -359,3 +359,9 @@ their rows stand in ``signoff/pending`` under ``gain_x2_mode`` and
      - Buffer devices found by their nets; pixel decks run at the process
        corner's code.
      - ``noise``; ``trim_on_process_code`` and the pixel rows
+   * - 35
+     - The documents left out the ADC's load and sampling instant, the wait
+       after power-up and the supply behind each corner's figures.
+     - minor
+     - Pin and phase tables, results and trim sections give them.
+     - read in the datasheet and README

@@ -52,9 +52,9 @@ ngspice through d_cosim and Icarus in every channel bench.
 | `t0_2` to `t0_0` | in | integration time in clocks (1 to 4, held to that range; 2 is lambda = 1) |
 | `trim[3]` to `trim[0]` | in | static tau0 trim code, 1.6 to 4.1 % of gain per code over the corners (trim table runs, extracted core), higher codes giving less, code 8 at mid-scale |
 | `ccd_in` | in | CCD output |
-| `out` | out | held sample, for the ADC's 2 pF input |
+| `out` | out | held sample, into a 2 pF capacitor that stays connected |
 | `ccd_reset`, `transfer` | out | CCD reset and charge transfer clocks |
-| `adc_strobe` | out | ADC sampling strobe, high while `out` is held |
+| `adc_strobe` | out | ADC sampling strobe, the last half-step of the hold: the ADC samples `out` at its rising edge, since it falls with hold |
 
 ## Phases
 
@@ -72,21 +72,26 @@ settles while Y is still held. Phases that must not overlap are at least
 | `transfer` | 16 - 2N | move the charge onto the sense node |
 | `integrate` | 14 - 2N to 15 | S/H tracks the buffer, from inside the clamp to the end of the pixel, while R0 integrates onto Co |
 | `hold` | 1 to 12 - 2N | S/H flips Cs around its OTA and holds `out` |
-| `adc_strobe` | 12 - 2N | ADC samples `out` |
+| `adc_strobe` | 12 - 2N | last half-step of the hold: the ADC samples `out` at its rising edge, since it falls with hold |
 
 ## Results
 
 The figures below are the worst over the five corners of the specification
-(tt, ss and ff at 0 and 70 C, 1.71 to 1.89 V), from `signoff run
-signoff/alfis.toml` in the clean-clone `.ci/run` of commit 623eb9f. The
-run simulates the preamplifier, the S/H and the bias block from their
-schematics and the CDS core from its extracted layout, which is how the
-channel is signed off. The pixel rows run at the trim code of the process
-corner, 1 at ss, 8 at tt and 14 at ff, which is the code that the trim
-search picks at every corner. Noise of the clocked channel is an estimate
-from .noise of its switch-phase networks, referred by the transient gain,
-not a transient noise run, and leaves out vref's noise below 100 kHz,
-which the datasheet's noise budget gives. The datasheet gives every corner.
+(tt at 1.8 V and 27 C; ss only at 1.71 V and ff only at 1.89 V, each at 0
+and 70 C), from `signoff run signoff/alfis.toml` in the clean-clone
+`.ci/run` of commit 623eb9f. The run simulates the preamplifier, the S/H
+and the bias block from their schematics and the CDS core from its
+extracted layout, which is how the channel is signed off. Every figure
+holds with `out` driving a 2 pF capacitor that stays connected, as in every
+bench; an ADC that switches onto `out` a sampling capacitor holding its
+previous sample fails the crosstalk limit. The trim rows pick the code at
+27 C and the corner's own supply. The pixel rows run at the trim code of
+the process corner, 1 at ss, 8 at tt and 14 at ff, which is the code that
+the trim search picks at every corner. Noise of the clocked channel is an
+estimate from .noise of its switch-phase networks, referred by the
+transient gain, not a transient noise run, and leaves out vref's noise
+below 100 kHz, which the datasheet's noise budget gives. The datasheet
+gives every corner.
 
 | Row | Limit | Worst, extracted core | Bench |
 |-----|-------|-----------------------|-------|
