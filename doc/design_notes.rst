@@ -1354,8 +1354,8 @@ Hold settling at t0 = 4 clocks
    held samples themselves, is met.
 
 Sign-off CPU time
-   The last clean-clone run (commit c37dc67) took 108.0 CPU-minutes in
-   17 min 43 s against the budget of 100 and 20 min. The runs on this
+   The last clean-clone run (commit e3c86b5) took 104.3 CPU-minutes in
+   16 min 57 s against the budget of 100 and 20 min. The runs on this
    drawing took 99.7 to 155.4 CPU-minutes and 17 to 25 minutes, and one
    run of an earlier drawing (commit dd707dd) took 306.9 CPU-minutes in
    48 min 41 s with the same decks as runs of 103.1 and 87.5, so the
