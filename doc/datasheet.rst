@@ -36,7 +36,7 @@ Pin                        Direction Function
 ``out``                    out       held sample, specified into a 2 pF capacitor that stays
                                      connected; an ADC that switches onto ``out`` a sampling
                                      capacitor holding its previous sample fails the crosstalk
-                                     limit
+                                     limit (no bench runs such an ADC)
 ``ccd_reset``              out       CCD reset gate clock
 ``transfer``               out       CCD charge transfer clock
 ``adc_strobe``             out       ADC sampling strobe, the last half-step of the hold: the

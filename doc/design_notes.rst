@@ -1354,12 +1354,12 @@ Hold settling at t0 = 4 clocks
    held samples themselves, is met.
 
 Sign-off CPU time
-   The last clean-clone run (commit e3c86b5) took 104.3 CPU-minutes in
-   16 min 57 s against the budget of 100 and 20 min. The runs on this
-   drawing took 99.7 to 155.4 CPU-minutes and 17 to 25 minutes, and one
-   run of an earlier drawing (commit dd707dd) took 306.9 CPU-minutes in
-   48 min 41 s with the same decks as runs of 103.1 and 87.5, so the
-   budget does not yet hold run after run.
+   The last clean-clone run (commit e3c86b5) took 104.3 CPU-minutes in 16
+   min 57 s against the budget of 100 and 20 min. The runs on this drawing
+   took 99.7 to 155.4 CPU-minutes and 16 min 57 s to 25 min 8 s, and one
+   run of an earlier drawing (commit dd707dd) took 306.9 CPU-minutes in 48
+   min 41 s with the same decks as runs of 103.1 and 87.5, so the budget
+   does not yet hold run after run.
 
 Supply current
    The channel draws 3.12 mA at tt (power, 5.61 mW, extracted core),
@@ -1368,10 +1368,11 @@ Supply current
    input cascodes and boosters that its noise needed.
 
 Trim residual between the corners
-   A die between the corners keeps up to 1.33 % of gain error in the
+   A die between the corners keeps up to 1.64 % of gain error in the
    production table (trim table runs at ss, tt and ff, extracted core),
    more than the 1 % that gain_trim holds at the corners. Four pins give
-   16 codes over a code-8 gain ratio of 1.40, which would leave 1.1 %
-   halfway in equal steps, and whole units of R0 make the steps 1.1 to
-   3.8 % over the corners.
+   16 codes over a code-8 gain ratio of 1.45 from one crossing of the
+   passives against the FETs to the other, which would leave 1.25 %
+   halfway in equal steps, and whole units of R0 make the steps 1.6 to
+   4.1 % over the corners.
 

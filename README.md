@@ -84,14 +84,14 @@ and the bias block from their schematics and the CDS core from its
 extracted layout, which is how the channel is signed off. Every figure
 holds with `out` driving a 2 pF capacitor that stays connected, as in every
 bench; an ADC that switches onto `out` a sampling capacitor holding its
-previous sample fails the crosstalk limit. The trim rows pick the code at
-27 C and the corner's own supply. The pixel rows run at the trim code of
-the process corner, 1 at ss, 8 at tt and 14 at ff, which is the code that
-the trim search picks at every corner. Noise of the clocked channel is an
-estimate from .noise of its switch-phase networks, referred by the
-transient gain, not a transient noise run, and leaves out vref's noise
-below 100 kHz, which the datasheet's noise budget gives. The datasheet
-gives every corner.
+previous sample fails the crosstalk limit (no bench runs such an ADC). The
+trim rows pick the code at 27 C and the corner's own supply. The pixel rows
+run at the trim code of the process corner, 1 at ss, 8 at tt and 14 at ff,
+which is the code that the trim search picks at every corner. Noise of the
+clocked channel is an estimate from .noise of its switch-phase networks,
+referred by the transient gain, not a transient noise run, and leaves out
+vref's noise below 100 kHz, which the datasheet's noise budget gives. The
+datasheet gives every corner.
 
 | Row | Limit | Worst, extracted core | Bench |
 |-----|-------|-----------------------|-------|
