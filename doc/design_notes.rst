@@ -1354,12 +1354,12 @@ Hold settling at t0 = 4 clocks
    held samples themselves, is met.
 
 Sign-off CPU time
-   The last clean-clone run (commit e3c86b5) took 104.3 CPU-minutes in 16
-   min 57 s against the budget of 100 and 20 min. The runs on this drawing
-   took 99.7 to 155.4 CPU-minutes and 16 min 57 s to 25 min 8 s, and one
-   run of an earlier drawing (commit dd707dd) took 306.9 CPU-minutes in 48
-   min 41 s with the same decks as runs of 103.1 and 87.5, so the budget
-   does not yet hold run after run.
+   The last clean-clone run (commit d8a0903) took 120.7 CPU-minutes in
+   18 min 54 s against the budget of 100 and 20 min. The runs on this
+   drawing took 99.7 to 155.4 CPU-minutes and 16 min 57 s to 25 min 8 s,
+   and one run of an earlier drawing (commit dd707dd) took 306.9
+   CPU-minutes in 48 min 41 s with the same decks as runs of 103.1 and
+   87.5, so the budget does not yet hold run after run.
 
 Supply current
    The channel draws 3.12 mA at tt (power, 5.61 mW, extracted core),

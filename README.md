@@ -193,18 +193,18 @@ make test
 ```
 
 `.ci/run` does both on a fresh machine and then runs `signoff run` on every
-configuration in `signoff/`. Its last clean-clone run (commit e3c86b5,
-8 cores, empty HOME) took 16 min 57 s and 104.3 CPU-minutes (user 102.4,
-system 1.9, as `time` reports), within the 20 minutes and over the 100
-CPU-minutes of the budget. The runs of 623eb9f, c5b798e and c37dc67, with
-the same decks, took 22 min 46 s with 141.6 CPU-minutes, 19 min 56 s with
-119.7 and 17 min 43 s with 108.0. Six runs before them on this drawing
-(commits 82e92c7, 0af1c9f, 13d0b10, c6bc966, eb5a16e and 355209f) took 17
-min 6 s with 99.7 CPU-minutes, 18 min 31 s with 107.4, 19 min 46 s with
-118.5, 20 min 51 s with 120.8, 24 min 10 s with 144.2 and 25 min 8 s with
-155.4. Runs of earlier drawings took 87.5 to 111.3 CPU-minutes, and one
-306.9 (commit dd707dd), so the CPU time stays in `signoff/pending`
-(ci_time) until it holds run after run.
+configuration in `signoff/`. Its last clean-clone run (commit d8a0903,
+8 cores, empty HOME) took 18 min 54 s and 120.7 CPU-minutes (user 118.6,
+system 2.1, as `time` reports), within the 20 minutes and over the 100
+CPU-minutes of the budget. The runs of 623eb9f, c5b798e, c37dc67 and
+e3c86b5, with the same decks, took 22 min 46 s with 141.6 CPU-minutes,
+19 min 56 s with 119.7, 17 min 43 s with 108.0 and 16 min 57 s with 104.3.
+Six runs before them on this drawing (commits 82e92c7, 0af1c9f, 13d0b10,
+c6bc966, eb5a16e and 355209f) took 17 min 6 s with 99.7 CPU-minutes, 18 min
+31 s with 107.4, 19 min 46 s with 118.5, 20 min 51 s with 120.8, 24 min
+10 s with 144.2 and 25 min 8 s with 155.4. Runs of earlier drawings took
+87.5 to 111.3 CPU-minutes, and one 306.9 (commit dd707dd), so the CPU time
+stays in `signoff/pending` (ci_time) until it holds run after run.
 
 | Target | Action |
 |--------|--------|
