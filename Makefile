@@ -45,8 +45,10 @@ signoff: all
 CROSSINGS := ss_cold_high_supply ff_hot_low_supply ss_passives_low ff_passives_high
 CROSSING_BENCHES := channel t0_stream preamp_loop buffer_loop sample_hold_loop bias_startup
 # trim at 27 C and its code at 0 and 70 C where the passives cross the FETs,
-# and the code picked at 1.8 V held at fast, 1.71 V and 70 C
+# and the code picked at 1.8 V held at fast FETs at 1.71 and 1.89 V, 27 C,
+# and at 1.71 V and 70 C
 TRIM_CROSSINGS := ss_passives_low_cold ss_passives_low_hot ff_passives_high_cold ff_passives_high_hot
+TRIM_NOMINAL_CROSSINGS := ff_low_supply ff_high_supply ff_hot_low_supply
 crossings: all
 	@mkdir -p build/crossings; status=0; \
 	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
@@ -57,8 +59,10 @@ crossings: all
 	  signoff sim benches/crossings.toml trim --corner $$corner --samples 0 > build/crossings/trim.$$corner.log 2>&1 || status=1; \
 	  grep -v '^Not a sign-off' build/crossings/trim.$$corner.log; \
 	done; \
-	signoff sim benches/crossings.toml trim_nominal --corner ff_hot_low_supply --samples 0 > build/crossings/trim_nominal.log 2>&1 || status=1; \
-	grep -v '^Not a sign-off' build/crossings/trim_nominal.log; exit $$status
+	for corner in $(TRIM_NOMINAL_CROSSINGS); do \
+	  signoff sim benches/crossings.toml trim_nominal --corner $$corner --samples 0 > build/crossings/trim_nominal.$$corner.log 2>&1 || status=1; \
+	  grep -v '^Not a sign-off' build/crossings/trim_nominal.$$corner.log; \
+	done; exit $$status
 
 layout: build/layout/cds_core.gds
 

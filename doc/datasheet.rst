@@ -356,44 +356,46 @@ Code         Gain at code 8       Residual, %
 1            0.8260 to 0.8509,    1.35
 2            0.8509 to 0.8763,    1.30
 3            0.8763 to 0.9007,    1.25
-4            0.9007 to 0.9243,    1.20
-5            0.9243 to 0.9469,    1.15
+4            0.9007 to 0.9242,    1.20
+5            0.9242 to 0.9469,    1.15
 6            0.9469 to 0.9687,    1.11
 7            0.9687 to 0.9897,    1.07
 8            0.9897 to 1.0164,    1.64
 9            1.0164 to 1.0480,    1.64
 10           1.0480 to 1.0778,    1.55
 11           1.0778 to 1.1058,    1.48
-12           1.1058 to 1.1322,    1.40
-13           1.1322 to 1.1571,    1.34
-14           1.1571 to 1.1814,    1.28
-15           1.1814 to inf,       1.00
+12           1.1058 to 1.1322,    1.41
+13           1.1322 to 1.1523,    1.34
+14           1.1523 to 1.1753,    1.51
+15           1.1753 to inf,       1.51
 ============ ==================== ==========
 
-The code-8 gains at the corners, 0.8330 at ss, 0.9951 at tt and 1.1667 at
-ff, fall on codes 1, 8 and 14, where they read -0.51, -0.49 and -0.26 % at
+The code-8 gains at the corners, 0.8334 at ss, 0.9955 at tt and 1.1672 at
+ff, fall on codes 1, 8 and 14, where they read -0.47, -0.45 and +0.81 % at
 those supplies (trim table runs, extracted core). Each code moves the gain
-by 2.5 to 4.1 % at ss, 2.1 to 3.4 % at tt and 1.6 to 2.7 % at ff, so a die
+by 2.2 to 4.5 % at ss, 1.9 to 3.8 % at tt and 1.5 to 3.1 % at ff, so a die
 between the corners keeps up to 1.64 %. The gain_trim row judges the three
 corners only. The end codes hold a die whose resistors and capacitors lie
-at the opposite end of their range from its FETs: it reads -0.12 % on code
-15 (ss FETs, res and cap low) and +0.20 % on code 0 (ff FETs, res and cap
-high), and -1.90 to +1.27 % at 0 and 70 C with that code (trim at the
+at the opposite end of their range from its FETs: it reads -0.07 % on code
+15 (ss FETs, res and cap low) and +0.23 % on code 0 (ff FETs, res and cap
+high), and -1.87 to +1.31 % at 0 and 70 C with that code (trim at the
 crossings, extracted core, 1.8 V). A die of ff FETs with res and cap low
-picks code 14 at 1.8 V (-0.62 %) and reads -3.50 % at 1.71 V and 70 C,
-outside the +/-3 % of gain_temp (``signoff sim benches/crossings.toml
-trim_nominal --corner ff_hot_low_supply``, extracted core); it stands in
-``signoff/pending``.
+picks code 14 at 1.8 V (+0.44 %) and reads -0.02 % at 1.71 V and +0.81 %
+at 1.89 V, 27 C, within the 1 % of gain_trim, and -2.45 % at 1.71 V and
+70 C, within the +/-3 % of gain_temp (rows gain_trim_supply and
+gain_temp_low_supply of ``make crossings``, extracted core).
 
 The 16 codes of four pins must span a code-8 gain ratio of 1.45 from one
 crossing to the other (1.191 and 0.821 in the crossing runs before the
-string was redrawn), which in 15 equal steps would be 2.5 % each and
-leave 1.25 % halfway. Each tap sits after a whole number of R0 units, and
-one unit moves the gain by 0.91 % at ss near code 1 and 0.51 % at ff near
-code 14, so the steps cannot be made equal at every corner. With ss, tt
-and ff each on a tap, the 21 units from code 1 to code 8 fall in steps of
-3 and the 30 units from code 8 to code 14 in steps of 5, which the three
-tapped columns of the drawn string hold.
+string was redrawn), which in 15 equal steps would be 2.5 % each and leave
+1.25 % halfway. Each tap sits after a whole number of R0 units, and one
+unit moves the gain by 0.91 % at ss near code 1 and 0.51 % at ff near code
+14, so the steps cannot be made equal at every corner. With ss, tt and ff
+each on a tap, the 21 units from code 1 to code 8 fall in steps of 3 and
+the 28 units from code 8 to code 14 in five steps of 5 and one of 3, and
+code 15 sits 6 units past code 14; the three tapped columns of the drawn
+string hold them. Code 14 sits where a die of ff FETs with res and cap low,
+trimmed at 1.8 V, holds 1 % from 1.71 to 1.89 V at 27 C.
 
 Model
 -----

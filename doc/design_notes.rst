@@ -624,20 +624,22 @@ Trim where the passives cross the FETs
    at code 8). The two tapped columns of the string held at most four
    units between two tap slices, too few to reach both ends in 15 steps.
 
-   The string now has three tapped columns, which hold up to five units
+   The string now has three tapped columns, which hold up to six units
    between two slices. A first list at 59 to 117 units, with tt still on 83
    units, read every corner about 0.5 % below the estimate from the unit
    steps, and tt 0.9890 on code 8 against 0.9945 on the same 83 units
    before the redraw, so tt landed on code 7 at +0.93 %; the cause of the
    shift was not isolated. The taps now sit at 58, 61, 64, 67, 70, 73, 76,
-   79, 82, 87, 92, 97, 102, 107, 112 and 116 units, with ss on code 1, tt on
-   code 8 and ff on code 14. The nominal runs (``--samples 0``) read:
+   79, 82, 87, 92, 97, 102, 107, 110 and 116 units, with ss on code 1, tt on
+   code 8 and ff on code 14 (code 14 moved from 112 units, see "Trimmed gain
+   of fast FETs over the supply" below). The nominal runs (``--samples 0``)
+   on the present drawing read:
 
    ============================== ===== ============ ============ ============
    Crossing                       Code  27 C, %      0 C, %       70 C, %
    ============================== ===== ============ ============ ============
-   ss FETs, res and cap low       15    -0.12        +0.71        -1.74
-   ff FETs, res and cap high      0     +0.20        +1.27        -1.90
+   ss FETs, res and cap low       15    -0.07        +0.76        -1.69
+   ff FETs, res and cap high      0     +0.23        +1.31        -1.87
    ============================== ===== ============ ============ ============
 
 Hold settling at ff FETs with res and cap high
@@ -648,21 +650,25 @@ Hold settling at ff FETs with res and cap high
    The same run on the drawing with two tapped columns stopped the same
    way. The cause is not found, and the miss is on the open list.
 
-Gain at 70 C and 1.71 V with the 1.8 V code
-   The production trim picks the code at 27 C and nominal supply. At fast
-   FETs with res and cap low that code is 14, at -0.62 % (trim_nominal in
-   benches/crossings.toml, extracted core), and the same die reads -3.50 %
-   at 1.71 V and 70 C, outside the +/-3 % of gain_temp. The drop of 2.9 %
-   has no single cause. Study decks, whole-channel copies of that run at
-   code 14 with probes on every stage, run outside signoff, read the gain
-   of a full-scale against a dark pixel at 1.71 V: it falls 2.43 % from 27
-   to 70 C. The filter's step ratio Y/X falls 1.7 %, from tau0 (each R0
-   unit rises 1.07 % from 27 to 70 C, and no resistor of the kit falls with
-   temperature in ngspice) and from the preamplifier's slower step into Cc;
-   the S/H's ratio of out to buf_out falls 0.7 %, from the reference
-   follower, the input path and the hold. The lower supply takes another
-   0.5 to 0.7 %. Three attempts, each a study deck with one change, against
-   the 2.43 % drop:
+Trimmed gain of fast FETs over the supply
+   The production trim picks the code at 27 C and 1.8 V. With code 14 at
+   112 units, a die of fast FETs with res and cap low took code 14 at
+   -0.62 % and read -1.08 % at 1.71 V and 27 C, outside the 1 % of
+   gain_trim, and -3.50 % at 1.71 V and 70 C, outside the +/-3 % of
+   gain_temp (trim_nominal in benches/crossings.toml, extracted core). The
+   gain of fast FETs falls 0.46 % from 1.8 to 1.71 V at 27 C, and code 13
+   is 2.6 % higher, so no code held that die over the supply range.
+
+   The drop of 2.9 % to 70 C has no single cause. Study decks,
+   whole-channel copies of that run at code 14 with probes on every stage,
+   run outside signoff, read the gain of a full-scale against a dark pixel
+   at 1.71 V: it falls 2.43 % from 27 to 70 C. The filter's step ratio Y/X
+   falls 1.7 %, from tau0 (each R0 unit rises 1.07 % from 27 to 70 C, and
+   no resistor of the kit falls with temperature in ngspice) and from the
+   preamplifier's slower step into Cc; the S/H's ratio of out to buf_out
+   falls 0.7 %, from the reference follower, the input path and the hold.
+   The lower supply takes another 0.5 to 0.7 %. Three attempts, each a
+   study deck with one change, against the 2.43 % drop:
 
    1. The bias cell's constant-gm resistor in xhigh_po, whose body the kit
       gives a negative coefficient: 2.48 % (all of RS) and 2.35 % (half).
@@ -679,9 +685,27 @@ Gain at 70 C and 1.71 V with the 1.8 V code
       0.6 times drops least, but its slower step gives 1.5 % less gain at
       27 C.
 
-   None reaches the limit, so the row stands in the open list with its
-   figure. The gain_trim row at that crossing, with the code picked at
-   1.71 V, reads -1.08 % (trim at ff_hot_low_supply), also listed.
+   None reached the limit. The fix is in the taps: code 14 moved from 112
+   to 110 units, and the die now reads -0.02, +0.44 and +0.81 % at 1.71,
+   1.8 and 1.89 V, 27 C, and -2.45 % at 1.71 V and 70 C (gain_trim_supply
+   and gain_temp_low_supply, ``make crossings``, extracted core). Two
+   drawings came first:
+
+   1. 111 units, the units after code 13 re-ordered in their columns:
+      -0.61, -0.16 and +0.21 % at 27 C and -3.04 % at 1.71 V and 70 C.
+   2. 110 units with the four spare sites in columns 3 and 4 tied on
+      metal 2 across the string: -0.17, +0.29 and +0.66 % and -2.59 %,
+      but ss and tt read 0.07 to 0.09 % less on their codes (trim at tt,
+      -0.58 % against -0.49 % on code 8, and trim table runs). The units
+      past the selected tap hang on Y, and the tie gave the string's nodes
+      1.5 fF more to vss (the extraction's capacitors summed by net).
+
+   The string now fills columns 3 and 4 from lane 24 to lane 30 with the
+   14 units after code 12, and column 2 above lane 22 holds dummies tied on
+   metal 1, so no new wire crosses the string; its nodes carry 1.0 fF less
+   to vss than with code 14 at 112 units. Code 14 now sits 3 units after
+   code 13 and code 15 6 units after code 14, a step of 3.1 % at ff (trim
+   table run).
 
 Buffer margin with res and cap low
    At ss FETs with res and cap low the buffer's tracking loop read 53.7
@@ -1373,6 +1397,6 @@ Trim residual between the corners
    more than the 1 % that gain_trim holds at the corners. Four pins give
    16 codes over a code-8 gain ratio of 1.45 from one crossing of the
    passives against the FETs to the other, which would leave 1.25 %
-   halfway in equal steps, and whole units of R0 make the steps 1.6 to
-   4.1 % over the corners.
+   halfway in equal steps, and whole units of R0 make the steps 1.5 to
+   4.5 % over the corners.
 

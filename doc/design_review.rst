@@ -346,12 +346,11 @@ their rows stand in ``signoff/pending`` under ``gain_x2_mode`` and
      - Three tapped columns; taps at 58 to 116 units.
      - ``trim`` at the crossing corners (``make crossings``)
    * - 33
-     - Fast FETs with res and cap low, trimmed at 1.8 V, read -3.50 % at
-       1.71 V and 70 C.
+     - Fast FETs with res and cap low, trimmed at 1.8 V, read -1.08 % at
+       1.71 V, 27 C and -3.50 % at 70 C.
      - major
-     - Drop spread over R0, preamplifier and S/H; three attempts failed.
-     - ``gain_temp_low_supply`` (``make crossings``), open in
-       ``signoff/pending``
+     - Code 14's tap moved from 112 to 110 units.
+     - ``gain_trim_supply``, ``gain_temp_low_supply`` (``make crossings``)
    * - 34
      - On the extracted core, noise missed the buffer's devices and pixel
        decks ran code 8 everywhere.

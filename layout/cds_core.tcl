@@ -2,7 +2,7 @@
 
 # Trim string: units from X to the tap of each code, code 0 first, and
 # the units in the whole string
-set tap_units {58 61 64 67 70 73 76 79 82 87 92 97 102 107 112 116}
+set tap_units {58 61 64 67 70 73 76 79 82 87 92 97 102 107 110 116}
 set total_units 116
 
 set root [pwd]
@@ -24,7 +24,7 @@ load cds_core -silent
 # with a tap slice and each tap runs straight across to its switch on
 # metal 3. Columns 1 and 5 hold the 58 units ahead of the first tap, one
 # column either side of the tapped units in columns 2 to 4, which take up
-# to five units between two slices, with a ring of dummies round the whole
+# to six units between two slices, with a ring of dummies round the whole
 # array. The sites below are in string order, as {column lane}.
 proc draw_string {} {
     global tap_units total_units x_sw y_tap pitch string
@@ -39,11 +39,12 @@ proc draw_string {} {
     }
     lappend sites {1 0} {2 0} {2 1} {2 2} {2 3} {2 4} {3 4} {3 5} {2 5} {2 6} {2 7} {2 8} \
         {3 8} {3 9} {2 9} {2 10} {2 11} {2 12} {3 12} {3 13} {2 13} {2 14} {2 15} {2 16}
-    for {set lane 16} {$lane < 28} {incr lane 4} {
+    for {set lane 16} {$lane < 24} {incr lane 4} {
         lappend sites [list 3 $lane] [list 4 $lane] [list 4 [expr {$lane + 1}]] [list 3 [expr {$lane + 1}]] [list 2 [expr {$lane + 1}]] \
             [list 2 [expr {$lane + 2}]] [list 3 [expr {$lane + 2}]] [list 4 [expr {$lane + 2}]] [list 4 [expr {$lane + 3}]] [list 3 [expr {$lane + 3}]]
     }
-    lappend sites {3 28} {4 28} {4 29} {4 30}
+    lappend sites {3 24} {4 24} {4 25} {3 25} {3 26} {4 26} {4 27} {3 27} {3 28} {4 28} \
+        {4 29} {3 29} {3 30} {4 30}
     if {[llength $sites] != $total_units} {
         error "the string has [llength $sites] sites for $total_units units"
     }
@@ -86,17 +87,16 @@ proc draw_string {} {
     # array through metal 2
     set ring [list [expr {$x0 - 3.6}] [expr {$y_tap - 4.05}] [expr {$x0 + 35.52}] [expr {$y_tap + 69.15}]]
     foreach {c1 l1 c2 l2} {0 -1 0 32  6 -1 6 32  0 -1 6 -1  0 31 6 32  3 -1 6 2  3 -1 4 3
-            4 -1 4 15  3 6 4 7  3 10 4 11  3 14 4 15  2 19 2 20  2 23 2 24  2 27 2 32
-            2 29 3 32} {
+            4 -1 4 15  3 6 4 7  3 10 4 11  3 14 4 15  2 19 2 20  2 23 2 32} {
         rect m1 [expr {$x0 + 5.32 * $c1 - 2.33}] [expr {$y_tap + 2.1 * $l1 - 0.655}] \
             [expr {$x0 + 5.32 * $c2 + 2.33}] [expr {$y_tap + 2.1 * $l2 + 0.655}]
     }
-    # the dummy pairs in column 2 reach the block above on metal 2
+    # the dummy pair in column 2 reaches the block above on metal 2
     set x [expr {$x0 + 10.64}]
-    foreach lane {19.5 23.5 27.5} {
+    foreach lane {19.5 23.5} {
         via m1 m2 $x [expr {$y_tap + 2.1 * $lane}]
     }
-    draw_path m2 0.3 [list $x [expr {$y_tap + 40.95}] $x [expr {$y_tap + 57.75}]]
+    draw_path m2 0.3 [list $x [expr {$y_tap + 40.95}] $x [expr {$y_tap + 49.35}]]
     foreach y [list [expr {$y_tap - 2.1}] [expr {$y_tap + 67.2}]] {
         draw_path m1 0.3 [list [lindex $ring 0] $y [lindex $ring 2] $y]
     }

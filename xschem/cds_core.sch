@@ -55,7 +55,7 @@ C {devices/lab_pin.sym} 120 390 0 0 {name=l65 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 120 410 0 0 {name=l66 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 120 450 0 0 {name=l67 sig_type=std_logic lab=a_n[3:0],a_n[3:0],a_n[3:0],a_n[3:0]}
 C {devices/lab_pin.sym} 120 470 0 0 {name=l68 sig_type=std_logic lab=b_n[3],b_n[3],b_n[3],b_n[3],b_n[2],b_n[2],b_n[2],b_n[2],b_n[1],b_n[1],b_n[1],b_n[1],b_n[0],b_n[0],b_n[0],b_n[0]}
-C {devices/lab_pin.sym} 280 430 0 1 {name=l69 sig_type=std_logic lab=s[116],s[112],s[107],s[102],s[97],s[92],s[87],s[82],s[79],s[76],s[73],s[70],s[67],s[64],s[61],s[58]}
+C {devices/lab_pin.sym} 280 430 0 1 {name=l69 sig_type=std_logic lab=s[116],s[110],s[107],s[102],s[97],s[92],s[87],s[82],s[79],s[76],s[73],s[70],s[67],s[64],s[61],s[58]}
 C {devices/lab_pin.sym} 280 450 0 1 {name=l70 sig_type=std_logic lab=y}
 C {devices/lab_pin.sym} 280 470 0 1 {name=l71 sig_type=std_logic lab=buf_out}
 T {one switch per tap, closed by its decoded code} 120 540 0 0 0.2 0.2 {}

@@ -145,13 +145,13 @@ The model rows take the extracted core, and the phase generator's rows come
 from Icarus and from the stock OpenROAD flow, so they have no schematic
 column. The rows not met stand in `signoff/pending` with their reason. Of
 the crossings run outside the sign-off, a die of fast FETs with res and cap
-low trimmed at 27 C and 1.8 V reads -3.50 % at 1.71 V and 70 C, outside the
-+/-3 % of gain over temperature (`signoff sim benches/crossings.toml
-trim_nominal --corner ff_hot_low_supply`, the command that `make crossings`
-runs, extracted core), and is on that list. The datasheet, with the error
-budget, the t0 modes and the production trim table, is `doc/datasheet.rst`.
-The design's failures and their fixes are in `doc/design_notes.rst`, and the
-review of the plan in `doc/design_review.rst`.
+low trimmed at 27 C and 1.8 V reads -0.02 to +0.81 % from 1.71 to 1.89 V at
+27 C and -2.45 % at 1.71 V and 70 C (gain_trim_supply and
+gain_temp_low_supply, `make crossings`, extracted core). The datasheet,
+with the error budget, the t0 modes and the production trim table, is
+`doc/datasheet.rst`. The design's failures and their fixes are in
+`doc/design_notes.rst`, and the review of the plan in
+`doc/design_review.rst`.
 
 ## Model
 
@@ -214,7 +214,7 @@ stays in `signoff/pending` (ci_time) until it holds run after run.
 | `make test` | run the measurement scripts' own tests |
 | `make channel` | simulate ten pixels at typical |
 | `make signoff` | run every bench at every corner |
-| `make crossings` | run each block's shortest bench, the trim at 0, 27 and 70 C where the passives cross the FETs, and the 1.8 V code at fast FETs, 1.71 V and 70 C, at the crossings of the ranges (outside the sign-off) |
+| `make crossings` | run each block's shortest bench, the trim at 0, 27 and 70 C where the passives cross the FETs, and the 1.8 V code at fast FETs at 1.71 and 1.89 V, 27 C, and at 1.71 V and 70 C, at the crossings of the ranges (outside the sign-off) |
 | `make flow` | route and time the phase generator in the stock OpenROAD flow |
 | `make -j5 records` | run the lambda sweep at every corner and the trim table runs (outside the sign-off, about an hour) |
 | `make plots` | draw the datasheet's plots from the records at tt |
