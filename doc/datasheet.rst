@@ -86,17 +86,17 @@ Operation in each t0 mode
 
 The step reaches the filter td after the rising edge of ``transfer``, so
 the effective lambda is lambda_eff = (t0 - td)/tau0, and one law gives the
-gain in every mode, A (1 - exp(-lambda_eff)). Mode 2 gives a gain of 1.0
-at the trim code and is the mode the trim and the noise limit are written
-for. The other modes trade gain against noise as the table shows. The
-figures are from the lambda sweep record (``make records``) at code 8, with
-the CDS core simulated from its extracted layout in every transistor run.
-The tt columns of this section's tables are from the record at tt
-(``signoff sim benches/records.toml lambda_sweep --corner tt``), run on
-the noise and model benches of commit 623eb9f before it was committed.
-The other corners' columns are from the record on the previous drawing of
-the core, with code 8 on 80 units of R0, which left the buffer out of the
-noise, and were not run again.
+gain in every mode, A (1 - exp(-lambda_eff)). Mode 2 gives a gain of 1.0 at
+the trim code and is the mode the trim and the noise limit are written for.
+The other modes trade gain against noise as the table shows. The figures
+are from the lambda sweep record (``make records``) at code 8, with the CDS
+core simulated from its extracted layout in every transistor run. The tt
+columns of this section's tables are from the record at tt (``signoff sim
+benches/records.toml lambda_sweep --corner tt``), run on the noise and
+model benches of commit 623eb9f before it was committed, with code 14 at
+112 units of R0, and not run again. The other corners' columns are from the
+record on the previous drawing of the core, with code 8 on 80 units of R0,
+which left the buffer out of the noise, and were not run again.
 
 ========== ====== ===== ======= ====== ======= ====== ========== ===============
 t0, clocks t0, ns tt    ss_cold ss_hot ff_cold ff_hot Gain at tt Noise at tt, uV
@@ -190,7 +190,7 @@ Results
 
 The figures below are from ``signoff run signoff/alfis.toml`` at the five
 corners of the specification, in the clean-clone run of ``.ci/run`` of
-commit 623eb9f, with the CDS core simulated from its extracted layout
+commit 912859f, with the CDS core simulated from its extracted layout
 and the other blocks from their schematics. The model's rows compare the
 model with the same extracted channel, and the phase generator's rows come
 from Icarus and from the stock flow. The pixel rows (reset step,
@@ -210,15 +210,15 @@ Gain at code 8, untrimmed                            0.75 to 1.25 0.995      0.8
 Offset before trim, mV                               reported     -20.1      -13.2      -16.1      -24.4      -37.4      channel
 Trim code picked at 27 C                                          8          1          1          14         14         trim
 Trim code less the process corner's code             0            0          0          0          0          0          trim
-Gain error after trim at 27 C, %                     +/-1         -0.49      -0.51      -0.51      -0.26      -0.26      trim
-Gain error at the corner temperature, %              +/-3         -0.49      +0.31      -2.07      +0.75      -2.30      trim
-Input-referred noise at lambda = 1, uV rms           200          154.3      135.4      157.5      154.8      184.1      noise
-Reset-step rejection, dB                             40           80         75.1       80         80         80         reset_step
+Gain error after trim at 27 C, %                     +/-1         -0.45      -0.47      -0.47      +0.81      +0.81      trim
+Gain error at the corner temperature, %              +/-3         -0.45      +0.34      -2.04      +1.81      -1.23      trim
+Input-referred noise at lambda = 1, uV rms           200          154.3      135.3      157.4      153.5      182.5      noise
+Reset-step rejection, dB                             40           80         75.8       80         80         80         reset_step
 Crosstalk at t0 = 1 clock, %                         +/-0.2       -0.018     -0.038     -0.018     -0.021     -0.016     t0_stream
-Crosstalk at t0 = 2 clocks, %                        +/-0.2       -0.006     -0.021     -0.014     -0.009     -0.009     crosstalk
-Crosstalk at t0 = 4 clocks, %                        +/-0.2       +0.026     +0.032     +0.058     +0.007     +0.030     t0_stream
-INL, 16 levels over 0 to 400 mV, %                   0.1          0.034      0.055      0.091      0.020      0.036      inl
-INL at t0 = 4 clocks, 0 to 292 mV, %                 0.1          0.026      0.073      0.058      0.017      0.030      t0_stream
+Crosstalk at t0 = 2 clocks, %                        +/-0.2       -0.006     -0.020     -0.014     -0.010     -0.009     crosstalk
+Crosstalk at t0 = 4 clocks, %                        +/-0.2       +0.026     +0.032     +0.058     +0.007     +0.029     t0_stream
+INL, 16 levels over 0 to 400 mV, %                   0.1          0.034      0.055      0.091      0.020      0.035      inl
+INL at t0 = 4 clocks, 0 to 292 mV, %                 0.1          0.026      0.073      0.058      0.016      0.029      t0_stream
 Hold settling at t0 = 4 clocks, %                    (0.02)       +0.009     -0.128     -0.058     -0.001     -0.001     t0_stream
 Supply rejection, 10 mV at 1.37 MHz, dB              40           27.1       25.5       25.3       29.3       27.2       supply_rejection
 Preamplifier phase margin, degrees                   55           66.8       68.5       70.9       62.9       67.8       preamp_loop
@@ -232,10 +232,10 @@ Bias start-up, current ratio                         0.95 to 1.05 0.997      0.9
 Row, at tt only                                              Limit          Figure           Bench
 ============================================================ ============== ================ ============
 Gain at code 8, untrimmed                                    0.95 to 1.05   0.995            channel
-Gain error after trim, six mismatch samples, %               +/-1           -0.74 to -0.22   trim
+Gain error after trim, six mismatch samples, %               +/-1           -0.70 to -0.18   trim
 Supply power, mW                                             6              5.61             power
 Model gain against the transistors, %                        +/-1           -0.11            model
-Model gain                                                   0.95 to 1.05   0.994            model
+Model gain                                                   0.95 to 1.05   0.995            model
 Phase bench failures, around the model                       0              0                phase_bench
 Unknown outputs after reset                                  0              0                phase_reset
 Routed phase generator, setup slack at slow and fast, ns     0              1.697            phase_flow
@@ -268,23 +268,23 @@ Error budget
 The gain is trimmed at 27 C, so what is left is the trim's quantisation,
 the drift to the corner temperature, mismatch and the lag of the tracking
 stages. The quantisation at the corners, temperature, mismatch and
-crosstalk terms are from the clean-clone run of 623eb9f. The tracking lag
+crosstalk terms are from the clean-clone run of 912859f. The tracking lag
 is the model's buffer_gain from the block runs of the first datasheet, on
 an earlier drawing of the core, and was not taken again.
 
 =========================================== ====================== ===================================
 Gain term                                   Size                   Source
 =========================================== ====================== ===================================
-Quantisation at the process corners         -0.51 to -0.26 %       trim, extracted core
-Quantisation, a die between two codes       up to 1.00 to 1.64 %   production trim table below
-Temperature, 0 to 70 C with the 27 C code   -2.30 to +0.75 %       trim, extracted core
+Quantisation at the process corners         -0.47 to +0.81 %       trim, extracted core
+Quantisation, a die between two codes       up to 1.07 to 1.64 %   production trim table below
+Temperature, 0 to 70 C with the 27 C code   -2.04 to +1.81 %       trim, extracted core
 Mismatch, six samples at tt                 -0.25 to +0.28 %       trim, extracted core
 Tracking lag of the buffer and the S/H      -0.29 to -0.41 %       buffer_gain of an earlier drawing
 Crosstalk from the previous pixel           -0.038 to +0.058 %     crosstalk benches, extracted core
 =========================================== ====================== ===================================
 
 The noise terms are input-referred and referred by the transient gain
-(noise bench in the clean-clone run of 623eb9f, .noise estimate, extracted
+(noise bench in the clean-clone run of 912859f, .noise estimate, extracted
 core). They add as squares.
 
 =============== ===== ====== ===============================================
@@ -292,18 +292,18 @@ Noise term      tt    ff_hot What it is
 =============== ===== ====== ===============================================
 restore         3.3   3.5    restore switch noise left on Cf at the clamp's release
 clamp           43.2  56.3   preamplifier and clamp switch, sampled on Cc as the clamp opens
-co_reset        32.3  36.2   Co reset switch and vref, sampled on Co
-integrate       80.3  93.9   R0, the preamplifier and the buffer while Co integrates
-sample          95.4  112.3  buffer and S/H input network, sampled on Cs
-hold            67.9  80.2   S/H amplifier into the ADC
-reference       18.6  25.7   the bias cell's share of every network above 100 kHz
-flicker         19.8  29.7   buffer and S/H noise below 100 kHz, which the CDS does not cancel
-total           154.3 184.1  limit 200 uV rms
+co_reset        32.3  35.9   Co reset switch and vref, sampled on Co
+integrate       80.3  93.2   R0, the preamplifier and the buffer while Co integrates
+sample          95.3  111.2  buffer and S/H input network, sampled on Cs
+hold            67.8  79.3   S/H amplifier into the ADC
+reference       18.6  25.4   the bias cell's share of every network above 100 kHz
+flicker         19.8  29.3   buffer and S/H noise below 100 kHz, which the CDS does not cancel
+total           154.3 182.5  limit 200 uV rms
 =============== ===== ====== ===============================================
 
 The sample term is led by the buffer's own devices, its zero resistor RZ
 and the source resistors R9 and R10 of its input stage, which give 35.0,
-24.0 and 17.4 uV at tt of its 95.4 uV.
+24.0 and 17.4 uV at tt of its 95.3 uV.
 
 vref's noise below 100 kHz is not counted. X and Y both leave the clamp at
 vref, and nothing after them subtracts it, so it moves the held samples of
@@ -312,7 +312,7 @@ at the vref pin over the five corners, led by the bias cell's core devices
 MN1, MNF and MN2 (study decks run outside signoff: copies of the noise
 bench's hold_low network from the clean-clone run of 623eb9f with the
 output moved to vref, extracted core). Taken to the input at a gain of 1
-and added as a square to the total, it would give 191.1 uV at ff_hot.
+and added as a square to the total, it would give 189.6 uV at ff_hot.
 
 .. image:: noise_terms.png
 
@@ -478,8 +478,7 @@ Model, 256 levels                       0.0340  0.0293  0.0650  0.0111  0.0213
 ======================================= ======= ======= ======= ======= =======
 
 The model bench runs the same block runs and levels at tt for the model_gain
-and model_function rows. Run alone at tt (``signoff sim signoff/alfis.toml
-model --corner tt``), it reads a model gain of 0.99399 against 0.99501 for
-the transistors, an error of -0.10 % (model against the extracted core, at
-most 1 %), and every level within 0.0004 % of full scale of the
-transistors'.
+and model_function rows. In the clean-clone run of 912859f it reads a model
+gain of 0.99464 against 0.99575 for the transistors, an error of -0.11 %
+(model against the extracted core, at most 1 %), and every level within
+0.0004 % of full scale of the transistors'.

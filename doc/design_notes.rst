@@ -692,9 +692,11 @@ Trimmed gain of fast FETs over the supply
    drawings came first:
 
    1. 111 units, the units after code 13 re-ordered in their columns:
-      -0.61, -0.16 and +0.21 % at 27 C and -3.04 % at 1.71 V and 70 C.
+      -0.61, -0.16 and +0.21 % at 1.71, 1.8 and 1.89 V, 27 C, and -3.04 %
+      at 1.71 V and 70 C.
    2. 110 units with the four spare sites in columns 3 and 4 tied on
-      metal 2 across the string: -0.17, +0.29 and +0.66 % and -2.59 %,
+      metal 2 across the string: -0.17, +0.29 and +0.66 % at 27 C and
+      -2.59 % at 70 C,
       but ss and tt read 0.07 to 0.09 % less on their codes (trim at tt,
       -0.58 % against -0.49 % on code 8, and trim table runs). The units
       past the selected tap hang on Y, and the tie gave the string's nodes
@@ -1378,12 +1380,12 @@ Hold settling at t0 = 4 clocks
    held samples themselves, is met.
 
 Sign-off CPU time
-   The last clean-clone run (commit d8a0903) took 120.7 CPU-minutes in
-   18 min 54 s against the budget of 100 and 20 min. The runs on this
-   drawing took 99.7 to 155.4 CPU-minutes and 16 min 57 s to 25 min 8 s,
-   and one run of an earlier drawing (commit dd707dd) took 306.9
-   CPU-minutes in 48 min 41 s with the same decks as runs of 103.1 and
-   87.5, so the budget does not yet hold run after run.
+   The last clean-clone run (commit 912859f) took 110.2 CPU-minutes in
+   18 min 2 s against the budget of 100 and 20 min. The runs of the drawing
+   before it, with code 14 at 112 units, took 99.7 to 155.4 CPU-minutes and
+   16 min 57 s to 25 min 8 s, and one run of an earlier drawing (commit
+   dd707dd) took 306.9 CPU-minutes in 48 min 41 s with the same decks as
+   runs of 103.1 and 87.5, so the budget does not yet hold run after run.
 
 Supply current
    The channel draws 3.12 mA at tt (power, 5.61 mW, extracted core),

@@ -79,7 +79,7 @@ settles while Y is still held. Phases that must not overlap are at least
 The figures below are the worst over the five corners of the specification
 (tt at 1.8 V and 27 C; ss only at 1.71 V and ff only at 1.89 V, each at 0
 and 70 C), from `signoff run signoff/alfis.toml` in the clean-clone
-`.ci/run` of commit 623eb9f. The run simulates the preamplifier, the S/H
+`.ci/run` of commit 912859f. The run simulates the preamplifier, the S/H
 and the bias block from their schematics and the CDS core from its
 extracted layout, which is how the channel is signed off. Every figure
 holds with `out` driving a 2 pF capacitor that stays connected, as in every
@@ -98,14 +98,14 @@ datasheet gives every corner.
 | Untrimmed gain at tt | 0.95 to 1.05 | 0.995 | channel |
 | Untrimmed gain | 0.75 to 1.25 | 0.818 to 1.177 | channel |
 | Offset before trim | reported | -37.4 to -13.2 mV | channel |
-| Gain error after trim, 27 C | +/-1 % | -0.51 to -0.26 % | trim |
-| Gain error after trim, mismatch samples at tt | +/-1 % | -0.74 to -0.22 % | trim |
-| Gain over temperature with the 27 C code | +/-3 % | -2.30 to +0.75 % | trim |
+| Gain error after trim, 27 C | +/-1 % | -0.47 to +0.81 % | trim |
+| Gain error after trim, mismatch samples at tt | +/-1 % | -0.70 to -0.18 % | trim |
+| Gain over temperature with the 27 C code | +/-3 % | -2.04 to +1.81 % | trim |
 | Trim code less the process corner's code | 0 | 0 | trim (trim_on_process_code) |
-| Input-referred noise at lambda = 1 | 200 uV rms | 135.4 to 184.1 uV | noise |
-| Reset-step rejection | 40 dB | 75.1 dB | reset_step |
+| Input-referred noise at lambda = 1 | 200 uV rms | 135.3 to 182.5 uV | noise |
+| Reset-step rejection | 40 dB | 75.8 dB | reset_step |
 | Crosstalk at t0 = 1 clock | +/-0.2 % | -0.038 % | t0_stream (crosstalk_n1) |
-| Crosstalk at t0 = 2 clocks | +/-0.2 % | -0.021 % | crosstalk |
+| Crosstalk at t0 = 2 clocks | +/-0.2 % | -0.020 % | crosstalk |
 | Crosstalk at t0 = 4 clocks | +/-0.2 % | +0.058 % | t0_stream (crosstalk_n4) |
 | INL, 16 levels over 0 to 400 mV | 0.1 % | 0.091 % | inl |
 | INL at t0 = 4 clocks, 0 to 292 mV | 0.1 % | 0.073 % | t0_stream (inl_n4) |
@@ -117,7 +117,7 @@ datasheet gives every corner.
 | Margin of the local loops | 55 degrees | 61.8 degrees | local_loops |
 | Bias start-up, current ratio | 0.95 to 1.05 | 0.984 | bias_startup |
 | Model gain against transistors at tt | +/-1 % | -0.11 % | model |
-| Model gain at tt | 0.95 to 1.05 | 0.994 | model |
+| Model gain at tt | 0.95 to 1.05 | 0.995 | model |
 | Phase bench failures, around the model | 0 | 0 | phase_bench |
 | Unknown outputs after reset | 0 | 0 | phase_reset |
 | Routed phase generator, setup slack | 0 ns | 1.697 ns | phase_flow |
@@ -193,18 +193,20 @@ make test
 ```
 
 `.ci/run` does both on a fresh machine and then runs `signoff run` on every
-configuration in `signoff/`. Its last clean-clone run (commit d8a0903,
-8 cores, empty HOME) took 18 min 54 s and 120.7 CPU-minutes (user 118.6,
-system 2.1, as `time` reports), within the 20 minutes and over the 100
-CPU-minutes of the budget. The runs of 623eb9f, c5b798e, c37dc67 and
-e3c86b5, with the same decks, took 22 min 46 s with 141.6 CPU-minutes,
-19 min 56 s with 119.7, 17 min 43 s with 108.0 and 16 min 57 s with 104.3.
-Six runs before them on this drawing (commits 82e92c7, 0af1c9f, 13d0b10,
-c6bc966, eb5a16e and 355209f) took 17 min 6 s with 99.7 CPU-minutes, 18 min
-31 s with 107.4, 19 min 46 s with 118.5, 20 min 51 s with 120.8, 24 min
-10 s with 144.2 and 25 min 8 s with 155.4. Runs of earlier drawings took
-87.5 to 111.3 CPU-minutes, and one 306.9 (commit dd707dd), so the CPU time
-stays in `signoff/pending` (ci_time) until it holds run after run.
+configuration in `signoff/`. Its last clean-clone run (commit 912859f, 8
+cores, empty HOME), the first with code 14 at 110 units of R0, took
+18 min 2 s and 110.2 CPU-minutes (user 108.3, system 2.0, as `time`
+reports), within the 20 minutes and over the 100 CPU-minutes of the budget.
+The runs of d8a0903, 623eb9f, c5b798e, c37dc67 and e3c86b5, with the same
+decks and code 14 at 112 units, took 18 min 54 s with 120.7 CPU-minutes,
+22 min 46 s with 141.6, 19 min 56 s with 119.7, 17 min 43 s with 108.0 and
+16 min 57 s with 104.3. Six runs before them on that drawing (commits
+82e92c7, 0af1c9f, 13d0b10, c6bc966, eb5a16e and 355209f) took 17 min 6 s
+with 99.7 CPU-minutes, 18 min 31 s with 107.4, 19 min 46 s with 118.5,
+20 min 51 s with 120.8, 24 min 10 s with 144.2 and 25 min 8 s with 155.4.
+Runs of earlier drawings took 87.5 to 111.3 CPU-minutes, and one 306.9
+(commit dd707dd), so the CPU time stays in `signoff/pending` (ci_time)
+until it holds run after run.
 
 | Target | Action |
 |--------|--------|
