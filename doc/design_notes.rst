@@ -696,11 +696,11 @@ Trimmed gain of fast FETs over the supply
       at 1.71 V and 70 C.
    2. 110 units with the four spare sites in columns 3 and 4 tied on
       metal 2 across the string: -0.17, +0.29 and +0.66 % at 27 C and
-      -2.59 % at 70 C,
-      but ss and tt read 0.07 to 0.09 % less on their codes (trim at tt,
-      -0.58 % against -0.49 % on code 8, and trim table runs). The units
-      past the selected tap hang on Y, and the tie gave the string's nodes
-      1.5 fF more to vss (the extraction's capacitors summed by net).
+      -2.59 % at 70 C, but ss and tt read 0.07 to 0.09 % less on their
+      codes (trim at tt, -0.58 % against -0.49 % on code 8, and trim table
+      runs). The units past the selected tap hang on Y, and the tie gave
+      the string's nodes 1.5 fF more to vss (the extraction's capacitors
+      summed by net).
 
    The string now fills columns 3 and 4 from lane 24 to lane 30 with the
    14 units after code 12, and column 2 above lane 22 holds dummies tied on

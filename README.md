@@ -50,7 +50,7 @@ ngspice through d_cosim and Icarus in every channel bench.
 | `clk` | in | 40 MHz clock, eight clocks per pixel |
 | `rst_n` | in | active-low reset |
 | `t0_2` to `t0_0` | in | integration time in clocks (1 to 4, held to that range; 2 is lambda = 1) |
-| `trim[3]` to `trim[0]` | in | static tau0 trim code, 1.6 to 4.1 % of gain per code over the corners (trim table runs, extracted core), higher codes giving less, code 8 at mid-scale |
+| `trim[3]` to `trim[0]` | in | static tau0 trim code, 1.5 to 4.5 % of gain per code over the corners (trim table runs, extracted core), higher codes giving less, code 8 at mid-scale |
 | `ccd_in` | in | CCD output |
 | `out` | out | held sample, into a 2 pF capacitor that stays connected |
 | `ccd_reset`, `transfer` | out | CCD reset and charge transfer clocks |
