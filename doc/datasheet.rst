@@ -46,13 +46,20 @@ Pin                        Direction Function
 
 The t0 code is registered at the start of a pixel and takes effect in the
 next pixel. The trim code is static, so you set it once after power-up. The
-output is valid only once the bias cell's filters on vcm_pre, vcm_sh and
-the vref follower's input have settled. Each is a res_high_po of 0.35 by
-998.5 um, about 1 MOhm, with eleven 30 by 30 um MIM units, about 20 pF: a
-time constant of 19.5 us at typical and up to 25 us with resistors and
-capacitors high at 70 C (worked from the kit's model parameters, not
-simulated). Wait 250 us after the supply is up, about ten of the longest
-time constants, before you use ``out`` or measure the gain for the trim.
+output is valid only once four filters have settled. The bias cell's
+filters on vcm_pre, vcm_sh and the vref follower's input are each a
+res_high_po of 0.35 by 998.5 um, about 1.0 MOhm, into eleven 30 by 30 um
+MIM units, about 20 pF: a time constant of 19.9 us at typical and up to
+27 us with resistors and capacitors high and fast FETs at 70 C (the kit
+narrows the poly at its fast corner). The preamplifier's filter from
+vcm_pre to vcm_f is a res_high_po of 0.35 by 4,000 um, about 4.0 MOhm, into
+three pfet MOS capacitors of 40 by 20 um, at most 6.5 pF each (the gate
+oxide's capacitance; in accumulation they hold less). It charges through
+the vcm_pre filter, so the slower of the pair's two time constants is at
+most 105 us at typical and 127 us in that worst case. These figures are
+worked from the parameters of the kit's models that the benches load, not
+simulated. Wait 1.3 ms after the supply is up, ten of the longest time
+constants, before you use ``out`` or measure the gain for the trim.
 
 Phase timing
 ------------

@@ -364,3 +364,10 @@ their rows stand in ``signoff/pending`` under ``gain_x2_mode`` and
      - minor
      - Pin and phase tables, results and trim sections give them.
      - read in the datasheet and README
+   * - 36
+     - The 250 us power-up wait left out the preamplifier's vcm_f filter,
+       whose time constant behind the vcm_pre filter is up to 127 us.
+     - minor
+     - The datasheet works its time constants from the kit's models and
+       gives 1.3 ms.
+     - read in the datasheet

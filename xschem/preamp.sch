@@ -17,14 +17,14 @@ C {sky130_fd_pr/res_high_po.sym} -400 -300 0 0 {name=RFV W=0.35 L=4000 model=res
 C {devices/lab_pin.sym} -400 -330 0 1 {name=l1 lab=vcm_f}
 C {devices/lab_pin.sym} -400 -270 0 1 {name=l2 lab=vcm_pre}
 C {devices/lab_pin.sym} -420 -300 0 0 {name=l3 lab=vss}
-T {3.7 MOhm, vcm_pre filter near 2 kHz} -355 -345 0 0 0.18 0.18 {}
+T {4.0 MOhm, vcm_pre filter near 2 kHz} -355 -345 0 0 0.18 0.18 {}
 T {vcm_pre is filtered again here, because the bias cell filter passes its own resistor noise above 70 kHz.} -355 -250 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} -100 -300 0 0 {name=MDV1 L=20 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -80 -330 0 1 {name=l4 lab=vss}
 C {devices/lab_pin.sym} -80 -270 0 1 {name=l5 lab=vss}
 C {devices/lab_pin.sym} -120 -300 0 0 {name=l6 lab=vcm_f}
 C {devices/lab_pin.sym} -80 -300 0 1 {name=l7 lab=vss}
-T {6.8 pF, three keep its noise below 100 kHz; n-well, source and drain on vss,} -55 -345 0 0 0.18 0.18 {}
+T {6.5 pF at most, three keep its noise below 100 kHz; n-well, source and drain on vss,} -55 -345 0 0 0.18 0.18 {}
 T {so the gate sits in accumulation and vcm_f stays with vcm_pre, not with vdd} -55 -330 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -300 0 0 {name=MDV2 L=20 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -330 0 1 {name=l8 lab=vss}
