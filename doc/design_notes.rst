@@ -1380,8 +1380,8 @@ Hold settling at t0 = 4 clocks
    held samples themselves, is met.
 
 Sign-off CPU time
-   The last clean-clone run (commit 9e7f4d6) took 114.7 CPU-minutes in
-   19 min 0 s, within the 20 min and over the budget of 100 CPU-minutes.
+   The last clean-clone run (commit 217213e) took 102.1 CPU-minutes in
+   16 min 56 s, within the 20 min and over the budget of 100 CPU-minutes.
    The README lists the earlier runs, which took 87.5 to 306.9 CPU-minutes,
    and the open list (ci_time) the three attempts. The cause is the
    extracted core, about half of every pixel deck, in decks that keep

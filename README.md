@@ -193,21 +193,22 @@ make test
 ```
 
 `.ci/run` does both on a fresh machine and then runs `signoff run` on every
-configuration in `signoff/`. Its last clean-clone run (commit 9e7f4d6, 8
-cores, empty HOME) took 19 min 0 s and 114.7 CPU-minutes (user 112.6,
-system 2.1, as `time` reports), within the 20 minutes and over the 100
-CPU-minutes of the budget. The runs of 53b755a, c7fb06d and 912859f, with
-code 14 at 110 units of R0 as in it, took 18 min 5 s with 113.1,
-17 min 10 s with 104.8 and 18 min 2 s with 110.2. The runs of d8a0903,
-623eb9f, c5b798e, c37dc67 and e3c86b5, with the same decks and code 14 at
-112 units, took 18 min 54 s with 120.7 CPU-minutes, 22 min 46 s with 141.6,
-19 min 56 s with 119.7, 17 min 43 s with 108.0 and 16 min 57 s with 104.3.
-Six runs before them on that drawing (commits 82e92c7, 0af1c9f, 13d0b10,
-c6bc966, eb5a16e and 355209f) took 17 min 6 s with 99.7 CPU-minutes,
-18 min 31 s with 107.4, 19 min 46 s with 118.5, 20 min 51 s with 120.8,
-24 min 10 s with 144.2 and 25 min 8 s with 155.4. Runs of earlier drawings
-took 87.5 to 111.3 CPU-minutes, and one 306.9 (commit dd707dd), so the CPU
-time stays in `signoff/pending` (ci_time) until it holds run after run.
+configuration in `signoff/`. Its last clean-clone run (commit 217213e, 8
+cores, empty HOME) took 16 min 56 s and 102.1 CPU-minutes (user 100.3,
+system 1.8, as `time` reports), within the 20 minutes and over the 100
+CPU-minutes of the budget. The runs of 9e7f4d6, 53b755a, c7fb06d and
+912859f, with code 14 at 110 units of R0 as in it, took 19 min 0 s with
+114.7, 18 min 5 s with 113.1, 17 min 10 s with 104.8 and 18 min 2 s with
+110.2. The runs of d8a0903, 623eb9f, c5b798e, c37dc67 and e3c86b5, with the
+same decks and code 14 at 112 units, took 18 min 54 s with 120.7
+CPU-minutes, 22 min 46 s with 141.6, 19 min 56 s with 119.7, 17 min 43 s
+with 108.0 and 16 min 57 s with 104.3. Six runs before them on that drawing
+(commits 82e92c7, 0af1c9f, 13d0b10, c6bc966, eb5a16e and 355209f) took
+17 min 6 s with 99.7 CPU-minutes, 18 min 31 s with 107.4, 19 min 46 s with
+118.5, 20 min 51 s with 120.8, 24 min 10 s with 144.2 and 25 min 8 s with
+155.4. Runs of earlier drawings took 87.5 to 111.3 CPU-minutes, and one
+306.9 (commit dd707dd), so the CPU time stays in `signoff/pending`
+(ci_time) until it holds run after run.
 
 | Target | Action |
 |--------|--------|
